@@ -1,0 +1,81 @@
+# ------------------------------------------------------------------------------
+# cli.py  pegsize command line
+# ------------------------------------------------------------------------------
+import argparse
+import sys
+from pathlib import Path
+
+from pegsize import crosscheck, design, kits, netlist, parasitics, params, sizing, spice
+
+
+def _size(arguments):
+    kit = kits.load(arguments.kit)
+    if kit.NAME != "sky130":
+        raise sizing.SizingError(f"no cell is sized on {kit.NAME} yet")
+    request = design.read(arguments.design)
+    params_path, sizing_path, record = sizing.size(kit, request, Path(arguments.build))
+    print(f"wrote {params_path} and {sizing_path}")
+    print(f"{'corner':<8} {'RC':>6} {'phase deg':>10} {'amp dB':>8} {'droop dB':>9}")
+    for corner, figures in record["predicted"].items():
+        print(f"{corner:<8} {record['rc_spread'][corner]:>6.3f} {figures['phase_err_deg']:>10.3f} "
+              f"{figures['amp_imb_db']:>8.4f} {figures['droop_db']:>9.3f}")
+
+
+def _netlists(arguments):
+    kit = kits.load(arguments.kit)
+    source = Path(arguments.build) / "params" / kit.NAME / "ppf3.spice"
+    target = Path(arguments.build) / "netlist" / kit.NAME / "ppf3.spice"
+    netlist.write_ppf3(params.read(source), target, source)
+    print(f"wrote {target}")
+
+
+def _crosscheck(arguments):
+    kit = kits.load(arguments.kit)
+    spice_figures, model_figures, residuals = crosscheck.run(kit, Path(arguments.build))
+    print(f"ppf3 at tt and {crosscheck.FREQUENCY / 1e9:g} GHz, ngspice against the nodal model")
+    print(f"{'figure':<14} {'ngspice':>10} {'model':>10} {'residual':>10} {'limit':>7}")
+    for name, residual in residuals.items():
+        print(f"{name:<14} {spice_figures[name]:>10.4f} {model_figures[name]:>10.4f} "
+              f"{residual:>+10.5f} {crosscheck.LIMITS[name]:>7g}")
+
+
+def _parasitics(arguments):
+    kit = kits.load(arguments.kit)
+    if kit.NAME != "sky130":
+        raise parasitics.ParasiticError(f"no cell is drawn on {kit.NAME} yet")
+    request = design.read(arguments.design)
+    drawn = parasitics.summary(*parasitics.read(arguments.extracted))
+    rows = parasitics.compare(drawn, request["ppf3"]["parasitics"])
+    print(f"ppf3 wiring from {arguments.extracted} against {arguments.design}")
+    print(f"{'item':<14} {'drawn fF':>9} {'estimate fF':>12} {'deviation':>10}")
+    for name, value, expected, deviation in rows:
+        print(f"{name:<14} {value:>9.2f} {expected:>12.2f} {deviation:>+10.2f}")
+    print("spread over branches, fF: nodes " + " ".join(f"{value:.2f}" for value in drawn["node_spread_ff"])
+          + f", fringe {drawn['fringe_spread_ff']:.2f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="pegsize")
+    commands = parser.add_subparsers(dest="command", required=True)
+    for name, action in (("size", _size), ("netlists", _netlists), ("crosscheck", _crosscheck),
+                         ("parasitics", _parasitics)):
+        command = commands.add_parser(name)
+        command.add_argument("--kit", required=True)
+        command.add_argument("--build", default="build")
+        command.set_defaults(action=action)
+        if name in ("size", "parasitics"):
+            command.add_argument("--design", default="designs/vecmul.toml")
+        if name == "parasitics":
+            command.add_argument("--extracted", default="build/extracted/ppf3.spice")
+    arguments = parser.parse_args(argv)
+    try:
+        arguments.action(arguments)
+    except (kits.KitError, design.DesignError, sizing.SizingError, params.ParamError,
+            crosscheck.CrosscheckError, spice.SpiceError, parasitics.ParasiticError) as error:
+        print(f"pegsize: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

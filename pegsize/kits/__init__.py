@@ -1,0 +1,46 @@
+# ------------------------------------------------------------------------------
+# __init__.py  process kits known to pegsize
+# ------------------------------------------------------------------------------
+import importlib
+import os
+import tomllib
+from pathlib import Path
+
+KITS = {"sky130": "pegsize.kits.sky130", "sg13g2": "pegsize.kits.sg13g2"}
+
+
+class KitError(ValueError):
+    pass
+
+
+def load(name):
+    if name not in KITS:
+        raise KitError(f"unknown kit {name!r}; pegsize knows {', '.join(sorted(KITS))}")
+    kit = importlib.import_module(KITS[name])
+    root = pdk_root()
+    if not (root / kit.PDK).is_dir():
+        raise KitError(f"kit {name}: no {kit.PDK} under PDK_ROOT ({root})")
+    return kit
+
+
+def pdk_root():
+    if "PDK_ROOT" not in os.environ:
+        raise KitError("PDK_ROOT is not set")
+    return Path(os.environ["PDK_ROOT"])
+
+
+def corners(kit, project=Path(".")):
+    """Corners of the locked limits file of the kit, in the file's order."""
+    path = Path(project) / kit.LIMITS
+    if not path.is_file():
+        raise KitError(f"kit {kit.NAME}: no limits file at {path}")
+    with path.open("rb") as stream:
+        table = tomllib.load(stream)
+    found = table.get("corner", [])
+    if not found:
+        raise KitError(f"{path}: no [[corner]]")
+    for corner in found:
+        for key in ("name", "process", "vdd", "temp"):
+            if key not in corner:
+                raise KitError(f"{path}: corner without {key}")
+    return found
