@@ -136,3 +136,28 @@ case that held is entered below.
      - See section 3.
      - See section 3.
      - See section 3.
+
+3 Wiring at the filter outputs (S2-1)
+=====================================
+
+The case held. The filter was sized and drawn, the ppfq bench was run after
+extraction at every corner, and the droop of |I + Q| from 1 to 2 GHz was read
+as the figure ``ppfq.droop_db``. The worst corner for droop is ff_cold, not
+ss_hot, and with the wiring allowance the filter alone takes more than the
+2.2 dB that the plan leaves it.
+
+Two changes were made to the filter. The design request adds a wiring
+allowance of 30 fF to the 70 fF load of each output, and the sizer and the
+ppfq bench both use the sum. The sizer also scales the impedance level of the
+filter, with every pole kept, for the least worst droop, which lowers the
+droop by about 0.3 dB against the level of the thesis guideline. The drawn
+filter's own wiring is fed back to the sizer through the estimate in the
+design request, and ``pegsize parasitics`` fails when the estimate and a fresh
+extraction part by more than 15%.
+
+The budget is split again as follows. The filter may take 2.4 dB, held by the
+stretch row ppf_droop of the project's configuration, and the three other
+poles (input, balun output, core output) must each lie above 8 GHz at ss_hot,
+which costs 0.6 dB together. Those poles belong to blocks that are not built
+yet, so the case stays open under vecmul:spec:rf_bandwidth on
+``signoff/pending``.

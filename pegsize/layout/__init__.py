@@ -57,5 +57,6 @@ def main(argv=None):
             continue
         print(f"{cell_name}: {gds_path} in {seconds:.1f} s, Magic full-rule DRC count {drc_count}")
         if args.clean and drc_count:
+            print(f"{cell_name}: Magic's full-rule DRC finds {drc_count} errors", file=sys.stderr)
             status = 1
     return status
