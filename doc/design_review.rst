@@ -149,11 +149,15 @@ ss_hot, and with the wiring allowance the filter alone takes more than the
 Two changes were made to the filter. The design request adds a wiring
 allowance of 30 fF to the 70 fF load of each output, and the sizer and the
 ppfq bench both use the sum. The sizer also scales the impedance level of the
-filter, with every pole kept, for the least worst droop, which lowers the
-droop by about 0.3 dB against the level of the thesis guideline. The drawn
-filter's own wiring is fed back to the sizer through the estimate in the
-design request, and ``pegsize parasitics`` fails when the estimate and a fresh
-extraction part by more than 15%.
+filter, with every pole kept, for the least worst droop. Without layout wiring
+this lowered the worst predicted droop from 2.60 to 2.32 dB (a `pegsize size`
+run with node_ff and fringe_ff set to zero), but once the
+drawn filter's own wiring (about 33 to 43 fF to ground on each inner and input
+node) is in the model, the worst corner, ff_cold, gains nothing from it and
+stays at 2.79 dB. The drawn wiring is fed back to the sizer through the
+estimate in the design request, and ``pegsize parasitics`` fails when the
+estimate and a fresh extraction part by more than 15%. A more compact
+floorplan with less wiring is the next step for this row.
 
 The budget is split again as follows. The filter may take 2.4 dB, held by the
 stretch row ppf_droop of the project's configuration, and the three other

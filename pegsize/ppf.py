@@ -92,7 +92,7 @@ def _scaled(design, level):
 
 
 def worst(freqs, design, corners):
-    """Worst phase (deg) and amplitude (dB) error over the band at each corner.
+    """Worst phase error (deg), amplitude imbalance (dB) and droop (dB) at each corner.
 
     design: r (3), c, r_source, c_load, r_parasitic (3), and optionally c_node (4) and
     c_fringe, which stay at every corner; corners: {name: (r scale (3), c scale)}."""
@@ -110,8 +110,8 @@ def worst(freqs, design, corners):
 def place_poles(freqs, design, corners):
     """Move the three resistors so that the worst phase error over every corner is least.
 
-    The capacitors stay equal and at their guideline value, which keeps the filter's
-    impedance level and so its loss as the guideline sets it."""
+    The capacitors stay equal and as they are, which keeps the impedance level that
+    choose_level set."""
     start = np.log(np.asarray(design["r"], dtype=float))
 
     def cost(x):
@@ -123,13 +123,13 @@ def place_poles(freqs, design, corners):
     return dict(design, r=[float(value) for value in np.exp(result.x)]), float(result.fun)
 
 
-
 def choose_level(freqs, design, corners, bounds=(0.2, 2.0)):
     """Scale the impedance level, with every pole kept, for the least worst droop.
 
     The guideline's level sets the least intrinsic loss, but the 100 ohm source and the
-    gate load then take more of the bandwidth budget than a higher level does. Widths
-    and parasitics follow the level as the realised devices will."""
+    gate load can then take more of the bandwidth budget than another level does. The
+    resistors' substrate capacitance follows the level as the realised devices will,
+    and the drawn wiring stays as it is."""
     def cost(logarithm):
         trial = _scaled(design, math.exp(logarithm))
         return max(figures[2] for figures in worst(freqs, trial, corners).values())

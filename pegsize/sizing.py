@@ -75,7 +75,7 @@ def _realise_capacitor(target, fit):
     return side
 
 
-def _corner_values(fits, geometry, width):
+def _corner_values(fits, geometry):
     """Each corner's resistances, parasitics and capacitance for one geometry."""
     values = {}
     for corner, fit in fits.items():
@@ -102,8 +102,7 @@ def size_ppf3(kit, request, build=Path("build"), project=Path(".")):
     width = wanted["resistor_width_um"]
     if round(width, 2) not in netlist.RESISTOR:
         raise SizingError(f"resistor width {width} um is no fixed res_high_po width")
-    names = [corner["name"] for corner in kit_corners(kit, project)]
-    if "tt" not in names:
+    if "tt" not in [corner["name"] for corner in kit_corners(kit, project)]:
         raise SizingError(f"kit {kit.NAME} has no tt corner")
     c_load = (wanted["load_ff"] + wanted["wiring_ff"]) * 1e-15
     drawn = wanted["parasitics"]
@@ -114,11 +113,9 @@ def size_ppf3(kit, request, build=Path("build"), project=Path(".")):
     fits = _fits(kit, width, build, project)
 
     # RC spread of the kit
-    spread = {}
-    for corner, fit in fits.items():
-        product = _resistance(fit, SPREAD_GEOMETRY[0], 1) * _capacitance(fit, SPREAD_GEOMETRY[1])
-        spread[corner] = product
-    spread = {corner: value / spread["tt"] for corner, value in spread.items()}
+    product = {corner: _resistance(fit, SPREAD_GEOMETRY[0], 1) * _capacitance(fit, SPREAD_GEOMETRY[1])
+               for corner, fit in fits.items()}
+    spread = {corner: value / product["tt"] for corner, value in product.items()}
 
     # thesis guideline over the band widened by the spread
     widened = (f_min * min(spread.values()), f_max * max(spread.values()))
@@ -132,7 +129,7 @@ def size_ppf3(kit, request, build=Path("build"), project=Path(".")):
     geometry = {"r": [_realise_resistor(value, tt, wanted) for value in guide["r"]],
                 "c": _realise_capacitor(guide["c"], tt)}
     for round_number in range(PLACEMENT_ROUNDS):
-        values = _corner_values(fits, geometry, width)
+        values = _corner_values(fits, geometry)
         scales = _corner_scales(values)
         design = {"r": values["tt"]["r"], "c": [values["tt"]["c"]] * 3, "r_source": r_source,
                   "c_load": c_load, "r_parasitic": values["tt"]["rpar"], **wiring}
@@ -144,7 +141,7 @@ def size_ppf3(kit, request, build=Path("build"), project=Path(".")):
                     "c": _realise_capacitor(placed["c"][0], tt)}
 
     # prediction from the realised geometry at every corner
-    values = _corner_values(fits, geometry, width)
+    values = _corner_values(fits, geometry)
     predicted = {}
     for corner, value in values.items():
         vi, vq = ppf.response(freqs, value["r"], [value["c"]] * 3, r_source, c_load, value["rpar"],

@@ -57,3 +57,59 @@ take more of the bandwidth budget. The three resistors are then moved for the
 least worst phase error over 0.7 to 2 GHz at every corner, and the result is
 realised as res_high_po of 5.73 um width and square MIM capacitors. The first
 stage is tied, so each input line drives two adjacent nodes.
+
+The sizes below were written by `pegsize size --kit sky130` from
+designs/vecmul.toml on this commit.
+
+| Device | Size | Value at tt |
+|---|---|---|
+| R1, each branch | two res_high_po of 5.73 x 4.20 um in parallel | 155 ohm |
+| R2, each branch | res_high_po of 5.73 x 4.26 um | 314 ohm |
+| R3, each branch | res_high_po of 5.73 x 9.91 um | 634 ohm |
+| C, every stage and branch | cap_mim_m3_1 of 14.22 x 14.22 um | 413 fF |
+| source, each input line | bench resistor | 100 ohm |
+| load, each output | 70 fF of gates and coupling capacitors and 30 fF of wiring | 100 fF |
+
+The RC product that the sizer read from the kit moves from 0.738 (ff_cold) to
+1.342 (ss_hot) of its typical value, so the poles are spread over 0.52 to
+2.68 GHz. The guideline gives k = 2.02 and a least image rejection of 36.8 dB,
+which is 1.66 deg of phase error alone.
+
+The table below compares the prediction of the nodal model with the ppfq bench
+on the extracted layout. Both come from the CI run of `make check` on this
+commit (signoff/vecmul.toml, build/signoff/vecmul/spec/values.csv).
+
+| Corner | Phase error, predicted | Phase error, extracted | Amplitude, extracted | Droop 1 to 2 GHz, extracted |
+|---|---|---|---|---|
+| tt | 1.711 deg | 1.718 deg | 0.0016 dB | 2.59 dB |
+| ss_hot | 1.719 deg | 1.727 deg | 0.0014 dB | 2.74 dB |
+| ss_cold | 1.709 deg | 1.716 deg | 0.0014 dB | 2.68 dB |
+| ff_cold | 1.716 deg | 1.706 deg | 0.0016 dB | 2.80 dB |
+| ff_hot | 1.722 deg | 1.718 deg | 0.0016 dB | 2.71 dB |
+
+The specification allows 2.5 deg and 0.3 dB. The droop is held by the
+project's stretch row ppf_droop at 2.4 dB, which it misses today (see
+doc/design_review.rst, section 3). `pegsize crosscheck` compares ngspice on
+the schematic netlist with the nodal model at 1 GHz, and the residuals were
+0.00001 deg of phase error and 0.00001 dB of gain.
+
+The layout holds one row per stage, with four capacitors around a resistor
+bank that has a dummy resistor at both ends and between branches. Every
+signal track runs between grounded shields, and the wiring of the four
+branches agrees within 0.9 fF on every node.
+
+## 4 Status
+
+The state of every row, cell and fault is kept in signoff/pending, which
+`make check` prints. The table below gives the state of the filter rows.
+
+| Item | State |
+|---|---|
+| drc, lvs, pex of ppf3 | pass |
+| ppf_phase, ppf_amplitude at five corners after extraction | pass |
+| fault ppf_cap_doubled against ppf_phase | caught |
+| fault metal_spacing_cut against drc | open, signoff's faults check cannot see the drc item (a 'tool:' row); its stand-in metal_spacing_cut_magic is caught |
+| SG13G2 configuration | runs in CI; core_current is open until the SG13G2 layout |
+
+doc/design_review.rst holds the findings of the plan reviews and the test or
+run that covers each one.
