@@ -68,33 +68,49 @@ def test_doubled_capacitor_fits_its_cell():
 # ------------------------------------------------------------------------------
 # Resistor banks
 # ------------------------------------------------------------------------------
+def banks(values=VALUES):
+    _, floor = ppf3.draw(devices(values))
+    return floor.banks
+
+
 @pytest.mark.parametrize("stage", [1, 2, 3])
-def test_bank_has_a_dummy_at_both_ends(stage):
+def test_every_row_has_a_dummy_at_both_ends(stage):
     resistors, _ = ppf3.split_devices(devices())
-    order = ppf3.bank_order(resistors, stage)
-    assert order[0] is None and order[-1] is None
-    assert sorted(res.name for res in order if res is not None) == sorted(
-        res.name for res in resistors if res.stage == stage)
+    bank = banks()[stage - 1]
+    for order in bank.rows:
+        assert len(order) == ppf3.SLOTS and order[0] is None and order[-1] is None
+    placed = [res.name for _, _, res in bank.units() if res is not None]
+    assert sorted(placed) == sorted(res.name for res in resistors if res.stage == stage)
 
 
 @pytest.mark.parametrize("stage", [1, 2, 3])
 def test_bank_separates_branches_with_single_dummies(stage):
-    resistors, _ = ppf3.split_devices(devices())
-    order = ppf3.bank_order(resistors, stage)
-    for left, right in zip(order, order[1:]):
-        assert left is not None or right is not None
-        if left is not None and right is not None:
-            assert left.branch == right.branch
+    for order in banks()[stage - 1].rows:
+        for left, right in zip(order, order[1:]):
+            assert (left is None) != (right is None)
 
 
-def test_two_unit_bank_is_common_centroid():
-    resistors, _ = ppf3.split_devices(devices())
-    order = ppf3.bank_order(resistors, 1)
+def test_two_unit_bank_is_folded_on_one_centroid():
+    bank = banks()[0]
+    assert len(bank.rows) == 2
     centres = {}
-    for index, res in enumerate(order):
+    for row, index, res in bank.units():
         if res is not None:
-            centres.setdefault(res.branch, []).append(index)
-    assert {sum(spots) / len(spots) for spots in centres.values()} == {(len(order) - 1) / 2}
+            centres.setdefault(res.branch, []).append((bank.slot_x(row, index), bank.row_y(row)))
+    assert all(len(points) == 2 for points in centres.values())
+    for points in centres.values():
+        assert ppf3.centroid(points) == pytest.approx((0.0, 0.0), abs=1e-9)
+
+
+def test_folded_rows_cross_each_other_over_dummies():
+    bank = banks()[0]
+    for row, index, res in bank.units():
+        if res is None:
+            continue
+        x = bank.slot_x(row, index)
+        other = 1 - row
+        slot = round((x - bank.row_x(other)) / bank.pitch + (ppf3.SLOTS - 1) / 2)
+        assert 0 <= slot < ppf3.SLOTS and bank.rows[other][slot] is None
 
 
 def test_mixed_sizes_in_one_stage_are_refused():
@@ -108,26 +124,34 @@ def test_mixed_sizes_in_one_stage_are_refused():
 # ------------------------------------------------------------------------------
 # Wiring and ports
 # ------------------------------------------------------------------------------
-def test_signal_tracks_of_a_channel_have_equal_length():
-    cell, floor = ppf3.draw(devices())
-    for channel, tracks in enumerate(floor.tracks):
-        spans = set()
-        for name, y in tracks:
-            if name == "VSS":
-                continue
-            spans |= {(rect.x0, rect.x1) for rect in cell.rects
-                      if rect.layer == "metal2" and rect.y0 == magic.snap(y)
-                      and rect.x1 - rect.x0 > 10 * ppf3.VIA}
-        assert len(spans) == 1, f"channel {channel}"
+def test_nets_of_a_channel_have_equal_wire_length():
+    _, floor = ppf3.draw(devices())
+    for channel in floor.channels:
+        below, above, _ = ppf3.channel_connections(floor, channel)
+        lengths = [track.x1 - track.x0
+                   + len(below.get(track.net, [])) * (track.y - channel.bottom)
+                   + len(above.get(track.net, [])) * (channel.top - track.y)
+                   for track in channel.signals]
+        assert max(lengths) - min(lengths) < 1e-6, f"channel {channel.index}"
 
 
 def test_every_signal_track_lies_between_two_shields():
     _, floor = ppf3.draw(devices())
-    for tracks in floor.tracks:
-        names = [name for name, _ in tracks]
+    for channel in floor.channels:
+        names = [track.net for track in channel.tracks]
         assert names[0] == names[-1] == "VSS"
         assert all(names[index - 1] == names[index + 1] == "VSS"
                    for index, name in enumerate(names) if name != "VSS")
+        for track in channel.signals:
+            for shield in channel.shields:
+                assert shield.x0 <= track.x0 and track.x1 <= shield.x1
+
+
+def test_tracks_stay_inside_the_cell():
+    _, floor = ppf3.draw(devices())
+    for channel in floor.channels:
+        for track in channel.tracks:
+            assert 0.0 <= track.x0 and track.x1 <= floor.width + 1e-9
 
 
 def test_ports_on_edges_in_schematic_order():
@@ -148,7 +172,7 @@ def test_tcl_builds_each_generator_cell_once(tmp_path):
     text = path.read_text()
     assert text.count("gencell_makecell") == 4
     assert text.count("port make") == len(netlist.PORTS)
-    assert text.count("getcell") == len(cell.instances) == 12 + 3
+    assert text.count("getcell") == len(cell.instances) == 12 + 4
 
 
 # ------------------------------------------------------------------------------
