@@ -149,19 +149,22 @@ ss_hot, and with the wiring allowance the filter alone takes more than the
 Two changes were made to the filter. The design request adds a wiring
 allowance of 30 fF to the 70 fF load of each output, and the sizer and the
 ppfq bench both use the sum. The sizer also scales the impedance level of the
-filter, with every pole kept, for the least worst droop. Without layout wiring
-this lowered the worst predicted droop from 2.60 to 2.32 dB (a `pegsize size`
-run with node_ff and fringe_ff set to zero), but once the
-drawn filter's own wiring (about 33 to 43 fF to ground on each inner and input
-node) is in the model, the worst corner, ff_cold, gains nothing from it and
-stays at 2.79 dB. The drawn wiring is fed back to the sizer through the
-estimate in the design request, and ``pegsize parasitics`` fails when the
-estimate and a fresh extraction part by more than 15%. A more compact
-floorplan with less wiring is the next step for this row.
+filter, with every pole kept, for the least worst droop, and it places the
+poles for the drawn filter's own wiring, which the design request holds as an
+estimate. ``pegsize parasitics`` fails when that estimate and a fresh
+extraction part by more than 15%. The first floorplan had 33 to 43 fF to ground
+on each input and inner node, and the worst droop after extraction was
+2.80 dB at ff_cold. The present floorplan has 18 to 22 fF, and the worst droop
+is 2.59 dB at ff_cold, against a prediction of 2.58 dB, in the CI run of
+``make check`` on this commit. The level step gives 0.10 dB of that, against
+the guideline's level.
 
 The budget is split again as follows. The filter may take 2.4 dB, held by the
 stretch row ppf_droop of the project's configuration, and the three other
 poles (input, balun output, core output) must each lie above 8 GHz at ss_hot,
-which costs 0.6 dB together. Those poles belong to blocks that are not built
-yet, so the case stays open under vecmul:spec:rf_bandwidth on
-``signoff/pending``.
+which costs 0.6 dB together. The filter misses its row by 0.19 dB today, so
+until it is met the three other poles may take only 0.41 dB and must each lie
+above 10 GHz at ss_hot. A lower source resistance from the balun or a lighter
+filter load are the ways to close the filter's row. Those poles belong to
+blocks that are not built yet, so the case stays open under
+vecmul:spec:rf_bandwidth on ``signoff/pending``.

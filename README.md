@@ -63,10 +63,10 @@ designs/vecmul.toml on this commit.
 
 | Device | Size | Value at tt |
 |---|---|---|
-| R1, each branch | two res_high_po of 5.73 x 4.20 um in parallel | 155 ohm |
-| R2, each branch | res_high_po of 5.73 x 4.26 um | 314 ohm |
-| R3, each branch | res_high_po of 5.73 x 9.91 um | 634 ohm |
-| C, every stage and branch | cap_mim_m3_1 of 14.22 x 14.22 um | 413 fF |
+| R1, each branch | res_high_po of 5.73 x 2.18 um | 196 ohm |
+| R2, each branch | res_high_po of 5.73 x 5.67 um | 394 ohm |
+| R3, each branch | res_high_po of 5.73 x 12.80 um | 798 ohm |
+| C, every stage and branch | cap_mim_m3_1 of 12.66 x 12.66 um | 328 fF |
 | source, each input line | bench resistor | 100 ohm |
 | load, each output | 70 fF of gates and coupling capacitors and 30 fF of wiring | 100 fF |
 
@@ -79,24 +79,29 @@ The table below compares the prediction of the nodal model with the ppfq bench
 on the extracted layout. Both come from the CI run of `make check` on this
 commit (signoff/vecmul.toml, build/signoff/vecmul/spec/values.csv).
 
-| Corner | Phase error, predicted | Phase error, extracted | Amplitude, extracted | Droop 1 to 2 GHz, extracted |
-|---|---|---|---|---|
-| tt | 1.711 deg | 1.718 deg | 0.0016 dB | 2.59 dB |
-| ss_hot | 1.719 deg | 1.727 deg | 0.0014 dB | 2.74 dB |
-| ss_cold | 1.709 deg | 1.716 deg | 0.0014 dB | 2.68 dB |
-| ff_cold | 1.716 deg | 1.706 deg | 0.0016 dB | 2.80 dB |
-| ff_hot | 1.722 deg | 1.718 deg | 0.0016 dB | 2.71 dB |
+| Corner | Phase error, predicted | Phase error, extracted | Amplitude, extracted | Droop 1 to 2 GHz, predicted | Droop, extracted |
+|---|---|---|---|---|---|
+| tt | 1.713 deg | 1.718 deg | 0.0055 dB | 2.38 dB | 2.39 dB |
+| ss_hot | 1.739 deg | 1.741 deg | 0.0051 dB | 2.54 dB | 2.55 dB |
+| ss_cold | 1.660 deg | 1.640 deg | 0.0050 dB | 2.48 dB | 2.48 dB |
+| ff_cold | 1.734 deg | 1.736 deg | 0.0059 dB | 2.58 dB | 2.59 dB |
+| ff_hot | 1.732 deg | 1.741 deg | 0.0060 dB | 2.49 dB | 2.50 dB |
 
 The specification allows 2.5 deg and 0.3 dB. The droop is held by the
 project's stretch row ppf_droop at 2.4 dB, which it misses today (see
 doc/design_review.rst, section 3). `pegsize crosscheck` compares ngspice on
 the schematic netlist with the nodal model at 1 GHz, and the residuals were
-0.00001 deg of phase error and 0.00001 dB of gain.
+0.00002 deg of phase error and 0.00001 dB of amplitude imbalance and of gain.
 
-The layout holds one row per stage, with four capacitors around a resistor
-bank that has a dummy resistor at both ends and between branches. Every
-signal track runs between grounded shields, and the wiring of the four
-branches agrees within 0.9 fF on every node.
+The layout holds one row per stage. Each row has a resistor bank of nine
+slots in its middle, with a dummy resistor at both ends and between branches,
+and two capacitors on each side, placed so that the I and Q capacitors of every
+stage share a centroid. The tracks between the rows are padded to equal length
+for the nets of one channel. The extracted capacitance to VSS is 22.1 fF on
+each input, 18.0 and 21.0 fF on the inner nodes and 9.8 fF on each output, and
+15.1 fF lies beside each MIM. These figures are the wiring estimate of the
+design request, which `pegsize parasitics` compares with a fresh extraction in
+every `make check`.
 
 ## 4 Status
 
