@@ -21,7 +21,7 @@ class CrosscheckError(RuntimeError):
 
 def _figures(vi, vq):
     error = math.degrees(cmath.phase(vq / vi)) - quad.QUADRATURE_DEG
-    return {"phase_err_deg": (error + 180.0) % 360.0 - 180.0,
+    return {"phase_err_deg": quad.wrap_deg(error),
             "amp_imb_db": 20 * math.log10(abs(vi) / abs(vq)),
             "gain_db": 20 * math.log10(abs(vi)),
             "angle_deg": math.degrees(cmath.phase(vi))}
@@ -35,7 +35,7 @@ def compare(spice_figures, model_figures, limits=LIMITS):
             raise CrosscheckError(f"figure {name} missing")
         residual = spice_figures[name] - model_figures[name]
         if name == "angle_deg":
-            residual = (residual + 180.0) % 360.0 - 180.0
+            residual = quad.wrap_deg(residual)
         if not math.isfinite(residual):
             raise CrosscheckError(f"figure {name} is not finite")
         residuals[name] = residual

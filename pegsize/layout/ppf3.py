@@ -517,8 +517,6 @@ def route_channel(floor, channel):
 # ------------------------------------------------------------------------------
 def draw(devices):
     resistors, capacitors = split_devices(devices)
-    for stage in range(1, STAGES + 1):
-        stage_units(resistors, stage)
     grid = cap_grid(capacitors)
     check_straps(capacitors, grid)
     floor = plan(resistors, capacitors)

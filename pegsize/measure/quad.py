@@ -55,11 +55,15 @@ def in_band(freq, i, q):
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
+def wrap_deg(angle):
+    """An angle or angle difference folded into -180 to 180 deg."""
+    return (angle + 180.0) % 360.0 - 180.0
+
+
 def phase_error_deg(freq, i, q):
     """Worst |angle(Q/I) - QUADRATURE_DEG| over the band, wrapped to 180 deg."""
     _, i, q = in_band(freq, i, q)
-    error = np.angle(q / i, deg=True) - QUADRATURE_DEG
-    error = (error + 180.0) % 360.0 - 180.0
+    error = wrap_deg(np.angle(q / i, deg=True) - QUADRATURE_DEG)
     return float(np.max(np.abs(error)))
 
 
