@@ -4,6 +4,8 @@
 PYTHON  ?= python3
 BUILD   ?= build
 KITS    := sky130
+TABLE_KITS := sky130 sg13g2
+JOBS    ?= $(shell nproc)
 DESIGN  := designs/vecmul.toml
 CONFIGS := signoff/vecmul.toml signoff/vecmul_sg13g2.toml
 
@@ -11,23 +13,40 @@ SETUP   := $(BUILD)/.setup
 PARAMS  := $(BUILD)/params/sky130/ppf3.spice
 NETLIST := $(BUILD)/netlist/sky130/ppf3.spice
 GDS     := $(BUILD)/gds/sky130/ppf3.gds
-SIZER   := $(filter-out pegsize/netlist.py,$(wildcard pegsize/*.py pegsize/kits/*.py pegsize/measure/*.py))
+TABLES  := $(foreach kit,$(TABLE_KITS),$(BUILD)/tables/$(kit)/.built)
+CHARTS  := $(foreach kit,$(TABLE_KITS),$(BUILD)/charts/$(kit)_tt.png)
+TABLER  := pegsize/tables.py pegsize/rawfile.py pegsize/spice.py $(wildcard pegsize/kits/*.py)
+SIZER   := $(filter-out pegsize/netlist.py pegsize/charts.py,$(wildcard pegsize/*.py pegsize/kits/*.py pegsize/measure/*.py))
 DRAWER  := pegsize/netlist.py pegsize/params.py $(wildcard pegsize/layout/*.py)
 
-.PHONY: all size netlists layout test crosscheck parasitics signoff pending check clean
+.PHONY: all tables charts bench-tables size netlists layout test crosscheck parasitics signoff \
+        pending check clean
 
-all: size netlists layout
+all: tables charts size netlists layout
 
 # ------------------------------------------------------------------------------
 # Set-up
 # ------------------------------------------------------------------------------
 $(SETUP): pyproject.toml
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
 	@mkdir -p $(@D) && touch $@
 
 # ------------------------------------------------------------------------------
 # Flow
 # ------------------------------------------------------------------------------
+# one ngspice process a corner, the corners of a kit side by side
+tables: $(TABLES)
+$(BUILD)/tables/%/.built: $(SETUP) $(TABLER) signoff/vecmul.limits.toml signoff/vecmul_sg13g2.limits.toml
+	$(PYTHON) -m pegsize tables --kit $* --build $(BUILD) --jobs $(JOBS)
+	@touch $@
+
+charts: $(CHARTS)
+$(BUILD)/charts/%_tt.png: $(BUILD)/tables/%/.built pegsize/charts.py pegsize/lookup.py
+	$(PYTHON) -m pegsize charts --kit $* --build $(BUILD)
+
+bench-tables: $(SETUP)
+	@for kit in $(TABLE_KITS); do $(PYTHON) -m pegsize bench-tables --kit $$kit --build $(BUILD) || exit 1; done
+
 size: $(PARAMS)
 $(PARAMS): $(SETUP) $(DESIGN) $(SIZER) signoff/vecmul.limits.toml
 	$(PYTHON) -m pegsize size --kit sky130 --design $(DESIGN) --build $(BUILD)

@@ -2,10 +2,13 @@
 # cli.py  pegsize command line
 # ------------------------------------------------------------------------------
 import argparse
+import os
 import sys
+import time
 from pathlib import Path
 
-from pegsize import crosscheck, design, kits, netlist, parasitics, params, sizing, spice
+from pegsize import (crosscheck, design, kits, lookup, netlist, parasitics, params, rawfile, sizing,
+                     spice, tables)
 
 
 def _size(arguments):
@@ -54,11 +57,38 @@ def _parasitics(arguments):
           + f", fringe {drawn['fringe_spread_ff']:.2f}")
 
 
+def _tables(arguments):
+    kit = kits.load(arguments.kit)
+    start = time.monotonic()
+    built = tables.build(kit, arguments.corner, Path(arguments.build), arguments.jobs)
+    for path, seconds in built:
+        print(f"wrote {path} in {seconds:.1f} s")
+    print(f"{kit.NAME}: {len(built)} tables in {time.monotonic() - start:.1f} s")
+
+
+def _charts(arguments):
+    from pegsize import charts
+
+    kit = kits.load(arguments.kit)
+    table = lookup.load(kit.NAME, arguments.corner, Path(arguments.build))
+    for path in charts.draw(table, Path(arguments.build) / "charts"):
+        print(f"wrote {path}")
+
+
+def _bench_tables(arguments):
+    kit = kits.load(arguments.kit)
+    corner = next(corner for corner in kits.corners(kit) if corner["name"] == "tt")
+    one, many, runs = tables.benchmark(kit, corner, Path(arguments.build))
+    print(f"{kit.NAME} at tt: one process {one:.1f} s, {runs} processes {many:.1f} s, "
+          f"ratio {many / one:.2f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="pegsize")
     commands = parser.add_subparsers(dest="command", required=True)
     for name, action in (("size", _size), ("netlists", _netlists), ("crosscheck", _crosscheck),
-                         ("parasitics", _parasitics)):
+                         ("parasitics", _parasitics), ("tables", _tables), ("charts", _charts),
+                         ("bench-tables", _bench_tables)):
         command = commands.add_parser(name)
         command.add_argument("--kit", required=True)
         command.add_argument("--build", default="build")
@@ -67,11 +97,19 @@ def main(argv=None):
             command.add_argument("--design", default="designs/vecmul.toml")
         if name == "parasitics":
             command.add_argument("--extracted", default="build/extracted/ppf3.spice")
+        if name == "tables":
+            command.add_argument("--corner", action="append",
+                                 help="corner to sweep (default: every corner of the kit)")
+            command.add_argument("--jobs", type=int, default=os.cpu_count(),
+                                 help="corners swept at once (default: every core)")
+        if name == "charts":
+            command.add_argument("--corner", default="tt")
     arguments = parser.parse_args(argv)
     try:
         arguments.action(arguments)
     except (kits.KitError, design.DesignError, sizing.SizingError, params.ParamError,
-            crosscheck.CrosscheckError, spice.SpiceError, parasitics.ParasiticError) as error:
+            crosscheck.CrosscheckError, spice.SpiceError, parasitics.ParasiticError,
+            tables.TableError, rawfile.RawError, lookup.LookupTableError) as error:
         print(f"pegsize: {error}", file=sys.stderr)
         return 2
     return 0

@@ -13,6 +13,19 @@ PFET = "sg13_lv_pmos"
 RESISTOR = "rppd"
 CAPACITOR = "cap_cmim"
 
+# ------------------------------------------------------------------------------
+# Transistor tables
+# ------------------------------------------------------------------------------
+TABLE_WIDTH   = 5.0
+TABLE_LENGTHS = (0.13, 0.15, 0.18, 0.22, 0.26, 0.3, 0.35, 0.4, 0.5, 0.6, 0.7, 0.85, 1.0, 1.25, 1.5, 2.0)
+TABLE_VSB     = (0.0, 0.15, 0.3, 0.45, 0.6)
+TABLE_STEP    = 0.025
+
+# PSP reports the intrinsic charges apart from the overlaps (cgsol, cgdol) and
+# the drain junction (cjd); its series resistances sit inside the model.
+OPERATING_POINT = ("ids", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "cgsol", "cgdol",
+                   "cjd", "vth", "vdss", "vgs", "vds")
+
 _CORNER = {"bcs": "bcs", "wcs": "wcs", None: "typ"}
 
 
@@ -28,6 +41,25 @@ def header(corner):
             f".lib {models / 'cornerRES.lib'} res_{_CORNER[res]}",
             f".lib {models / 'cornerCAP.lib'} cap_{_CORNER[cap]}",
             f".temp {corner['temp']}"]
+
+
+def mosfet(name, drain, gate, source, bulk, device, width, length):
+    """A transistor of one finger; the kit's subcircuit works out its diffusion."""
+    return (f"{name} {drain} {gate} {source} {bulk} {device} "
+            f"w={width:.6g}u l={length:.6g}u ng=1")
+
+
+def probe(name, device):
+    return f"@n.{name.lower()}.n{device}"
+
+
+def terminal(op):
+    return {"id": op["ids"], "gm": op["gm"], "gds": op["gds"], "gmb": op["gmb"],
+            "cgg": op["cgg"] + op["cgsol"] + op["cgdol"],
+            "cgs": op["cgs"] + op["cgsol"],
+            "cgd": op["cgd"] + op["cgdol"],
+            "cdd": op["cdd"] + op["cgdol"] + op["cjd"],
+            "vth": op["vth"], "vdsat": op["vdss"], "vgs": op["vgs"], "vds": op["vds"]}
 
 
 def spiceinit():

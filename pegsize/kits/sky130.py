@@ -14,6 +14,24 @@ RESISTOR = "sky130_fd_pr__res_high_po"
 RESISTOR_WIDTHS = (1.41, 2.85, 5.73)
 CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
 
+# ------------------------------------------------------------------------------
+# Transistor tables
+# ------------------------------------------------------------------------------
+# The continuous models are still binned in L at 0.18, 0.25, 0.5, 1 and 2 um,
+# and the slope of gds against L jumps at each bin edge, so every edge is a
+# grid line with a second one close above it.
+TABLE_WIDTH   = 5.0
+TABLE_LENGTHS = (0.15, 0.16, 0.18, 0.2, 0.22, 0.25, 0.27, 0.3, 0.35, 0.4, 0.5, 0.55, 0.6, 0.7, 0.85,
+                 1.0, 1.1, 1.25, 1.5, 2.0)
+TABLE_VSB     = (0.0, 0.2, 0.4, 0.6, 0.8)
+TABLE_STEP    = 0.025
+
+# BSIM4 reports its intrinsic charges, so the overlaps and the drain junction
+# are added here. Its gm, gds and gmbs are those of the inner nodes, behind the
+# source and drain resistances of nrs and nrd.
+OPERATING_POINT = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdd", "cgso", "cgdo",
+                   "cgbo", "capbd", "vth", "vdsat", "vgs", "vds")
+
 _RESCAP = {"high": "high", "low": "low", None: "typical"}
 _PARAMETERS = {"high": "high", "low": "low", None: "nom"}
 
@@ -48,6 +66,29 @@ def resistor(name, node_a, node_b, width, length):
 
 def capacitor(name, top, bottom, width, length):
     return f"{name} {top} {bottom} {CAPACITOR} w={width:.6g} l={length:.6g}"
+
+
+def mosfet(name, drain, gate, source, bulk, device, width, length):
+    """A transistor of one finger, with the diffusion areas of the kit's schematic symbols."""
+    diffusion = width * 0.29
+    perimeter = 2 * (width + 0.29)
+    return (f"{name} {drain} {gate} {source} {bulk} {device} w={width:.6g} l={length:.6g} "
+            f"ad={diffusion:.6g} as={diffusion:.6g} pd={perimeter:.6g} ps={perimeter:.6g}")
+
+
+def probe(name, device):
+    """Prefix of the operating-point vectors of the model inside instance `name`."""
+    return f"@m.{name.lower()}.m{device}"
+
+
+def terminal(op):
+    """Drain current, intrinsic conductances and terminal capacitances from the op vectors."""
+    return {"id": op["id"], "gm": op["gm"], "gds": op["gds"], "gmb": op["gmbs"],
+            "cgg": op["cgg"] + op["cgso"] + op["cgdo"] + op["cgbo"],
+            "cgs": op["cgso"] - op["cgs"],
+            "cgd": op["cgdo"] - op["cgd"],
+            "cdd": op["cdd"] + op["cgdo"] + op["capbd"],
+            "vth": op["vth"], "vdsat": op["vdsat"], "vgs": op["vgs"], "vds": op["vds"]}
 
 
 def spiceinit():

@@ -1,0 +1,179 @@
+# ------------------------------------------------------------------------------
+# lookup.py  interpolation in the gm/ID tables
+# ------------------------------------------------------------------------------
+import json
+import zipfile
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import interp1d
+
+from pegsize.tables import AXES, DEVICES, QUANTITIES, SCALED
+
+# Quantities that grow exponentially with VGS and VSB in weak inversion are
+# blended geometrically along those axes wherever both neighbours are positive.
+# Along L every quantity is blended geometrically with weights in log L, which
+# is exact for the power laws of L (ID as 1/L, ft as 1/L^2, cgg as L).
+GEOMETRIC = ("id", "gm", "gds", "gmb", "gm_gds", "ft")
+EDGE = 1e-9
+
+
+class LookupTableError(ValueError):
+    pass
+
+
+def path(kit, corner, build=Path("build")):
+    return Path(build) / "tables" / kit / f"{corner}.npz"
+
+
+def load(kit, corner, build=Path("build")):
+    return Table(path(kit, corner, build))
+
+
+def _blend(low, high, weight, geometric):
+    linear = (1 - weight) * low + weight * high
+    if not geometric or weight == 0 or weight == 1:
+        return linear
+    positive = (low > 0) & (high > 0)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        product = np.exp((1 - weight) * np.log(np.where(positive, low, 1.0))
+                         + weight * np.log(np.where(positive, high, 1.0)))
+    return np.where(positive, product, linear)
+
+
+class Table:
+    """One kit and corner. Widths are in um, and the scaled quantities per um."""
+
+    def __init__(self, source):
+        self.source = Path(source)
+        if not self.source.is_file():
+            raise LookupTableError(f"no table at {self.source}; make tables builds it")
+        try:
+            with np.load(self.source, allow_pickle=False) as stored:
+                arrays = {name: stored[name] for name in stored.files}
+        except (OSError, ValueError, EOFError, zipfile.BadZipFile) as error:
+            raise LookupTableError(f"{self.source} is garbled: {error}") from error
+
+        missing = [name for name in AXES + ("meta",) if name not in arrays]
+        missing += [f"{device}.{name}" for device in DEVICES for name in QUANTITIES
+                    if f"{device}.{name}" not in arrays]
+        if missing:
+            raise LookupTableError(f"{self.source} is garbled: it lacks {', '.join(missing)}")
+        try:
+            self.meta = json.loads(str(arrays["meta"]))
+        except json.JSONDecodeError as error:
+            raise LookupTableError(f"{self.source} is garbled: unreadable meta") from error
+
+        self.axes = {name: np.asarray(arrays[name], float) for name in AXES}
+        for name, axis in self.axes.items():
+            if axis.ndim != 1 or axis.size < 2 or np.any(np.diff(axis) <= 0) or not np.all(np.isfinite(axis)):
+                raise LookupTableError(f"{self.source} is garbled: axis {name} does not rise strictly")
+        shape = tuple(self.axes[name].size for name in AXES)
+        self.data = {}
+        for device in DEVICES:
+            for name in QUANTITIES:
+                values = np.asarray(arrays[f"{device}.{name}"], float)
+                if values.shape != shape:
+                    raise LookupTableError(f"{self.source} is garbled: {device}.{name} has shape "
+                                      f"{values.shape}, not {shape}")
+                if not np.all(np.isfinite(values)):
+                    raise LookupTableError(f"{self.source} is garbled: {device}.{name} is not finite")
+                self.data[device, name] = values
+        self.kit = self.meta.get("kit")
+        self.corner = self.meta.get("corner", {}).get("name")
+
+    # --------------------------------------------------------------------------
+    # Interpolation
+    # --------------------------------------------------------------------------
+    def _place(self, axis, value):
+        grid = self.axes[axis]
+        value = float(value)
+        if not grid[0] - EDGE <= value <= grid[-1] + EDGE:
+            raise LookupTableError(f"{axis} = {value:g} is outside the table ({grid[0]:g} to {grid[-1]:g}) "
+                                   f"of {self.kit} at {self.corner}")
+        index = int(np.clip(np.searchsorted(grid, value) - 1, 0, grid.size - 2))
+        low, high = grid[index], grid[index + 1]
+        if axis == "l":
+            value, low, high = np.log(max(value, low)), np.log(low), np.log(high)
+        weight = float(np.clip((value - low) / (high - low), 0, 1))
+        return index, weight
+
+    def _check(self, device, quantity):
+        if device not in DEVICES:
+            raise LookupTableError(f"unknown device {device!r}; the tables hold {', '.join(DEVICES)}")
+        if quantity not in QUANTITIES:
+            raise LookupTableError(f"unknown quantity {quantity!r}")
+
+    def curve(self, device, quantity, l, vds, vsb=0.0):
+        """The quantity over the VGS axis at one L, VDS and VSB."""
+        self._check(device, quantity)
+        values = self.data[device, quantity]
+        geometric = quantity in GEOMETRIC
+        (il, wl), (ib, wb), (iv, wv) = (self._place("l", l), self._place("vsb", vsb),
+                                        self._place("vds", vds))
+        lengths = []
+        for dl in (0, 1):
+            drain = 0
+            for dv, fv in ((0, 1 - wv), (1, wv)):
+                if fv:
+                    drain = drain + fv * _blend(values[il + dl, ib, iv + dv],
+                                                values[il + dl, ib + 1, iv + dv], wb, geometric)
+            lengths.append(drain)
+        return _blend(lengths[0], lengths[1], wl, True)
+
+    def at(self, device, quantity, l, vgs, vds, vsb=0.0):
+        """One quantity at a bias point (per um for the scaled ones)."""
+        curve = self.curve(device, quantity, l, vds, vsb)
+        index, weight = self._place("vgs", vgs)
+        return float(_blend(curve[index], curve[index + 1], weight, quantity in GEOMETRIC))
+
+    # --------------------------------------------------------------------------
+    # gm/ID questions
+    # --------------------------------------------------------------------------
+    def vgs(self, device, gm_id, l, vds, vsb=0.0):
+        """VGS at which the device falls through `gm_id`, searched from the top of the
+        axis down, so that a hump of gm/ID far below threshold is passed over."""
+        curve = self.curve(device, "gm_id", l, vds, vsb)
+        vgs = self.axes["vgs"]
+        above = np.nonzero(curve >= gm_id)[0]
+        if above.size == 0 or curve[-1] > gm_id:
+            raise LookupTableError(f"gm/ID = {gm_id:g} is outside the table ({curve[-1]:.3g} to "
+                                   f"{curve.max():.3g}) of {device} at L {l:g} um, VDS {vds:g} V, "
+                                   f"VSB {vsb:g} V, {self.kit} at {self.corner}")
+        top = int(above[-1])
+        if top == vgs.size - 1:
+            return float(vgs[top])
+        return float(interp1d(curve[top:top + 2][::-1], vgs[top:top + 2][::-1])(gm_id))
+
+    def at_gm_id(self, device, quantity, gm_id, l, vds, vsb=0.0):
+        return self.at(device, quantity, l, self.vgs(device, gm_id, l, vds, vsb), vds, vsb)
+
+    def id_w(self, device, gm_id, l, vds, vsb=0.0):
+        return self.at_gm_id(device, "id", gm_id, l, vds, vsb)
+
+    def ft(self, device, gm_id, l, vds, vsb=0.0):
+        return self.at_gm_id(device, "ft", gm_id, l, vds, vsb)
+
+    def gm_gds(self, device, gm_id, l, vds, vsb=0.0):
+        return self.at_gm_id(device, "gm_gds", gm_id, l, vds, vsb)
+
+    def width_for_id(self, device, current, gm_id, l, vds, vsb=0.0):
+        """Width in um that carries `current` at `gm_id`."""
+        if not current > 0:
+            raise LookupTableError(f"drain current must be positive, not {current:g}")
+        return current / self.id_w(device, gm_id, l, vds, vsb)
+
+    def width_for_gm(self, device, gm, gm_id, l, vds, vsb=0.0):
+        """Width in um that gives transconductance `gm` at `gm_id`."""
+        if not gm > 0:
+            raise LookupTableError(f"transconductance must be positive, not {gm:g}")
+        return gm / (gm_id * self.id_w(device, gm_id, l, vds, vsb))
+
+    def small_signal(self, device, w, l, vgs, vds, vsb=0.0):
+        """Every quantity of a device of width `w` um at a bias point."""
+        if not w > 0:
+            raise LookupTableError(f"width must be positive, not {w:g}")
+        values = {name: self.at(device, name, l, vgs, vds, vsb) for name in QUANTITIES}
+        for name in SCALED:
+            values[name] *= w
+        return values

@@ -12,7 +12,7 @@ The two commands below do all the set-up, including the Python packages.
 
 | Command | What it does |
 |---|---|
-| `make` | sizes every cell that exists, writes its netlist and its layout into build/ |
+| `make` | builds the transistor tables and charts of both kits, sizes every cell that exists, writes its netlist and its layout into build/ |
 | `make check` | runs every test, the ngspice cross-check, `signoff run` on both configurations, and prints signoff/pending |
 
 The tools below must be on the machine. `signoff` is the sign-off command of the
@@ -24,7 +24,7 @@ SIGNOFF OPEN means that every failed item is on signoff/pending.
 | signoff | DRC, LVS, extraction, the specification rows over corners, the planted faults |
 | ngspice | kit values of resistors and capacitors, the cross-check, every bench |
 | Magic, netgen, KLayout | layout generation in batch, and the checks that signoff runs |
-| Python 3.11 with numpy, scipy and pytest | pegsize itself and its tests |
+| Python 3.11 with numpy, scipy, matplotlib and pytest | pegsize itself, its charts and its tests |
 | $PDK_ROOT with sky130A and ihp-sg13g2 | models and device generators |
 
 ## 2 Flow
@@ -34,6 +34,8 @@ be rerun alone.
 
 | Stage | Command | Output |
 |---|---|---|
+| tables | `python3 -m pegsize tables --kit sky130` | build/tables/sky130/CORNER.npz, one for each corner |
+| charts | `python3 -m pegsize charts --kit sky130` | build/charts/sky130_tt.png |
 | size | `pegsize size --kit sky130` | build/params/sky130/ppf3.spice (.param lines), build/sizing/sky130.json |
 | netlists | `pegsize netlists --kit sky130` | build/netlist/sky130/ppf3.spice |
 | layout | `python3 -m pegsize.layout --kit sky130` | build/mag/sky130, build/gds/sky130/ppf3.gds |
@@ -45,7 +47,94 @@ the source resistance and load of the filter. The specification is locked in
 signoff/vecmul.limits.toml and signoff/vecmul_sg13g2.limits.toml, and
 signoff/pending lists every row, cell and fault that is not met or not built.
 
-## 3 ppf3
+## 3 Transistor tables
+
+The sizer reads its transistors from gm/ID tables, one for each kit and corner
+of the locked limits files. `python3 -m pegsize tables --kit K` writes them,
+with one ngspice process for each corner that loads the models once and runs
+every sweep from its control script on one thread. The corners of a kit run
+side by side, one worker each, up to `--jobs` (every core by default).
+
+Every length of a kit is a device of its own in one deck. The n devices have
+their sources at ground, and the p devices see the same voltages negated
+through controlled sources, so a nested DC sweep of VGS inside VDS serves both,
+and it is repeated for each VSB. The grid is given below. Every device is one
+finger of 5 um, with the diffusion of the kit's schematic symbols (SKY130) or
+of the kit's own subcircuit (SG13G2), and fingers of other widths follow the
+per-um values only as far as the models scale with width. On SKY130 each bin edge of the models
+(0.18, 0.25, 0.5, 1 and 2 um) is a grid line with another close above it,
+because the slope of gds against L changes there.
+
+| Axis | SKY130 | SG13G2 |
+|---|---|---|
+| L | 20 lengths from 0.15 to 2 um | 16 lengths from 0.13 to 2 um |
+| VGS | 0 to 1.8 V in 25 mV | 0 to 1.2 V in 25 mV |
+| VDS | 25 mV to 1.8 V in 25 mV | 25 mV to 1.2 V in 25 mV |
+| VSB | 0, 0.2, 0.4, 0.6, 0.8 V | 0, 0.15, 0.3, 0.45, 0.6 V |
+
+Voltages and currents of the p device are kept as magnitudes. Each table holds
+the quantities below per um of width, from the operating-point values that the
+models report.
+
+| Quantity | Taken as |
+|---|---|
+| id | channel current (junction leakage is not included) |
+| gm, gds, gmb | referred to the terminals: the model's values divided by 1 + (gm + gds + gmb) Rs + gds Rd |
+| cgg | input capacitance at the gate with the other terminals held, overlaps included, corrected for Rs and Rd |
+| cgs, cgd | intrinsic and overlap capacitance |
+| cdd | intrinsic, overlap and drain junction capacitance |
+| vth, vdsat | as reported by the model |
+| gm_id, gm_gds, ft | gm/id, gm/gds and gm/(2 pi cgg) |
+
+BSIM4 on SKY130 places the resistance of nrs and nrd between the terminals and
+its inner nodes. Rs and Rd are read from the inner voltages at the point of
+most current, and the table refers gm, gds, gmb and cgg to the terminals. PSP on
+SG13G2 keeps its series resistance inside the model, so Rs and Rd come out as
+zero there.
+
+pegsize.lookup answers the usual questions: ID/W, ft, gm/gds and VGS at a
+given gm/ID and L, the width for a given current or gm, and the small-signal
+values of a device of given size and bias. Exponential quantities are blended
+geometrically along VGS and VSB, and every quantity geometrically in log L,
+which follows the 1/L laws between grid lengths. A point outside the table is
+an error. Where gm/ID has a second hump below threshold (the SKY130 p device
+near 15 to 17 per volt), VGS is taken at the crossing nearest strong inversion.
+
+The tables are checked in tests/test_tables.py against a second simulation, an
+operating point and 1 MHz Y parameters of one device in a deck of its own. At
+the grid point L = 0.15 um (0.13 um on SG13G2), VGS = 0.9 V, VDS = 0.6 V, with
+VSB at 0 and at 0.4 V (0.3 V), id, gm, gds and gmb must agree within 1% and cgg
+and ft within 2%. At twelve points between grid lines, drawn with fixed seeds,
+id, gm and ft must agree within 2% and gds within 5%. The peak of gm/ID is
+checked against 1/(n UT) with n between 1 and 1.7.
+
+Below threshold the drain terminal also carries junction leakage and the
+simulator's GMIN, which the table leaves out. A second simulation of the SKY130
+n device at VGS = 0 and L = 0.15 um found a third more drain current than the
+table, so the table is not meant for leakage. On SG13G2 the n device's cdd reads
+up to 4% under the terminal value at short L and high VDS.
+
+The values below were read from the tt tables that `make` built at this
+commit, at L = 0.15 um (0.13 um on SG13G2), VGS = 0.9 V, VDS = 0.6 V and VSB = 0.
+
+| Kit, device | gm/ID | ID/W | ft | gm/gds | VTH |
+|---|---|---|---|---|---|
+| SKY130, nfet_01v8 | 7.86 /V | 40.4 uA/um | 39.9 GHz | 15.2 | 0.708 V |
+| SKY130, pfet_01v8 | 8.97 /V | 6.5 uA/um | 8.7 GHz | 8.2 | 0.731 V |
+| SG13G2, sg13_lv_nmos | 4.02 /V | 172.0 uA/um | 61.6 GHz | 13.4 | 0.434 V |
+| SG13G2, sg13_lv_pmos | 3.72 /V | 74.9 uA/um | 29.6 GHz | 8.3 | 0.414 V |
+
+`python3 -m pegsize charts --kit K` draws ft, gm/gds and ID/W against gm/ID at
+tt, for five lengths at VDS = VDD/2, into
+[build/charts/sky130_tt.png](build/charts/sky130_tt.png) and
+[build/charts/sg13g2_tt.png](build/charts/sg13g2_tt.png). `make bench-tables`
+times the one-process sweep at tt against the same grid run as one ngspice
+process for each device and length, one after the other on one core, and
+prints the ratio. In the run at this commit the one process took 21.7 s on
+SKY130 and 14.1 s on SG13G2, and the 40 and 32 processes took 1.87 and 1.80
+times as long.
+
+## 4 ppf3
 
 The filter is sized in four steps. The thesis guideline (High Linearity
 Broadband RF Vector Multiplier for Analog/RF Pre-distortion, Section 3.1.2)
@@ -103,13 +192,14 @@ each input, 18.0 and 21.0 fF on the inner nodes and 9.8 fF on each output, and
 design request, which `pegsize parasitics` compares with a fresh extraction in
 every `make check`.
 
-## 4 Status
+## 5 Status
 
 The state of every row, cell and fault is kept in signoff/pending, which
 `make check` prints. The table below gives the state of the filter rows.
 
 | Item | State |
 |---|---|
+| gm/ID tables of both kits at every corner | built in every `make check` |
 | drc, lvs, pex of ppf3 | pass |
 | ppf_phase, ppf_amplitude at five corners after extraction | pass |
 | fault ppf_cap_doubled against ppf_phase | caught |
