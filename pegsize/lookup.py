@@ -14,8 +14,12 @@ from pegsize.tables import AXES, DEVICES, QUANTITIES, SCALED
 # blended geometrically along those axes wherever both neighbours are positive.
 # Along L every quantity is blended geometrically with weights in log L, which
 # is exact for the power laws of L (ID as 1/L, ft as 1/L^2, cgg as L).
-GEOMETRIC = ("id", "gm", "gds", "gmb", "gm_gds", "ft")
+GEOMETRIC = ("id", "gm", "gds", "gmb")
 EDGE = 1e-9
+
+# Ratios are formed after the blend, so that gm/ID, ID/W and gm agree off grid
+RATIOS = {"gm_id": ("gm", "id", 1.0), "gm_gds": ("gm", "gds", 1.0),
+          "ft": ("gm", "cgg", 2 * np.pi)}
 
 
 class LookupTableError(ValueError):
@@ -27,7 +31,11 @@ def path(kit, corner, build=Path("build")):
 
 
 def load(kit, corner, build=Path("build")):
-    return Table(path(kit, corner, build))
+    table = Table(path(kit, corner, build))
+    if (table.kit, table.corner) != (kit, corner):
+        raise LookupTableError(f"{table.source} holds {table.kit} at {table.corner}, "
+                               f"not {kit} at {corner}")
+    return table
 
 
 def _blend(low, high, weight, geometric):
@@ -107,6 +115,9 @@ class Table:
     def curve(self, device, quantity, l, vds, vsb=0.0):
         """The quantity over the VGS axis at one L, VDS and VSB."""
         self._check(device, quantity)
+        if quantity in RATIOS:
+            top, bottom, scale = RATIOS[quantity]
+            return self.curve(device, top, l, vds, vsb) / (scale * self.curve(device, bottom, l, vds, vsb))
         values = self.data[device, quantity]
         geometric = quantity in GEOMETRIC
         (il, wl), (ib, wb), (iv, wv) = (self._place("l", l), self._place("vsb", vsb),
@@ -123,6 +134,11 @@ class Table:
 
     def at(self, device, quantity, l, vgs, vds, vsb=0.0):
         """One quantity at a bias point (per um for the scaled ones)."""
+        if quantity in RATIOS:
+            self._check(device, quantity)
+            top, bottom, scale = RATIOS[quantity]
+            return (self.at(device, top, l, vgs, vds, vsb)
+                    / (scale * self.at(device, bottom, l, vgs, vds, vsb)))
         curve = self.curve(device, quantity, l, vds, vsb)
         index, weight = self._place("vgs", vgs)
         return float(_blend(curve[index], curve[index + 1], weight, quantity in GEOMETRIC))
@@ -158,7 +174,8 @@ class Table:
         return self.at_gm_id(device, "gm_gds", gm_id, l, vds, vsb)
 
     def width_for_id(self, device, current, gm_id, l, vds, vsb=0.0):
-        """Width in um that carries `current` at `gm_id`."""
+        """Total width in um that carries `current` at `gm_id`, to be drawn in
+        fingers of the table's own width (meta width_um)."""
         if not current > 0:
             raise LookupTableError(f"drain current must be positive, not {current:g}")
         return current / self.id_w(device, gm_id, l, vds, vsb)

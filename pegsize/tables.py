@@ -107,7 +107,14 @@ def _series_resistance(op, vgs, vds):
     for name, value in (("source", source), ("drain", drain)):
         if value < -1e-3 or not math.isfinite(value):
             raise TableError(f"{name} resistance of {value:.4g} ohm from the inner node voltages")
-    return max(source, 0.0), max(drain, 0.0)
+
+    # a model that reported signed inner voltages would show up here as a
+    # resistance that takes most of the drive
+    source, drain = max(source, 0.0), max(drain, 0.0)
+    if (op["gm"][peak] + op["gds"][peak] + op["gmb"][peak]) * source + op["gds"][peak] * drain > 1:
+        raise TableError(f"series resistances of {source:.4g} and {drain:.4g} ohm would take "
+                         "more than half of the drive")
+    return source, drain
 
 
 def convert(kit, sweeps, axes, devices=DEVICES, lengths=None):
@@ -175,7 +182,7 @@ def convert(kit, sweeps, axes, devices=DEVICES, lengths=None):
 
 
 def save(path, kit, corner, axes, tables):
-    """Write the table through a temporary file, so a failed run leaves no table."""
+    """Write the table through a temporary file, so no table is ever half written."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     arrays = {name: axes[name] for name in AXES}
@@ -199,6 +206,8 @@ def build_corner(kit, corner, build=Path("build"), lengths=None):
     axes = grid(kit, corner, lengths)
     folder = Path(build) / "runs" / "tables" / kit.NAME / corner["name"]
     target = Path(build) / "tables" / kit.NAME / f"{corner['name']}.npz"
+
+    # an older table must not outlive a failed run
     target.unlink(missing_ok=True)
     start = time.monotonic()
     spice.run(deck(kit, corner, axes), folder, kit, "tables")

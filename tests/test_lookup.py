@@ -11,20 +11,18 @@ from pegsize import cli, kits, lookup, tables
 CORNER = {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 27}
 SLOPE = 0.04
 
-# tables are stored in single precision
-
-
 
 def synthetic(path, gm_id=None, **override):
-    """A table whose current grows as exp(VGS / 40 mV) and scales with 1/L, VDS and 1 + VSB."""
+    """A table whose current grows as exp(VGS / 40 mV) and scales with 1/L, VDS and 1 + VSB.
+    Its gm/ID is 25 per volt unless given, and gm follows from it."""
     axes = {"l": np.array([0.15, 0.3]), "vsb": np.array([0.0, 0.4]),
             "vds": np.array([0.6, 1.2]), "vgs": np.arange(0, 1.8001, 0.025)}
     l, vsb, vds, vgs = np.meshgrid(*(axes[name] for name in tables.AXES), indexing="ij")
     current = 1e-12 * np.exp(vgs / SLOPE) / l * vds * (1 + vsb)
     table = {name: np.full(l.shape, 1e-15) for name in tables.QUANTITIES}
     table["id"] = current
-    table["gm"] = current / SLOPE
     table["gm_id"] = np.full(l.shape, 1 / SLOPE) if gm_id is None else np.broadcast_to(gm_id, l.shape)
+    table["gm"] = table["gm_id"] * current
     table["cgg"] = 1e-15 * (1 + vgs)
     table.update(override)
     axes.update({name: value for name, value in override.items() if name in axes})
@@ -51,6 +49,21 @@ def test_other_axes_between_grid_points(tmp_path):
     assert table.at("nfet", "id", 0.2, 0.5, 0.6) == pytest.approx(base / 0.2 * 0.6, rel=1e-6)
     assert table.at("nfet", "id", 0.15, 0.5, 0.6, 0.2) == pytest.approx(
         base / 0.15 * 0.6 * np.sqrt(1.4), rel=1e-6)
+
+
+def test_ratios_agree_with_their_parts_off_grid(tmp_path):
+    """gm/ID, gm/gds and ft are formed from the blended gm, ID, gds and cgg."""
+    table = synthetic(tmp_path / "t.npz", gds=np.full((2, 2, 2, 73), 1e-6))
+    values = table.small_signal("nfet", 3.0, 0.2, 0.4125, 0.7, 0.1)
+    assert values["gm_id"] == pytest.approx(values["gm"] / values["id"], rel=1e-12)
+    assert values["gm_gds"] == pytest.approx(values["gm"] / values["gds"], rel=1e-12)
+    assert values["ft"] == pytest.approx(values["gm"] / (2 * np.pi * values["cgg"]), rel=1e-12)
+
+
+def test_table_of_another_corner_fails(tmp_path):
+    synthetic(lookup.path("sky130", "ss_hot", tmp_path))
+    with pytest.raises(lookup.LookupTableError, match="holds sky130 at tt"):
+        lookup.load("sky130", "ss_hot", tmp_path)
 
 
 def test_small_signal_scales_with_width(tmp_path):

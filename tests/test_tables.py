@@ -62,23 +62,68 @@ def test_table_point_matches_second_simulation(tt_tables, tmp_path, kit_name, de
         assert found[name] == pytest.approx(wanted[name], rel=tolerance), name
 
 
-@pytest.mark.parametrize("kit_name", KITS)
-def test_points_between_the_grid_match_second_simulation(tt_tables, tmp_path, kit_name):
-    """Six points off every grid line, above threshold, drawn with a fixed seed."""
+# Listed miss: the table keeps the channel's gds, and at VDS = 1.8 V the
+# substrate current of impact ionisation adds 0.5% to the drain terminal's.
+IMPACT_IONISATION = pytest.mark.xfail(strict=True, reason="channel gds leaves out d(isub)/dVD")
+FULL_DRIVE = [pytest.param(kit_name, device, name,
+                           marks=IMPACT_IONISATION if (kit_name, device, name) == ("sky130", "nfet", "gds") else ())
+              for kit_name in KITS for device in DEVICES
+              for name in ("id", "gm", "gds", "gmb", "cgg", "ft")]
+
+
+@pytest.fixture(scope="module")
+def full_drive(tmp_path_factory):
+    """Second simulations at VGS = VDS = VDD and the shortest length, one per device."""
+    folder = tmp_path_factory.mktemp("full_drive")
+    found = {}
+    for kit_name in KITS:
+        kit = kits.load(kit_name)
+        for device in DEVICES:
+            found[kit_name, device] = second_simulation(kit, device, kit.TABLE_LENGTHS[0], kit.VDD,
+                                                        kit.VDD, 0.0, folder / f"{kit_name}_{device}")
+    return found
+
+
+@pytest.mark.parametrize("kit_name, device, name", FULL_DRIVE)
+def test_full_drive_matches_second_simulation(tt_tables, full_drive, kit_name, device, name):
+    """At VGS = VDS = VDD the series resistances of SKY130 take 2 to 4% off gm and cgg,
+    so this point holds the terminal correction to a tighter bar."""
     kit = kits.load(kit_name)
-    table = tt_tables[kit_name]
+    found = tt_tables[kit_name].at(device, name, kit.TABLE_LENGTHS[0], kit.VDD, kit.VDD)
+    if name in tables.SCALED:
+        found *= kit.TABLE_WIDTH
+    assert found == pytest.approx(full_drive[kit_name, device][name], rel=0.005)
+
+
+def between_grid_points(kit_name):
+    """Six points per kit drawn with a fixed seed, and on SKY130 the middles of the
+    grid steps above the 0.18 and 0.5 um bin edges."""
+    kit = kits.load(kit_name)
     draw = np.random.default_rng(130 if kit_name == "sky130" else 13)
+    points = []
     for index in range(6):
-        device = DEVICES[index % 2]
         length = float(np.exp(draw.uniform(np.log(kit.TABLE_LENGTHS[0]), np.log(kit.TABLE_LENGTHS[-1]))))
         vgs = float(draw.uniform(0.45, 1.0) * kit.VDD)
         vds = float(draw.uniform(0.2, 1.0) * kit.VDD)
         vsb = float(draw.uniform(0, kit.TABLE_VSB[-1]))
-        found = table.small_signal(device, kit.TABLE_WIDTH, length, vgs, vds, vsb)
-        wanted = second_simulation(kit, device, length, vgs, vds, vsb, tmp_path / f"point{index}")
-        where = f"{device} L {length:.3f} VGS {vgs:.3f} VDS {vds:.3f} VSB {vsb:.3f}"
-        for name, tolerance in (("id", 0.02), ("gm", 0.02), ("ft", 0.02), ("gds", 0.05)):
-            assert found[name] == pytest.approx(wanted[name], rel=tolerance), f"{name} at {where}"
+        points.append((DEVICES[index % 2], length, vgs, vds, vsb))
+    if kit_name == "sky130":
+        for low, high in ((0.18, 0.185), (0.5, 0.55)):
+            for device in DEVICES:
+                points.append((device, float(np.sqrt(low * high)), 0.8, 0.9, 0.0))
+    return points
+
+
+@pytest.mark.parametrize("kit_name, point", [(name, point) for name in KITS
+                                             for point in between_grid_points(name)],
+                         ids=lambda value: value if isinstance(value, str) else None)
+def test_points_between_the_grid_match_second_simulation(tt_tables, tmp_path, kit_name, point):
+    kit = kits.load(kit_name)
+    device, length, vgs, vds, vsb = point
+    found = tt_tables[kit_name].small_signal(device, kit.TABLE_WIDTH, length, vgs, vds, vsb)
+    wanted = second_simulation(kit, device, length, vgs, vds, vsb, tmp_path / "point")
+    for name, tolerance in (("id", 0.02), ("gm", 0.02), ("ft", 0.02), ("gds", 0.05)):
+        assert found[name] == pytest.approx(wanted[name], rel=tolerance), name
 
 
 # ------------------------------------------------------------------------------
@@ -162,25 +207,45 @@ def test_series_resistance_read_at_the_largest_current(order):
                                                    (current, vgs, vds, inner_vgs, inner_vds))
     # a reading at the small currents would be swamped here
     inner_vgs = inner_vgs + np.where(current < 1e-3, 1e-4, 0)
-    source, drain = tables._series_resistance({"id": current, "vgs": inner_vgs, "vds": inner_vds},
-                                              vgs, vds)
+    op = {"id": current, "vgs": inner_vgs, "vds": inner_vds, "gm": 10 * current,
+          "gds": 0.1 * current, "gmb": 2 * current}
+    source, drain = tables._series_resistance(op, vgs, vds)
     assert source == pytest.approx(10.0, rel=1e-9)
     assert drain == pytest.approx(20.0, rel=1e-9)
 
 
+def test_series_resistance_that_takes_the_drive_fails():
+    """Inner voltages of the wrong sign read as a resistance near 2 VGS / ID."""
+    current = np.array([1e-4, 2e-3])
+    vgs = np.array([1.0, 1.8])
+    vds = np.array([1.8, 1.8])
+    op = {"id": current, "vgs": -vgs, "vds": -vds, "gm": 10 * current, "gds": 0.1 * current,
+          "gmb": 2 * current}
+    with pytest.raises(tables.TableError, match="drive"):
+        tables._series_resistance(op, vgs, vds)
+
+
 def test_conversion_refers_conductances_to_the_terminals(one_point_grid):
-    """gm over D, by hand, for Rs = 10 ohm and Rd = 0."""
+    """gm, gds and cgg by hand, for Rs = 10 ohm and Rd = 5 ohm."""
     kit, axes = one_point_grid
-    current = np.full(6, 1e-3)
-    vectors = synthetic_sweep(kit, axes, current)
+    vectors = synthetic_sweep(kit, axes, np.full(6, 1e-3))
     prefix = kit.probe("xn0", kit.NFET)
     vectors[f"v({prefix}[vgs])"] = vectors["v(v-sweep)"] - 1e-3 * 10.0
-    vectors[f"v({prefix}[vds])"] = vectors["v(d)"] - 1e-3 * 10.0
+    vectors[f"v({prefix}[vds])"] = vectors["v(d)"] - 1e-3 * 15.0
+    vectors[f"{prefix}[cgs]"] = np.full(6, -2e-15)
+    vectors[f"{prefix}[cgd]"] = np.full(6, -0.5e-15)
     result = tables.convert(kit, [vectors], axes, devices=("nfet",))["nfet"]
-    gm, gds = 1e-2, 1e-4
-    drop = 1 + (gm + gds + 1e-15) * 10.0
-    assert result["gm"][0, 0, 0, 1] * kit.TABLE_WIDTH == pytest.approx(gm / drop, rel=1e-9)
-    assert result["gm_id"][0, 0, 0, 1] == pytest.approx(10 / drop, rel=1e-9)
+
+    # cgso, cgdo, cgbo and the intrinsic cgg are 1 fF each
+    gm, gds, gmb = 1e-2, 1e-4, 1e-15
+    cgs, cgd = 1e-15 + 2e-15, 1e-15 + 0.5e-15
+    drop = 1 + (gm + gds + gmb) * 10.0 + gds * 5.0
+    cgg = 4e-15 - gm * (cgs * 10.0 - cgd * 5.0) / drop
+    point = (0, 0, 0, 1)
+    assert result["gm"][point] * kit.TABLE_WIDTH == pytest.approx(gm / drop, rel=1e-9)
+    assert result["gds"][point] * kit.TABLE_WIDTH == pytest.approx(gds / drop, rel=1e-9)
+    assert result["cgg"][point] * kit.TABLE_WIDTH == pytest.approx(cgg, rel=1e-9)
+    assert result["gm_id"][point] == pytest.approx(10 / drop, rel=1e-9)
 
 
 @pytest.mark.parametrize("case", ["grid", "vector", "current", "count"])
@@ -218,11 +283,13 @@ def test_unknown_corner_fails_and_writes_nothing(tmp_path, capsys):
 
 
 def test_failed_sweep_leaves_no_table(tmp_path, monkeypatch):
+    """A device value that the model lacks fails the run, and no older table stays."""
     kit = kits.load("sky130")
     target = tmp_path / "tables" / "sky130" / "tt.npz"
     target.parent.mkdir(parents=True)
     target.write_bytes(b"an older table")
     monkeypatch.setattr(kit, "OPERATING_POINT", kit.OPERATING_POINT + ("nosuchvalue",))
-    with pytest.raises((tables.TableError, spice.SpiceError, rawfile.RawError)):
+    with pytest.raises(rawfile.RawError, match="nosuchvalue"):
         tables.build(kit, ["tt"], tmp_path, workers=1, lengths=(0.5,))
     assert not target.exists()
+    assert not list(target.parent.iterdir())

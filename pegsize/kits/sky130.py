@@ -17,12 +17,13 @@ CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
 # ------------------------------------------------------------------------------
 # Transistor tables
 # ------------------------------------------------------------------------------
-# The continuous models are still binned in L at 0.18, 0.25, 0.5, 1 and 2 um,
-# and the slope of gds against L jumps at each bin edge, so every edge is a
-# grid line with a second one close above it.
+# The continuous models are still binned in L at 0.18, 0.25, 0.5, 1 and 2 um.
+# The slope of gds against L jumps at each edge, and above 0.18 um the n
+# device's current rises by a tenth before it falls again, so the grid is dense
+# there and every edge below 2 um has a second line close above it.
 TABLE_WIDTH   = 5.0
-TABLE_LENGTHS = (0.15, 0.16, 0.18, 0.2, 0.22, 0.25, 0.27, 0.3, 0.35, 0.4, 0.5, 0.55, 0.6, 0.7, 0.85,
-                 1.0, 1.1, 1.25, 1.5, 2.0)
+TABLE_LENGTHS = (0.15, 0.16, 0.17, 0.18, 0.185, 0.19, 0.2, 0.21, 0.22, 0.24, 0.25, 0.27, 0.3, 0.35,
+                 0.4, 0.5, 0.55, 0.6, 0.7, 0.85, 1.0, 1.1, 1.25, 1.5, 2.0)
 TABLE_VSB     = (0.0, 0.2, 0.4, 0.6, 0.8)
 TABLE_STEP    = 0.025
 

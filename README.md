@@ -61,13 +61,15 @@ through controlled sources, so a nested DC sweep of VGS inside VDS serves both,
 and it is repeated for each VSB. The grid is given below. Every device is one
 finger of 5 um, with the diffusion of the kit's schematic symbols (SKY130) or
 of the kit's own subcircuit (SG13G2), and fingers of other widths follow the
-per-um values only as far as the models scale with width. On SKY130 each bin edge of the models
-(0.18, 0.25, 0.5, 1 and 2 um) is a grid line with another close above it,
-because the slope of gds against L changes there.
+per-um values only as far as the models scale with width. The SKY130 models
+are binned in L at 0.18, 0.25, 0.5, 1 and 2 um. The slope of gds against L
+changes at each edge, and just above 0.18 um the current of the n device rises
+by a tenth before it falls again, so the SKY130 grid is dense there and each
+edge below 2 um has another line close above it.
 
 | Axis | SKY130 | SG13G2 |
 |---|---|---|
-| L | 20 lengths from 0.15 to 2 um | 16 lengths from 0.13 to 2 um |
+| L | 25 lengths from 0.15 to 2 um | 16 lengths from 0.13 to 2 um |
 | VGS | 0 to 1.8 V in 25 mV | 0 to 1.2 V in 25 mV |
 | VDS | 25 mV to 1.8 V in 25 mV | 25 mV to 1.2 V in 25 mV |
 | VSB | 0, 0.2, 0.4, 0.6, 0.8 V | 0, 0.15, 0.3, 0.45, 0.6 V |
@@ -101,18 +103,27 @@ an error. Where gm/ID has a second hump below threshold (the SKY130 p device
 near 15 to 17 per volt), VGS is taken at the crossing nearest strong inversion.
 
 The tables are checked in tests/test_tables.py against a second simulation, an
-operating point and 1 MHz Y parameters of one device in a deck of its own. At
-the grid point L = 0.15 um (0.13 um on SG13G2), VGS = 0.9 V, VDS = 0.6 V, with
-VSB at 0 and at 0.4 V (0.3 V), id, gm, gds and gmb must agree within 1% and cgg
-and ft within 2%. At twelve points between grid lines, drawn with fixed seeds,
-id, gm and ft must agree within 2% and gds within 5%. The peak of gm/ID is
-checked against 1/(n UT) with n between 1 and 1.7.
+operating point and 1 MHz Y parameters of one device in a deck of its own. The
+checks and their bars are given below.
 
-Below threshold the drain terminal also carries junction leakage and the
-simulator's GMIN, which the table leaves out. A second simulation of the SKY130
-n device at VGS = 0 and L = 0.15 um found a third more drain current than the
-table, so the table is not meant for leakage. On SG13G2 the n device's cdd reads
-up to 4% under the terminal value at short L and high VDS.
+| Point | id, gm, gds, gmb | cgg, ft |
+|---|---|---|
+| L = 0.15 um (0.13 um on SG13G2), VGS = 0.9 V, VDS = 0.6 V, VSB at 0 and 0.4 V (0.3 V) | 1% | 2% |
+| the same L at VGS = VDS = VDD, where Rs and Rd of SKY130 take 2 to 4% off gm and cgg | 0.5% | 0.5% |
+| six points per kit between grid lines, drawn with fixed seeds, and on SKY130 the middles of the grid steps above 0.18 and 0.5 um | 2% (gds 5%) | 2% (ft) |
+
+The peak of gm/ID is checked against 1/(n UT) with n between 1 and 1.7, and
+gm/ID against the slope of ln ID below threshold. One case stays a listed miss
+(an expected failure in the tests). At VDS = 1.8 V the drain terminal of the
+SKY130 n device also carries the substrate current of impact ionisation, which
+adds 0.5% to gds at full drive and which the table leaves out.
+
+Two more limits were found by second simulations run outside the tests. Below
+threshold the drain terminal also carries junction leakage and the simulator's
+GMIN, which the table leaves out. The SKY130 n device at VGS = 0 and L = 0.15 um
+drew a third more drain current than the table, so the table is not meant for
+leakage. On SG13G2 the n device's cdd read under the terminal value by up to 6%
+at L = 0.13 um and full drive, and by under 1% at 0.5 um, at five bias points.
 
 The values below were read from the tt tables that `make` built at this
 commit, at L = 0.15 um (0.13 um on SG13G2), VGS = 0.9 V, VDS = 0.6 V and VSB = 0.
@@ -130,9 +141,14 @@ tt, for five lengths at VDS = VDD/2, into
 [build/charts/sg13g2_tt.png](build/charts/sg13g2_tt.png). `make bench-tables`
 times the one-process sweep at tt against the same grid run as one ngspice
 process for each device and length, one after the other on one core, and
-prints the ratio. In the run at this commit the one process took 21.7 s on
-SKY130 and 14.1 s on SG13G2, and the 40 and 32 processes took 1.87 and 1.80
-times as long.
+prints the ratio. Two runs at this commit on an otherwise idle machine are
+given below. The time of one process moved by up to half between runs, so the
+ratio is known only to about 2.
+
+| Kit | One process | One process for each device and length | Ratio |
+|---|---|---|---|
+| SKY130 | 31.7 s, 34.5 s | 50 processes, 68.6 s, 66.6 s | 2.16, 1.93 |
+| SG13G2 | 21.2 s, 14.5 s | 32 processes, 32.6 s, 33.1 s | 1.54, 2.28 |
 
 ## 4 ppf3
 
