@@ -45,8 +45,7 @@ def grid(kit, corner, lengths=None):
     if max(vsb) >= vdd:
         raise TableError(f"{kit.NAME}: VSB of {max(vsb)} V reaches the supply")
     return {"l": np.array(lengths, float), "vsb": np.array(vsb, float),
-            "vds": step * np.arange(1, count + 1), "vgs": step * np.arange(0, count + 1),
-            "vdd": vdd}
+            "vds": step * np.arange(1, count + 1), "vgs": step * np.arange(0, count + 1)}
 
 
 def _instance(device, index):
