@@ -3,23 +3,26 @@
 # ------------------------------------------------------------------------------
 PYTHON  ?= python3
 BUILD   ?= build
-KITS    := sky130
+KITS    := sky130 sg13g2
 TABLE_KITS := sky130 sg13g2
 JOBS    ?= $(shell nproc)
 DESIGN  := designs/vecmul.toml
 CONFIGS := signoff/vecmul.toml signoff/vecmul_sg13g2.toml
 
 SETUP   := $(BUILD)/.setup
-PARAMS  := $(BUILD)/params/sky130/ppf3.spice
-NETLIST := $(BUILD)/netlist/sky130/ppf3.spice
+PARAMS  := $(foreach kit,$(KITS),$(BUILD)/params/$(kit)/.sized)
+NETLIST := $(foreach kit,$(KITS),$(BUILD)/netlist/$(kit)/.written)
 GDS     := $(BUILD)/gds/sky130/ppf3.gds
 TABLES  := $(foreach kit,$(TABLE_KITS),$(BUILD)/tables/$(kit)/.built)
 CHARTS  := $(foreach kit,$(TABLE_KITS),$(BUILD)/charts/$(kit)_tt.png)
 TABLER  := pegsize/tables.py pegsize/rawfile.py pegsize/spice.py $(wildcard pegsize/kits/*.py)
-SIZER   := $(filter-out pegsize/netlist.py pegsize/charts.py,$(wildcard pegsize/*.py pegsize/kits/*.py pegsize/measure/*.py))
+SIZER   := $(filter-out pegsize/netlist.py pegsize/charts.py pegsize/proof.py pegsize/proofbench.py,\
+             $(wildcard pegsize/*.py pegsize/kits/*.py pegsize/measure/*.py pegsize/sizing/*.py)) \
+           pegsize/schematic/gilbert.py pegsize/schematic/__init__.py
+WRITER  := pegsize/netlist.py pegsize/params.py $(wildcard pegsize/schematic/*.py)
 DRAWER  := pegsize/netlist.py pegsize/params.py $(wildcard pegsize/layout/*.py)
 
-.PHONY: all tables charts bench-tables size netlists layout test crosscheck parasitics signoff \
+.PHONY: all tables charts bench-tables size netlists layout proof test crosscheck parasitics signoff \
         pending check clean
 
 all: tables charts size netlists layout
@@ -47,26 +50,36 @@ $(BUILD)/charts/%_tt.png: $(BUILD)/tables/%/.built pegsize/charts.py pegsize/loo
 bench-tables: $(SETUP)
 	@for kit in $(TABLE_KITS); do $(PYTHON) -m pegsize bench-tables --kit $$kit --build $(BUILD) || exit 1; done
 
+# one sizer a kit, each on one core; make check runs the two side by side
 size: $(PARAMS)
-$(PARAMS): $(SETUP) $(DESIGN) $(SIZER) signoff/vecmul.limits.toml
-	$(PYTHON) -m pegsize size --kit sky130 --design $(DESIGN) --build $(BUILD)
+$(BUILD)/params/%/.sized: $(BUILD)/tables/%/.built $(DESIGN) $(SIZER) signoff/vecmul.limits.toml \
+                          signoff/vecmul_sg13g2.limits.toml
+	$(PYTHON) -m pegsize size --kit $* --design $(DESIGN) --build $(BUILD)
+	@touch $@
 
 netlists: $(NETLIST)
-$(NETLIST): $(PARAMS) pegsize/netlist.py pegsize/params.py
-	$(PYTHON) -m pegsize netlists --kit sky130 --build $(BUILD)
+$(BUILD)/netlist/%/.written: $(BUILD)/params/%/.sized $(WRITER)
+	$(PYTHON) -m pegsize netlists --kit $* --build $(BUILD)
+	@touch $@
 
 layout: $(GDS)
-$(GDS): $(NETLIST) $(DRAWER)
+$(GDS): $(BUILD)/netlist/sky130/.written $(DRAWER)
 	$(PYTHON) -m pegsize.layout --kit sky130
 
 # ------------------------------------------------------------------------------
 # Checks
 # ------------------------------------------------------------------------------
-test: $(SETUP)
+# some tests read the sized design and its netlists
+test: $(SETUP) $(NETLIST)
 	$(PYTHON) -m pytest -q
 
-crosscheck: $(NETLIST)
+crosscheck: $(BUILD)/netlist/sky130/.written
 	$(PYTHON) -m pegsize crosscheck --kit sky130 --build $(BUILD)
+
+proof: $(NETLIST)
+	@status=0; for kit in $(KITS); do \
+	  $(PYTHON) -m pegsize proof --kit $$kit --build $(BUILD) || status=1; \
+	done; exit $$status
 
 parasitics: $(GDS)
 	signoff extract signoff/vecmul.toml ppf3
@@ -81,10 +94,12 @@ pending:
 	@echo "signoff/pending, the open items:"
 	@grep -v '^#' signoff/pending | grep -v '^ *$$' || echo "(none)"
 
+# the two kits' tables and sizers side by side, then the tests that read them
 check:
 	@start=$$(date +%s); status=0; \
+	$(MAKE) --no-print-directory -j2 netlists || status=1; \
 	$(MAKE) --no-print-directory test || status=1; \
-	$(MAKE) --no-print-directory all crosscheck parasitics || status=1; \
+	$(MAKE) --no-print-directory all crosscheck proof parasitics || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	echo "make check took $$(( $$(date +%s) - start )) s on $$(nproc) cores"; \

@@ -30,13 +30,12 @@ row of ``signoff/pending`` that holds it.
        filter sees about 0.3 pF.
      - high
      - Every bias level comes from replicas and the tables, and the filter
-       load is taken from the sized gates. Until the Gilbert cells are sized,
-       the filter is sized for the 70 fF of the design request plus the
+       load is taken from the sized gates and coupling capacitors, plus the
        wiring allowance of finding S2-1.
      - Operating-point proof with a bias typed 0.3 V low; ppfq at ss_hot
        with the sized load.
-     - ppfq runs at every corner with the request's load. Proof open
-       (pegsize:proof:sky130).
+     - test_bias_typed_low_fails_the_proof (both kits); ``make proof`` on
+       both kits; ppfq at every corner with the predicted load.
    * - R2-1
      - At +FS the idle RF pair still steers the squaring pair's signal
        current and adds a v abs(v) term of about -37 dBc.
@@ -44,7 +43,8 @@ row of ``signoff/pending`` that holds it.
      - Squaring pairs are sized on the whole cell at +FS with the idle pair.
      - imd3 at five corners; a sizer test that the prediction holds the
        idle pair.
-     - open (vecmul:spec:imd3)
+     - test_prediction_includes_the_idle_pair (static sweep of the
+       generated netlist, both kits). imd3 bench open (vecmul:spec:imd3).
    * - R3-1
      - The balun of the plan gives -38 dBc IM3 at full drive, so the whole
        path misses -40 dBc.
@@ -60,14 +60,17 @@ row of ``signoff/pending`` that holds it.
      - high
      - Balun at gm/ID near 18, M3 sized at its own VDS, 5.8 mA budget at tt.
      - op at tt and ff_cold; IBIAS at 60 uA; proof line for the M1 gate.
-     - open (vecmul:spec:core_current, pegsize:sizer:equations)
+     - test_current_with_ibias_raised_at_ff_cold, test_m1_gate_below_vdd_at_ss_cold
+       and test_m3_carries_the_current_of_m2 on the sizer's predictions and
+       the proof. op bench open (vecmul:spec:core_current).
    * - R2-5, R3-2
      - With VCM_BB at 0.7 V the PMOS tail keeps only 0.08 to 0.12 V at
        ss_cold and maximum gain falls 3.1 dB.
      - medium
      - VCM_BB near 0.5 V.
      - op at ss_cold with the PMOS tail margin; gainctl at every corner.
-     - open (vecmul:spec:gain_range, pegsize:proof:sky130)
+     - test_pmos_tail_headroom_at_ss_cold on the sizer's headroom table.
+       op and gainctl benches open (vecmul:spec:gain_range).
    * - R1-3, R3-5
      - The control pole near 1.6 GHz leaves no -3 dB point below 400 MHz,
        and the sidebands carry the RF slope.

@@ -7,29 +7,33 @@ import sys
 import time
 from pathlib import Path
 
-from pegsize import (crosscheck, design, kits, lookup, netlist, parasitics, params, rawfile, sizing,
-                     spice, tables)
+from pegsize import (crosscheck, design, kits, lookup, parasitics, params, proof, proofbench, rawfile,
+                     report, schematic, sizing, spice, tables)
+from pegsize.device import DeviceError
 
 
 def _size(arguments):
     kit = kits.load(arguments.kit)
-    if kit.NAME != "sky130":
-        raise sizing.SizingError(f"no cell is sized on {kit.NAME} yet")
     request = design.read(arguments.design)
     params_path, sizing_path, record = sizing.size(kit, request, Path(arguments.build))
-    print(f"wrote {params_path} and {sizing_path}")
-    print(f"{'corner':<8} {'RC':>6} {'phase deg':>10} {'amp dB':>8} {'droop dB':>9}")
-    for corner, figures in record["predicted"].items():
-        print(f"{corner:<8} {record['rc_spread'][corner]:>6.3f} {figures['phase_err_deg']:>10.3f} "
-              f"{figures['amp_imb_db']:>8.4f} {figures['droop_db']:>9.3f}")
+    print(f"wrote {params_path}/*.spice and {sizing_path}")
+    for line in report.sizing(record):
+        print(line)
 
 
 def _netlists(arguments):
     kit = kits.load(arguments.kit)
-    source = Path(arguments.build) / "params" / kit.NAME / "ppf3.spice"
-    target = Path(arguments.build) / "netlist" / kit.NAME / "ppf3.spice"
-    netlist.write_ppf3(params.read(source), target, source)
-    print(f"wrote {target}")
+    for path in schematic.write_all(kit, Path(arguments.build)):
+        print(f"wrote {path}")
+
+
+def _proof(arguments):
+    kit = kits.load(arguments.kit)
+    rows = proofbench.run(kit, Path(arguments.build))
+    print(f"operating-point proof of {kit.NAME} at tt, ngspice against build/sizing/{kit.NAME}.json")
+    print(proof.table(rows))
+    proof.check(rows)
+    print(f"{kit.NAME}: {len(rows)} comparisons within their tolerances")
 
 
 def _crosscheck(arguments):
@@ -86,7 +90,7 @@ def _bench_tables(arguments):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="pegsize")
     commands = parser.add_subparsers(dest="command", required=True)
-    for name, action in (("size", _size), ("netlists", _netlists), ("crosscheck", _crosscheck),
+    for name, action in (("size", _size), ("netlists", _netlists), ("proof", _proof), ("crosscheck", _crosscheck),
                          ("parasitics", _parasitics), ("tables", _tables), ("charts", _charts),
                          ("bench-tables", _bench_tables)):
         command = commands.add_parser(name)
@@ -109,7 +113,8 @@ def main(argv=None):
         arguments.action(arguments)
     except (kits.KitError, design.DesignError, sizing.SizingError, params.ParamError,
             crosscheck.CrosscheckError, spice.SpiceError, parasitics.ParasiticError,
-            tables.TableError, rawfile.RawError, lookup.LookupTableError) as error:
+            tables.TableError, rawfile.RawError, lookup.LookupTableError, DeviceError,
+            schematic.SchematicError, proof.ProofError) as error:
         print(f"pegsize: {error}", file=sys.stderr)
         return 2
     return 0

@@ -3,6 +3,8 @@
 # ------------------------------------------------------------------------------
 import math
 
+import numpy as np
+
 
 class EquationError(ValueError):
     pass
@@ -95,3 +97,192 @@ def phase_from_imrr_db(imrr_value_db):
     """Phase error that alone gives the image rejection, with equal amplitudes."""
     ratio = 10 ** (imrr_value_db / 10)
     return math.degrees(2 * math.atan(1 / math.sqrt(ratio)))
+
+
+# ------------------------------------------------------------------------------
+# Input checks
+# ------------------------------------------------------------------------------
+def _finite(name, value):
+    if not math.isfinite(value):
+        raise EquationError(f"{name} must be finite, not {value}")
+    return value
+
+
+def _positive(name, value):
+    if not (math.isfinite(value) and value > 0):
+        raise EquationError(f"{name} must be positive, not {value}")
+    return value
+
+
+# ------------------------------------------------------------------------------
+# Gilbert product
+# ------------------------------------------------------------------------------
+def square_law_current(beta, vov):
+    """Drain current beta/2 vov^2 of one device, zero below threshold (thesis 3.14)."""
+    _positive("beta", beta)
+    if _finite("overdrive", vov) <= 0:
+        return 0.0
+    return beta / 2 * vov ** 2
+
+
+def pair_output(v1, i_ss, beta):
+    """Differential output current of a source-coupled pair (thesis 3.13).
+
+    Beyond |v1| = sqrt(2 i_ss / beta) one device is off and the whole tail
+    current is steered to the other side."""
+    _positive("beta", beta)
+    _finite("v1", v1)
+    if not (math.isfinite(i_ss) and i_ss >= 0):
+        raise EquationError(f"tail current must not be negative, not {i_ss}")
+
+    if v1 ** 2 >= 2 * i_ss / beta:
+        return math.copysign(i_ss, v1)
+    return beta / 2 * v1 * math.sqrt(4 * i_ss / beta - v1 ** 2)
+
+
+def gilbert_output(v1, v2_ov, beta_rf, beta_tail):
+    """Output of one multiplier pair whose tail is a square-law device (thesis 3.15)."""
+    return pair_output(v1, square_law_current(beta_tail, v2_ov), beta_rf)
+
+
+def gilbert_gain(v2_ov, beta_rf, beta_tail):
+    """Small-signal slope of 3.15 at v1 = 0, the product gain of thesis 3.16.
+
+    The thesis prints V2 where the overdrive V2 - vth is meant."""
+    _positive("beta_rf", beta_rf)
+    _positive("beta_tail", beta_tail)
+    if _finite("overdrive", v2_ov) <= 0:
+        return 0.0
+    return beta_rf / 2 * math.sqrt(2 * beta_tail / beta_rf) * v2_ov
+
+
+# ------------------------------------------------------------------------------
+# Squaring pair and linearised pair
+# ------------------------------------------------------------------------------
+def squaring_tail(v1, vov_cm, beta):
+    """Current of two square-law devices driven at vov_cm + v1/2 and vov_cm - v1/2.
+
+    While both conduct this is beta vov_cm^2 + beta v1^2 / 4 (thesis 4.5)."""
+    _finite("v1", v1)
+    return square_law_current(beta, vov_cm + v1 / 2) + square_law_current(beta, vov_cm - v1 / 2)
+
+
+def linearized_pair(v1, i_ss, beta):
+    """Pair of 3.13 whose tail grows by beta v1^2 / 4, exactly v1 sqrt(beta i_ss) (thesis 4.4)."""
+    _positive("beta", beta)
+    _finite("v1", v1)
+    return pair_output(v1, i_ss + beta * v1 ** 2 / 4, beta)
+
+
+def squaring_beta_for_cancellation(beta_rf):
+    """beta of the squaring devices that supply the tail growth of 4.4.
+
+    The squaring pair adds beta_sq v1^2 / 4 and the pair needs beta_rf v1^2 / 4
+    for the same v1, so the two betas are equal for square-law devices."""
+    return _positive("beta_rf", beta_rf)
+
+
+# ------------------------------------------------------------------------------
+# Third-order cancellation
+# ------------------------------------------------------------------------------
+# The source step of thesis 4.8 is taken as (gm2_rf - gm2_squaring) v^2 / gm1_rf,
+# because added tail current pulls the common source down and the tail must also
+# carry the pair's own 2 gm2_rf v^2. The printed 4.11 omits both and would ask for
+# no injection on a square-law pair, which contradicts 4.4.
+def cancelling_gm2(gm1_rf, gm2_rf, gm3_rf):
+    """gm2 of each squaring device that nulls the v^3 term of each RF device."""
+    for name, value in (("gm1_rf", gm1_rf), ("gm2_rf", gm2_rf), ("gm3_rf", gm3_rf)):
+        _finite(name, value)
+    if gm2_rf == 0:
+        raise EquationError("gm2_rf must be non-zero")
+    return gm2_rf - gm3_rf * gm1_rf / (2 * gm2_rf)
+
+
+def residual_gm3(gm1_rf, gm2_rf, gm3_rf, gm2_squaring):
+    """v^3 coefficient of one RF device current with the squaring pair as its tail."""
+    for name, value in (("gm2_rf", gm2_rf), ("gm3_rf", gm3_rf), ("gm2_squaring", gm2_squaring)):
+        _finite(name, value)
+    if not math.isfinite(gm1_rf) or gm1_rf == 0:
+        raise EquationError(f"gm1_rf must be finite and non-zero, not {gm1_rf}")
+    return gm3_rf - 2 * gm2_rf * (gm2_rf - gm2_squaring) / gm1_rf
+
+
+# ------------------------------------------------------------------------------
+# Balun input resistance
+# ------------------------------------------------------------------------------
+def balun_rin(gm1, gm2, gmb1=0.0):
+    """Input resistance of the common-gate common-source balun (thesis 4.3).
+
+    gmb1 is the body transconductance of the common-gate device, whose bulk is
+    tied to VSS here instead of to its source as in the thesis."""
+    _positive("gm1", gm1)
+    _positive("gm2", gm2)
+    if not (math.isfinite(gmb1) and gmb1 >= 0):
+        raise EquationError(f"gmb1 must not be negative, not {gmb1}")
+    return 1 / (gm1 + gmb1 + gm2)
+
+
+def balun_gm_for_rin(rin):
+    """gm of each branch for gm1 = gm2 and no body effect."""
+    return 1 / (2 * _positive("input resistance", rin))
+
+
+# ------------------------------------------------------------------------------
+# Cancellation from amplitude and phase error
+# ------------------------------------------------------------------------------
+def cancellation_db(amplitude_error_db, phase_deg):
+    """Residual of two opposed vectors after cancellation, negative when cancelled.
+
+    Linearization Techniques lecture notes, Accuracy Requirements of Cancelling
+    Systems. A perfect match returns -inf."""
+    ratio = 10 ** (_finite("amplitude error", amplitude_error_db) / 20)
+    cosine = math.cos(math.radians(_finite("phase", phase_deg)))
+    residual = 1 - 2 * ratio * cosine + ratio ** 2
+    if residual <= 0:
+        return -math.inf
+    return 10 * math.log10(residual)
+
+
+# ------------------------------------------------------------------------------
+# Two-tone intermodulation
+# ------------------------------------------------------------------------------
+def imd3_dbc(a1, a3, amplitude):
+    """IM3 against the fundamental for i = a1 v + a3 v^3 and two tones of peak amplitude each."""
+    _finite("a1", a1)
+    _finite("a3", a3)
+    _positive("amplitude", amplitude)
+
+    intermod = 0.75 * a3 * amplitude ** 3
+    fundamental = a1 * amplitude + 2.25 * a3 * amplitude ** 3
+    if fundamental == 0:
+        raise EquationError("fundamental vanishes at this amplitude")
+    if intermod == 0:
+        return -math.inf
+    return 20 * math.log10(abs(intermod / fundamental))
+
+
+def odd_coefficients(v, i, order=5):
+    """a1 and a3 of an odd polynomial fitted by least squares to a static sweep."""
+    if order < 3 or order % 2 == 0:
+        raise EquationError(f"order must be odd and at least 3, not {order}")
+    voltage = np.asarray(v, dtype=float)
+    current = np.asarray(i, dtype=float)
+    if voltage.ndim != 1 or voltage.shape != current.shape:
+        raise EquationError(f"sweep lengths differ ({voltage.shape} and {current.shape})")
+    powers = np.arange(1, order + 1, 2)
+    if voltage.size < powers.size:
+        raise EquationError(f"{voltage.size} points cannot fit {powers.size} coefficients")
+    if not (np.all(np.isfinite(voltage)) and np.all(np.isfinite(current))):
+        raise EquationError("sweep contains non-finite values")
+
+    # Fit on v / max|v| and scale back, because raw v^5 at 0.1 V leaves the
+    # design matrix badly conditioned.
+    scale = np.max(np.abs(voltage))
+    if scale == 0:
+        raise EquationError("sweep has no voltage span")
+    basis = (voltage[:, None] / scale) ** powers
+    fitted, _, rank, _ = np.linalg.lstsq(basis, current, rcond=None)
+    if rank < powers.size:
+        raise EquationError("sweep does not determine the odd coefficients")
+    coefficients = fitted / scale ** powers
+    return float(coefficients[0]), float(coefficients[1])

@@ -1,7 +1,9 @@
 # ------------------------------------------------------------------------------
 # lookup.py  interpolation in the gm/ID tables
 # ------------------------------------------------------------------------------
+import bisect
 import json
+import math
 import zipfile
 from pathlib import Path
 
@@ -49,6 +51,12 @@ def _blend(low, high, weight, geometric):
     return np.where(positive, product, linear)
 
 
+def _scalar_blend(low, high, weight, geometric):
+    if not geometric or weight == 0 or weight == 1 or low <= 0 or high <= 0:
+        return (1 - weight) * low + weight * high
+    return math.exp((1 - weight) * math.log(low) + weight * math.log(high))
+
+
 class Table:
     """One kit and corner. Widths are in um, and the scaled quantities per um."""
 
@@ -76,6 +84,7 @@ class Table:
         for name, axis in self.axes.items():
             if axis.ndim != 1 or axis.size < 2 or np.any(np.diff(axis) <= 0) or not np.all(np.isfinite(axis)):
                 raise LookupTableError(f"{self.source} is garbled: axis {name} does not rise strictly")
+        self.grids = {name: [float(value) for value in axis] for name, axis in self.axes.items()}
         shape = tuple(self.axes[name].size for name in AXES)
         self.data = {}
         for device in DEVICES:
@@ -94,16 +103,17 @@ class Table:
     # Interpolation
     # --------------------------------------------------------------------------
     def _place(self, axis, value):
-        grid = self.axes[axis]
+        # plain floats here, because the sizer's solvers call this by the hundred thousand
+        grid = self.grids[axis]
         value = float(value)
         if not grid[0] - EDGE <= value <= grid[-1] + EDGE:
             raise LookupTableError(f"{axis} = {value:g} is outside the table ({grid[0]:g} to {grid[-1]:g}) "
                                    f"of {self.kit} at {self.corner}")
-        index = int(np.clip(np.searchsorted(grid, value) - 1, 0, grid.size - 2))
+        index = min(max(bisect.bisect_left(grid, value) - 1, 0), len(grid) - 2)
         low, high = grid[index], grid[index + 1]
         if axis == "l":
-            value, low, high = np.log(max(value, low)), np.log(low), np.log(high)
-        weight = float(np.clip((value - low) / (high - low), 0, 1))
+            value, low, high = math.log(max(value, low)), math.log(low), math.log(high)
+        weight = min(max((value - low) / (high - low), 0.0), 1.0)
         return index, weight
 
     def _check(self, device, quantity):
@@ -112,12 +122,13 @@ class Table:
         if quantity not in QUANTITIES:
             raise LookupTableError(f"unknown quantity {quantity!r}")
 
-    def curve(self, device, quantity, l, vds, vsb=0.0):
-        """The quantity over the VGS axis at one L, VDS and VSB."""
+    def curve(self, device, quantity, l, vds, vsb=0.0, columns=slice(None)):
+        """The quantity over the VGS axis (or the `columns` of it) at one L, VDS and VSB."""
         self._check(device, quantity)
         if quantity in RATIOS:
             top, bottom, scale = RATIOS[quantity]
-            return self.curve(device, top, l, vds, vsb) / (scale * self.curve(device, bottom, l, vds, vsb))
+            return (self.curve(device, top, l, vds, vsb, columns)
+                    / (scale * self.curve(device, bottom, l, vds, vsb, columns)))
         values = self.data[device, quantity]
         geometric = quantity in GEOMETRIC
         (il, wl), (ib, wb), (iv, wv) = (self._place("l", l), self._place("vsb", vsb),
@@ -127,8 +138,8 @@ class Table:
             drain = 0
             for dv, fv in ((0, 1 - wv), (1, wv)):
                 if fv:
-                    drain = drain + fv * _blend(values[il + dl, ib, iv + dv],
-                                                values[il + dl, ib + 1, iv + dv], wb, geometric)
+                    drain = drain + fv * _blend(values[il + dl, ib, iv + dv, columns],
+                                                values[il + dl, ib + 1, iv + dv, columns], wb, geometric)
             lengths.append(drain)
         return _blend(lengths[0], lengths[1], wl, True)
 
@@ -139,9 +150,26 @@ class Table:
             top, bottom, scale = RATIOS[quantity]
             return (self.at(device, top, l, vgs, vds, vsb)
                     / (scale * self.at(device, bottom, l, vgs, vds, vsb)))
-        curve = self.curve(device, quantity, l, vds, vsb)
-        index, weight = self._place("vgs", vgs)
-        return float(_blend(curve[index], curve[index + 1], weight, quantity in GEOMETRIC))
+        self._check(device, quantity)
+        values = self.data[device, quantity]
+        geometric = quantity in GEOMETRIC
+        (il, wl), (ib, wb), (iv, wv), (ig, wg) = (self._place("l", l), self._place("vsb", vsb),
+                                                  self._place("vds", vds), self._place("vgs", vgs))
+
+        # the blend of curve() and then along VGS, on plain floats
+        columns = []
+        for dg in (0, 1):
+            lengths = []
+            for dl in (0, 1):
+                drain = 0.0
+                for dv, fv in ((0, 1 - wv), (1, wv)):
+                    if fv:
+                        drain += fv * _scalar_blend(float(values[il + dl, ib, iv + dv, ig + dg]),
+                                                    float(values[il + dl, ib + 1, iv + dv, ig + dg]),
+                                                    wb, geometric)
+                lengths.append(drain)
+            columns.append(_scalar_blend(lengths[0], lengths[1], wl, True))
+        return _scalar_blend(columns[0], columns[1], wg, geometric)
 
     # --------------------------------------------------------------------------
     # gm/ID questions

@@ -23,14 +23,16 @@ def _per_device(value):
 
 
 def response(freqs, r, c, r_source, c_load, r_parasitic=0.0, c_node=(0.0,) * (STAGES + 1),
-             c_fringe=0.0, tied=True):
+             c_fringe=0.0, tied=True, source=None, load=None):
     """Complex I and Q outputs of the loaded filter for a 1 V differential source.
 
     r and c hold a value per stage or per stage and branch; r_parasitic is the whole
     substrate capacitance of each resistor, split between its ends. c_node is the wiring
     capacitance to ground of the input, stage-1, stage-2 and output nodes, and c_fringe
     the layout's capacitance beside each MIM. With tied False the Q inputs of the first
-    stage are grounded instead (Type I drive)."""
+    stage are grounded instead (Type I drive). source(omega) and load(omega), where
+    given, are the complex source impedance of each input line (in place of r_source)
+    and an admittance to ground on each output beside c_load."""
     r = _per_device(r)
     c = _per_device(c)
     r_parasitic = _per_device(np.broadcast_to(r_parasitic, (STAGES,)) if np.ndim(r_parasitic) == 0
@@ -61,10 +63,11 @@ def response(freqs, r, c, r_source, c_load, r_parasitic=0.0, c_node=(0.0,) * (ST
                 if x >= 0 and y >= 0:
                     matrix[x, y] += sign * admittance
 
-        stamp(0, -1, 1 / r_source)
-        stamp(1, -1, 1 / r_source)
-        current[0] = 0.5 / r_source
-        current[1] = -0.5 / r_source
+        impedance = r_source if source is None else source(omega)
+        stamp(0, -1, 1 / impedance)
+        stamp(1, -1, 1 / impedance)
+        current[0] = 0.5 / impedance
+        current[1] = -0.5 / impedance
         for stage in range(1, STAGES + 1):
             for branch in range(BRANCHES):
                 here, before = node(stage, branch), node(stage - 1, branch)
@@ -79,7 +82,7 @@ def response(freqs, r, c, r_source, c_load, r_parasitic=0.0, c_node=(0.0,) * (ST
             for branch in range(BRANCHES):
                 stamp(node(stage, branch), -1, 1j * omega * c_node[stage])
         for branch in range(BRANCHES):
-            stamp(node(STAGES, branch), -1, 1j * omega * c_load)
+            stamp(node(STAGES, branch), -1, 1j * omega * c_load + (0 if load is None else load(omega)))
         voltage = np.linalg.solve(matrix, current)
         vi[index] = voltage[node(STAGES, 0)] - voltage[node(STAGES, 2)]
         vq[index] = voltage[node(STAGES, 1)] - voltage[node(STAGES, 3)]

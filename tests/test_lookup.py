@@ -40,6 +40,26 @@ def test_exponential_current_between_grid_points(tmp_path):
     assert table.at("nfet", "id", 0.15, vgs, 0.6) == pytest.approx(wanted, rel=1e-6)
 
 
+def test_point_agrees_with_the_curve(tmp_path):
+    # at() blends plain floats for speed; it must give what curve() and a blend along VGS give
+    table = synthetic(tmp_path / "t.npz")
+    generator = np.random.default_rng(7)
+    for _ in range(40):
+        l, vsb, vds, vgs = (generator.uniform(0.15, 0.3), generator.uniform(0, 0.4),
+                            generator.uniform(0.6, 1.2), generator.uniform(0, 1.8))
+        for quantity in ("id", "gm", "cgg", "gm_id"):
+            curve = table.curve("nfet", quantity, l, vds, vsb)
+            index, weight = table._place("vgs", vgs)
+            low, high = curve[index], curve[index + 1]
+            if quantity in lookup.GEOMETRIC and low > 0 and high > 0 and 0 < weight < 1:
+                wanted = low ** (1 - weight) * high ** weight
+            else:
+                wanted = (1 - weight) * low + weight * high
+            if quantity == "gm_id":
+                wanted = table.at("nfet", "gm", l, vgs, vds, vsb) / table.at("nfet", "id", l, vgs, vds, vsb)
+            assert table.at("nfet", quantity, l, vgs, vds, vsb) == pytest.approx(wanted, rel=1e-9)
+
+
 def test_other_axes_between_grid_points(tmp_path):
     """Midway in VDS the current is the mean of its neighbours, along L it follows
     1/L exactly, and in VSB the blend is geometric, which (1 + VSB) only approaches."""

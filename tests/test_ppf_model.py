@@ -32,6 +32,19 @@ def test_type_two_amplitudes_equal():
     assert quad.amplitude_imbalance_db(BAND, vi, vq) < 1e-6
 
 
+def test_source_and_load_functions_agree_with_constants():
+    plain = ppf.response(BAND, [120, 240, 480], [5e-13] * 3, 100.0, 1e-13, [2e-15] * 3)
+    given = ppf.response(BAND, [120, 240, 480], [5e-13] * 3, 1.0, 0.0, [2e-15] * 3,
+                         source=lambda omega: 100.0, load=lambda omega: 1j * omega * 1e-13)
+    for ours, theirs in zip(plain, given):
+        assert np.allclose(ours, theirs, rtol=1e-12)
+
+    # a series capacitor in the source changes the output, so the function is used
+    coupled = ppf.response(BAND, [120, 240, 480], [5e-13] * 3, 100.0, 1e-13, [2e-15] * 3,
+                           source=lambda omega: 100.0 + 1 / (1j * omega * 2e-12))
+    assert not np.allclose(plain[0], coupled[0], rtol=1e-3)
+
+
 def test_grounded_q_inputs_unbalance_amplitude():
     # Type I drive of the first stage leaves an amplitude error of tenths of a dB
     vi, vq = ppf.response(BAND, [120, 240, 480], [5e-13] * 3, 100.0, 1e-13, [2e-15] * 3, tied=False)

@@ -12,6 +12,10 @@ NFET = "sg13_lv_nmos"
 PFET = "sg13_lv_pmos"
 RESISTOR = "rppd"
 CAPACITOR = "cap_cmim"
+RESISTOR_WIDTHS = (1.0, 2.0, 4.0)
+
+# bottom plate (Metal5) over field, Magic's extraction rules, against 1.5 fF/um2
+BOTTOM_PLATE_F_UM2 = 7.14e-18
 
 # ------------------------------------------------------------------------------
 # Transistor tables
@@ -43,10 +47,20 @@ def header(corner):
             f".temp {corner['temp']}"]
 
 
-def mosfet(name, drain, gate, source, bulk, device, width, length):
-    """A transistor of one finger; the kit's subcircuit works out its diffusion."""
+def mosfet(name, drain, gate, source, bulk, device, width, length, fingers=1):
+    """A transistor of `fingers` separate fingers; the kit's subcircuit works out
+    the diffusion of each."""
+    multiplier = f" m={fingers}" if fingers != 1 else ""
     return (f"{name} {drain} {gate} {source} {bulk} {device} "
-            f"w={width:.6g}u l={length:.6g}u ng=1")
+            f"w={width:.6g}u l={length:.6g}u ng=1{multiplier}")
+
+
+def resistor(name, node_a, node_b, width, length):
+    return f"{name} {node_a} {node_b} 0 {RESISTOR} w={width:.6g}u l={length:.6g}u"
+
+
+def capacitor(name, top, bottom, width, length):
+    return f"{name} {top} {bottom} {CAPACITOR} w={width:.6g}u l={length:.6g}u"
 
 
 def probe(name, device):

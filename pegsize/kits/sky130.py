@@ -14,6 +14,9 @@ RESISTOR = "sky130_fd_pr__res_high_po"
 RESISTOR_WIDTHS = (1.41, 2.85, 5.73)
 CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
 
+# bottom plate (metal3) over field, Magic's extraction rules, against 2 fF/um2
+BOTTOM_PLATE_F_UM2 = 12.37e-18
+
 # ------------------------------------------------------------------------------
 # Transistor tables
 # ------------------------------------------------------------------------------
@@ -69,12 +72,14 @@ def capacitor(name, top, bottom, width, length):
     return f"{name} {top} {bottom} {CAPACITOR} w={width:.6g} l={length:.6g}"
 
 
-def mosfet(name, drain, gate, source, bulk, device, width, length):
-    """A transistor of one finger, with the diffusion areas of the kit's schematic symbols."""
+def mosfet(name, drain, gate, source, bulk, device, width, length, fingers=1):
+    """A transistor of `fingers` separate fingers, each with the diffusion areas of
+    the kit's schematic symbols, so that every finger is the table's own device."""
     diffusion = width * 0.29
     perimeter = 2 * (width + 0.29)
+    multiplier = f" m={fingers}" if fingers != 1 else ""
     return (f"{name} {drain} {gate} {source} {bulk} {device} w={width:.6g} l={length:.6g} "
-            f"ad={diffusion:.6g} as={diffusion:.6g} pd={perimeter:.6g} ps={perimeter:.6g}")
+            f"ad={diffusion:.6g} as={diffusion:.6g} pd={perimeter:.6g} ps={perimeter:.6g}{multiplier}")
 
 
 def probe(name, device):

@@ -1,0 +1,64 @@
+# ------------------------------------------------------------------------------
+# report.py  printed tables of a sizing record
+# ------------------------------------------------------------------------------
+def worst_corner(headroom):
+    return min(headroom, key=lambda corner: min(row["margin_v"] for row in headroom[corner]))
+
+
+def headroom_table(record, corner):
+    lines = [f"headroom at {corner}",
+             f"  {'node':<30} {'level V':>8} {'margin mV':>10}  condition"]
+    for row in record["headroom"][corner]:
+        lines.append(f"  {row['node']:<30} {row['level_v']:>8.3f} {row['margin_v'] * 1e3:>+10.0f}  {row['condition']}")
+    return lines
+
+
+def sizing(record):
+    design = record["design"]
+    cell, network, front = design["gilbert"], design["bias"], design["balun"]
+    finger = record["params"]["gilbert"]["gc_w"]
+    lines = [f"{record['kit']} at {record['vdd']:g} V, fingers of {finger:g} um"]
+
+    # devices
+    lines += ["devices", f"  {'device':<28} {'fingers':>7} {'L um':>6}"]
+    rows = [("gilbert RF pairs", cell["rf_nf"], cell["rf_l"]), ("gilbert squaring pairs", cell["sq_nf"], cell["sq_l"]),
+            ("gilbert control pair", cell["ctl_nf"], cell["ctl_l"]), ("gilbert PMOS tail", cell["tail_nf"], cell["tail_l"]),
+            ("balun M1", front["m1_nf"], front["l"]), ("balun M2", front["m2_nf"], front["l"]),
+            ("balun M3", front["m3_nf"], front["l"]), ("balun replica M1R, M2R",
+                                                        f"{front['m1r_nf']}, {front['m2r_nf']}", front["l"]),
+            ("bias NMOS reference, mirror", f"{network['n0_nf']}, {network['n1_nf']}", network["n_l"]),
+            ("bias PMOS reference", network["p0_nf"], network["p_l"]),
+            ("bias stack feed, balun feed", f"{network['ps_nf']}, {network['pb_nf']}", network["p_l"])]
+    for name, count, length in rows:
+        lines.append(f"  {name:<28} {count!s:>7} {length:>6.3g}")
+    ratio = network["p0_nf"]
+    lines.append(f"  PMOS mirror ratios to the reference: tail {cell['tail_nf']}:{ratio}, "
+                 f"stack {network['ps_nf']}:{ratio}, balun feed {network['pb_nf']}:{ratio}")
+
+    # control and bias levels
+    bench = record["bench"]
+    lines += [f"control: VCM_BB {design['vcm']:.2f} V, full scale {design['full_scale']:.2f} V differential",
+              f"levels at tt: VRF {bench['v_rf']:.3f} V, VSQ {bench['v_sq']:.3f} V, VBP {bench['v_bp']:.3f} V, "
+              f"M1 gate {bench['balun_gate']:.3f} V, outputs {bench['v_out']:.3f} V"]
+    worst = worst_corner(record["headroom"])
+    lines += headroom_table(record, "tt")
+    if worst != "tt":
+        lines += [f"worst corner {worst}"] + headroom_table(record, worst)
+
+    # current, load and linearity
+    lines += ["supply current, worst control setting",
+              f"  {'corner':<8} {'IBIAS mA':>9} {'IBIAS +20% mA':>14}"]
+    for corner, value in record["supply"].items():
+        lines.append(f"  {corner:<8} {value['nominal_a'] * 1e3:>9.2f} {value['ibias_high_a'] * 1e3:>14.2f}")
+    lines.append(f"  specification {record['supply_limit_a'] * 1e3:.1f} mA")
+    load = record["filter_load"]
+    lines.append(f"filter output load: RF gates {load['rf_gates_f'] * 1e15:.1f} fF, squaring path "
+                 f"{load['squaring_path_f'] * 1e15:.1f} fF, plate {load['bottom_plate_f'] * 1e15:.1f} fF, "
+                 f"total {load['total_f'] * 1e15:.1f} fF")
+    lines.append(f"gilbert IMD3 at +FS, {record['imd3']['drive_vpp']:g} Vpp, idle pair included: "
+                 f"{record['imd3']['imd3_dbc']:.1f} dBc")
+    lines += ["ppf3 with the predicted load", f"  {'corner':<8} {'phase deg':>10} {'amp dB':>8} {'droop dB':>9}"]
+    for corner, figures in record["ppf3"]["predicted"].items():
+        lines.append(f"  {corner:<8} {figures['phase_err_deg']:>10.3f} {figures['amp_imb_db']:>8.4f} "
+                     f"{figures['droop_db']:>9.3f}")
+    return lines

@@ -1,0 +1,475 @@
+# ------------------------------------------------------------------------------
+# __init__.py  device sizes from the design request
+# ------------------------------------------------------------------------------
+import json
+import math
+import tomllib
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq
+
+from pegsize import lookup, params, ppf
+from pegsize.device import Transistor
+from pegsize.kits import corners as kit_corners
+from pegsize.sizing import balun, bb_mux, bias, gilbert, passive, vm_core, vm_top
+from pegsize.sizing.passive import Capacitor, Resistor, SizingError
+from pegsize.sizing.ppf3 import request_for, size_ppf3
+
+FREQUENCY = 1e9
+TAIL_GUESS = 0.3
+DESIGN_ROUNDS = 6
+SQUARING_LENGTHS = 6
+SQUARING_REACH = 3
+SQUARING_SPREAD = 1.0
+BALUN_ROUNDS = 6
+CORE_LOAD_F = 50e-15
+
+
+def _limit(kit, project, row):
+    path = Path(project) / kit.LIMITS
+    with path.open("rb") as stream:
+        table = tomllib.load(stream)
+    for spec in table.get("spec", []):
+        if spec.get("name") == row and "max" in spec:
+            return spec["max"]
+    raise SizingError(f"{path} has no row {row} with a max")
+
+
+# ------------------------------------------------------------------------------
+# Balun at tt
+# ------------------------------------------------------------------------------
+def _design_balun(kit, table, fits, request, vdd):
+    """Fingers of M1 and M2 for the input resistance with every gds counted, and the
+    common-source load for outputs of equal gain, at the branch current."""
+    wanted, core = request["balun"], request["core"]
+    wide, minimum = core["load_resistor_width_um"][kit.NAME], core["resistor_min_l_um"][kit.NAME]
+    target = wanted["branch_ma"] * 1e-3
+    r_load = Resistor(fits, wide, wanted["load_ohm"], minimum)
+    r_cs = r_load
+    gm = None
+    for _ in range(BALUN_ROUNDS):
+        front = balun.first_cut(table, request, vdd, gm)
+        gm = front["gm_target"]
+        front.update({"r_load": r_load, "r_cs": r_cs})
+
+        def excess(feed):
+            return balun.solve(table, front, feed, vdd, r_load.at("tt"), r_cs.at("tt"), FREQUENCY)["branch"] - target
+
+        feed = brentq(excess, target / front["m2_nf"] * front["m2r_nf"] / 4,
+                      4 * target / front["m2_nf"] * front["m2r_nf"], xtol=1e-10)
+        solution = balun.solve(table, front, feed, vdd, r_load.at("tt"), r_cs.at("tt"), FREQUENCY)
+        resistance, front["m3_nf"] = balun.balance(table, front, solution, vdd)
+        r_cs = Resistor(fits, wide, resistance, minimum)
+        front["r_cs"] = r_cs
+        if abs(solution["rin_ohm"] / wanted["rin_ohm"] - 1) < 0.01:
+            break
+        gm *= solution["rin_ohm"] / wanted["rin_ohm"]
+    omega = 2 * math.pi * request["band"]["f_min_ghz"] * 1e9
+    front["c_gate"] = Capacitor(fits, gm / (core["gate_coupling_ratio"] * omega))
+    front["feed"] = feed
+    return front
+
+
+# ------------------------------------------------------------------------------
+# Gilbert cells and bias network over the corners
+# ------------------------------------------------------------------------------
+def _first_cut(kit, table, fits, request, vdd, squaring, front):
+    wanted = request["bias"]
+    cell = gilbert.first_cut(table, request, vdd, TAIL_GUESS)
+    cell["sq_nf"], cell["sq_l"] = squaring
+    mirror_l = wanted["mirror_l_um"]
+    counts = bias.mirror_fingers(table, request, mirror_l, vdd)
+    ibias = wanted["ibias_ua"] * 1e-6
+
+    # PMOS mirror finger current at the reference diode
+    reference = Transistor(table, "pfet", mirror_l, counts["pfet"])
+    vsg = reference.vgs_for(ibias, 0.0, diode=True)
+    per_finger = Transistor(table, "pfet", mirror_l, 1)
+    tail = request["gilbert"]["tail_ma"] * 1e-3
+    cell.update({"tail_l": mirror_l, "tail_nf": max(1, round(tail / per_finger.current(vsg, vdd / 4)))})
+
+    # one finger of each device in the stack, at the squaring finger's current
+    stack_current = tail / 2 / cell["sq_nf"]
+    network = {"n_l": mirror_l, "n0_nf": counts["nfet"], "n1_nf": counts["nfet"], "p_l": mirror_l,
+               "p0_nf": counts["pfet"], "ps_nf": max(1, round(stack_current / per_finger.current(vsg, 0.5))),
+               "pb_nf": max(1, round(front["feed"] / per_finger.current(vsg, 0.4))),
+               "rf_l": cell["rf_l"], "sq_l": cell["sq_l"],
+               "c_decouple": Capacitor(fits, wanted["decouple_pf"] * 1e-12)}
+    return cell, network, stack_current
+
+
+def _controls(design):
+    vcm, full = design["vcm"], design["full_scale"]
+    return {"zero": (vcm, vcm), "max": (vcm + full / 2, vcm - full / 2)}
+
+
+def _place_tail(tables, design, tail_target):
+    """RS for the tail node target, and every corner solved at both control settings."""
+    parts = bias.devices(tables["tt"], design["bias"])
+    design["bias"]["r_stack"] = Resistor(design["fits"], design["narrow"],
+                                         bias.stack_resistor(parts, design["stack_current"], tail_target),
+                                         design["minimum"])
+    solutions = {}
+    for corner, table in tables.items():
+        for setting, control in _controls(design).items():
+            solutions[corner, setting] = vm_top.solve(table, design, corner, design["ibias"], control)
+    return solutions
+
+
+def _design_core(kit, tables, fits, request, vdd, squaring, front):
+    tt = tables["tt"]
+    cell, network, stack_current = _first_cut(kit, tt, fits, request, vdd, squaring, front)
+    wanted, core = request["bias"], request["core"]
+    design = {"vdd": vdd, "gilbert": cell, "bias": network, "balun": front, "fits": fits,
+              "narrow": core["bias_resistor_width_um"][kit.NAME], "minimum": core["resistor_min_l_um"][kit.NAME],
+              "ibias": wanted["ibias_ua"] * 1e-6, "frequency": FREQUENCY,
+              "finger_current": cell["finger_current"], "stack_current": stack_current,
+              "tail_current": request["gilbert"]["tail_ma"] * 1e-3,
+              "saturation_margin": wanted["saturation_margin_v"],
+              "tail_headroom": wanted["tail_headroom_v"], "gate_headroom": wanted["gate_headroom_v"],
+              "control_floor": wanted["control_floor_v"]}
+    design["core"] = {"r_load": Resistor(fits, core["load_resistor_width_um"][kit.NAME],
+                                         request["gilbert"]["load_ohm"], design["minimum"])}
+    design["full_scale"] = math.ceil(gilbert.full_scale(tt, cell, design["tail_current"], vdd) * 100) / 100
+    design["vcm"] = round(wanted["control_floor_v"] + design["full_scale"] / 2 + 0.1, 2)
+
+    # The tail node target starts low and rises until the worst corner keeps
+    # its margin, while the PMOS tail, the stack feed and the balun feed are
+    # trimmed to their currents and VCM_BB is centred in its window.
+    tail_target = TAIL_GUESS
+    for round_number in range(DESIGN_ROUNDS):
+        solutions = _place_tail(tables, design, tail_target)
+        rows = {key: vm_top.headroom([solution], design) for key, solution in solutions.items()}
+        margins = {key: {row["node"]: row["margin_v"] for row in value} for key, value in rows.items()}
+        squaring_margin = min(value["tail nodes"] for value in margins.values())
+        ptail = min(value["PMOS pair sources"] for value in margins.values())
+
+        zero = solutions["tt", "zero"]["gilbert"]["points"]
+        squaring_tail = zero["MSA1"]["id"] * 2
+        ratio = squaring_tail / zero["MT"]["id"]
+        cell["tail_nf"] = max(1, round(cell["tail_nf"] * ratio))
+        network["ps_nf"] = max(1, round(network["ps_nf"] * design["tail_current"] / squaring_tail))
+        branch = solutions["tt", "zero"]["balun"]["branch"]
+        network["pb_nf"] = max(1, round(network["pb_nf"] * request["balun"]["branch_ma"] * 1e-3 / branch))
+
+        low = wanted["control_floor_v"] + design["full_scale"] / 2
+        high = design["vcm"] + ptail
+        if low > high:
+            raise SizingError(f"no VCM_BB keeps the control pins above {wanted['control_floor_v']:.2f} V "
+                              f"and the PMOS tail at its headroom ({low:.3f} V > {high:.3f} V)")
+        design["vcm"] = round((low + high) / 2, 2)
+
+        if squaring_margin < 0:
+            step = -squaring_margin + 0.005
+        elif squaring_margin > 0.04:
+            step = -(squaring_margin - 0.02)
+        else:
+            step = 0.0
+        settled = (step == 0.0 and abs(ratio - 1) < 0.02
+                   and abs(squaring_tail / design["tail_current"] - 1) < 0.02)
+        if settled and round_number > 0:
+            break
+        tail_target += step
+    solutions = _place_tail(tables, design, tail_target)
+    design["tail_target"] = tail_target
+    return design, solutions
+
+
+# ------------------------------------------------------------------------------
+# Squaring devices on the whole cell at maximum gain
+# ------------------------------------------------------------------------------
+def _cell_values(kit, cell):
+    return {"gc_rf_l": cell["rf_l"], "gc_rf_nf": cell["rf_nf"], "gc_sq_l": cell["sq_l"],
+            "gc_sq_nf": cell["sq_nf"], "gc_ctl_l": cell["ctl_l"], "gc_ctl_nf": cell["ctl_nf"],
+            "gc_tail_l": cell["tail_l"], "gc_tail_nf": cell["tail_nf"]}
+
+
+def _sweep_levels(design, solution):
+    network, core = solution["bias"], solution["gilbert"]
+    vcp, vcn = solution["control"]
+    return {"v_rf": network["v_rf"], "v_sq": network["v_sq"], "v_bp": network["v_bp"], "vcp": vcp,
+            "vcn": vcn, "v_out": core["v_out"], "vdd": design["vdd"], "divider": design["core"]["divider"]}
+
+
+def _squaring_options(table, cell):
+    lengths = table.axes["l"]
+    usable = [float(value) for value in lengths if value <= SQUARING_REACH * lengths[0] + 1e-9]
+    picks = np.unique(np.round(np.linspace(0, len(usable) - 1, SQUARING_LENGTHS)).astype(int))
+    counts = [count for count in (cell["rf_nf"] - 1, cell["rf_nf"], cell["rf_nf"] + 1) if count >= 1]
+    return [(count, usable[index]) for count in counts for index in picks]
+
+
+def _imd3(kit, corners, design, solution, request, folder):
+    tt = next(corner for corner in corners if corner["name"] == "tt")
+    candidate = (_cell_values(kit, design["gilbert"]), _sweep_levels(design, solution))
+    return vm_core.static_imd3(kit, tt, [candidate], request["gilbert"]["drive_vpp"], folder)[0]
+
+
+def pick_squaring(trials, spread):
+    """Of the trials within `spread` dB of the best IMD3, the one with the least gate load."""
+    if not trials:
+        raise SizingError("no squaring trial to pick from")
+    best = min(trial["imd3_dbc"] for trial in trials)
+    return min((trial for trial in trials if trial["imd3_dbc"] <= best + spread), key=lambda trial: trial["gate_f"])
+
+
+def _choose_squaring(kit, corners, tables, fits, request, vdd, front, build):
+    """Squaring fingers and length from a static sweep of the whole cell at
+    maximum gain, idle pair included: of the options within SQUARING_SPREAD of
+    the best IMD3, the one that loads the filter least."""
+    tt_corner = next(corner for corner in corners if corner["name"] == "tt")
+    tt_only = {"tt": tables["tt"]}
+    start = gilbert.first_cut(tables["tt"], request, vdd, TAIL_GUESS)
+    trials = []
+    for option in _squaring_options(tables["tt"], start):
+        try:
+            design, solutions = _design_core(kit, tt_only, fits, request, vdd, option, front)
+        except SizingError as error:
+            trials.append({"sq_nf": option[0], "sq_l": option[1], "error": str(error)})
+            continue
+        short = [row["node"] for key, solution in solutions.items()
+                 for row in vm_top.headroom([solution], design) if row["margin_v"] < 0]
+        if short:
+            trials.append({"sq_nf": option[0], "sq_l": option[1],
+                           "error": "no headroom at " + ", ".join(sorted(set(short)))})
+            continue
+        gate = solutions["tt", "zero"]["gilbert"]["points"]["MSA1"]["cgg"]
+        design["core"] = vm_core.passives(fits, request, 2 * gate, kit)
+        trials.append({"sq_nf": option[0], "sq_l": option[1], "design": design,
+                       "solution": solutions["tt", "max"], "gate_f": gate})
+    usable = [trial for trial in trials if "design" in trial]
+    if not usable:
+        raise SizingError("no squaring device gives a working cell: " + "; ".join(
+            f"{trial['sq_nf']} x L {trial['sq_l']:g} um: {trial['error']}" for trial in trials))
+    candidates = [(_cell_values(kit, trial["design"]["gilbert"]), _sweep_levels(trial["design"], trial["solution"]))
+                  for trial in usable]
+    folder = Path(build) / "runs" / "sizing" / kit.NAME / "squaring"
+    results = vm_core.static_imd3(kit, tt_corner, candidates, request["gilbert"]["drive_vpp"], folder)
+    for trial, result in zip(usable, results):
+        trial.update(result)
+    chosen = pick_squaring(usable, SQUARING_SPREAD)
+    record = [{"sq_nf": trial["sq_nf"], "sq_l_um": trial["sq_l"], "imd3_dbc": trial.get("imd3_dbc"),
+               "gate_f": trial.get("gate_f"), "error": trial.get("error")} for trial in trials]
+    return (chosen["sq_nf"], chosen["sq_l"]), record
+
+
+# ------------------------------------------------------------------------------
+# Predictions for the operating-point proof
+# ------------------------------------------------------------------------------
+def _device(point):
+    return {"id": abs(point["id"]), "gm": point["gm"], "vov": point["vov"]}
+
+
+def _core_devices(solution, prefix=""):
+    devices = {}
+    for cell in ("XGI", "XGQ"):
+        for name, point in solution["gilbert"]["points"].items():
+            devices[f"{prefix}{cell}.{name}"] = _device(point)
+    for name, point in solution["bias"]["points"].items():
+        devices[f"{prefix}XBIAS.{name}"] = _device(point)
+    return devices
+
+
+def _cell_gm(points):
+    """Differential transconductance of a cell: the two RF pairs drive the
+    outputs in opposite senses, so the nearly idle pair takes its gm away."""
+    return abs(points["MRA1"]["gm"] - points["MRB1"]["gm"])
+
+
+def _core_gain(design, solution, ppf_record):
+    """Gain at 1 GHz from the differential source through the input coupling and the
+    filter to the loaded output, both cells at maximum gain, for the schematic as
+    drawn: the filter's layout wiring is left out, the squaring branches (coupling
+    capacitor, bias resistor to VSQ, gates) and the input coupling are kept."""
+    values = ppf_record["corner_values"]["tt"]
+    core = design["core"]
+    points = solution["gilbert"]["points"]
+    c_sq, r_sq, c_in, r_in = (core["c_sq"].at("tt"), core["r_sq"].at("tt"), core["c_in"].at("tt"),
+                              core["r_in"].at("tt"))
+    gates = 2 * points["MSA1"]["cgg"]
+    source_ohm = ppf_record["request"]["source_ohm"]
+
+    # each line with its bias resistor to VRF, as a Thevenin source
+    def line(omega):
+        return source_ohm + 1 / (1j * omega * c_in)
+
+    def source(omega):
+        return 1 / (1 / line(omega) + 1 / r_in)
+
+    def load(omega):
+        branch = 1 / (1j * omega * c_sq) + 1 / (1 / r_sq + 1j * omega * gates)
+        return 1 / branch + 1j * omega * core["plate_f"]
+
+    omega = 2 * math.pi * FREQUENCY
+    vi, vq = ppf.response(np.array([FREQUENCY]), values["r"], [values["c"]] * 3, source_ohm,
+                          2 * points["MRA1"]["cgg"], values["rpar"], source=source, load=load)
+    scale = source(omega) / line(omega)
+    vi, vq = vi * scale, vq * scale
+    # each output holds the drains of two RF devices of each cell
+    drains = [points["MRA2"], points["MRB1"]] * 2
+    admittance = (1 / solution["r_load"] + sum(point["gds"] for point in drains)
+                  + 1j * omega * (CORE_LOAD_F + sum(point["cdd"] for point in drains)))
+    return 20 * math.log10(abs(_cell_gm(points) * (vi[0] + vq[0]) / admittance))
+
+
+def _proof(design, solutions, ppf_record):
+    zero, full = solutions["tt", "zero"], solutions["tt", "max"]
+    front = zero["balun"]
+    balun_devices = {name: _device(point) for name, point in front["points"].items()}
+    full_points = full["gilbert"]["points"]
+    return {
+        "balun": {"devices": balun_devices,
+                  "figures": {"rin_ohm": front["rin_ohm"], "gain_cg_db": front["gain_cg_db"],
+                              "gain_cs_db": front["gain_cs_db"]}},
+        "gilbert": {"devices": {name: _device(point) for name, point in zero["gilbert"]["points"].items()},
+                    "figures": {"gm_fs_s": _cell_gm(full_points)}},
+        "vm_core": {"devices": _core_devices(zero), "figures": {"gain_fs_db": _core_gain(design, full, ppf_record)}},
+        "vm_top": {"devices": dict(_core_devices(zero, "XCORE."),
+                                   **{f"XBALUN.{name}": value for name, value in balun_devices.items()}),
+                   "figures": {"rin_ohm": front["rin_ohm"]}},
+    }
+
+
+def _bench_levels(design, solutions, source_ohm):
+    """Levels that the cell benches of the proof hold with ideal sources."""
+    zero, full = solutions["tt", "zero"], solutions["tt", "max"]
+    return {"vdd": design["vdd"], "v_rf": zero["bias"]["v_rf"], "v_sq": zero["bias"]["v_sq"],
+            "v_bp": zero["bias"]["v_bp"], "v_out": zero["gilbert"]["v_out"], "vcm": design["vcm"],
+            "full_scale": design["full_scale"], "v_out_fs": full["gilbert"]["v_out"],
+            "balun_feed": zero["bias"]["balun_feed"], "balun_gate": zero["balun"]["gate"],
+            "ibias": design["ibias"], "divider": design["core"]["divider"],
+            "source_ohm": source_ohm}
+
+
+# ------------------------------------------------------------------------------
+# Parameter includes
+# ------------------------------------------------------------------------------
+def _includes(kit, design, mux):
+    finger = kit.TABLE_WIDTH
+    cell, network, front, core = design["gilbert"], design["bias"], design["balun"], design["core"]
+
+    def strip(prefix, resistor):
+        return {f"{prefix}_w": resistor.width, f"{prefix}_l": resistor.length, f"{prefix}_n": resistor.units}
+
+    gilbert_values = dict(_cell_values(kit, cell), gc_w=finger)
+    balun_values = {"bl_w": finger, "bl_l": front["l"], "bl_m1_nf": front["m1_nf"], "bl_m2_nf": front["m2_nf"],
+                    "bl_m3_nf": front["m3_nf"], "bl_m1r_nf": front["m1r_nf"], "bl_m2r_nf": front["m2r_nf"],
+                    **strip("bl_rl", front["r_load"]), **strip("bl_rs", front["r_cs"]),
+                    "bl_cg_w": front["c_gate"].side}
+    bias_values = {"bs_w": finger, "bs_n_l": network["n_l"], "bs_n0_nf": network["n0_nf"],
+                   "bs_n1_nf": network["n1_nf"], "bs_p_l": network["p_l"], "bs_p0_nf": network["p0_nf"],
+                   "bs_ps_nf": network["ps_nf"], "bs_pb_nf": network["pb_nf"], "bs_rf_l": network["rf_l"],
+                   "bs_rf_nf": 1, "bs_sq_l": network["sq_l"], "bs_sq_nf": 1,
+                   **strip("bs_rs", network["r_stack"]), "bs_cd_w": network["c_decouple"].side}
+    core_values = {**strip("vc_rl", core["r_load"]), "vc_cin_w": core["c_in"].side,
+                   **strip("vc_rin", core["r_in"]), "vc_csq_w": core["c_sq"].side, **strip("vc_rsq", core["r_sq"])}
+    mux_values = {"mx_w": finger, "mx_l": mux["l"], "mx_n_nf": mux["n_nf"], "mx_p_nf": mux["p_nf"],
+                  "mx_inv_n_nf": mux["inv_n_nf"], "mx_inv_p_nf": mux["inv_p_nf"]}
+    return {"gilbert": gilbert_values, "balun": balun_values, "bias": bias_values, "vm_core": core_values,
+            "bb_mux": mux_values}
+
+
+def _passive_record(item):
+    if isinstance(item, Resistor):
+        return {"target_ohm": item.target, "w_um": item.width, "l_um": item.length, "units": item.units,
+                "ohm": {corner: item.at(corner) for corner in item.fits}}
+    return {"target_f": item.target, "side_um": item.side, "f": {corner: item.at(corner) for corner in item.fits}}
+
+
+def _plain(value):
+    if isinstance(value, (Resistor, Capacitor)):
+        return _passive_record(value)
+    if isinstance(value, dict):
+        return {str(key): _plain(item) for key, item in value.items() if key != "fits"}
+    if isinstance(value, (list, tuple)):
+        return [_plain(item) for item in value]
+    if isinstance(value, (np.floating, np.integer)):
+        return value.item()
+    return value
+
+
+# ------------------------------------------------------------------------------
+# Whole block
+# ------------------------------------------------------------------------------
+def size(kit, request, build=Path("build"), project=Path(".")):
+    build, project = Path(build), Path(project)
+    corners = kit_corners(kit, project)
+    if "tt" not in [corner["name"] for corner in corners]:
+        raise SizingError(f"kit {kit.NAME} has no tt corner")
+    tables = {corner["name"]: lookup.load(kit.NAME, corner["name"], build) for corner in corners}
+    vdd = request["supply"][kit.NAME]
+    wanted = request["core"]
+    fits = passive.fits(kit, request_for(kit, request)["resistor_width_um"], build, project,
+                        widths=(wanted["bias_resistor_width_um"][kit.NAME],
+                                wanted["load_resistor_width_um"][kit.NAME]))
+
+    # squaring devices, then the whole design over the corners
+    front = _design_balun(kit, tables["tt"], fits, request, vdd)
+    squaring, trials = _choose_squaring(kit, corners, tables, fits, request, vdd, front, build)
+    design, solutions = _design_core(kit, tables, fits, request, vdd, squaring, front)
+    gate_load = 2 * solutions["tt", "zero"]["gilbert"]["points"]["MSA1"]["cgg"]
+    design["core"] = vm_core.passives(fits, request, gate_load, kit)
+    imd3 = _imd3(kit, corners, design, solutions["tt", "max"], request,
+                 build / "runs" / "sizing" / kit.NAME / "imd3")
+    imd3["drive_vpp"] = request["gilbert"]["drive_vpp"]
+
+    # headroom at every corner and the supply current, also with IBIAS raised
+    headroom = {corner: vm_top.headroom([solutions[corner, setting] for setting in ("zero", "max")], design)
+                for corner in tables}
+    short = [f"{row['node']} at {corner} ({row['margin_v'] * 1e3:+.0f} mV, {row['condition']})"
+             for corner, rows in headroom.items() for row in rows if row["margin_v"] < 0]
+    if short:
+        raise SizingError("the design leaves no headroom at " + "; ".join(short))
+    high = request["bias"]["ibias_high"] * design["ibias"]
+    supply = {}
+    for corner, table in tables.items():
+        raised = max(vm_top.solve(table, design, corner, high, control)["supply"]
+                     for control in _controls(design).values())
+        supply[corner] = {"nominal_a": max(solutions[corner, setting]["supply"] for setting in ("zero", "max")),
+                          "ibias_high_a": raised}
+    limit = _limit(kit, project, "core_current") * 1e-3
+    worst = max(supply, key=lambda corner: supply[corner]["ibias_high_a"])
+    if supply[worst]["ibias_high_a"] > limit:
+        raise SizingError(f"predicted supply current {supply[worst]['ibias_high_a'] * 1e3:.2f} mA at {worst} "
+                          f"with IBIAS raised is over the specification's {limit * 1e3:.1f} mA")
+
+    # filter for the predicted load of its outputs
+    zero = solutions["tt", "zero"]["gilbert"]["points"]
+    load = vm_core.filter_load(kit, zero["MRA1"], zero["MSA1"], design["core"]["c_sq"])
+    ppf_values, ppf_record = size_ppf3(kit, request, build, project, load_f=load["total_f"])
+
+    mux = bb_mux.size(tables["tt"], request, vdd)
+    includes = _includes(kit, design, mux)
+    includes["ppf3"] = ppf_values
+    for cell, values in includes.items():
+        params.write(build / "params" / kit.NAME / f"{cell}.spice", values, f"{cell} sizes for {kit.NAME}",
+                     "pegsize size")
+
+    record = {
+        "kit": kit.NAME, "vdd": vdd,
+        "ppf3": ppf_record,
+        "squaring_trials": trials,
+        "design": _plain({key: value for key, value in design.items() if key != "fits"}),
+        "imd3": imd3,
+        "filter_load": load,
+        "headroom": headroom,
+        "supply": supply,
+        "supply_limit_a": limit,
+        "bb_mux": mux,
+        "bench": _bench_levels(design, solutions, ppf_record["request"]["source_ohm"]),
+        "operating_points": _plain({f"{corner}/{setting}": {"bias": {key: value for key, value in solution["bias"].items()
+                                                                       if key != "points"},
+                                                              "gilbert": {key: value for key, value in solution["gilbert"].items()
+                                                                          if key != "points"},
+                                                              "balun": {key: value for key, value in solution["balun"].items()
+                                                                        if key != "points"},
+                                                              "supply": solution["supply"]}
+                                    for (corner, setting), solution in solutions.items()}),
+        "proof": _proof(design, solutions, ppf_record),
+        "params": includes,
+    }
+    sizing_path = build / "sizing" / f"{kit.NAME}.json"
+    sizing_path.parent.mkdir(parents=True, exist_ok=True)
+    sizing_path.write_text(json.dumps(_plain(record), indent=1) + "\n")
+    return build / "params" / kit.NAME, sizing_path, record

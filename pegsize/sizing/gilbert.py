@@ -1,0 +1,120 @@
+# ------------------------------------------------------------------------------
+# gilbert.py  Gilbert cell sizing and operating point
+# ------------------------------------------------------------------------------
+import math
+
+from scipy.optimize import brentq
+
+from pegsize.device import Transistor
+from pegsize.sizing.passive import SizingError, kit_value
+
+OFF_FRACTION = 0.01
+
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+def devices(table, cell):
+    return {"rf": Transistor(table, "nfet", cell["rf_l"], cell["rf_nf"]),
+            "sq": Transistor(table, "nfet", cell["sq_l"], cell["sq_nf"]),
+            "ctl": Transistor(table, "pfet", cell["ctl_l"], cell["ctl_nf"]),
+            "tail": Transistor(table, "pfet", cell["tail_l"], cell["tail_nf"])}
+
+
+def first_cut(table, request, vdd, tail_guess):
+    """RF, squaring and control devices at tt from the gm/ID targets."""
+    wanted = request["gilbert"]
+    lengths = table.axes["l"]
+    rf_l = float(lengths[0])
+    half = wanted["tail_ma"] * 1e-3 / 2
+    v_out = vdd - wanted["load_ohm"] * wanted["tail_ma"] * 1e-3
+    finger = float(table.meta["width_um"])
+
+    # every RF device carries half a tail at maximum gain
+    density = table.id_w("nfet", kit_value(wanted["rf_gm_id"], table.kit), rf_l, v_out - tail_guess, tail_guess)
+    rf_nf = max(1, math.ceil(half / (density * finger) - 0.1))
+
+    # each control device carries half the PMOS tail at zero control
+    density = table.id_w("pfet", kit_value(wanted["ctl_gm_id"], table.kit), rf_l, vdd / 2, 0.0)
+    ctl_nf = max(1, round(half / (density * finger)))
+    return {"rf_l": rf_l, "rf_nf": rf_nf, "sq_nf": rf_nf, "sq_l": rf_l, "ctl_l": rf_l, "ctl_nf": ctl_nf,
+            "finger_current": half / rf_nf, "v_out_guess": v_out}
+
+
+# ------------------------------------------------------------------------------
+# Operating point
+# ------------------------------------------------------------------------------
+def _tail_node(parts, v_ps, v_gate, levels, v_out):
+    """Tail node where the squaring pair takes the RF pair's and control device's current."""
+    rf, sq, ctl = parts["rf"], parts["sq"], parts["ctl"]
+
+    def excess(node):
+        control = ctl.current(v_ps - v_gate, v_ps - node)
+        pair = 2 * rf.current(levels["v_rf"] - node, v_out - node, node)
+        return control + pair - 2 * sq.current(levels["v_sq"], node)
+
+    # Outside the bracket the node is pinned at its end, which only the outer
+    # search passes through on its way to the balance.
+    low, high = 1e-3, min(v_ps, v_out) - 1e-3
+    if excess(low) <= 0:
+        return low
+    if excess(high) >= 0:
+        return high
+    return brentq(excess, low, high, xtol=1e-6)
+
+
+def solve(table, cell, levels, control, v_out):
+    """DC solution of one cell with its outputs held at `v_out`.
+
+    levels: v_rf, v_sq, vsg_tail (the PMOS tail's gate drive) and vdd.
+    control: (vcp, vcn). Returns the node voltages and every device's point."""
+    parts = devices(table, cell)
+    vdd = levels["vdd"]
+    vcp, vcn = control
+
+    def excess(v_ps):
+        ta = _tail_node(parts, v_ps, vcp, levels, v_out)
+        tb = _tail_node(parts, v_ps, vcn, levels, v_out)
+        steered = (parts["ctl"].current(v_ps - vcp, v_ps - ta) + parts["ctl"].current(v_ps - vcn, v_ps - tb))
+        return parts["tail"].current(levels["vsg_tail"], vdd - v_ps) - steered
+
+    low, high = max(vcp, vcn) + 0.05, vdd - 1e-3
+    if excess(low) < 0 or excess(high) > 0:
+        raise SizingError("no source voltage of the control pair carries the PMOS tail")
+    v_ps = brentq(excess, low, high, xtol=1e-6)
+    ta = _tail_node(parts, v_ps, vcp, levels, v_out)
+    tb = _tail_node(parts, v_ps, vcn, levels, v_out)
+
+    points = {}
+    for side, node, gate in (("A", ta, vcp), ("B", tb, vcn)):
+        rf = parts["rf"].point(levels["v_rf"] - node, v_out - node, node)
+        for index in (1, 2):
+            points[f"MR{side}{index}"] = rf
+            points[f"MS{side}{index}"] = parts["sq"].point(levels["v_sq"], node, 0.0)
+        points["MC1" if side == "A" else "MC2"] = parts["ctl"].point(v_ps - gate, v_ps - node, 0.0)
+    points["MT"] = parts["tail"].point(levels["vsg_tail"], vdd - v_ps, 0.0)
+    side_current = (points["MRA1"]["id"] + points["MRB1"]["id"])
+    return {"v_ps": v_ps, "ta": ta, "tb": tb, "v_out": v_out, "points": points,
+            "supply": points["MT"]["id"] + 2 * side_current, "side_current": side_current}
+
+
+# ------------------------------------------------------------------------------
+# Full scale of the control pair
+# ------------------------------------------------------------------------------
+def full_scale(table, cell, i_tail, vdd):
+    """Differential control voltage at which one control device carries all but
+    OFF_FRACTION of the tail, from the tables at tt with both drains at half supply."""
+    ctl = Transistor(table, "pfet", cell["ctl_l"], cell["ctl_nf"])
+    drain = vdd / 2
+
+    def off_share(difference):
+        def excess(vsg):
+            return (ctl.current(vsg + difference / 2, drain) + ctl.current(vsg - difference / 2, drain)
+                    - i_tail)
+
+        vsg = brentq(excess, 1e-6, vdd, xtol=1e-6)
+        return ctl.current(vsg - difference / 2, drain) / i_tail - OFF_FRACTION
+
+    if off_share(vdd / 2) > 0:
+        raise SizingError("the control pair does not steer its tail within half the supply")
+    return brentq(off_share, 1e-3, vdd / 2, xtol=1e-5)

@@ -1,0 +1,164 @@
+# ------------------------------------------------------------------------------
+# test_sizing_core.py  balun, Gilbert cells and bias from the tables
+# ------------------------------------------------------------------------------
+import copy
+import json
+
+import pytest
+
+from pegsize import design, lookup, report
+from pegsize.device import DeviceError, Transistor
+from pegsize.sizing import SizingError, balun, passive, vm_top
+from pegsize.sizing import pick_squaring
+
+REQUEST = design.read("designs/vecmul.toml")
+
+
+@pytest.fixture(scope="module")
+def tt():
+    return lookup.load("sky130", "tt")
+
+
+def _record(built_design, name):
+    return json.loads(built_design(name)["sizing"].read_text())
+
+
+def _row(record, corner, node):
+    return next(row for row in record["headroom"][corner] if row["node"] == node)
+
+
+# ------------------------------------------------------------------------------
+# Requests that cannot be met
+# ------------------------------------------------------------------------------
+def test_balun_current_below_what_50_ohm_needs_fails(tt):
+    request = copy.deepcopy(REQUEST)
+    request["balun"]["branch_ma"] = 0.2
+    with pytest.raises(SizingError, match="the balun needs 50.0 /V"):
+        balun.first_cut(tt, request, 1.8)
+
+
+def test_kit_value_without_the_kit_fails():
+    assert passive.kit_value(3, "sky130") == 3
+    assert passive.kit_value({"sky130": 8, "sg13g2": 12}, "sg13g2") == 12
+    with pytest.raises(SizingError, match="nokit"):
+        passive.kit_value({"sky130": 8}, "nokit")
+
+
+def test_request_without_a_core_entry_fails(tmp_path):
+    text = open("designs/vecmul.toml").read().replace("tail_ma   = 1.1\n", "")
+    path = tmp_path / "request.toml"
+    path.write_text(text)
+    with pytest.raises(design.DesignError, match="tail_ma"):
+        design.read(path)
+
+
+# ------------------------------------------------------------------------------
+# Transistors in table fingers
+# ------------------------------------------------------------------------------
+def test_vgs_for_inverts_current(tt):
+    device = Transistor(tt, "nfet", 0.15, 3)
+    vgs = device.vgs_for(0.55e-3, 1.2, 0.3)
+    assert device.current(vgs, 1.2, 0.3) == pytest.approx(0.55e-3, rel=1e-5)
+    diode = device.vgs_for(0.2e-3, 0.0, diode=True)
+    assert device.current(diode, diode) == pytest.approx(0.2e-3, rel=1e-5)
+
+
+def test_three_fingers_carry_three_times_one(tt):
+    one, three = Transistor(tt, "nfet", 0.15, 1), Transistor(tt, "nfet", 0.15, 3)
+    assert three.current(0.9, 0.6) == pytest.approx(3 * one.current(0.9, 0.6), rel=1e-9)
+    assert one.current(-0.1, 0.6) == 0.0
+
+
+@pytest.mark.parametrize("fingers", [0, 2.5])
+def test_bad_finger_count_fails(tt, fingers):
+    with pytest.raises(DeviceError):
+        Transistor(tt, "nfet", 0.15, fingers)
+
+
+def test_current_past_the_table_fails(tt):
+    with pytest.raises(DeviceError, match="cannot carry"):
+        Transistor(tt, "nfet", 0.15, 1).vgs_for(1.0, 0.6)
+
+
+# ------------------------------------------------------------------------------
+# Picks of least and best
+# ------------------------------------------------------------------------------
+def test_headroom_keeps_the_least_margin_in_either_order():
+    low = [{"node": "tail nodes", "level_v": 0.30, "condition": "c", "margin_v": 0.01}]
+    high = [{"node": "tail nodes", "level_v": 0.40, "condition": "c", "margin_v": 0.09}]
+    for order in ([low, high], [high, low]):
+        kept = vm_top.least(order)
+        assert kept == [{"node": "tail nodes", "level_v": 0.30, "condition": "c", "margin_v": 0.01}]
+
+
+def test_worst_corner_in_either_order():
+    rows = {"tt": [{"margin_v": 0.05}], "ss_hot": [{"margin_v": 0.01}]}
+    assert report.worst_corner(rows) == "ss_hot"
+    assert report.worst_corner(dict(reversed(list(rows.items())))) == "ss_hot"
+
+
+def test_squaring_pick_takes_the_least_load_near_the_best():
+    trials = [{"imd3_dbc": -47.8, "gate_f": 17e-15}, {"imd3_dbc": -47.3, "gate_f": 15e-15},
+              {"imd3_dbc": -45.0, "gate_f": 10e-15}]
+    for order in (trials, trials[::-1]):
+        assert pick_squaring(order, 1.0)["gate_f"] == 15e-15
+    with pytest.raises(SizingError):
+        pick_squaring([], 1.0)
+
+
+# ------------------------------------------------------------------------------
+# The sized design in build/
+# ------------------------------------------------------------------------------
+def test_current_with_ibias_raised_at_ff_cold(built_design):
+    # design review R3-3: IBIAS at 60 uA and ff_cold stay under 8 mA
+    record = _record(built_design, "sky130")
+    assert record["design"]["ibias"] * REQUEST["bias"]["ibias_high"] == pytest.approx(60e-6)
+    assert record["supply"]["ff_cold"]["ibias_high_a"] < 8e-3
+    assert max(value["ibias_high_a"] for value in record["supply"].values()) < record["supply_limit_a"]
+
+
+def test_m1_gate_below_vdd_at_ss_cold(built_design):
+    # design review R3-3: the gate of M1 at least 0.25 V below VDD at ss_cold
+    record = _record(built_design, "sky130")
+    row = _row(record, "ss_cold", "balun gate (M1)")
+    assert record["vdd"] - row["level_v"] >= 0.25
+    assert row["margin_v"] >= 0
+
+
+def test_pmos_tail_headroom_at_ss_cold(built_design):
+    # design review R2-5: the PMOS control tail keeps at least 0.25 V at ss_cold
+    record = _record(built_design, "sky130")
+    row = _row(record, "ss_cold", "PMOS pair sources")
+    assert record["vdd"] - row["level_v"] >= 0.25
+    assert row["margin_v"] >= 0
+
+
+@pytest.mark.parametrize("name", ["sky130", "sg13g2"])
+def test_every_margin_holds_at_every_corner(name, built_design):
+    record = _record(built_design, name)
+    for corner, rows in record["headroom"].items():
+        assert len(rows) == 9
+        for row in rows:
+            assert row["margin_v"] >= 0, (corner, row)
+
+
+def test_filter_load_feeds_ppf3(built_design):
+    record = _record(built_design, "sky130")
+    request = record["ppf3"]["request"]
+    assert request["load_predicted"]
+    assert request["load_f"] == pytest.approx(record["filter_load"]["total_f"])
+    assert record["filter_load"]["total_f"] == pytest.approx(
+        record["filter_load"]["rf_gates_f"] + record["filter_load"]["squaring_path_f"]
+        + record["filter_load"]["bottom_plate_f"])
+
+
+def test_rf_pair_hand_check(built_design, tt):
+    # hand check: an RF device at +FS carries half a tail at gm/ID near 8
+    record = _record(built_design, "sky130")
+    cell = record["design"]["gilbert"]
+    finger = Transistor(tt, "nfet", cell["rf_l"], 1)
+    half = REQUEST["gilbert"]["tail_ma"] * 1e-3 / 2
+    per_finger = half / cell["rf_nf"]
+    vgs = finger.vgs_for(per_finger, 1.25, 0.33)
+    point = finger.point(vgs, 1.25, 0.33)
+    assert 7.0 < point["gm"] / point["id"] < 10.5

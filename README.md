@@ -4,7 +4,10 @@ pegsize sizes a broadband RF vector multiplier and the pad that feeds it, on
 SKY130 and SG13G2, from gm/ID tables and closed-form equations. A sized block
 counts as proved only when it is drawn, extracted and still meets its table.
 The first cell built end to end is ppf3, the three-stage Type II RC polyphase
-filter that gives the I and Q drive of the two Gilbert cells.
+filter that gives the I and Q drive of the two Gilbert cells. The balun, the
+Gilbert cells, the bias network and the control multiplexers are sized on both
+kits and proved at their operating point against ngspice, and are not drawn
+yet.
 
 ## 1 Commands
 
@@ -12,8 +15,8 @@ The two commands below do all the set-up, including the Python packages.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the transistor tables and charts of both kits, sizes every cell that exists, writes its netlist and its layout into build/ |
-| `make check` | runs every test, the ngspice cross-check, `signoff run` on both configurations, and prints signoff/pending |
+| `make` | builds the transistor tables and charts of both kits, sizes every cell on both kits, writes their netlists, and draws the ppf3 layout, all into build/ |
+| `make check` | runs every test, the ngspice cross-check, the operating-point proof of both kits, `signoff run` on both configurations, and prints signoff/pending |
 
 The tools below must be on the machine. `signoff` is the sign-off command of the
 project: its last line is the verdict, and only SIGNOFF PASS is signed off.
@@ -22,7 +25,7 @@ SIGNOFF OPEN means that every failed item is on signoff/pending.
 | Tool | Used for |
 |---|---|
 | signoff | DRC, LVS, extraction, the specification rows over corners, the planted faults |
-| ngspice | kit values of resistors and capacitors, the cross-check, every bench |
+| ngspice | kit values of resistors and capacitors, the tables, the sizer's static sweeps, the cross-check, the operating-point proof, every bench |
 | Magic, netgen, KLayout | layout generation in batch, and the checks that signoff runs |
 | Python 3.11 with numpy, scipy, matplotlib and pytest | pegsize itself, its charts and its tests |
 | $PDK_ROOT with sky130A and ihp-sg13g2 | models and device generators |
@@ -36,14 +39,18 @@ be rerun alone.
 |---|---|---|
 | tables | `python3 -m pegsize tables --kit sky130` | build/tables/sky130/CORNER.npz, one for each corner |
 | charts | `python3 -m pegsize charts --kit sky130` | build/charts/sky130_tt.png |
-| size | `pegsize size --kit sky130` | build/params/sky130/ppf3.spice (.param lines), build/sizing/sky130.json |
-| netlists | `pegsize netlists --kit sky130` | build/netlist/sky130/ppf3.spice |
+| size | `python3 -m pegsize size --kit sky130` | build/params/sky130/CELL.spice (.param lines) for every cell, build/sizing/sky130.json (every prediction) |
+| netlists | `python3 -m pegsize netlists --kit sky130` | build/netlist/sky130/CELL.spice for ppf3, balun, gilbert, bias, bb_mux, vm_core and vm_top |
 | layout | `python3 -m pegsize.layout --kit sky130` | build/mag/sky130, build/gds/sky130/ppf3.gds |
-| cross-check | `pegsize crosscheck --kit sky130` | ngspice against the nodal model at 1 GHz |
+| cross-check | `python3 -m pegsize crosscheck --kit sky130` | ngspice against the nodal model of ppf3 at 1 GHz |
+| proof | `python3 -m pegsize proof --kit sky130` | ngspice operating point of each netlist against build/sizing/sky130.json |
 | sign-off | `signoff run signoff/vecmul.toml` | build/signoff/vecmul/report.json |
 
-The design request is designs/vecmul.toml. It holds the band, the supplies, and
-the source resistance and load of the filter. The specification is locked in
+The design request is designs/vecmul.toml. It holds the band, the supplies, the
+source resistance and wiring of the filter, the currents, loads and gm/ID
+targets of the balun and the Gilbert cells, and the rules that the bias network
+and the coupling are sized by. The SG13G2 netlists are written from the same
+code with sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim. The specification is locked in
 signoff/vecmul.limits.toml and signoff/vecmul_sg13g2.limits.toml, and
 signoff/pending lists every row, cell and fault that is not met or not built.
 
@@ -150,7 +157,142 @@ ratio is known only to about 2.
 | SKY130 | 31.7 s, 34.5 s | 50 processes, 68.6 s, 66.6 s | 2.16, 1.93 |
 | SG13G2 | 21.2 s, 14.5 s | 32 processes, 32.6 s, 33.1 s | 1.54, 2.28 |
 
-## 4 ppf3
+## 4 Signal path and sizing
+
+The single-ended input drives a common-gate common-source balun, whose two
+outputs are AC-coupled into ppf3. Each pair of filter outputs drives the RF
+pairs of one folded Gilbert cell directly and its squaring pairs through
+coupling capacitors, and both cells sum into one pair of load resistors. A
+replica bias network fed from IBIAS sets every level, and four
+transmission-gate multiplexers pass the control voltages. The cells are listed
+below.
+
+| Cell | Devices | Ports |
+|---|---|---|
+| balun | M1 (common gate, in a well tied to its source), M2 (diode at RFIN), M3 (common source, mirror of M2), replica M1R over M2R, loads RCG and RCS, gate capacitor of M1 | RFIN OUTP OUTN IBAL VDD VSS |
+| gilbert | RF pairs MRA1, MRA2 and MRB1, MRB2, squaring pairs MSA1, MSA2 and MSB1, MSB2 as their tails, PMOS control pair MC1, MC2 in its own well, PMOS tail MT | RFP RFN SQP SQN VCP VCN VBP OUTP OUTN VDD VSS |
+| bias | NMOS reference MN0 and mirror MN1, PMOS reference MP0 and mirrors MPS and MPB, replica stack of one RF finger MBR on one squaring finger MBS with RS between their gates | IBIAS VRF VSQ VBP IBAL VDD VSS |
+| bb_mux | inverter of TEST, two transmission gates a channel | VCIP VCIN VCQP VCQN TVCIP TVCIN TVCQP TVCQN TEST CIP CIN CQP CQN VDD VSS |
+| vm_core | input coupling and the filter's bias resistors to VRF, ppf3, coupling and bias resistors to VSQ of the squaring gates, two gilbert cells, load resistors, bias | INP INN VCIP VCIN VCQP VCQN OUTP OUTN IBIAS IBAL VDD VSS |
+| vm_top | balun, bb_mux, vm_core (rf_pad joins RFIN when it is drawn) | RFIN OUTP OUTN VCIP VCIN VCQP VCQN TVCIP TVCIN TVCQP TVCQN TEST IBIAS VDD VSS |
+
+Every transistor is drawn in fingers of 5 um, the width of the tables, so that
+the tables predict it exactly. Mirror ratios are ratios of finger counts, and
+every replica is one or a few fingers of the device that it copies. The
+relations below are recomputed in pegsize.equations and tested against hand
+values, a numeric square-law pair or an FFT.
+
+| Relation | Source | Use |
+|---|---|---|
+| Gilbert product, equations 3.13 to 3.16 | thesis, Section 3.2.1 | pair and cell transfer |
+| squaring-pair tail and the linearised pair, equations 4.4 and 4.5 | thesis, Sections 4.2.1 and 4.2.2 | squaring devices of the RF pair's square-law coefficient |
+| third-order cancellation, equation 4.11 | thesis, Section 4.2.2 | residual cubic term of a pair with a squaring tail |
+| balun input resistance 1/gm1 in parallel with 1/gm2, equation 4.3 | thesis, Section 4.1 | gm of each branch for 50 ohm |
+| cancellation from amplitude and phase error | Linearization Techniques lecture notes, Accuracy Requirements of Cancelling Systems | residual of a cancelled distortion vector |
+
+Four printed forms differ from the recomputed ones, and the code follows the
+recomputation. Equation 4.5 halves the bias term and drops W/L from the squared
+term, and equation 4.4 mixes k and k'. Equation 4.8 raises the common source
+with the injected current where it falls, so the cancelling condition of 4.11
+becomes gm2,sq = gm2 - gm3 gm1 / (2 gm2), which gives equal square-law
+coefficients for square-law devices, as 4.4 does. Equation 3.16 writes V2 for
+the overdrive V2 - vth.
+
+The sizer works at tt and then solves the whole block at every corner and at
+two control settings, zero and full scale, from the tables alone. The steps
+are given below.
+
+| Step | Rule |
+|---|---|
+| balun | M1 and M2 carry branch_ma each, and their fingers give 50 ohm with every gds counted. M3 is sized at its own VDS to carry the same current, and RCS gives the common-source output the common-gate output's gain. |
+| RF pairs | half a tail at full scale at gm/ID 8 (SKY130) or 12 (SG13G2), at L minimum |
+| squaring pairs | fingers and L from a static ngspice sweep of the whole cell at +FS, idle pair included, at 0.2 Vpp: of the options within 1 dB of the best IMD3, the one with the least gate load |
+| replica stack | RS sets the replica tail node so that the squaring devices keep VDSAT + 0.1 V at the worst corner |
+| PMOS tail, feeds | finger counts trimmed at tt so that the PMOS tail equals one squaring tail, and the stack and balun feeds give their currents at their own VDS |
+| VCM_BB | centred between the lowest control pin at 0.2 V and the PMOS tail's 0.25 V at the worst corner |
+| coupling | every corner a tenth of the band's bottom, squaring capacitors ten times their gates |
+| ppf3 | sized for the predicted load of its outputs (RF gates, squaring path, capacitor bottom plate) plus the wiring allowance |
+
+The sizer fails with a message when a request cannot be met, for example a
+balun current below what 50 ohm needs, a node without headroom at any corner,
+or a supply current over the specification's 8 mA with IBIAS 20% high. The
+figures below were printed by `python3 -m pegsize size` in the `make check` run
+of this commit.
+
+| Figure | SKY130 | SG13G2 |
+|---|---|---|
+| supply current at tt, worst control setting | 5.87 mA | 5.73 mA |
+| supply current with IBIAS at 60 uA, worst corner | 7.69 mA (ff_hot) | 6.85 mA (ff_cold) |
+| supply current with IBIAS at 60 uA, ff_cold | 6.95 mA | 6.85 mA |
+| VRF, VSQ at tt | 1.214 V, 0.984 V | 0.824 V, 0.470 V |
+| VCM_BB, full-scale control | 0.46 V, 0.37 V | 0.35 V, 0.24 V |
+| gate of M1 at tt | 1.376 V | 0.898 V |
+| load of each filter output | 64.7 fF | 362.3 fF |
+| Gilbert cell IMD3 at +FS, 0.2 Vpp, idle pair included | -46.9 dBc | -34.6 dBc |
+| least headroom margin, node and corner | 5 mV, tail nodes, ss_hot | 3 mV, tail nodes, ff_cold |
+
+The headroom table of SKY130 at tt and at its worst corner is given below. Each
+margin is the least over both control settings, and the level is taken where
+that margin falls.
+
+| Node | Level at tt | Margin at tt | Level at ss_hot | Margin at ss_hot | Condition |
+|---|---|---|---|---|---|
+| OUTP, OUTN | 1.602 V | 953 mV | 1.558 V | 831 mV | RF devices VDS >= VDSAT + 0.1 V |
+| RF pair gates (VRF) | 1.214 V | 350 mV | 1.290 V | 249 mV | stack feed VSD >= VDSAT + 0.1 V |
+| tail nodes | 0.325 V | 43 mV | 0.359 V | 5 mV | squaring devices VDS >= VDSAT + 0.1 V |
+| squaring gates (VSQ) | 0.984 V | 570 mV | 1.012 V | 510 mV | replica RF device VDS >= VDSAT |
+| PMOS pair sources | 1.294 V | 256 mV | 1.199 V | 340 mV | PMOS tail VSD >= 0.25 V and >= VDSAT + 0.1 V |
+| control common mode (VCM_BB) | 0.460 V | 75 mV | 0.460 V | 75 mV | control pair VSD >= VDSAT + 0.1 V, pins >= 0.2 V |
+| RFIN | 0.694 V | 694 mV | 0.681 V | 681 mV | inside both rails |
+| balun gate (M1) | 1.376 V | 174 mV | 1.352 V | 188 mV | at least 0.25 V below VDD, feed VSD >= VDSAT + 0.1 V |
+| balun outputs | 1.740 V | 896 mV | 1.737 V | 878 mV | M1 and M3 VDS >= VDSAT + 0.1 V |
+
+At 1.2 V the SG13G2 RF devices run at gm/ID 12, because VRF, one RF VGS above
+a tail node that keeps the squaring devices saturated, must leave the stack
+feed its own VDSAT below VDD. A trial at gm/ID 10 left the stack feed 45 mV
+short at ss_hot. The squaring devices then sit near weak inversion, where they
+square poorly, so the SG13G2 cell reaches only -34.6 dBc and loads each filter
+output with 362 fF. Its imd3 and bandwidth rows are stretch rows.
+
+## 5 Operating-point proof
+
+`make proof` runs an ngspice operating point of each generated netlist at tt
+and compares every transistor's drain current, gm and VGS - VTH with the
+sizer's prediction in build/sizing/K.json, and then the small-signal figures
+below. The cells are biased as the sizer predicts, with ideal bench sources for
+the levels that another cell supplies, and the control at zero, where every
+device conducts. The multiplexer's switches carry no DC current and are not
+compared. The tolerances are given below.
+
+| Quantity | Tolerance | Bench |
+|---|---|---|
+| drain current | 5% | every transistor of balun, gilbert, vm_core and vm_top |
+| gm | 10% | the same |
+| VGS - VTH | 50 mV | the same |
+| gain | 1 dB | balun outputs at 1 GHz; vm_core at 1 GHz and full scale, through the filter |
+| input resistance | 10% | RFIN at 1 GHz, balun and vm_top |
+| cell transconductance | 10% | gilbert at full scale, 10 MHz |
+
+In the `make check` run of this commit all 243 comparisons of each kit passed.
+On SKY130 the worst drain current was 0.2% off, the worst gm 3.1% (the table
+refers gm to the terminals, where BSIM4 reports the inner one) and the worst
+VGS - VTH 3.9 mV. On SG13G2 the three were 0.4%, 0.4% and 0.3 mV. The figures
+are given below.
+
+| Figure | SKY130 predicted | SKY130 ngspice | SG13G2 predicted | SG13G2 ngspice |
+|---|---|---|---|---|
+| balun input resistance | 51.8 ohm | 52.2 ohm | 52.3 ohm | 52.5 ohm |
+| balun common-gate gain | -0.53 dB | -0.65 dB | -0.71 dB | -0.81 dB |
+| balun common-source gain | -0.49 dB | -0.47 dB | -0.61 dB | -0.58 dB |
+| gilbert transconductance at +FS | 4.23 mS | 4.25 mS | 5.64 mS | 5.64 mS |
+| vm_core gain at 1 GHz, both cells at +FS | -9.96 dB | -9.89 dB | -19.08 dB | -19.06 dB |
+| vm_top input resistance | 51.8 ohm | 51.9 ohm | 52.3 ohm | 51.4 ohm |
+
+The proof also fails when a bias level is typed in 0.3 V low: a test replaces
+the bias network's VRF in a copy of vm_core with a typed source, and the RF
+devices then miss their overdrive by far more than 50 mV.
+
+## 6 ppf3
 
 The filter is sized in four steps. The thesis guideline (High Linearity
 Broadband RF Vector Multiplier for Analog/RF Pre-distortion, Section 3.1.2)
@@ -163,17 +305,17 @@ least worst phase error over 0.7 to 2 GHz at every corner, and the result is
 realised as res_high_po of 5.73 um width and square MIM capacitors. The first
 stage is tied, so each input line drives two adjacent nodes.
 
-The sizes below were written by `pegsize size --kit sky130` from
-designs/vecmul.toml on this commit.
+The sizes below were written by `python3 -m pegsize size --kit sky130` from
+designs/vecmul.toml in the `make check` run of this commit.
 
 | Device | Size | Value at tt |
 |---|---|---|
-| R1, each branch | res_high_po of 5.73 x 2.18 um | 196 ohm |
-| R2, each branch | res_high_po of 5.73 x 5.67 um | 394 ohm |
-| R3, each branch | res_high_po of 5.73 x 12.80 um | 798 ohm |
-| C, every stage and branch | cap_mim_m3_1 of 12.66 x 12.66 um | 328 fF |
+| R1, each branch | res_high_po of 5.73 x 2.25 um | 200 ohm |
+| R2, each branch | res_high_po of 5.73 x 5.81 um | 402 ohm |
+| R3, each branch | res_high_po of 5.73 x 13.08 um | 814 ohm |
+| C, every stage and branch | cap_mim_m3_1 of 12.53 x 12.53 um | 322 fF |
 | source, each input line | bench resistor | 100 ohm |
-| load, each output | 70 fF of gates and coupling capacitors and 30 fF of wiring | 100 fF |
+| load, each output | 64.7 fF of gates and coupling capacitor predicted by the sizer, and 30 fF of wiring | 94.7 fF |
 
 The RC product that the sizer read from the kit moves from 0.738 (ff_cold) to
 1.342 (ss_hot) of its typical value, so the poles are spread over 0.52 to
@@ -186,36 +328,40 @@ commit (signoff/vecmul.toml, build/signoff/vecmul/spec/values.csv).
 
 | Corner | Phase error, predicted | Phase error, extracted | Amplitude, extracted | Droop 1 to 2 GHz, predicted | Droop, extracted |
 |---|---|---|---|---|---|
-| tt | 1.713 deg | 1.718 deg | 0.0055 dB | 2.38 dB | 2.39 dB |
-| ss_hot | 1.739 deg | 1.741 deg | 0.0051 dB | 2.54 dB | 2.55 dB |
-| ss_cold | 1.660 deg | 1.640 deg | 0.0050 dB | 2.48 dB | 2.48 dB |
-| ff_cold | 1.734 deg | 1.736 deg | 0.0059 dB | 2.58 dB | 2.59 dB |
-| ff_hot | 1.732 deg | 1.741 deg | 0.0060 dB | 2.49 dB | 2.50 dB |
+| tt | 1.711 deg | 1.717 deg | 0.0056 dB | 2.35 dB | 2.36 dB |
+| ss_hot | 1.737 deg | 1.744 deg | 0.0052 dB | 2.51 dB | 2.52 dB |
+| ss_cold | 1.659 deg | 1.639 deg | 0.0052 dB | 2.45 dB | 2.45 dB |
+| ff_cold | 1.732 deg | 1.751 deg | 0.0061 dB | 2.55 dB | 2.56 dB |
+| ff_hot | 1.731 deg | 1.739 deg | 0.0062 dB | 2.46 dB | 2.47 dB |
 
 The specification allows 2.5 deg and 0.3 dB. The droop is held by the
 project's stretch row ppf_droop at 2.4 dB, which it misses today (see
-doc/design_review.rst, section 3). `pegsize crosscheck` compares ngspice on
-the schematic netlist with the nodal model at 1 GHz, and the residuals were
-0.00002 deg of phase error and 0.00001 dB of amplitude imbalance and of gain.
+doc/design_review.rst, section 3). `python3 -m pegsize crosscheck` compares
+ngspice on the schematic netlist with the nodal model at 1 GHz, and the
+residuals were 0.00006 deg of phase error and 0.00001 dB of amplitude imbalance
+and of gain.
 
 The layout holds one row per stage. Each row has a resistor bank of nine
 slots in its middle, with a dummy resistor at both ends and between branches,
 and two capacitors on each side, placed so that the I and Q capacitors of every
 stage share a centroid. The tracks between the rows are padded to equal length
-for the nets of one channel. The extracted capacitance to VSS is 22.1 fF on
-each input, 18.0 and 21.0 fF on the inner nodes and 9.8 fF on each output, and
-15.1 fF lies beside each MIM. These figures are the wiring estimate of the
-design request, which `pegsize parasitics` compares with a fresh extraction in
-every `make check`.
+for the nets of one channel. The design request's wiring estimate, taken from
+an earlier extraction, is 22.1 fF to VSS on each input, 18.0 and 21.0 fF on the
+inner nodes and 9.8 fF on each output, and 15.1 fF beside each MIM.
+`python3 -m pegsize parasitics` compares it with a fresh extraction in every
+`make check`, and the extraction of this commit gave 21.9, 17.9, 20.9, 9.8 and
+14.8 fF.
 
-## 5 Status
+## 7 Status
 
 The state of every row, cell and fault is kept in signoff/pending, which
-`make check` prints. The table below gives the state of the filter rows.
+`make check` prints. The table below gives the state of the built parts.
 
 | Item | State |
 |---|---|
 | gm/ID tables of both kits at every corner | built in every `make check` |
+| equations, sizer and schematic netlists of every cell on both kits | built in every `make check`; the netlists are written by pegsize until the xschem schematics exist |
+| operating-point proof on both kits | passes in every `make check` |
 | drc, lvs, pex of ppf3 | pass |
 | ppf_phase, ppf_amplitude at five corners after extraction | pass |
 | fault ppf_cap_doubled against ppf_phase | caught |
