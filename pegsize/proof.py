@@ -20,10 +20,12 @@ TOLERANCES = {
     "_db":  Tolerance(1.0,  False),
     "_ohm": Tolerance(0.10, True),
     "_s":   Tolerance(0.10, True),
+    "_a":   Tolerance(0.05, True),
+    "_v":   Tolerance(0.02, False),
 }
 
 QUANTITIES = ("id", "gm", "vov")
-SUFFIXES   = ("_db", "_ohm", "_s")
+SUFFIXES   = ("_db", "_ohm", "_s", "_a", "_v")
 FIGURE     = "figure"
 
 
@@ -181,6 +183,8 @@ UNITS = {
     "_db":  ((1.0, "dB", 2),),
     "_ohm": ((1.0, "ohm", 1),),
     "_s":   ((1e3, "mS", 2),),
+    "_a":   ((1e6, "uA", 1), (1e3, "mA", 3)),
+    "_v":   ((1.0, "V", 3),),
 }
 
 HEADINGS = ("cell", "item", "quantity", "predicted", "measured", "deviation", "limit", "")

@@ -15,6 +15,10 @@ CORE_LOAD = "50f"
 # DC current, so no drain current or gm of theirs can be compared.
 UNCOMPARED = {"vm_top": ("XMUX.",)}
 
+# nodes of the headroom table, by their names in vm_top
+LEVELS = {"vrf": "xdut.xcore.vrf", "vsq": "xdut.xcore.vsq", "tail": "xdut.xcore.xgi.ta",
+          "sources": "xdut.xcore.xgi.ps", "outputs": "outp", "rfin": "rfin", "gate": "xdut.ibal"}
+
 PORTS = {
     "balun": "rfin outp outn ibal vdd 0",
     "gilbert": "rfp rfn sqp sqn vcp vcn vbp outp outn vdd 0",
@@ -122,6 +126,12 @@ def deck(kit, corner, cell, netlist_path, bench, devices):
         lines += [f"let d{index}_id = abs({prefix}[{current}])", f"print d{index}_id",
                   f"let d{index}_gm = abs({prefix}[gm])", f"print d{index}_gm",
                   f"let d{index}_vov = abs({prefix}[vgs]) - abs({prefix}[vth])", f"print d{index}_vov"]
+
+    # supply current and the levels of the headroom table
+    if cell == "vm_top":
+        lines += ["let figure_supply_a = -i(VDD)", "print figure_supply_a"]
+        for name, net in LEVELS.items():
+            lines += [f"let figure_{name}_v = v({net})", f"print figure_{name}_v"]
 
     # small-signal figures
     if cell in ("balun", "vm_top"):

@@ -58,6 +58,14 @@ EDGES = [
     ("gilbert", "gm_rf_s",    proof.FIGURE,  0.101, True,  False),
     ("gilbert", "gm_rf_s",    proof.FIGURE, -0.099, True,  True),
     ("gilbert", "gm_rf_s",    proof.FIGURE, -0.101, True,  False),
+    ("vm_top",  "supply_a",   proof.FIGURE,  0.049, True,  True),
+    ("vm_top",  "supply_a",   proof.FIGURE,  0.051, True,  False),
+    ("vm_top",  "supply_a",   proof.FIGURE, -0.049, True,  True),
+    ("vm_top",  "supply_a",   proof.FIGURE, -0.051, True,  False),
+    ("vm_top",  "vrf_v",      proof.FIGURE,  0.019, False, True),
+    ("vm_top",  "vrf_v",      proof.FIGURE,  0.021, False, False),
+    ("vm_top",  "vrf_v",      proof.FIGURE, -0.019, False, True),
+    ("vm_top",  "vrf_v",      proof.FIGURE, -0.021, False, False),
 ]
 
 
@@ -132,7 +140,7 @@ def test_table_marks_a_miss_in_engineering_units(predicted):
 # Inputs that must fail
 # ------------------------------------------------------------------------------
 def test_predictions_are_read(predicted):
-    assert set(predicted) == {"balun", "gilbert", "vm_core"}
+    assert set(predicted) == {"balun", "gilbert", "vm_core", "vm_top"}
     assert predicted["balun"]["devices"]["M1"]["id"] == pytest.approx(5.6e-4)
 
 

@@ -327,7 +327,11 @@ def _proof(design, solutions, ppf_record):
         "vm_core": {"devices": _core_devices(zero), "figures": {"gain_fs_db": _core_gain(design, full, ppf_record)}},
         "vm_top": {"devices": dict(_core_devices(zero, "XCORE."),
                                    **{f"XBALUN.{name}": value for name, value in balun_devices.items()}),
-                   "figures": {"rin_ohm": front["rin_ohm"]}},
+                   "figures": {"rin_ohm": front["rin_ohm"], "supply_a": zero["supply"],
+                               "vrf_v": zero["bias"]["v_rf"], "vsq_v": zero["bias"]["v_sq"],
+                               "tail_v": zero["gilbert"]["ta"], "sources_v": zero["gilbert"]["v_ps"],
+                               "outputs_v": zero["gilbert"]["v_out"], "rfin_v": front["v_in"],
+                               "gate_v": front["gate"]}},
     }
 
 

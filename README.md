@@ -272,8 +272,10 @@ compared. The tolerances are given below.
 | gain | 1 dB | balun outputs at 1 GHz; vm_core at 1 GHz and full scale, through the filter |
 | input resistance | 10% | RFIN at 1 GHz, balun and vm_top |
 | cell transconductance | 10% | gilbert at full scale, 10 MHz |
+| supply current | 5% | vm_top, from the VDD source that also feeds IBIAS |
+| node levels | 20 mV | vm_top: VRF, VSQ, a tail node, the PMOS pair sources, the outputs, RFIN and the gate of M1 |
 
-In the `make check` run of this commit all 243 comparisons of each kit passed.
+In the `make check` run of this commit all 251 comparisons of each kit passed.
 On SKY130 the worst drain current was 0.2% off, the worst gm 3.1% (the table
 refers gm to the terminals, where BSIM4 reports the inner one) and the worst
 VGS - VTH 3.9 mV. On SG13G2 the three were 0.4%, 0.4% and 0.3 mV. The figures
@@ -287,6 +289,10 @@ are given below.
 | gilbert transconductance at +FS | 4.23 mS | 4.25 mS | 5.64 mS | 5.64 mS |
 | vm_core gain at 1 GHz, both cells at +FS | -9.96 dB | -9.89 dB | -19.08 dB | -19.06 dB |
 | vm_top input resistance | 51.8 ohm | 51.9 ohm | 52.3 ohm | 51.4 ohm |
+| vm_top supply current, control at zero | 5.824 mA | 5.822 mA | 5.660 mA | 5.664 mA |
+| VRF | 1.214 V | 1.214 V | 0.824 V | 0.824 V |
+| tail node, control at zero | 0.377 V | 0.377 V | 0.324 V | 0.324 V |
+| PMOS pair sources, control at zero | 1.294 V | 1.294 V | 0.853 V | 0.853 V |
 
 The proof also fails when a bias level is typed in 0.3 V low: a test replaces
 the bias network's VRF in a copy of vm_core with a typed source, and the RF
