@@ -39,6 +39,12 @@ def transistor(kit, name, drain, gate, source, bulk, kind, values, length, count
                       value(values, length), fingers(values, count))
 
 
+def transistors(kit, values, table):
+    """Device lines of a table of (name, drain, gate, source, bulk, kind, length, fingers)."""
+    return [transistor(kit, name, drain, gate, source, bulk, kind, values, length, count)
+            for name, drain, gate, source, bulk, kind, length, count in table]
+
+
 def resistor(kit, name, node_a, node_b, values, prefix):
     """Parallel strips of one resistor, named NAMEa, NAMEb ... where there are several."""
     width, length = value(values, f"{prefix}_w"), value(values, f"{prefix}_l")

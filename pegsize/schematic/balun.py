@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------
 # balun.py  common-gate common-source active balun
 # ------------------------------------------------------------------------------
-from pegsize.schematic import capacitor, resistor, transistor
+from pegsize.schematic import capacitor, resistor, transistors
 
 PORTS = ["RFIN", "OUTP", "OUTN", "IBAL", "VDD", "VSS"]
 
@@ -20,8 +20,7 @@ def lines(kit, values):
     # M1 and M1R sit in isolated p-wells tied to their sources, as the thesis's
     # triple-well device does, so that the body effect does not lift M1's gate.
     body = [f".subckt balun {' '.join(PORTS)}"]
-    for device, drain, gate, source, bulk, kind, length, count in DEVICES:
-        body.append(transistor(kit, device, drain, gate, source, bulk, kind, values, length, count))
+    body += transistors(kit, values, DEVICES)
     body += resistor(kit, "XRCG", "VDD", "OUTP", values, "bl_rl")
     body += resistor(kit, "XRCS", "VDD", "OUTN", values, "bl_rs")
     body += capacitor(kit, "XCG", "IBAL", "VSS", values, "bl_cg_w")

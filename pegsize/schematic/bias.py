@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------
 # bias.py  replica bias network fed from IBIAS
 # ------------------------------------------------------------------------------
-from pegsize.schematic import capacitor, resistor, transistor
+from pegsize.schematic import capacitor, resistor, transistors
 
 PORTS = ["IBIAS", "VRF", "VSQ", "VBP", "IBAL", "VDD", "VSS"]
 
@@ -21,8 +21,7 @@ def lines(kit, values):
     # MBR over MBS is one finger of an RF device on one finger of a squaring
     # device. RS between their gates sets the tail node TR, and with it VRF.
     body = [f".subckt bias {' '.join(PORTS)}"]
-    for device, drain, gate, source, bulk, kind, length, count in DEVICES:
-        body.append(transistor(kit, device, drain, gate, source, bulk, kind, values, length, count))
+    body += transistors(kit, values, DEVICES)
     body += resistor(kit, "XRS", "VRF", "VSQ", values, "bs_rs")
     body += capacitor(kit, "XCRF", "VRF", "VSS", values, "bs_cd_w")
     body += capacitor(kit, "XCSQ", "VSQ", "VSS", values, "bs_cd_w")

@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------
 # gilbert.py  folded Gilbert cell with squaring-pair tails
 # ------------------------------------------------------------------------------
-from pegsize.schematic import transistor
+from pegsize.schematic import transistors
 
 PORTS = ["RFP", "RFN", "SQP", "SQN", "VCP", "VCN", "VBP", "OUTP", "OUTN", "VDD", "VSS"]
 
@@ -25,7 +25,6 @@ def lines(kit, values, name="gilbert"):
     # The control pair sits in a well of its own, tied to its sources, so
     # that the body effect does not eat the tail's headroom.
     body = [f".subckt {name} {' '.join(PORTS)}"]
-    for device, drain, gate, source, bulk, kind, length, count in DEVICES:
-        body.append(transistor(kit, device, drain, gate, source, bulk, kind, values, length, count))
+    body += transistors(kit, values, DEVICES)
     body.append(f".ends {name}")
     return body
