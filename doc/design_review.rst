@@ -60,17 +60,21 @@ row of ``signoff/pending`` that holds it.
      - high
      - Balun at gm/ID near 18, M3 sized at its own VDS, 5.8 mA budget at tt.
      - op at tt and ff_cold; IBIAS at 60 uA; proof line for the M1 gate.
-     - test_current_with_ibias_raised_at_ff_cold, test_m1_gate_below_vdd_at_ss_cold
-       and test_m3_carries_the_current_of_m2 on the sizer's predictions and
-       the proof. op bench open (vecmul:spec:core_current).
+     - The sizer's predictions (test_current_with_ibias_raised_at_ff_cold,
+       test_m1_gate_below_vdd_at_ss_cold), and ngspice on vm_top at ff_cold
+       with IBIAS at 60 uA and at ss_cold (test_corner_predictions_hold_in_simulation);
+       test_m3_carries_the_current_of_m2 on the balun's proof at tt. The op
+       bench is open (vecmul:spec:core_current).
    * - R2-5, R3-2
      - With VCM_BB at 0.7 V the PMOS tail keeps only 0.08 to 0.12 V at
        ss_cold and maximum gain falls 3.1 dB.
      - medium
      - VCM_BB near 0.5 V.
      - op at ss_cold with the PMOS tail margin; gainctl at every corner.
-     - test_pmos_tail_headroom_at_ss_cold on the sizer's headroom table.
-       op and gainctl benches open (vecmul:spec:gain_range).
+     - The sizer's headroom table (test_pmos_tail_headroom_at_ss_cold), and
+       the PMOS pair sources in ngspice at ss_cold
+       (test_corner_predictions_hold_in_simulation). The op and gainctl
+       benches are open (vecmul:spec:gain_range).
    * - R1-3, R3-5
      - The control pole near 1.6 GHz leaves no -3 dB point below 400 MHz,
        and the sidebands carry the RF slope.

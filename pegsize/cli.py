@@ -30,8 +30,16 @@ def _netlists(arguments):
 def _proof(arguments):
     kit = kits.load(arguments.kit)
     rows = proofbench.run(kit, Path(arguments.build))
-    print(f"operating-point proof of {kit.NAME} at tt, ngspice against build/sizing/{kit.NAME}.json")
-    print(proof.table(rows))
+    print(f"operating-point proof of {kit.NAME}, ngspice against build/sizing/{kit.NAME}.json")
+    print("every cell at tt, the control at zero; vm_top at the other corners by its figures and worst device")
+    at_tt = [row for row in rows if "@" not in row.cell]
+    corners = [row for row in rows if "@" in row.cell]
+    shown = at_tt + [row for row in corners if row.quantity == proof.FIGURE or not row.ok]
+    print(proof.table(shown))
+    for cell, row in proof.worst([row for row in corners if row.quantity != proof.FIGURE]).items():
+        print(f"{cell}: worst device {row.item} {row.quantity} off by "
+              f"{row.deviation * (100 if proof.TOLERANCES[row.quantity].relative else 1e3):+.1f}"
+              f"{'%' if proof.TOLERANCES[row.quantity].relative else ' mV'}")
     proof.check(rows)
     print(f"{kit.NAME}: {len(rows)} comparisons within their tolerances")
 

@@ -198,6 +198,20 @@ def cancelling_gm2(gm1_rf, gm2_rf, gm3_rf):
     return gm2_rf - gm3_rf * gm1_rf / (2 * gm2_rf)
 
 
+def taylor_coefficients(current, bias, step):
+    """gm1, gm2 and gm3 of i = gm1 v + gm2 v^2 + gm3 v^3 about `bias`, from central
+    differences of `current` over five points `step` apart."""
+    _finite("bias", bias)
+    _positive("step", step)
+    values = [current(bias + index * step) for index in (-2, -1, 0, 1, 2)]
+    for value in values:
+        _finite("current", value)
+    first = (values[0] - 8 * values[1] + 8 * values[3] - values[4]) / (12 * step)
+    second = (values[3] - 2 * values[2] + values[1]) / step ** 2
+    third = (values[4] - 2 * values[3] + 2 * values[1] - values[0]) / (2 * step ** 3)
+    return first, second / 2, third / 6
+
+
 def residual_gm3(gm1_rf, gm2_rf, gm3_rf, gm2_squaring):
     """v^3 coefficient of one RF device current with the squaring pair as its tail."""
     for name, value in (("gm2_rf", gm2_rf), ("gm3_rf", gm3_rf), ("gm2_squaring", gm2_squaring)):
@@ -213,8 +227,9 @@ def residual_gm3(gm1_rf, gm2_rf, gm3_rf, gm2_squaring):
 def balun_rin(gm1, gm2, gmb1=0.0):
     """Input resistance of the common-gate common-source balun (thesis 4.3).
 
-    gmb1 is the body transconductance of the common-gate device, whose bulk is
-    tied to VSS here instead of to its source as in the thesis."""
+    gmb1 is the body transconductance of a common-gate device whose bulk is not
+    at its source. The balun here ties it to its source, as the thesis does, so
+    the sizer leaves gmb1 at zero."""
     _positive("gm1", gm1)
     _positive("gm2", gm2)
     if not (math.isfinite(gmb1) and gmb1 >= 0):

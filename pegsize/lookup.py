@@ -122,13 +122,12 @@ class Table:
         if quantity not in QUANTITIES:
             raise LookupTableError(f"unknown quantity {quantity!r}")
 
-    def curve(self, device, quantity, l, vds, vsb=0.0, columns=slice(None)):
-        """The quantity over the VGS axis (or the `columns` of it) at one L, VDS and VSB."""
+    def curve(self, device, quantity, l, vds, vsb=0.0):
+        """The quantity over the VGS axis at one L, VDS and VSB."""
         self._check(device, quantity)
         if quantity in RATIOS:
             top, bottom, scale = RATIOS[quantity]
-            return (self.curve(device, top, l, vds, vsb, columns)
-                    / (scale * self.curve(device, bottom, l, vds, vsb, columns)))
+            return self.curve(device, top, l, vds, vsb) / (scale * self.curve(device, bottom, l, vds, vsb))
         values = self.data[device, quantity]
         geometric = quantity in GEOMETRIC
         (il, wl), (ib, wb), (iv, wv) = (self._place("l", l), self._place("vsb", vsb),
@@ -138,8 +137,8 @@ class Table:
             drain = 0
             for dv, fv in ((0, 1 - wv), (1, wv)):
                 if fv:
-                    drain = drain + fv * _blend(values[il + dl, ib, iv + dv, columns],
-                                                values[il + dl, ib + 1, iv + dv, columns], wb, geometric)
+                    drain = drain + fv * _blend(values[il + dl, ib, iv + dv],
+                                                values[il + dl, ib + 1, iv + dv], wb, geometric)
             lengths.append(drain)
         return _blend(lengths[0], lengths[1], wl, True)
 

@@ -4,12 +4,12 @@
 import json
 from pathlib import Path
 
-from pegsize import netlist, proof, spice
+from pegsize import netlist, proof, sizing, spice
 from pegsize.kits import corners as kit_corners
 
 CELLS = ("balun", "gilbert", "vm_core", "vm_top")
-FREQUENCY = 1e9
-CORE_LOAD = "50f"
+FREQUENCY = sizing.FREQUENCY
+CORE_LOAD = f"{sizing.CORE_LOAD_F:.6g}"
 
 # The multiplexer's switches pass the control voltages into gates and carry no
 # DC current, so no drain current or gm of theirs can be compared.
@@ -167,8 +167,13 @@ def _measured(values, devices, cell):
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
-def run_cell(kit, cell, build, predictions, bench, netlist_folder=None):
-    corner = next(corner for corner in kit_corners(kit) if corner["name"] == "tt")
+def run_cell(kit, entry, build, predictions, bench, netlist_folder=None, corner_name="tt"):
+    """One entry of the predictions: a cell at tt, or CELL@CORNER with its own corner
+    and IBIAS in `bench`."""
+    cell = entry.split("@")[0]
+    corner = next((corner for corner in kit_corners(kit) if corner["name"] == corner_name), None)
+    if corner is None:
+        raise proof.ProofError(f"{entry}: kit {kit.NAME} has no corner {corner_name}")
     netlist_path = Path(netlist_folder or Path(build) / "netlist" / kit.NAME) / f"{cell}.spice"
     if not netlist_path.is_file():
         raise proof.ProofError(f"no netlist at {netlist_path}")
@@ -176,21 +181,32 @@ def run_cell(kit, cell, build, predictions, bench, netlist_folder=None):
     devices = [(path, model) for path, model in transistors(netlist_path.read_text(), cell, kit)
                if not path.startswith(skipped)]
     text = deck(kit, corner, cell, netlist_path, bench, devices)
-    values = spice.run(text, Path(build) / "runs" / "proof" / kit.NAME / cell, kit, "proof")
-    measured = _measured(values, devices, cell)
-    return proof.compare(cell, predictions[cell], measured)
+    folder = Path(build) / "runs" / "proof" / kit.NAME / entry.replace("@", "_").replace("+", "_")
+    values = spice.run(text, folder, kit, "proof")
+    measured = _measured(values, devices, entry)
+    return proof.compare(entry, predictions[entry], measured)
 
 
-def run(kit, build, netlist_folder=None, cells=CELLS):
+def run(kit, build, netlist_folder=None, cells=None):
+    """Every cell at tt and every corner entry of the predictions, or the given entries."""
     sizing_path = Path(build) / "sizing" / f"{kit.NAME}.json"
     predictions = proof.read_predictions(sizing_path, kit.NAME)
     try:
-        bench = json.loads(sizing_path.read_text())["bench"]
+        record = json.loads(sizing_path.read_text())
+        bench, corners = record["bench"], record["proof_corners"]
     except (KeyError, json.JSONDecodeError) as error:
-        raise proof.ProofError(f"{sizing_path} holds no bench levels") from error
+        raise proof.ProofError(f"{sizing_path} holds no bench levels or proof corners") from error
+    if cells is None:
+        cells = list(CELLS) + sorted(entry for entry in predictions if "@" in entry)
     rows = []
-    for cell in cells:
-        if cell not in predictions:
-            raise proof.ProofError(f"{sizing_path} predicts nothing for {cell}")
-        rows += run_cell(kit, cell, build, predictions, bench, netlist_folder)
+    for entry in cells:
+        if entry not in predictions:
+            raise proof.ProofError(f"{sizing_path} predicts nothing for {entry}")
+        if "@" in entry:
+            if entry not in corners:
+                raise proof.ProofError(f"{sizing_path} gives no corner for {entry}")
+            rows += run_cell(kit, entry, build, predictions, dict(bench, ibias=corners[entry]["ibias"]),
+                             netlist_folder, corners[entry]["corner"])
+        else:
+            rows += run_cell(kit, entry, build, predictions, bench, netlist_folder)
     return rows

@@ -57,8 +57,20 @@ def sizing(record):
                  f"total {load['total_f'] * 1e15:.1f} fF")
     lines.append(f"gilbert IMD3 at +FS, {record['imd3']['drive_vpp']:g} Vpp, idle pair included: "
                  f"{record['imd3']['imd3_dbc']:.1f} dBc")
+    cancel = record["cancellation"]
+    lines.append(f"thesis 4.11 at +FS, idle pair left out: squaring gm2 {cancel['gm2_squaring'] * 1e3:.2f} mA/V2 "
+                 f"against {cancel['gm2_needed'] * 1e3:.2f} mA/V2 for no cubic term; cubic term of an RF device "
+                 f"{cancel['gm3_ideal_tail'] * 1e3:.1f} mA/V3 on an ideal tail, "
+                 f"{cancel['gm3_with_squaring'] * 1e3:.1f} mA/V3 on the squaring pair")
     lines += ["ppf3 with the predicted load", f"  {'corner':<8} {'phase deg':>10} {'amp dB':>8} {'droop dB':>9}"]
     for corner, figures in record["ppf3"]["predicted"].items():
         lines.append(f"  {corner:<8} {figures['phase_err_deg']:>10.3f} {figures['amp_imb_db']:>8.4f} "
                      f"{figures['droop_db']:>9.3f}")
+    mux = record["bb_mux"]
+    lines.append(f"bb_mux: {mux['n_nf']} fingers a device, worst on-resistance {mux['ron_ohm']:.0f} ohm from "
+                 f"{mux['pass_range_v'][0]:.2f} to {mux['pass_range_v'][1]:.2f} V ({mux['points_past_body_grid']} "
+                 f"of {mux['points']} points with a body bias held at the table's edge)")
+    filtered = record["filter_cancellation"]
+    lines.append(f"the filter's worst error ({filtered['phase_err_deg']:.2f} deg, {filtered['amp_imb_db']:.3f} dB) "
+                 f"allows {-filtered['cancellation_db']:.1f} dB of distortion cancellation")
     return lines

@@ -56,7 +56,11 @@ def test_point_agrees_with_the_curve(tmp_path):
             else:
                 wanted = (1 - weight) * low + weight * high
             if quantity == "gm_id":
-                wanted = table.at("nfet", "gm", l, vgs, vds, vsb) / table.at("nfet", "id", l, vgs, vds, vsb)
+                parts = []
+                for name in ("gm", "id"):
+                    part = table.curve("nfet", name, l, vds, vsb)
+                    parts.append(part[index] ** (1 - weight) * part[index + 1] ** weight)
+                wanted = parts[0] / parts[1]
             assert table.at("nfet", quantity, l, vgs, vds, vsb) == pytest.approx(wanted, rel=1e-9)
 
 

@@ -70,6 +70,28 @@ def test_m3_carries_the_current_of_m2(built_design, tmp_path):
     assert measured["M3"] == pytest.approx(measured["M2"], rel=0.05)
 
 
+def _figures(rows):
+    return {row.item: row.measured for row in rows if row.quantity == proof.FIGURE}
+
+
+def test_corner_predictions_hold_in_simulation(built_design, tmp_path):
+    # design review R3-3 and R2-5 in ngspice: IBIAS at 60 uA and ff_cold stay under
+    # 8 mA, and at ss_cold the gate of M1 and the PMOS tail keep 0.25 V from VDD
+    built = built_design("sky130")
+    record = json.loads(built["sizing"].read_text())
+    kit = kits.load("sky130")
+    build = _copy(built, tmp_path)
+    assert record["proof_corners"]["vm_top@ff_cold+ibias"]["ibias"] == pytest.approx(60e-6)
+
+    rows = proofbench.run(kit, build, cells=("vm_top@ff_cold+ibias", "vm_top@ss_cold"))
+    proof.check(rows)
+    raised = _figures([row for row in rows if row.cell == "vm_top@ff_cold+ibias"])
+    cold = _figures([row for row in rows if row.cell == "vm_top@ss_cold"])
+    assert raised["supply_a"] < 8e-3
+    assert record["vdd"] - cold["gate_v"] >= 0.25
+    assert record["vdd"] - cold["sources_v"] >= 0.25
+
+
 # ------------------------------------------------------------------------------
 # Netlist walk and measured values
 # ------------------------------------------------------------------------------

@@ -8,8 +8,8 @@ import pytest
 
 from pegsize import design, lookup, report
 from pegsize.device import DeviceError, Transistor
-from pegsize.sizing import SizingError, balun, passive, vm_top
-from pegsize.sizing import pick_squaring
+from pegsize.sizing import (SizingError, balun, check_headroom, check_supply, check_targets, gilbert,
+                            passive, pick_squaring, vm_top)
 
 REQUEST = design.read("designs/vecmul.toml")
 
@@ -33,8 +33,48 @@ def _row(record, corner, node):
 def test_balun_current_below_what_50_ohm_needs_fails(tt):
     request = copy.deepcopy(REQUEST)
     request["balun"]["branch_ma"] = 0.2
-    with pytest.raises(SizingError, match="the balun needs 50.0 /V"):
+    with pytest.raises(SizingError, match="the balun needs gm/ID of 50.0 /V"):
         balun.first_cut(tt, request, 1.8)
+
+
+def test_wide_control_pair_still_has_a_full_scale(tt):
+    # so wide that the on device alone carries the tail with the common VSG below zero
+    full = gilbert.full_scale(tt, {"ctl_l": 0.15, "ctl_nf": 400}, 0.05e-3, 1.8)
+    assert 0 < full < 0.9
+
+
+def test_control_pair_too_weak_for_its_tail_fails_clearly(tt):
+    with pytest.raises(SizingError, match="control pair"):
+        gilbert.full_scale(tt, {"ctl_l": 2.0, "ctl_nf": 1}, 5e-3, 1.8)
+
+
+# request (branch 0.56 mA, 50 ohm): a value just inside and just past each target
+@pytest.mark.parametrize("branch, rin, squaring, pmos, failures", [
+    (0.56e-3 * 1.049, 50.0, 1.1e-3, 1.1e-3, 0), (0.56e-3 * 1.051, 50.0, 1.1e-3, 1.1e-3, 1),
+    (0.56e-3 * 0.951, 50.0, 1.1e-3, 1.1e-3, 0), (0.56e-3 * 0.949, 50.0, 1.1e-3, 1.1e-3, 1),
+    (0.56e-3, 50.0 * 1.099, 1.1e-3, 1.1e-3, 0), (0.56e-3, 50.0 * 1.101, 1.1e-3, 1.1e-3, 1),
+    (0.56e-3, 50.0 * 0.901, 1.1e-3, 1.1e-3, 0), (0.56e-3, 50.0 * 0.899, 1.1e-3, 1.1e-3, 1),
+    (0.56e-3, 50.0, 1.1e-3, 1.1e-3 * 1.049, 0), (0.56e-3, 50.0, 1.1e-3, 1.1e-3 * 1.051, 1),
+    (0.56e-3, 50.0, 1.1e-3, 1.1e-3 * 0.951, 0), (0.56e-3, 50.0, 1.1e-3, 1.1e-3 * 0.949, 1),
+])
+def test_targets_just_inside_and_past(branch, rin, squaring, pmos, failures):
+    assert len(check_targets(REQUEST, branch, rin, squaring, pmos)) == failures
+
+
+def test_supply_just_past_the_limit_in_either_order():
+    under = {"tt": {"ibias_high_a": 7.99e-3}, "ff_hot": {"ibias_high_a": 7.0e-3}}
+    over = {"tt": {"ibias_high_a": 7.0e-3}, "ff_hot": {"ibias_high_a": 8.01e-3}}
+    assert check_supply(under, 8e-3) is None
+    assert check_supply(dict(reversed(list(under.items()))), 8e-3) is None
+    assert check_supply(over, 8e-3) == "ff_hot"
+    assert check_supply(dict(reversed(list(over.items()))), 8e-3) == "ff_hot"
+
+
+def test_headroom_just_past_zero_is_refused():
+    rows = {"tt": [{"node": "tail nodes", "level_v": 0.3, "condition": "c", "margin_v": 0.0}],
+            "ss_hot": [{"node": "tail nodes", "level_v": 0.3, "condition": "c", "margin_v": -0.001}]}
+    assert check_headroom({"tt": rows["tt"]}) == []
+    assert len(check_headroom(rows)) == 1 and "ss_hot" in check_headroom(rows)[0]
 
 
 def test_kit_value_without_the_kit_fails():
@@ -147,9 +187,7 @@ def test_filter_load_feeds_ppf3(built_design):
     request = record["ppf3"]["request"]
     assert request["load_predicted"]
     assert request["load_f"] == pytest.approx(record["filter_load"]["total_f"])
-    assert record["filter_load"]["total_f"] == pytest.approx(
-        record["filter_load"]["rf_gates_f"] + record["filter_load"]["squaring_path_f"]
-        + record["filter_load"]["bottom_plate_f"])
+    assert record["params"]["ppf3"]["ppf_cload"] == pytest.approx(request["load_f"] + request["wiring_f"])
 
 
 def test_rf_pair_hand_check(built_design, tt):

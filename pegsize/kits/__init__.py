@@ -44,3 +44,16 @@ def corners(kit, project=Path(".")):
             if key not in corner:
                 raise KitError(f"{path}: corner without {key}")
     return found
+
+
+def limit(kit, row, bound, project=Path(".")):
+    """A bound (min or max) of a spec row in the kit's locked limits file."""
+    path = Path(project) / kit.LIMITS
+    if not path.is_file():
+        raise KitError(f"kit {kit.NAME}: no limits file at {path}")
+    with path.open("rb") as stream:
+        table = tomllib.load(stream)
+    for spec in table.get("spec", []):
+        if spec.get("name") == row and bound in spec:
+            return spec[bound]
+    raise KitError(f"{path} has no row {row} with a {bound}")

@@ -12,7 +12,6 @@ NFET = "sg13_lv_nmos"
 PFET = "sg13_lv_pmos"
 RESISTOR = "rppd"
 CAPACITOR = "cap_cmim"
-RESISTOR_WIDTHS = (1.0, 2.0, 4.0)
 
 # bottom plate (Metal5) over field, Magic's extraction rules, against 1.5 fF/um2
 BOTTOM_PLATE_F_UM2 = 7.14e-18

@@ -3,15 +3,14 @@
 # ------------------------------------------------------------------------------
 import json
 import math
-import tomllib
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq
 
-from pegsize import lookup, params, ppf
+from pegsize import equations, lookup, params, ppf
 from pegsize.device import Transistor
-from pegsize.kits import corners as kit_corners
+from pegsize.kits import KitError, corners as kit_corners, limit as kit_limit
 from pegsize.sizing import balun, bb_mux, bias, gilbert, passive, vm_core, vm_top
 from pegsize.sizing.passive import Capacitor, Resistor, SizingError
 from pegsize.sizing.ppf3 import request_for, size_ppf3
@@ -24,16 +23,39 @@ SQUARING_REACH = 3
 SQUARING_SPREAD = 1.0
 BALUN_ROUNDS = 6
 CORE_LOAD_F = 50e-15
+TAYLOR_STEP = 0.05
 
 
-def _limit(kit, project, row):
-    path = Path(project) / kit.LIMITS
-    with path.open("rb") as stream:
-        table = tomllib.load(stream)
-    for spec in table.get("spec", []):
-        if spec.get("name") == row and "max" in spec:
-            return spec["max"]
-    raise SizingError(f"{path} has no row {row} with a max")
+# targets that the finished design must meet at tt, as fractions
+BRANCH_TOLERANCE = 0.05
+RIN_TOLERANCE = 0.10
+TAIL_TOLERANCE = 0.05
+
+
+def check_targets(request, branch, rin, squaring_tail, pmos_tail):
+    """Failures of the finished design against its request at tt: the balun's branch
+    current and input resistance, and the PMOS tail against one squaring tail."""
+    wanted = request["balun"]["branch_ma"] * 1e-3, request["balun"]["rin_ohm"]
+    failures = []
+    if abs(branch / wanted[0] - 1) > BRANCH_TOLERANCE:
+        failures.append(f"balun branch {branch * 1e3:.3f} mA against {wanted[0] * 1e3:.3f} mA")
+    if abs(rin / wanted[1] - 1) > RIN_TOLERANCE:
+        failures.append(f"balun input {rin:.1f} ohm against {wanted[1]:.1f} ohm")
+    if abs(pmos_tail / squaring_tail - 1) > TAIL_TOLERANCE:
+        failures.append(f"PMOS tail {pmos_tail * 1e3:.3f} mA against a squaring tail of "
+                        f"{squaring_tail * 1e3:.3f} mA")
+    return failures
+
+
+def check_supply(supply, limit):
+    """The corner whose current with IBIAS raised is over `limit`, or None."""
+    worst = max(supply, key=lambda corner: supply[corner]["ibias_high_a"])
+    return worst if supply[worst]["ibias_high_a"] > limit else None
+
+
+def check_headroom(headroom):
+    return [f"{row['node']} at {corner} ({row['margin_v'] * 1e3:+.0f} mV, {row['condition']})"
+            for corner, rows in headroom.items() for row in rows if row["margin_v"] < 0]
 
 
 # ------------------------------------------------------------------------------
@@ -56,8 +78,11 @@ def _design_balun(kit, table, fits, request, vdd):
         def excess(feed):
             return balun.solve(table, front, feed, vdd, r_load.at("tt"), r_cs.at("tt"), FREQUENCY)["branch"] - target
 
-        feed = brentq(excess, target / front["m2_nf"] * front["m2r_nf"] / 4,
-                      4 * target / front["m2_nf"] * front["m2r_nf"], xtol=1e-10)
+        nominal = target * front["m2r_nf"] / front["m2_nf"]
+        if excess(nominal / 4) > 0 or excess(4 * nominal) < 0:
+            raise SizingError(f"no feed of the balun replica within a factor of 4 of {nominal * 1e6:.1f} uA "
+                              f"gives a branch of {target * 1e3:.3f} mA")
+        feed = brentq(excess, nominal / 4, 4 * nominal, xtol=1e-10)
         solution = balun.solve(table, front, feed, vdd, r_load.at("tt"), r_cs.at("tt"), FREQUENCY)
         resistance, front["m3_nf"] = balun.balance(table, front, solution, vdd)
         r_cs = Resistor(fits, wide, resistance, minimum)
@@ -67,14 +92,14 @@ def _design_balun(kit, table, fits, request, vdd):
         gm *= solution["rin_ohm"] / wanted["rin_ohm"]
     omega = 2 * math.pi * request["band"]["f_min_ghz"] * 1e9
     front["c_gate"] = Capacitor(fits, gm / (core["gate_coupling_ratio"] * omega))
-    front["feed"] = feed
+    front["feed"], front["gate"] = feed, solution["gate"]
     return front
 
 
 # ------------------------------------------------------------------------------
 # Gilbert cells and bias network over the corners
 # ------------------------------------------------------------------------------
-def _first_cut(kit, table, fits, request, vdd, squaring, front):
+def _first_cut(table, fits, request, vdd, squaring, front):
     wanted = request["bias"]
     cell = gilbert.first_cut(table, request, vdd, TAIL_GUESS)
     cell["sq_nf"], cell["sq_l"] = squaring
@@ -93,7 +118,7 @@ def _first_cut(kit, table, fits, request, vdd, squaring, front):
     stack_current = tail / 2 / cell["sq_nf"]
     network = {"n_l": mirror_l, "n0_nf": counts["nfet"], "n1_nf": counts["nfet"], "p_l": mirror_l,
                "p0_nf": counts["pfet"], "ps_nf": max(1, round(stack_current / per_finger.current(vsg, 0.5))),
-               "pb_nf": max(1, round(front["feed"] / per_finger.current(vsg, 0.4))),
+               "pb_nf": max(1, round(front["feed"] / per_finger.current(vsg, vdd - front["gate"]))),
                "rf_l": cell["rf_l"], "sq_l": cell["sq_l"],
                "c_decouple": Capacitor(fits, wanted["decouple_pf"] * 1e-12)}
     return cell, network, stack_current
@@ -119,7 +144,8 @@ def _place_tail(tables, design, tail_target):
 
 def _design_core(kit, tables, fits, request, vdd, squaring, front):
     tt = tables["tt"]
-    cell, network, stack_current = _first_cut(kit, tt, fits, request, vdd, squaring, front)
+    front = dict(front)
+    cell, network, stack_current = _first_cut(tt, fits, request, vdd, squaring, front)
     wanted, core = request["bias"], request["core"]
     design = {"vdd": vdd, "gilbert": cell, "bias": network, "balun": front, "fits": fits,
               "narrow": core["bias_resistor_width_um"][kit.NAME], "minimum": core["resistor_min_l_um"][kit.NAME],
@@ -150,8 +176,16 @@ def _design_core(kit, tables, fits, request, vdd, squaring, front):
         ratio = squaring_tail / zero["MT"]["id"]
         cell["tail_nf"] = max(1, round(cell["tail_nf"] * ratio))
         network["ps_nf"] = max(1, round(network["ps_nf"] * design["tail_current"] / squaring_tail))
+        # The balun's feed is drawn in whole PMOS fingers, never above the current
+        # that the balun was sized for, so that the replica's density and the gate
+        # of M1 stay low. The branch current is trimmed by M1, M2 and M3 instead.
+        feed = solutions["tt", "zero"]["bias"]["balun_feed"]
+        network["pb_nf"] = max(1, math.floor(network["pb_nf"] * front["feed"] / feed + 1e-9))
         branch = solutions["tt", "zero"]["balun"]["branch"]
-        network["pb_nf"] = max(1, round(network["pb_nf"] * request["balun"]["branch_ma"] * 1e-3 / branch))
+        trim = request["balun"]["branch_ma"] * 1e-3 / branch
+        if abs(trim - 1) > BRANCH_TOLERANCE / 4:
+            for name in ("m1_nf", "m2_nf", "m3_nf"):
+                front[name] = max(1, round(front[name] * trim))
 
         low = wanted["control_floor_v"] + design["full_scale"] / 2
         high = design["vcm"] + ptail
@@ -166,7 +200,7 @@ def _design_core(kit, tables, fits, request, vdd, squaring, front):
             step = -(squaring_margin - 0.02)
         else:
             step = 0.0
-        settled = (step == 0.0 and abs(ratio - 1) < 0.02
+        settled = (step == 0.0 and abs(ratio - 1) < 0.02 and abs(trim - 1) <= BRANCH_TOLERANCE / 4
                    and abs(squaring_tail / design["tail_current"] - 1) < 0.02)
         if settled and round_number > 0:
             break
@@ -179,7 +213,7 @@ def _design_core(kit, tables, fits, request, vdd, squaring, front):
 # ------------------------------------------------------------------------------
 # Squaring devices on the whole cell at maximum gain
 # ------------------------------------------------------------------------------
-def _cell_values(kit, cell):
+def _cell_values(cell):
     return {"gc_rf_l": cell["rf_l"], "gc_rf_nf": cell["rf_nf"], "gc_sq_l": cell["sq_l"],
             "gc_sq_nf": cell["sq_nf"], "gc_ctl_l": cell["ctl_l"], "gc_ctl_nf": cell["ctl_nf"],
             "gc_tail_l": cell["tail_l"], "gc_tail_nf": cell["tail_nf"]}
@@ -202,7 +236,7 @@ def _squaring_options(table, cell):
 
 def _imd3(kit, corners, design, solution, request, folder):
     tt = next(corner for corner in corners if corner["name"] == "tt")
-    candidate = (_cell_values(kit, design["gilbert"]), _sweep_levels(design, solution))
+    candidate = (_cell_values(design["gilbert"]), _sweep_levels(design, solution))
     return vm_core.static_imd3(kit, tt, [candidate], request["gilbert"]["drive_vpp"], folder)[0]
 
 
@@ -235,14 +269,14 @@ def _choose_squaring(kit, corners, tables, fits, request, vdd, front, build):
                            "error": "no headroom at " + ", ".join(sorted(set(short)))})
             continue
         gate = solutions["tt", "zero"]["gilbert"]["points"]["MSA1"]["cgg"]
-        design["core"] = vm_core.passives(fits, request, 2 * gate, kit)
+        design["core"] = vm_core.passives(fits, request, 2 * gate, kit, design["core"]["r_load"])
         trials.append({"sq_nf": option[0], "sq_l": option[1], "design": design,
                        "solution": solutions["tt", "max"], "gate_f": gate})
     usable = [trial for trial in trials if "design" in trial]
     if not usable:
         raise SizingError("no squaring device gives a working cell: " + "; ".join(
             f"{trial['sq_nf']} x L {trial['sq_l']:g} um: {trial['error']}" for trial in trials))
-    candidates = [(_cell_values(kit, trial["design"]["gilbert"]), _sweep_levels(trial["design"], trial["solution"]))
+    candidates = [(_cell_values(trial["design"]["gilbert"]), _sweep_levels(trial["design"], trial["solution"]))
                   for trial in usable]
     folder = Path(build) / "runs" / "sizing" / kit.NAME / "squaring"
     results = vm_core.static_imd3(kit, tt_corner, candidates, request["gilbert"]["drive_vpp"], folder)
@@ -298,8 +332,7 @@ def _core_gain(design, solution, ppf_record):
         return 1 / (1 / line(omega) + 1 / r_in)
 
     def load(omega):
-        branch = 1 / (1j * omega * c_sq) + 1 / (1 / r_sq + 1j * omega * gates)
-        return 1 / branch + 1j * omega * core["plate_f"]
+        return 1 / (1 / (1j * omega * c_sq) + 1 / (1 / r_sq + 1j * omega * gates))
 
     omega = 2 * math.pi * FREQUENCY
     vi, vq = ppf.response(np.array([FREQUENCY]), values["r"], [values["c"]] * 3, source_ohm,
@@ -313,26 +346,56 @@ def _core_gain(design, solution, ppf_record):
     return 20 * math.log10(abs(_cell_gm(points) * (vi[0] + vq[0]) / admittance))
 
 
-def _proof(design, solutions, ppf_record):
+def _cancellation(table, design, solution):
+    """Thesis equation 4.11 on the tables: the squaring gm2 that nulls the cubic term
+    of an RF device at full scale, against the chosen squaring device's gm2 as its
+    gates see the coupled signal. The idle pair is left out, as the equation does."""
+    cell, points = design["gilbert"], solution["gilbert"]["points"]
+    rf = points["MRA1"] if points["MRA1"]["id"] > points["MRB1"]["id"] else points["MRB1"]
+    square = points["MSA1"] if rf is points["MRA1"] else points["MSB1"]
+    rf_device = Transistor(table, "nfet", cell["rf_l"], cell["rf_nf"])
+    sq_device = Transistor(table, "nfet", cell["sq_l"], cell["sq_nf"])
+    gm1, gm2, gm3 = equations.taylor_coefficients(lambda vgs: rf_device.current(vgs, rf["vds"], rf["vsb"]),
+                                                  rf["vgs"], TAYLOR_STEP)
+    squaring = equations.taylor_coefficients(lambda vgs: sq_device.current(vgs, square["vds"]),
+                                             square["vgs"], TAYLOR_STEP)[1] * design["core"]["divider"] ** 2
+    return {"gm1_rf": gm1, "gm2_rf": gm2, "gm3_rf": gm3, "gm2_needed": equations.cancelling_gm2(gm1, gm2, gm3),
+            "gm2_squaring": squaring, "gm3_ideal_tail": equations.residual_gm3(gm1, gm2, gm3, 0.0),
+            "gm3_with_squaring": equations.residual_gm3(gm1, gm2, gm3, squaring)}
+
+
+def _top(solution):
+    """vm_top at one operating point: every analog device, the input resistance, the
+    supply current and the levels of the headroom table."""
+    front = solution["balun"]
+    return {"devices": dict(_core_devices(solution, "XCORE."),
+                            **{f"XBALUN.{name}": _device(point) for name, point in front["points"].items()}),
+            "figures": {"rin_ohm": front["rin_ohm"], "supply_a": solution["supply"],
+                        "vrf_v": solution["bias"]["v_rf"], "vsq_v": solution["bias"]["v_sq"],
+                        "tail_v": solution["gilbert"]["ta"], "sources_v": solution["gilbert"]["v_ps"],
+                        "outputs_v": solution["gilbert"]["v_out"], "rfin_v": front["v_in"],
+                        "gate_v": front["gate"]}}
+
+
+def _proof(design, solutions, raised, ppf_record):
+    """Predictions of every cell at tt, and of vm_top at every other corner and at
+    every corner with IBIAS raised, all with the control at zero."""
     zero, full = solutions["tt", "zero"], solutions["tt", "max"]
     front = zero["balun"]
     balun_devices = {name: _device(point) for name, point in front["points"].items()}
     full_points = full["gilbert"]["points"]
-    return {
+    corners = {f"vm_top@{corner}": _top(solutions[corner, "zero"])
+               for corner, setting in solutions if setting == "zero" and corner != "tt"}
+    corners.update({f"vm_top@{corner}+ibias": _top(solution) for corner, solution in raised.items()})
+    return dict({
         "balun": {"devices": balun_devices,
                   "figures": {"rin_ohm": front["rin_ohm"], "gain_cg_db": front["gain_cg_db"],
                               "gain_cs_db": front["gain_cs_db"]}},
         "gilbert": {"devices": {name: _device(point) for name, point in zero["gilbert"]["points"].items()},
                     "figures": {"gm_fs_s": _cell_gm(full_points)}},
         "vm_core": {"devices": _core_devices(zero), "figures": {"gain_fs_db": _core_gain(design, full, ppf_record)}},
-        "vm_top": {"devices": dict(_core_devices(zero, "XCORE."),
-                                   **{f"XBALUN.{name}": value for name, value in balun_devices.items()}),
-                   "figures": {"rin_ohm": front["rin_ohm"], "supply_a": zero["supply"],
-                               "vrf_v": zero["bias"]["v_rf"], "vsq_v": zero["bias"]["v_sq"],
-                               "tail_v": zero["gilbert"]["ta"], "sources_v": zero["gilbert"]["v_ps"],
-                               "outputs_v": zero["gilbert"]["v_out"], "rfin_v": front["v_in"],
-                               "gate_v": front["gate"]}},
-    }
+        "vm_top": _top(zero),
+    }, **corners)
 
 
 def _bench_levels(design, solutions, source_ohm):
@@ -356,7 +419,7 @@ def _includes(kit, design, mux):
     def strip(prefix, resistor):
         return {f"{prefix}_w": resistor.width, f"{prefix}_l": resistor.length, f"{prefix}_n": resistor.units}
 
-    gilbert_values = dict(_cell_values(kit, cell), gc_w=finger)
+    gilbert_values = dict(_cell_values(cell), gc_w=finger)
     balun_values = {"bl_w": finger, "bl_l": front["l"], "bl_m1_nf": front["m1_nf"], "bl_m2_nf": front["m2_nf"],
                     "bl_m3_nf": front["m3_nf"], "bl_m1r_nf": front["m1r_nf"], "bl_m2r_nf": front["m2r_nf"],
                     **strip("bl_rl", front["r_load"]), **strip("bl_rs", front["r_cs"]),
@@ -402,6 +465,10 @@ def size(kit, request, build=Path("build"), project=Path(".")):
     if "tt" not in [corner["name"] for corner in corners]:
         raise SizingError(f"kit {kit.NAME} has no tt corner")
     tables = {corner["name"]: lookup.load(kit.NAME, corner["name"], build) for corner in corners}
+    widths = {table.meta["width_um"] for table in tables.values()}
+    if widths != {kit.TABLE_WIDTH}:
+        raise SizingError(f"the {kit.NAME} tables hold fingers of {sorted(widths)} um, and the netlists "
+                          f"draw {kit.TABLE_WIDTH} um; make tables builds them again")
     vdd = request["supply"][kit.NAME]
     wanted = request["core"]
     fits = passive.fits(kit, request_for(kit, request)["resistor_width_um"], build, project,
@@ -413,7 +480,7 @@ def size(kit, request, build=Path("build"), project=Path(".")):
     squaring, trials = _choose_squaring(kit, corners, tables, fits, request, vdd, front, build)
     design, solutions = _design_core(kit, tables, fits, request, vdd, squaring, front)
     gate_load = 2 * solutions["tt", "zero"]["gilbert"]["points"]["MSA1"]["cgg"]
-    design["core"] = vm_core.passives(fits, request, gate_load, kit)
+    design["core"] = vm_core.passives(fits, request, gate_load, kit, design["core"]["r_load"])
     imd3 = _imd3(kit, corners, design, solutions["tt", "max"], request,
                  build / "runs" / "sizing" / kit.NAME / "imd3")
     imd3["drive_vpp"] = request["gilbert"]["drive_vpp"]
@@ -421,20 +488,29 @@ def size(kit, request, build=Path("build"), project=Path(".")):
     # headroom at every corner and the supply current, also with IBIAS raised
     headroom = {corner: vm_top.headroom([solutions[corner, setting] for setting in ("zero", "max")], design)
                 for corner in tables}
-    short = [f"{row['node']} at {corner} ({row['margin_v'] * 1e3:+.0f} mV, {row['condition']})"
-             for corner, rows in headroom.items() for row in rows if row["margin_v"] < 0]
+    short = check_headroom(headroom)
     if short:
         raise SizingError("the design leaves no headroom at " + "; ".join(short))
+    zero = solutions["tt", "zero"]
+    failures = check_targets(request, zero["balun"]["branch"], zero["balun"]["rin_ohm"],
+                             2 * zero["gilbert"]["points"]["MSA1"]["id"], zero["gilbert"]["points"]["MT"]["id"])
+    if failures:
+        raise SizingError("the design misses its request at tt: " + "; ".join(failures))
     high = request["bias"]["ibias_high"] * design["ibias"]
     supply = {}
+    raised = {}
     for corner, table in tables.items():
-        raised = max(vm_top.solve(table, design, corner, high, control)["supply"]
-                     for control in _controls(design).values())
+        both = {setting: vm_top.solve(table, design, corner, high, control)
+                for setting, control in _controls(design).items()}
+        raised[corner] = both["zero"]
         supply[corner] = {"nominal_a": max(solutions[corner, setting]["supply"] for setting in ("zero", "max")),
-                          "ibias_high_a": raised}
-    limit = _limit(kit, project, "core_current") * 1e-3
-    worst = max(supply, key=lambda corner: supply[corner]["ibias_high_a"])
-    if supply[worst]["ibias_high_a"] > limit:
+                          "ibias_high_a": max(solution["supply"] for solution in both.values())}
+    try:
+        limit = kit_limit(kit, "core_current", "max", project) * 1e-3
+    except KitError as error:
+        raise SizingError(str(error)) from error
+    worst = check_supply(supply, limit)
+    if worst is not None:
         raise SizingError(f"predicted supply current {supply[worst]['ibias_high_a'] * 1e3:.2f} mA at {worst} "
                           f"with IBIAS raised is over the specification's {limit * 1e3:.1f} mA")
 
@@ -442,6 +518,10 @@ def size(kit, request, build=Path("build"), project=Path(".")):
     zero = solutions["tt", "zero"]["gilbert"]["points"]
     load = vm_core.filter_load(kit, zero["MRA1"], zero["MSA1"], design["core"]["c_sq"])
     ppf_values, ppf_record = size_ppf3(kit, request, build, project, load_f=load["total_f"])
+    worst_filter = max(ppf_record["predicted"].values(), key=lambda figures: figures["phase_err_deg"])
+    filter_cancellation = {"phase_err_deg": worst_filter["phase_err_deg"], "amp_imb_db": worst_filter["amp_imb_db"],
+                           "cancellation_db": equations.cancellation_db(worst_filter["amp_imb_db"],
+                                                                        worst_filter["phase_err_deg"])}
 
     mux = bb_mux.size(tables["tt"], request, vdd)
     includes = _includes(kit, design, mux)
@@ -456,6 +536,8 @@ def size(kit, request, build=Path("build"), project=Path(".")):
         "squaring_trials": trials,
         "design": _plain({key: value for key, value in design.items() if key != "fits"}),
         "imd3": imd3,
+        "cancellation": _cancellation(tables["tt"], design, solutions["tt", "max"]),
+        "filter_cancellation": filter_cancellation,
         "filter_load": load,
         "headroom": headroom,
         "supply": supply,
@@ -470,7 +552,10 @@ def size(kit, request, build=Path("build"), project=Path(".")):
                                                                         if key != "points"},
                                                               "supply": solution["supply"]}
                                     for (corner, setting), solution in solutions.items()}),
-        "proof": _proof(design, solutions, ppf_record),
+        "proof": _proof(design, solutions, raised, ppf_record),
+        "proof_corners": dict({f"vm_top@{corner}": {"corner": corner, "ibias": design["ibias"]}
+                               for corner in tables if corner != "tt"},
+                              **{f"vm_top@{corner}+ibias": {"corner": corner, "ibias": high} for corner in tables}),
         "params": includes,
     }
     sizing_path = build / "sizing" / f"{kit.NAME}.json"

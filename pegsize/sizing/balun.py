@@ -3,11 +3,11 @@
 # ------------------------------------------------------------------------------
 import math
 
-import numpy as np
 from scipy.optimize import brentq
 
 from pegsize import equations
 from pegsize.device import Transistor
+from pegsize.lookup import LookupTableError
 from pegsize.sizing.passive import SizingError
 
 REPLICA_FINGERS = range(1, 5)
@@ -22,24 +22,12 @@ def devices(table, balun):
 # ------------------------------------------------------------------------------
 # First cut at tt
 # ------------------------------------------------------------------------------
-def _vgs_for_ratio(table, kind, ratio, length, vds, vsb, quantity):
-    """VGS at which (gm + gmb) / ID or gm / ID falls through `ratio`, nearest strong inversion."""
-    vgs = table.axes["vgs"]
-    gm = table.curve(kind, "gm", length, vds, vsb)
-    current = table.curve(kind, "id", length, vds, vsb)
-    if quantity == "gm+gmb":
-        gm = gm + table.curve(kind, "gmb", length, vds, vsb)
-    with np.errstate(divide="ignore", invalid="ignore"):
-        curve = np.where(current > 0, gm / current, 0.0)
-    above = np.nonzero(curve >= ratio)[0]
-    if above.size == 0:
-        raise SizingError(f"{kind} at L {length:g} um reaches {quantity}/ID of {curve.max():.1f} /V at most, "
-                          f"and the balun needs {ratio:.1f} /V")
-    top = int(above[-1])
-    if top == vgs.size - 1:
-        return float(vgs[top])
-    low, high = curve[top], curve[top + 1]
-    return float(vgs[top] + (vgs[top + 1] - vgs[top]) * (low - ratio) / (low - high))
+def _vgs_for_ratio(table, kind, ratio, length, vds, vsb):
+    """VGS at which gm/ID falls through `ratio`, nearest strong inversion."""
+    try:
+        return table.vgs(kind, ratio, length, vds, vsb)
+    except LookupTableError as error:
+        raise SizingError(f"the balun needs gm/ID of {ratio:.1f} /V: {error}") from error
 
 
 def first_cut(table, request, vdd, gm=None):
@@ -56,12 +44,12 @@ def first_cut(table, request, vdd, gm=None):
     # M2 is a diode at RFIN
     vgs2 = 0.6
     for _ in range(ROUNDS):
-        vgs2 = _vgs_for_ratio(table, "nfet", ratio, length, vgs2, 0.0, "gm")
+        vgs2 = _vgs_for_ratio(table, "nfet", ratio, length, vgs2, 0.0)
     m2_nf = max(1, round(current / (table.at("nfet", "id", length, vgs2, vgs2) * finger)))
 
     # M1, in a well tied to its source, gives the same input conductance at its own VDS
     vds1 = vdd - current * wanted["load_ohm"] - vgs2
-    vgs1 = _vgs_for_ratio(table, "nfet", ratio, length, vds1, 0.0, "gm")
+    vgs1 = _vgs_for_ratio(table, "nfet", ratio, length, vds1, 0.0)
     m1_nf = max(1, round(current / (table.at("nfet", "id", length, vgs1, vds1) * finger)))
 
     # M3 mirrors M2 at its own VDS

@@ -7,6 +7,7 @@ from pegsize.device import DeviceError, Transistor
 from pegsize.sizing.passive import SizingError
 
 ROUNDS = 8
+SETTLED = 1e-3
 
 
 def devices(table, bias):
@@ -93,6 +94,11 @@ def solve(table, bias, ibias, vdd, r_stack, balun_gate):
     for _ in range(ROUNDS):
         gate = balun_gate(feed)
         feed = parts["pb"].current(vsg, vdd - gate)
+
+    # each feed depends weakly on the level that it sets, so the rounds settle
+    settled = (parts["ps"].current(vsg, vdd - levels["v_rf"]), parts["pb"].current(vsg, vdd - balun_gate(feed)))
+    if abs(settled[0] / current - 1) > SETTLED or abs(settled[1] / feed - 1) > SETTLED:
+        raise SizingError("the feeds of the replica stack and the balun replica do not settle")
 
     points = {"MN0": parts["n0"].point(vbn, vbn), "MN1": parts["n1"].point(vbn, vdd - vsg),
               "MP0": parts["p0"].point(vsg, vsg), "MPS": parts["ps"].point(vsg, vdd - levels["v_rf"]),

@@ -38,7 +38,7 @@ def first_cut(table, request, vdd, tail_guess):
     density = table.id_w("pfet", kit_value(wanted["ctl_gm_id"], table.kit), rf_l, vdd / 2, 0.0)
     ctl_nf = max(1, round(half / (density * finger)))
     return {"rf_l": rf_l, "rf_nf": rf_nf, "sq_nf": rf_nf, "sq_l": rf_l, "ctl_l": rf_l, "ctl_nf": ctl_nf,
-            "finger_current": half / rf_nf, "v_out_guess": v_out}
+            "finger_current": half / rf_nf}
 
 
 # ------------------------------------------------------------------------------
@@ -53,14 +53,15 @@ def _tail_node(parts, v_ps, v_gate, levels, v_out):
         pair = 2 * rf.current(levels["v_rf"] - node, v_out - node, node)
         return control + pair - 2 * sq.current(levels["v_sq"], node)
 
-    # Outside the bracket the node is pinned at its end, which only the outer
-    # search passes through on its way to the balance.
+    # Outside the bracket the node is pinned at its end, which the outer search
+    # passes through on its way to the balance; a solution that keeps it pinned
+    # is refused by solve().
     low, high = 1e-3, min(v_ps, v_out) - 1e-3
     if excess(low) <= 0:
-        return low
+        return low, True
     if excess(high) >= 0:
-        return high
-    return brentq(excess, low, high, xtol=1e-6)
+        return high, True
+    return brentq(excess, low, high, xtol=1e-6), False
 
 
 def solve(table, cell, levels, control, v_out):
@@ -73,8 +74,8 @@ def solve(table, cell, levels, control, v_out):
     vcp, vcn = control
 
     def excess(v_ps):
-        ta = _tail_node(parts, v_ps, vcp, levels, v_out)
-        tb = _tail_node(parts, v_ps, vcn, levels, v_out)
+        ta, _ = _tail_node(parts, v_ps, vcp, levels, v_out)
+        tb, _ = _tail_node(parts, v_ps, vcn, levels, v_out)
         steered = (parts["ctl"].current(v_ps - vcp, v_ps - ta) + parts["ctl"].current(v_ps - vcn, v_ps - tb))
         return parts["tail"].current(levels["vsg_tail"], vdd - v_ps) - steered
 
@@ -82,8 +83,11 @@ def solve(table, cell, levels, control, v_out):
     if excess(low) < 0 or excess(high) > 0:
         raise SizingError("no source voltage of the control pair carries the PMOS tail")
     v_ps = brentq(excess, low, high, xtol=1e-6)
-    ta = _tail_node(parts, v_ps, vcp, levels, v_out)
-    tb = _tail_node(parts, v_ps, vcn, levels, v_out)
+    (ta, pinned_a), (tb, pinned_b) = (_tail_node(parts, v_ps, vcp, levels, v_out),
+                                      _tail_node(parts, v_ps, vcn, levels, v_out))
+    if pinned_a or pinned_b:
+        raise SizingError(f"a tail node of the Gilbert cell finds no balance at {v_ps:.3f} V on the "
+                          f"control pair's sources (VRF {levels['v_rf']:.3f} V, VSQ {levels['v_sq']:.3f} V)")
 
     points = {}
     for side, node, gate in (("A", ta, vcp), ("B", tb, vcn)):
@@ -108,11 +112,16 @@ def full_scale(table, cell, i_tail, vdd):
     drain = vdd / 2
 
     def off_share(difference):
+        # the common VSG may fall below zero once the on device alone carries the tail
         def excess(vsg):
             return (ctl.current(vsg + difference / 2, drain) + ctl.current(vsg - difference / 2, drain)
                     - i_tail)
 
-        vsg = brentq(excess, 1e-6, vdd, xtol=1e-6)
+        low, high = 1e-6 - difference / 2, vdd
+        if excess(low) >= 0 or excess(high) <= 0:
+            raise SizingError(f"the control pair of {cell['ctl_nf']} fingers finds no source voltage "
+                              f"for a tail of {i_tail * 1e3:.2f} mA")
+        vsg = brentq(excess, low, high, xtol=1e-6)
         return ctl.current(vsg - difference / 2, drain) / i_tail - OFF_FRACTION
 
     if off_share(vdd / 2) > 0:

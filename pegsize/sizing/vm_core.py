@@ -16,11 +16,11 @@ SWEEP_STEP = 0.005
 # ------------------------------------------------------------------------------
 # Coupling, bias resistors and load
 # ------------------------------------------------------------------------------
-def passives(fits, request, sq_gate_load, kit):
+def passives(fits, request, sq_gate_load, kit, r_load):
     wanted = request["core"]
     f_min = request["band"]["f_min_ghz"] * 1e9
     corner = f_min / wanted["high_pass_ratio"]
-    narrow, wide = wanted["bias_resistor_width_um"][kit.NAME], wanted["load_resistor_width_um"][kit.NAME]
+    narrow = wanted["bias_resistor_width_um"][kit.NAME]
     minimum = wanted["resistor_min_l_um"][kit.NAME]
 
     c_sq = Capacitor(fits, wanted["coupling_ratio"] * sq_gate_load)
@@ -28,10 +28,8 @@ def passives(fits, request, sq_gate_load, kit):
     source = request["ppf3"]["source_ohm"]
     c_in = Capacitor(fits, 1 / (2 * math.pi * corner * 2 * source))
     r_in = Resistor(fits, narrow, wanted["input_bias_ratio"] * source, minimum)
-    r_load = Resistor(fits, wide, request["gilbert"]["load_ohm"], minimum)
     return {"c_sq": c_sq, "r_sq": r_sq, "c_in": c_in, "r_in": r_in, "r_load": r_load,
-            "divider": c_sq.at("tt") / (c_sq.at("tt") + sq_gate_load),
-            "plate_f": kit.BOTTOM_PLATE_F_UM2 * c_sq.side ** 2}
+            "divider": c_sq.at("tt") / (c_sq.at("tt") + sq_gate_load)}
 
 
 def filter_load(kit, cell_point_rf, cell_point_sq, c_sq):

@@ -5,6 +5,9 @@ from pegsize.sizing import balun, bias, gilbert
 
 ROUNDS = 6
 
+# a device under this share of half a tail is taken as the idle side at full scale
+ACTIVE = 0.05
+
 
 def solve(table, design, corner, ibias, control):
     """Balun, bias network and both Gilbert cells at one corner and control setting
@@ -25,12 +28,11 @@ def solve(table, design, corner, ibias, control):
         v_out = vdd - r_load * 2 * core["side_current"]
     core = gilbert.solve(table, cell, levels, control, v_out)
 
-    r_balun = balun_design["r_load"].at(corner)
-    front = balun.solve(table, balun_design, network["balun_feed"], vdd, r_balun,
+    front = balun.solve(table, balun_design, network["balun_feed"], vdd, balun_design["r_load"].at(corner),
                         balun_design["r_cs"].at(corner), design["frequency"])
     supply = network["supply"] + 2 * core["supply"] + front["supply"]
     return {"bias": network, "gilbert": core, "balun": front, "supply": supply, "r_load": r_load,
-            "r_balun": r_balun, "control": control}
+            "control": control}
 
 
 # ------------------------------------------------------------------------------
@@ -67,7 +69,8 @@ def _rows(solution, design):
 
     core, network, front = solution["gilbert"], solution["bias"], solution["balun"]
     points = core["points"]
-    active = [points[name] for name in ("MRA1", "MRB1") if points[name]["id"] > 0.05 * design["finger_current"]]
+    least = ACTIVE * design["tail_current"] / 2
+    active = [points[name] for name in ("MRA1", "MRB1") if points[name]["id"] > least]
     keep("OUTP, OUTN", core["v_out"], "RF devices VDS >= VDSAT + 0.1 V",
          min(_saturation(point, margin) for point in active))
     keep("RF pair gates (VRF)", network["v_rf"], "stack feed VSD >= VDSAT + 0.1 V",
@@ -81,8 +84,7 @@ def _rows(solution, design):
     keep("PMOS pair sources", core["v_ps"],
          f"PMOS tail VSD >= {design['tail_headroom']:.2f} V and >= VDSAT + 0.1 V",
          min(tail["vds"] - design["tail_headroom"], _saturation(tail, margin)))
-    control = min(_saturation(points[name], margin) for name in ("MC1", "MC2")
-                  if points[name]["id"] > 0.05 * design["finger_current"])
+    control = min(_saturation(points[name], margin) for name in ("MC1", "MC2") if points[name]["id"] > least)
     lowest = min(solution["control"]) - design["control_floor"]
     keep("control common mode (VCM_BB)", design["vcm"],
          f"control pair VSD >= VDSAT + 0.1 V, pins >= {design['control_floor']:.2f} V",

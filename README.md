@@ -184,11 +184,12 @@ values, a numeric square-law pair or an FFT.
 
 | Relation | Source | Use |
 |---|---|---|
-| Gilbert product, equations 3.13 to 3.16 | thesis, Section 3.2.1 | pair and cell transfer |
-| squaring-pair tail and the linearised pair, equations 4.4 and 4.5 | thesis, Sections 4.2.1 and 4.2.2 | squaring devices of the RF pair's square-law coefficient |
-| third-order cancellation, equation 4.11 | thesis, Section 4.2.2 | residual cubic term of a pair with a squaring tail |
-| balun input resistance 1/gm1 in parallel with 1/gm2, equation 4.3 | thesis, Section 4.1 | gm of each branch for 50 ohm |
-| cancellation from amplitude and phase error | Linearization Techniques lecture notes, Accuracy Requirements of Cancelling Systems | residual of a cancelled distortion vector |
+| balun input resistance 1/gm1 in parallel with 1/gm2, equation 4.3 | thesis, Section 4.1 | gm of each balun branch for 50 ohm, and the predicted input resistance |
+| third-order cancellation, equation 4.11 | thesis, Section 4.2.2 | printed by the sizer: the squaring gm2 that would null an RF device's cubic term, against the chosen one |
+| cancellation from amplitude and phase error | Linearization Techniques lecture notes, Accuracy Requirements of Cancelling Systems | printed by the sizer for the filter's worst predicted error |
+| two-tone IMD3 of an odd polynomial | two equal tones through a cubic | IMD3 of the static sweeps |
+| Gilbert product, equations 3.13 to 3.16 | thesis, Section 3.2.1 | checked in the tests only, against a numeric square-law pair |
+| squaring-pair tail and the linearised pair, equations 4.4 and 4.5 | thesis, Sections 4.2.1 and 4.2.2 | checked in the tests only |
 
 Four printed forms differ from the recomputed ones, and the code follows the
 recomputation. Equation 4.5 halves the bias term and drops W/L from the squared
@@ -198,38 +199,56 @@ becomes gm2,sq = gm2 - gm3 gm1 / (2 gm2), which gives equal square-law
 coefficients for square-law devices, as 4.4 does. Equation 3.16 writes V2 for
 the overdrive V2 - vth.
 
+Equation 4.11 leaves out the idle RF pair, which at +FS still steers the
+squaring pair's signal current. On SKY130 it asks for a squaring gm2 of
+14.7 mA/V2, where the chosen squaring device gives 1.3 mA/V2 as its gates see
+the coupled signal. Larger squaring devices come nearer to that figure and
+lose to the idle pair: the whole-cell sweep reads -39.6 dBc with four fingers
+at L = 0.15 um against -47.3 dBc with two at 0.18 um, so the squaring devices
+are chosen on the whole cell.
+
 The sizer works at tt and then solves the whole block at every corner and at
 two control settings, zero and full scale, from the tables alone. The steps
 are given below.
 
 | Step | Rule |
 |---|---|
-| balun | M1 and M2 carry branch_ma each, and their fingers give 50 ohm with every gds counted. M3 is sized at its own VDS to carry the same current, and RCS gives the common-source output the common-gate output's gain. |
+| balun | M1 and M2 give 50 ohm with every gds counted, at branch_ma, for a feed current taken as ideal. M3 is sized at its own VDS to carry the same current, and RCS gives the common-source output the common-gate output's gain. |
+| balun feed | drawn in whole PMOS fingers, never above the ideal feed, so that the replica's density and the gate of M1 stay low; the branch current is then trimmed by the fingers of M1, M2 and M3 |
 | RF pairs | half a tail at full scale at gm/ID 8 (SKY130) or 12 (SG13G2), at L minimum |
 | squaring pairs | fingers and L from a static ngspice sweep of the whole cell at +FS, idle pair included, at 0.2 Vpp: of the options within 1 dB of the best IMD3, the one with the least gate load |
 | replica stack | RS sets the replica tail node so that the squaring devices keep VDSAT + 0.1 V at the worst corner |
-| PMOS tail, feeds | finger counts trimmed at tt so that the PMOS tail equals one squaring tail, and the stack and balun feeds give their currents at their own VDS |
+| PMOS tail, stack feed | finger counts trimmed at tt so that the PMOS tail equals one squaring tail at its own VSD |
 | VCM_BB | centred between the lowest control pin at 0.2 V and the PMOS tail's 0.25 V at the worst corner |
 | coupling | every corner a tenth of the band's bottom, squaring capacitors ten times their gates |
 | ppf3 | sized for the predicted load of its outputs (RF gates, squaring path, capacitor bottom plate) plus the wiring allowance |
 
-The sizer fails with a message when a request cannot be met, for example a
-balun current below what 50 ohm needs, a node without headroom at any corner,
-or a supply current over the specification's 8 mA with IBIAS 20% high. The
-figures below were printed by `python3 -m pegsize size` in the `make check` run
-of this commit.
+The sizer fails with a message when a request cannot be met: a balun current
+below what 50 ohm needs, a node without headroom at any corner, a supply
+current over the specification's 8 mA with IBIAS 20% high, or a finished
+design whose balun branch is more than 5% or whose input resistance is more
+than 10% from the request, or whose PMOS tail is more than 5% from a squaring
+tail, at tt. The figures below were printed by `python3 -m pegsize size` in the
+`make check` run of this commit.
 
 | Figure | SKY130 | SG13G2 |
 |---|---|---|
-| supply current at tt, worst control setting | 5.87 mA | 5.73 mA |
-| supply current with IBIAS at 60 uA, worst corner | 7.69 mA (ff_hot) | 6.85 mA (ff_cold) |
-| supply current with IBIAS at 60 uA, ff_cold | 6.95 mA | 6.85 mA |
+| supply current at tt, worst control setting | 5.92 mA | 5.79 mA |
+| supply current with IBIAS at 60 uA, worst corner | 7.76 mA (ff_hot) | 6.92 mA (ff_cold) |
+| supply current with IBIAS at 60 uA, ff_cold | 7.01 mA | 6.92 mA |
 | VRF, VSQ at tt | 1.214 V, 0.984 V | 0.824 V, 0.470 V |
 | VCM_BB, full-scale control | 0.46 V, 0.37 V | 0.35 V, 0.24 V |
 | gate of M1 at tt | 1.376 V | 0.898 V |
 | load of each filter output | 64.7 fF | 362.3 fF |
 | Gilbert cell IMD3 at +FS, 0.2 Vpp, idle pair included | -46.9 dBc | -34.6 dBc |
 | least headroom margin, node and corner | 5 mV, tail nodes, ss_hot | 3 mV, tail nodes, ff_cold |
+| worst on-resistance of a control multiplexer | 442 ohm | 499 ohm |
+
+The multiplexer's on-resistance is read with the body bias of each device held
+at the edge of the table's grid (0.8 V on SKY130, 0.6 V on SG13G2) wherever it
+lies beyond, which it does at some point of every sweep. A device whose
+threshold would rise further is then read too strong, so the figure is an
+estimate until the mux bench measures it.
 
 The headroom table of SKY130 at tt and at its worst corner is given below. Each
 margin is the least over both control settings, and the level is taken where
@@ -245,7 +264,11 @@ that margin falls.
 | control common mode (VCM_BB) | 0.460 V | 75 mV | 0.460 V | 75 mV | control pair VSD >= VDSAT + 0.1 V, pins >= 0.2 V |
 | RFIN | 0.694 V | 694 mV | 0.681 V | 681 mV | inside both rails |
 | balun gate (M1) | 1.376 V | 174 mV | 1.352 V | 188 mV | at least 0.25 V below VDD, feed VSD >= VDSAT + 0.1 V |
-| balun outputs | 1.740 V | 896 mV | 1.737 V | 878 mV | M1 and M3 VDS >= VDSAT + 0.1 V |
+| balun outputs | 1.737 V | 894 mV | 1.735 V | 876 mV | M1 and M3 VDS >= VDSAT + 0.1 V |
+
+The replica carries no signal, so it is held only to saturation. The RFIN row
+shows the level that M2 sets, and its margin to the nearer rail cannot fall
+below zero.
 
 At 1.2 V the SG13G2 RF devices run at gm/ID 12, because VRF, one RF VGS above
 a tail node that keeps the squaring devices saturated, must leave the stack
@@ -256,13 +279,16 @@ output with 362 fF. Its imd3 and bandwidth rows are stretch rows.
 
 ## 5 Operating-point proof
 
-`make proof` runs an ngspice operating point of each generated netlist at tt
-and compares every transistor's drain current, gm and VGS - VTH with the
-sizer's prediction in build/sizing/K.json, and then the small-signal figures
-below. The cells are biased as the sizer predicts, with ideal bench sources for
-the levels that another cell supplies, and the control at zero, where every
-device conducts. The multiplexer's switches carry no DC current and are not
-compared. The tolerances are given below.
+`make proof` runs an ngspice operating point of each generated netlist and
+compares every transistor's drain current, gm and VGS - VTH with the sizer's
+prediction in build/sizing/K.json, and then the figures below. Every cell is
+run at tt, and vm_top also at every other corner and at every corner with
+IBIAS at 60 uA, so that the corner predictions of the headroom table and of
+the supply current are checked too. The cells are biased as the sizer
+predicts, with ideal bench sources for the levels that another cell supplies,
+and the control at zero, where every device conducts. The multiplexer's
+switches carry no DC current and are not compared. The tolerances are given
+below.
 
 | Quantity | Tolerance | Bench |
 |---|---|---|
@@ -275,24 +301,32 @@ compared. The tolerances are given below.
 | supply current | 5% | vm_top, from the VDD source that also feeds IBIAS |
 | node levels | 20 mV | vm_top: VRF, VSQ, a tail node, the PMOS pair sources, the outputs, RFIN and the gate of M1 |
 
-In the `make check` run of this commit all 251 comparisons of each kit passed.
-On SKY130 the worst drain current was 0.2% off, the worst gm 3.1% (the table
+In the `make check` run of this commit all 1250 comparisons of SKY130 (five
+corners, two IBIAS values) and all 806 of SG13G2 (three corners) passed. At tt
+the worst drain current of SKY130 was 0.2% off, the worst gm 3.1% (the table
 refers gm to the terminals, where BSIM4 reports the inner one) and the worst
-VGS - VTH 3.9 mV. On SG13G2 the three were 0.4%, 0.4% and 0.3 mV. The figures
-are given below.
+VGS - VTH 3.9 mV; on SG13G2 the three were 0.4%, 0.4% and 0.3 mV. Over the
+other corners the worst device of SKY130 was 4.2% off in gm, at ff_cold with
+IBIAS raised. The figures at tt are given below.
 
 | Figure | SKY130 predicted | SKY130 ngspice | SG13G2 predicted | SG13G2 ngspice |
 |---|---|---|---|---|
-| balun input resistance | 51.8 ohm | 52.2 ohm | 52.3 ohm | 52.5 ohm |
-| balun common-gate gain | -0.53 dB | -0.65 dB | -0.71 dB | -0.81 dB |
-| balun common-source gain | -0.49 dB | -0.47 dB | -0.61 dB | -0.58 dB |
+| balun input resistance | 50.3 ohm | 50.7 ohm | 49.1 ohm | 49.3 ohm |
+| balun common-gate gain | -0.28 dB | -0.40 dB | -0.18 dB | -0.30 dB |
+| balun common-source gain | -0.01 dB | 0.00 dB | -0.14 dB | -0.12 dB |
 | gilbert transconductance at +FS | 4.23 mS | 4.25 mS | 5.64 mS | 5.64 mS |
-| vm_core gain at 1 GHz, both cells at +FS | -9.96 dB | -9.89 dB | -19.08 dB | -19.06 dB |
-| vm_top input resistance | 51.8 ohm | 51.9 ohm | 52.3 ohm | 51.4 ohm |
-| vm_top supply current, control at zero | 5.824 mA | 5.822 mA | 5.660 mA | 5.664 mA |
+| vm_core gain at 1 GHz, both cells at +FS | -9.93 dB | -9.89 dB | -19.06 dB | -19.06 dB |
+| vm_top input resistance | 50.3 ohm | 50.4 ohm | 49.1 ohm | 48.2 ohm |
+| vm_top supply current, control at zero | 5.871 mA | 5.869 mA | 5.725 mA | 5.729 mA |
 | VRF | 1.214 V | 1.214 V | 0.824 V | 0.824 V |
 | tail node, control at zero | 0.377 V | 0.377 V | 0.324 V | 0.324 V |
 | PMOS pair sources, control at zero | 1.294 V | 1.294 V | 0.853 V | 0.853 V |
+
+Three figures at other corners carry findings of the plan review. With IBIAS
+at 60 uA at ff_cold the SKY130 block draws 6.954 mA in ngspice (6.952 mA
+predicted). At ss_cold the gate of M1 sits at 1.520 V and the PMOS pair sources
+at 1.479 V, 0.28 V and 0.32 V below VDD. At ss_hot the input resistance rises
+to 63.5 ohm.
 
 The proof also fails when a bias level is typed in 0.3 V low: a test replaces
 the bias network's VRF in a copy of vm_core with a typed source, and the RF
