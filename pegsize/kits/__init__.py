@@ -29,13 +29,17 @@ def pdk_root():
     return Path(os.environ["PDK_ROOT"])
 
 
-def corners(kit, project=Path(".")):
-    """Corners of the locked limits file of the kit, in the file's order."""
+def _limits(kit, project):
     path = Path(project) / kit.LIMITS
     if not path.is_file():
         raise KitError(f"kit {kit.NAME}: no limits file at {path}")
     with path.open("rb") as stream:
-        table = tomllib.load(stream)
+        return path, tomllib.load(stream)
+
+
+def corners(kit, project=Path(".")):
+    """Corners of the locked limits file of the kit, in the file's order."""
+    path, table = _limits(kit, project)
     found = table.get("corner", [])
     if not found:
         raise KitError(f"{path}: no [[corner]]")
@@ -48,11 +52,7 @@ def corners(kit, project=Path(".")):
 
 def limit(kit, row, bound, project=Path(".")):
     """A bound (min or max) of a spec row in the kit's locked limits file."""
-    path = Path(project) / kit.LIMITS
-    if not path.is_file():
-        raise KitError(f"kit {kit.NAME}: no limits file at {path}")
-    with path.open("rb") as stream:
-        table = tomllib.load(stream)
+    path, table = _limits(kit, project)
     for spec in table.get("spec", []):
         if spec.get("name") == row and bound in spec:
             return spec[bound]

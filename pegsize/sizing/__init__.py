@@ -12,7 +12,7 @@ from pegsize import equations, lookup, params, ppf
 from pegsize.device import Transistor
 from pegsize.kits import KitError, corners as kit_corners, limit as kit_limit
 from pegsize.sizing import balun, bb_mux, bias, gilbert, passive, vm_core, vm_top
-from pegsize.sizing.passive import Capacitor, Resistor, SizingError
+from pegsize.sizing.passive import Capacitor, Resistor, SizingError, kit_value
 from pegsize.sizing.ppf3 import request_for, size_ppf3
 
 FREQUENCY = 1e9
@@ -65,7 +65,8 @@ def _design_balun(kit, table, fits, request, vdd):
     """Fingers of M1 and M2 for the input resistance with every gds counted, and the
     common-source load for outputs of equal gain, at the branch current."""
     wanted, core = request["balun"], request["core"]
-    wide, minimum = core["load_resistor_width_um"][kit.NAME], core["resistor_min_l_um"][kit.NAME]
+    wide = kit_value(core["load_resistor_width_um"], kit.NAME)
+    minimum = kit_value(core["resistor_min_l_um"], kit.NAME)
     target = wanted["branch_ma"] * 1e-3
     r_load = Resistor(fits, wide, wanted["load_ohm"], minimum)
     r_cs = r_load
@@ -148,14 +149,15 @@ def _design_core(kit, tables, fits, request, vdd, squaring, front):
     cell, network, stack_current = _first_cut(tt, fits, request, vdd, squaring, front)
     wanted, core = request["bias"], request["core"]
     design = {"vdd": vdd, "gilbert": cell, "bias": network, "balun": front, "fits": fits,
-              "narrow": core["bias_resistor_width_um"][kit.NAME], "minimum": core["resistor_min_l_um"][kit.NAME],
+              "narrow": kit_value(core["bias_resistor_width_um"], kit.NAME),
+              "minimum": kit_value(core["resistor_min_l_um"], kit.NAME),
               "ibias": wanted["ibias_ua"] * 1e-6, "frequency": FREQUENCY,
               "finger_current": cell["finger_current"], "stack_current": stack_current,
               "tail_current": request["gilbert"]["tail_ma"] * 1e-3,
               "saturation_margin": wanted["saturation_margin_v"],
               "tail_headroom": wanted["tail_headroom_v"], "gate_headroom": wanted["gate_headroom_v"],
               "control_floor": wanted["control_floor_v"]}
-    design["core"] = {"r_load": Resistor(fits, core["load_resistor_width_um"][kit.NAME],
+    design["core"] = {"r_load": Resistor(fits, kit_value(core["load_resistor_width_um"], kit.NAME),
                                          request["gilbert"]["load_ohm"], design["minimum"])}
     design["full_scale"] = math.ceil(gilbert.full_scale(tt, cell, design["tail_current"], vdd) * 100) / 100
     design["vcm"] = round(wanted["control_floor_v"] + design["full_scale"] / 2 + 0.1, 2)
@@ -472,8 +474,8 @@ def size(kit, request, build=Path("build"), project=Path(".")):
     vdd = request["supply"][kit.NAME]
     wanted = request["core"]
     fits = passive.fits(kit, request_for(kit, request)["resistor_width_um"], build, project,
-                        widths=(wanted["bias_resistor_width_um"][kit.NAME],
-                                wanted["load_resistor_width_um"][kit.NAME]))
+                        widths=(kit_value(wanted["bias_resistor_width_um"], kit.NAME),
+                                kit_value(wanted["load_resistor_width_um"], kit.NAME)))
 
     # squaring devices, then the whole design over the corners
     front = _design_balun(kit, tables["tt"], fits, request, vdd)
@@ -515,8 +517,8 @@ def size(kit, request, build=Path("build"), project=Path(".")):
                           f"with IBIAS raised is over the specification's {limit * 1e3:.1f} mA")
 
     # filter for the predicted load of its outputs
-    zero = solutions["tt", "zero"]["gilbert"]["points"]
-    load = vm_core.filter_load(kit, zero["MRA1"], zero["MSA1"], design["core"]["c_sq"])
+    points = solutions["tt", "zero"]["gilbert"]["points"]
+    load = vm_core.filter_load(kit, points["MRA1"], points["MSA1"], design["core"]["c_sq"])
     ppf_values, ppf_record = size_ppf3(kit, request, build, project, load_f=load["total_f"])
     worst_filter = max(ppf_record["predicted"].values(), key=lambda figures: figures["phase_err_deg"])
     filter_cancellation = {"phase_err_deg": worst_filter["phase_err_deg"], "amp_imb_db": worst_filter["amp_imb_db"],

@@ -14,6 +14,10 @@ class SizingError(ValueError):
 
 
 GRID_UM = 0.01
+FIT_LENGTHS_UM = (2.0, 8.0)
+FIT_WIDTHS_UM = (12.0, 20.0)
+SPREAD_GEOMETRY = (4.0, 16.0)
+PLACEMENT_ROUNDS = 3
 
 
 def kit_value(value, kit_name):
@@ -23,10 +27,6 @@ def kit_value(value, kit_name):
             raise SizingError(f"the design request gives no value for {kit_name} in {value}")
         return value[kit_name]
     return value
-FIT_LENGTHS_UM = (2.0, 8.0)
-FIT_WIDTHS_UM = (12.0, 20.0)
-SPREAD_GEOMETRY = (4.0, 16.0)
-PLACEMENT_ROUNDS = 3
 
 
 def snap(value):

@@ -8,7 +8,7 @@ import numpy as np
 
 from pegsize import equations, spice
 from pegsize.schematic import gilbert as gilbert_schematic
-from pegsize.sizing.passive import Capacitor, Resistor, SizingError
+from pegsize.sizing.passive import Capacitor, Resistor, SizingError, kit_value
 
 SWEEP_STEP = 0.005
 
@@ -20,8 +20,8 @@ def passives(fits, request, sq_gate_load, kit, r_load):
     wanted = request["core"]
     f_min = request["band"]["f_min_ghz"] * 1e9
     corner = f_min / wanted["high_pass_ratio"]
-    narrow = wanted["bias_resistor_width_um"][kit.NAME]
-    minimum = wanted["resistor_min_l_um"][kit.NAME]
+    narrow = kit_value(wanted["bias_resistor_width_um"], kit.NAME)
+    minimum = kit_value(wanted["resistor_min_l_um"], kit.NAME)
 
     c_sq = Capacitor(fits, wanted["coupling_ratio"] * sq_gate_load)
     r_sq = Resistor(fits, narrow, 1 / (2 * math.pi * corner * (c_sq.at("tt") + sq_gate_load)), minimum)

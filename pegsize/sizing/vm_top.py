@@ -2,8 +2,10 @@
 # vm_top.py  whole-block operating point, headroom and supply current
 # ------------------------------------------------------------------------------
 from pegsize.sizing import balun, bias, gilbert
+from pegsize.sizing.passive import SizingError
 
 ROUNDS = 6
+SETTLED_V = 1e-4
 
 # a device under this share of half a tail is taken as the idle side at full scale
 ACTIVE = 0.05
@@ -25,7 +27,9 @@ def solve(table, design, corner, ibias, control):
     v_out = vdd - r_load * design["tail_current"]
     for _ in range(ROUNDS):
         core = gilbert.solve(table, cell, levels, control, v_out)
-        v_out = vdd - r_load * 2 * core["side_current"]
+        v_out, before = vdd - r_load * 2 * core["side_current"], v_out
+    if abs(v_out - before) > SETTLED_V:
+        raise SizingError(f"the output level does not settle at {corner} ({before:.4f} V, then {v_out:.4f} V)")
     core = gilbert.solve(table, cell, levels, control, v_out)
 
     front = balun.solve(table, balun_design, network["balun_feed"], vdd, balun_design["r_load"].at(corner),
