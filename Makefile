@@ -16,14 +16,16 @@ GDS     := $(BUILD)/gds/sky130/ppf3.gds
 TABLES  := $(foreach kit,$(TABLE_KITS),$(BUILD)/tables/$(kit)/.built)
 CHARTS  := $(foreach kit,$(TABLE_KITS),$(BUILD)/charts/$(kit)_tt.png)
 TABLER  := pegsize/tables.py pegsize/rawfile.py pegsize/spice.py $(wildcard pegsize/kits/*.py)
-SIZER   := $(filter-out pegsize/netlist.py pegsize/charts.py pegsize/proof.py pegsize/proofbench.py,\
-             $(wildcard pegsize/*.py pegsize/kits/*.py pegsize/measure/*.py pegsize/sizing/*.py)) \
+SIZER   := $(filter-out pegsize/netlist.py pegsize/charts.py pegsize/proof.py pegsize/proofbench.py \
+             pegsize/budget.py pegsize/crosscheck.py pegsize/parasitics.py,\
+             $(wildcard pegsize/*.py pegsize/kits/*.py pegsize/sizing/*.py)) \
+           pegsize/measure/__init__.py pegsize/measure/quad.py \
            pegsize/schematic/gilbert.py pegsize/schematic/__init__.py
 WRITER  := pegsize/netlist.py pegsize/params.py $(wildcard pegsize/schematic/*.py)
 DRAWER  := pegsize/netlist.py pegsize/params.py $(wildcard pegsize/layout/*.py)
 
-.PHONY: all tables charts bench-tables size netlists layout proof test crosscheck parasitics signoff \
-        pending check clean
+.PHONY: all tables charts bench-tables size netlists layout proof test crosscheck parasitics budget \
+        signoff pending check clean
 
 all: tables charts size netlists layout
 
@@ -39,7 +41,7 @@ $(SETUP): pyproject.toml
 # ------------------------------------------------------------------------------
 # one ngspice process a corner, the corners of a kit side by side
 tables: $(TABLES)
-$(BUILD)/tables/%/.built: $(SETUP) $(TABLER) signoff/vecmul.limits.toml signoff/vecmul_sg13g2.limits.toml
+$(BUILD)/tables/%/.built: $(TABLER) signoff/vecmul.limits.toml signoff/vecmul_sg13g2.limits.toml | $(SETUP)
 	$(PYTHON) -m pegsize tables --kit $* --build $(BUILD) --jobs $(JOBS)
 	@touch $@
 
@@ -81,6 +83,9 @@ proof: $(NETLIST)
 	  $(PYTHON) -m pegsize proof --kit $$kit --build $(BUILD) || status=1; \
 	done; exit $$status
 
+budget: $(BUILD)/netlist/sky130/.written
+	$(PYTHON) -m pegsize budget --kit sky130 --build $(BUILD)
+
 parasitics: $(GDS)
 	signoff extract signoff/vecmul.toml ppf3
 	$(PYTHON) -m pegsize parasitics --kit sky130
@@ -99,7 +104,7 @@ check:
 	@start=$$(date +%s); status=0; \
 	$(MAKE) --no-print-directory -j2 netlists || status=1; \
 	$(MAKE) --no-print-directory test || status=1; \
-	$(MAKE) --no-print-directory all crosscheck proof parasitics || status=1; \
+	$(MAKE) --no-print-directory all crosscheck proof parasitics budget || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	echo "make check took $$(( $$(date +%s) - start )) s on $$(nproc) cores"; \

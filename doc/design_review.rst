@@ -64,7 +64,10 @@ row of ``signoff/pending`` that holds it.
        test_m1_gate_below_vdd_at_ss_cold), and ngspice on vm_top at ff_cold
        with IBIAS at 60 uA and at ss_cold (test_corner_predictions_hold_in_simulation);
        test_m3_carries_the_current_of_m2 on the balun's proof at tt. The op
-       bench is open (vecmul:spec:core_current).
+       bench at five corners on the schematic (core_current/schematic, 6.66 mA
+       worst at ff_hot), and ``signoff sim`` of op at ff_cold with IBIAS at
+       60 uA (7.02 mA). The extracted item waits for the vm_top layout
+       (vecmul:spec:core_current).
    * - R2-5, R3-2
      - With VCM_BB at 0.7 V the PMOS tail keeps only 0.08 to 0.12 V at
        ss_cold and maximum gain falls 3.1 dB.
@@ -73,8 +76,11 @@ row of ``signoff/pending`` that holds it.
      - op at ss_cold with the PMOS tail margin; gainctl at every corner.
      - The sizer's headroom table (test_pmos_tail_headroom_at_ss_cold), and
        the PMOS pair sources in ngspice at ss_cold
-       (test_corner_predictions_hold_in_simulation). The op and gainctl
-       benches are open (vecmul:spec:gain_range).
+       (test_corner_predictions_hold_in_simulation). The op bench prints the
+       PMOS tail VSD of both settings (0.42 V at +FS and 0.32 V at zero at
+       ss_cold), and gainctl gives its largest gain at +FS at every corner on
+       the schematic. The extracted item of gain_range waits for the vm_top
+       layout (vecmul:spec:gain_range).
    * - R1-3, R3-5
      - The control pole near 1.6 GHz leaves no -3 dB point below 400 MHz,
        and the sidebands carry the RF slope.
@@ -109,7 +115,8 @@ row of ``signoff/pending`` that holds it.
      - 200 ns imd3 window, 100 ns bbbw window, fewer corners for transient
        stretch rows, CI prints its time.
      - make check prints its time and core count.
-     - The time of each CI run is printed; only ppf3 benches run today.
+     - The time of each CI run is printed with its core count. The op, ac,
+       gainctl and ppfq benches run today, and no transient bench yet.
    * - R1-5
      - Grounded Q inputs of the first stage give 0.30 dB of amplitude error.
      - low
@@ -144,34 +151,162 @@ case that held is entered below.
      - See section 3.
      - See section 3.
 
-3 Wiring at the filter outputs (S2-1)
-=====================================
+3 Wiring at the filter outputs (S2-1) and the bandwidth budget
+==============================================================
 
 The case held. The filter was sized and drawn, the ppfq bench was run after
 extraction at every corner, and the droop of |I + Q| from 1 to 2 GHz was read
-as the figure ``ppfq.droop_db``. The worst corner for droop is ff_cold, not
-ss_hot, and with the wiring allowance the filter alone takes more than the
-2.2 dB that the plan leaves it.
+as the figure ``ppfq.droop_db``. With an ideal 100 ohm source and the wiring
+allowance the filter alone took 2.36 to 2.56 dB, more than its share.
 
-Two changes were made to the filter. The design request adds a wiring
-allowance of 30 fF to the 70 fF load of each output, and the sizer and the
-ppfq bench both use the sum. The sizer also scales the impedance level of the
-filter, with every pole kept, for the least worst droop, and it places the
-poles for the drawn filter's own wiring, which the design request holds as an
-estimate. ``pegsize parasitics`` fails when that estimate and a fresh
-extraction part by more than 15%. The first floorplan had 33 to 43 fF to ground
-on each input and inner node, and the worst droop after extraction was
-2.80 dB at ff_cold. The present floorplan has 18 to 22 fF, and the worst droop
-is 2.59 dB at ff_cold, against a prediction of 2.58 dB, in the CI run of
-``make check`` on this commit. The level step gives 0.10 dB of that, against
-the guideline's level.
+The filter is now sized for the balun's own source and the drawn wiring (see
+section 4 and the README, section 6). The design request keeps a wiring
+allowance of 30 fF beside the predicted load of each output, and it holds the
+drawn node capacitance and a fringe rule for each MIM, which
+``pegsize parasitics`` compares with a fresh extraction in every
+``make check``. The project's row ppf_droop holds the filter at 2.0 dB after
+extraction, and it is met at every corner.
 
-The budget is split again as follows. The filter may take 2.4 dB, held by the
-stretch row ppf_droop of the project's configuration, and the three other
-poles (input, balun output, core output) must each lie above 8 GHz at ss_hot,
-which costs 0.6 dB together. The filter misses its row by 0.19 dB today, so
-until it is met the three other poles may take only 0.41 dB and must each lie
-above 10 GHz at ss_hot. A lower source resistance from the balun or a lighter
-filter load are the ways to close the filter's row. Those poles belong to
-blocks that are not built yet, so the case stays open under
-vecmul:spec:rf_bandwidth on ``signoff/pending``.
+The budget at each corner is given below. The filter's droop is the ppfq bench
+on the extracted layout. The other stages come from ``pegsize budget``, two AC
+runs of vm_top on the schematic at maximum gain under the bench conditions,
+one of them with each output held at AC ground through a sense source: the
+input is RFIN against the source EMF, the Gilbert cells' internal nodes are the
+short-circuit output current against the gate voltage of both cells, and the
+core output is the output voltage against that current. The sum adds the
+extracted filter to the three other stages, and the last two columns are the
+whole path on the schematic, whose filter has no wiring, and the bandwidth of
+the ac bench. Every figure is the fall from 1 to 2 GHz in dB, from the CI run
+of ``make check`` on this commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 10 12 12 10 12 12 10
+
+   * - Corner
+     - Filter, extracted
+     - Input
+     - Gilbert internal nodes
+     - Core output
+     - Sum
+     - Balun and filter, schematic
+     - Whole path, schematic
+     - ac.bw_ghz, schematic
+   * - tt
+     - 1.54
+     - 0.07
+     - 0.00
+     - 0.12
+     - 1.72
+     - 0.97
+     - 1.15
+     - 3.41
+   * - ss_hot
+     - 1.81
+     - 0.09
+     - 0.00
+     - 0.19
+     - 2.08
+     - 1.18
+     - 1.45
+     - 2.85
+   * - ss_cold
+     - 1.69
+     - 0.06
+     - 0.00
+     - 0.15
+     - 1.91
+     - 1.09
+     - 1.31
+     - 3.04
+   * - ff_cold
+     - 1.63
+     - 0.05
+     - 0.00
+     - 0.07
+     - 1.75
+     - 1.13
+     - 1.26
+     - 3.90
+   * - ff_hot
+     - 1.58
+     - 0.08
+     - 0.00
+     - 0.08
+     - 1.74
+     - 1.05
+     - 1.21
+     - 3.74
+
+Every corner keeps at least 0.9 dB of the 3 dB, and ss_hot, where the load
+resistors and the filter's RC are both high, is the worst. The filter takes
+most of it, and the Gilbert cells' internal nodes take nothing that the run
+can resolve, because the control current is folded in at low impedance. The
+input stage is small because vm_top holds no pad yet; rf_pad adds its ESD
+diodes and bond pad to RFIN (finding C-3). The filter's wiring adds about
+0.6 dB to the schematic's balun and filter stage, which the extracted column
+carries. No row misses, so no lever of Section 2.3 was needed beyond the taper,
+and the degenerated balun branch was not tried. The extracted items of
+rf_bandwidth wait for the vm_top layout (vecmul:spec:rf_bandwidth).
+
+4 Review of the bandwidth change
+================================
+
+After ppf3 was first extracted, the plan drove the filter from at most 60 ohm.
+A reviewer worked that change through by hand and with a nodal model of its
+own, and the plan now uses a stage impedance taper instead. Each finding is
+listed below with its state on this commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 7 25 18 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - State
+   * - C-1
+     - The balun's res_high_po loads are 19% higher at ss_hot, and with the
+       balun's drains on the lines the filter is worst at ss_hot, the corner
+       of the slowest transistor poles.
+     - high
+     - The sizer and the ppfq bench use the balun's real source: its load
+       resistors at each corner's value, its drains and the coupling plate on
+       each line, the coupling capacitor and the bias resistor. The budget is
+       summed at each corner.
+     - ppfq with the res_high_po source at five corners; the budget table of
+       section 3 beside ac.bw_ghz.
+     - done. ppfq after extraction is worst at ss_hot (1.81 dB), and the sum
+       there is 2.08 dB against 2.85 GHz from the ac bench.
+   * - C-2
+     - A 60 ohm source gives 2.16 to 2.18 dB with the balun's drains, so the
+       filter misses its 2.0 dB share, and 41 ohm would halve the gain.
+     - high
+     - The three resistors and three capacitors are free variables of the
+       sizer, which moves the poles and the stage impedances together, holds
+       the worst droop at 1.8 dB and the phase error under 1.9 deg, and keeps
+       the most gain.
+     - ppf_droop at 2.0 dB after extraction with the real source.
+     - done. ppf_droop is met at five corners (1.54 to 1.81 dB) with the
+       phase error at 1.82 to 1.88 deg.
+   * - C-3
+     - The input pole was taken at 0.6 pF, while every device on RFIN comes to
+       about 0.95 pF, so the pole is near 5.9 GHz at ss_hot and S11 at 2 GHz
+       near -9.3 dB.
+     - medium
+     - The input pole is budgeted at 0.35 dB with every device on RFIN, and
+       the ESD diodes are sized for the least capacitance.
+     - ac at ss_hot; s11 at five corners (stretch).
+     - open. On the schematic the input stage costs 0.09 dB at ss_hot without
+       the pad, which is not drawn (pegsize:layout:rf_pad), and the s11 bench
+       is not built (pegsize:stretch:pad_s11).
+   * - C-4
+     - A lower balun load lowers the balun's gain, so the whole-path drive
+       grows and whole-path IM3 falls by about 3 dB.
+     - medium
+     - The balun keeps loads near 100 ohm (100.1 and 112.8 ohm at tt), and the
+       taper takes its cost in the filter's gain instead.
+     - imd3path at tt and ff_cold, and a two-tone bench of the balun alone.
+     - open (pegsize:stretch:imd3_path).

@@ -7,8 +7,8 @@ import sys
 import time
 from pathlib import Path
 
-from pegsize import (crosscheck, design, kits, lookup, parasitics, params, proof, proofbench, rawfile,
-                     report, schematic, sizing, spice, tables)
+from pegsize import (budget, crosscheck, design, kits, lookup, parasitics, params, proof, proofbench,
+                     rawfile, report, schematic, sizing, spice, tables)
 from pegsize.device import DeviceError
 
 
@@ -47,7 +47,8 @@ def _proof(arguments):
 def _crosscheck(arguments):
     kit = kits.load(arguments.kit)
     spice_figures, model_figures, residuals = crosscheck.run(kit, Path(arguments.build))
-    print(f"ppf3 at tt and {crosscheck.FREQUENCY / 1e9:g} GHz, ngspice against the nodal model")
+    print(f"ppfq bench of ppf3 at tt (band figures, and I at {crosscheck.FREQUENCY / 1e9:g} GHz), "
+          "ngspice against the nodal model")
     print(f"{'figure':<14} {'ngspice':>10} {'model':>10} {'residual':>10} {'limit':>7}")
     for name, residual in residuals.items():
         print(f"{name:<14} {spice_figures[name]:>10.4f} {model_figures[name]:>10.4f} "
@@ -62,11 +63,11 @@ def _parasitics(arguments):
     drawn = parasitics.summary(*parasitics.read(arguments.extracted))
     rows = parasitics.compare(drawn, request["ppf3"]["parasitics"])
     print(f"ppf3 wiring from {arguments.extracted} against {arguments.design}")
-    print(f"{'item':<14} {'drawn fF':>9} {'estimate fF':>12} {'deviation':>10}")
+    print(f"{'item':<20} {'drawn fF':>9} {'estimate fF':>12} {'deviation':>10}")
     for name, value, expected, deviation in rows:
-        print(f"{name:<14} {value:>9.2f} {expected:>12.2f} {deviation:>+10.2f}")
+        print(f"{name:<20} {value:>9.2f} {expected:>12.2f} {deviation:>+10.2f}")
     print("spread over branches, fF: nodes " + " ".join(f"{value:.2f}" for value in drawn["node_spread_ff"])
-          + f", fringe {drawn['fringe_spread_ff']:.2f}")
+          + ", fringe " + " ".join(f"{value:.2f}" for value in drawn["fringe_spread_ff"]))
 
 
 def _tables(arguments):
@@ -95,12 +96,32 @@ def _bench_tables(arguments):
           f"ratio {many / one:.2f}")
 
 
+def _budget(arguments):
+    kit = kits.load(arguments.kit)
+    table = budget.run(kit, Path(arguments.build), workers=arguments.jobs)
+    stages = [stage for stage, *_ in budget.STAGES] + ["whole path"]
+    print(f"{kit.NAME}: fall of each stage of vm_top from 1 to 2 GHz at maximum gain, schematic, "
+          "dB (single pole of the same fall, GHz)")
+    print(f"{'stage':<24}" + "".join(f"{corner:>18}" for corner in table))
+    for stage in stages:
+        cells = []
+        for corner in table:
+            fall = table[corner][stage]
+            pole = budget.pole_for_fall(fall)
+            shown = f"{fall + 0.0:>7.2f}".replace("-0.00", " 0.00")
+            if pole is None or pole > 100e9:
+                cells.append(shown + " ( >100)")
+            else:
+                cells.append(shown + f" ({pole / 1e9:5.1f})")
+        print(f"{stage:<24}" + "".join(f"{cell:>18}" for cell in cells))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="pegsize")
     commands = parser.add_subparsers(dest="command", required=True)
     for name, action in (("size", _size), ("netlists", _netlists), ("proof", _proof), ("crosscheck", _crosscheck),
                          ("parasitics", _parasitics), ("tables", _tables), ("charts", _charts),
-                         ("bench-tables", _bench_tables)):
+                         ("bench-tables", _bench_tables), ("budget", _budget)):
         command = commands.add_parser(name)
         command.add_argument("--kit", required=True)
         command.add_argument("--build", default="build")
@@ -116,13 +137,16 @@ def main(argv=None):
                                  help="corners swept at once (default: every core)")
         if name == "charts":
             command.add_argument("--corner", default="tt")
+        if name == "budget":
+            command.add_argument("--jobs", type=int, default=os.cpu_count(),
+                                 help="ngspice runs at once (default: every core)")
     arguments = parser.parse_args(argv)
     try:
         arguments.action(arguments)
     except (kits.KitError, design.DesignError, sizing.SizingError, params.ParamError,
             crosscheck.CrosscheckError, spice.SpiceError, parasitics.ParasiticError,
             tables.TableError, rawfile.RawError, lookup.LookupTableError, DeviceError,
-            schematic.SchematicError, proof.ProofError) as error:
+            schematic.SchematicError, proof.ProofError, budget.BudgetError) as error:
         print(f"pegsize: {error}", file=sys.stderr)
         return 2
     return 0

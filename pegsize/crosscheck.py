@@ -3,28 +3,39 @@
 # ------------------------------------------------------------------------------
 import cmath
 import math
+import re
 from pathlib import Path
+
+import numpy as np
 
 from pegsize import params, passives, ppf, spice
 from pegsize.kits import corners as kit_corners
-from pegsize.measure import quad
+from pegsize.measure import ppfq, quad
+from pegsize.sizing import ppf3 as ppf3_sizing
 
 FREQUENCY = 1e9
 
 # residual limits, far inside what a doubled element or a swapped node gives
-LIMITS = {"phase_err_deg": 0.05, "amp_imb_db": 0.01, "gain_db": 0.05, "angle_deg": 0.2}
+LIMITS = {"phase_err_deg": 0.05, "amp_imb_db": 0.01, "droop_db": 0.05, "gain_db": 0.05, "angle_deg": 0.2}
 
 
 class CrosscheckError(RuntimeError):
     pass
 
 
-def _figures(vi, vq):
-    error = math.degrees(cmath.phase(vq / vi)) - quad.QUADRATURE_DEG
-    return {"phase_err_deg": quad.wrap_deg(error),
-            "amp_imb_db": 20 * math.log10(abs(vi) / abs(vq)),
-            "gain_db": 20 * math.log10(abs(vi)),
-            "angle_deg": math.degrees(cmath.phase(vi))}
+def _figures(freq, vi, vq):
+    """Band figures of the ppfq bench, and the gain and angle of I at 1 GHz."""
+    at = int(np.argmin(np.abs(np.asarray(freq) - FREQUENCY)))
+    if abs(freq[at] / FREQUENCY - 1) > 1e-6:
+        raise CrosscheckError(f"the sweep holds no point at {FREQUENCY:g} Hz")
+    try:
+        return {"phase_err_deg": quad.phase_error_deg(freq, vi, vq),
+                "amp_imb_db": quad.amplitude_imbalance_db(freq, vi, vq),
+                "droop_db": quad.sum_droop_db(freq, vi, vq),
+                "gain_db": 20 * math.log10(abs(vi[at])),
+                "angle_deg": math.degrees(cmath.phase(vi[at]))}
+    except quad.QuadError as error:
+        raise CrosscheckError(str(error)) from None
 
 
 def compare(spice_figures, model_figures, limits=LIMITS):
@@ -46,48 +57,75 @@ def compare(spice_figures, model_figures, limits=LIMITS):
     return residuals
 
 
-def _deck(kit, corner, params_path, netlist_path):
-    lines = ["* ppf3 at one frequency against the nodal model"] + kit.header(corner)
-    lines += [f".include {Path(params_path).resolve()}", f".include {Path(netlist_path).resolve()}",
-              "vinp src_p 0 dc 0 ac 0.5 0", "vinn src_n 0 dc 0 ac 0.5 180",
-              "rsp src_p inp {ppf_rs}", "rsn src_n inn {ppf_rs}",
-              "xdut inp inn oip oqp oin oqn 0 ppf3"]
-    lines += [f"c{name} {name} 0 {{ppf_cload}}" for name in ("oip", "oqp", "oin", "oqn")]
-    lines += [".control", f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
-              "let vi = v(oip) - v(oin)", "let vq = v(oqp) - v(oqn)"]
-    for name in ("vi", "vq"):
-        lines += [f"let {name}_re = real({name})", f"print {name}_re",
-                  f"let {name}_im = imag({name})", f"print {name}_im"]
-    lines += [".endc", ".end"]
+BENCH = Path("benches") / "ppfq.sp"
+INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.I)
+
+
+def _deck(kit, corner, netlist_path, project=Path(".")):
+    """The ppfq bench as signoff runs it: the kit's models and the netlist ahead of the
+    bench's own lines, with its includes made absolute."""
+    bench = Path(project) / BENCH
+    if not bench.is_file():
+        raise CrosscheckError(f"no bench {bench}")
+    title, *body = bench.read_text().splitlines()
+    lines = [title] + kit.header(corner) + [f".include {Path(netlist_path).resolve()}"]
+    for line in body:
+        match = INCLUDE.match(line)
+        if match:
+            included = (Path(project) / match.group(1)).resolve()
+            if not included.is_file():
+                raise CrosscheckError(f"the bench includes {match.group(1)}, which is missing")
+            line = f".include {included}"
+        lines.append(line)
     return "\n".join(lines) + "\n"
 
 
+def _line(values, table, index, sign, load, units, drain):
+    """One input line of the bench as ppf3's sizer models it, from the kit's values
+    of the bench's own devices."""
+    r_load, r_in = index["load"][load], index["bias"]
+    return {"sign": sign, "r_load": table["r"][r_load] / units,
+            "c_drain": values[drain] + table["rpar"][r_load] * units / 2,
+            "c_in": table["c"][3], "r_in": table["r"][r_in] / values["vc_rin_n"],
+            "c_bias": table["rpar"][r_in] * values["vc_rin_n"] / 2}
+
+
 def run(kit, build=Path("build"), project=Path(".")):
-    params_path = Path(build) / "params" / kit.NAME / "ppf3.spice"
+    folder = Path(build) / "params" / kit.NAME
     netlist_path = Path(build) / "netlist" / kit.NAME / "ppf3.spice"
-    for path in (params_path, netlist_path):
+    for path in [folder / f"{cell}.spice" for cell in ("ppf3", "balun", "vm_core")] + [netlist_path]:
         if not path.is_file():
             raise CrosscheckError(f"no file {path}")
-    values = params.read(params_path)
+    values = {}
+    for cell in ("ppf3", "balun", "vm_core"):
+        values.update(params.read(folder / f"{cell}.spice"))
     corner = next(corner for corner in kit_corners(kit, project) if corner["name"] == "tt")
 
-    # second simulation: ngspice on the netlist
-    found = spice.run(_deck(kit, corner, params_path, netlist_path),
-                      Path(build) / "runs" / "crosscheck" / kit.NAME, kit, "crosscheck")
+    # second simulation: the ppfq bench in ngspice
+    run_folder = Path(build) / "runs" / "crosscheck" / kit.NAME
+    spice.run(_deck(kit, corner, netlist_path, project), run_folder, kit, "crosscheck")
     try:
-        spice_vi = complex(found["vi_re"], found["vi_im"])
-        spice_vq = complex(found["vq_re"], found["vq_im"])
-    except KeyError as error:
-        raise CrosscheckError(f"ngspice printed no {error}") from error
+        freq, outputs = ppfq.read(run_folder / ppfq.DATA_FILE)
+    except ppfq.BenchError as error:
+        raise CrosscheckError(str(error)) from None
+    spice_vi = outputs["v(oip)"] - outputs["v(oin)"]
+    spice_vq = outputs["v(oqp)"] - outputs["v(oqn)"]
 
-    # nodal model with the kit's values of the same geometry
+    # nodal model with the kit's values of the same geometries
     resistors = [(values[f"ppf_r{stage}_w"], values[f"ppf_r{stage}_l"]) for stage in (1, 2, 3)]
+    resistors += [(values["bl_rl_w"], values["bl_rl_l"]), (values["bl_rs_w"], values["bl_rs_l"]),
+                  (values["vc_rin_w"], values["vc_rin_l"])]
+    capacitors = [(values[f"ppf_c{stage}_w"], values[f"ppf_c{stage}_l"]) for stage in (1, 2, 3)]
+    capacitors.append((values["vc_cin_w"], values["vc_cin_w"]))
+    table = passives.read(kit, resistors, capacitors, build, project=project)["tt"]
     units = [int(values[f"ppf_r{stage}_n"]) for stage in (1, 2, 3)]
-    table = passives.read(kit, resistors, [(values["ppf_c_w"], values["ppf_c_l"])], build,
-                          project=project)["tt"]
-    model_vi, model_vq = ppf.response([FREQUENCY], [r / n for r, n in zip(table["r"], units)],
-                                      [table["c"][0]] * 3, values["ppf_rs"], values["ppf_cload"],
-                                      [p * n for p, n in zip(table["rpar"], units)])
-    spice_figures = _figures(spice_vi, spice_vq)
-    model_figures = _figures(model_vi[0], model_vq[0])
+    index = {"load": {"rl": 3, "rs": 4}, "bias": 5}
+    front = {"inp": _line(values, table, index, 1, "rl", values["bl_rl_n"], "ppf_cd_p"),
+             "inn": _line(values, table, index, -1, "rs", values["bl_rs_n"], "ppf_cd_n")}
+    model_vi, model_vq = ppf.response(freq, [r / n for r, n in zip(table["r"][:3], units)], table["c"][:3],
+                                      None, values["ppf_cload"],
+                                      [p * n for p, n in zip(table["rpar"][:3], units)],
+                                      drive=ppf3_sizing.drive(freq, front))
+    spice_figures = _figures(freq, spice_vi, spice_vq)
+    model_figures = _figures(freq, model_vi, model_vq)
     return spice_figures, model_figures, compare(spice_figures, model_figures)

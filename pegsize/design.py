@@ -47,6 +47,8 @@ def read(path):
     drawn = filter_request.get("parasitics")
     if drawn is None or "node_ff" not in drawn or "fringe_ff" not in drawn:
         raise DesignError(f"{path}: [ppf3.parasitics] needs node_ff and fringe_ff")
-    if len(drawn["node_ff"]) != 4 or min(drawn["node_ff"]) < 0 or drawn["fringe_ff"] < 0:
+    if len(drawn["node_ff"]) != 4 or min(drawn["node_ff"]) < 0:
         raise DesignError(f"{path}: [ppf3.parasitics] node_ff takes four values and none is negative")
+    if drawn.get("fringe_ff_um2") is None or drawn["fringe_ff"] < 0 or drawn["fringe_ff_um2"] < 0:
+        raise DesignError(f"{path}: [ppf3.parasitics] needs fringe_ff and fringe_ff_um2, neither negative")
     return request

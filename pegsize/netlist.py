@@ -70,7 +70,7 @@ def ppf_devices(values, kit="sky130"):
         for branch in range(BRANCHES):
             devices.append((f"XC{stage}{branch}", capacitor_model(kit),
                             [ppf_node(stage, branch), ppf_node(stage - 1, branch - 1)],
-                            {"w": values["ppf_c_w"], "l": values["ppf_c_l"]}))
+                            {"w": values[f"ppf_c{stage}_w"], "l": values[f"ppf_c{stage}_l"]}))
     return devices
 
 

@@ -9,7 +9,8 @@ from pegsize import netlist
 RELATIVE = 0.15
 ABSOLUTE_FF = 1.0
 _CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
-_DEVICE = re.compile(r"^X\S*\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_\d\b")
+_DEVICE = re.compile(r"^X\S*\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_\d\b(.*)$")
+_SIZE = re.compile(r"\b([wl])\s*=\s*([-+0-9.eE]+)")
 
 
 class ParasiticError(ValueError):
@@ -29,7 +30,8 @@ def level_of(net):
 
 
 def read(path):
-    """Capacitance to VSS of every filter net and the fringe beside each MIM, in fF."""
+    """Capacitance to VSS of every filter net in fF, and by stage the fringe beside each
+    MIM in fF with its plate area in um2."""
     path = Path(path)
     if not path.is_file():
         raise ParasiticError(f"no extracted netlist at {path}")
@@ -54,7 +56,12 @@ def read(path):
                     ground[net] = ground.get(net, 0.0) + value
         match = _DEVICE.match(line)
         if match:
-            plates.append(frozenset(match.groups()))
+            sizes = dict(_SIZE.findall(match.group(3)))
+            try:
+                area = float(sizes["w"]) * float(sizes["l"])
+            except (KeyError, ValueError):
+                raise ParasiticError(f"{path}:{number}: no plate size in {line!r}") from None
+            plates.append((frozenset(match.groups()[:2]), area))
     nets = [net for net in ("INP", "INN", *[f"n{stage}_{branch}" for stage in (1, 2) for branch in range(4)],
                             *netlist.OUTPUTS)]
     missing = [net for net in nets if net not in ground]
@@ -62,8 +69,14 @@ def read(path):
         raise ParasiticError(f"{path}: no capacitance to VSS on {', '.join(missing)}")
     if len(plates) != netlist.STAGES * netlist.BRANCHES:
         raise ParasiticError(f"{path}: {len(plates)} MIM devices, expected 12")
-    fringe = [between.get(pair, 0.0) for pair in plates]
-    return ground, fringe
+    fringe = {}
+    for pair, area in plates:
+        stage = max(level_of(net) or 0 for net in pair)
+        fringe.setdefault(stage, []).append((between.get(pair, 0.0), area))
+    if sorted(fringe) != list(range(1, netlist.STAGES + 1)) or any(len(values) != netlist.BRANCHES
+                                                                  for values in fringe.values()):
+        raise ParasiticError(f"{path}: the MIM devices are not four in each stage")
+    return ground, [fringe[stage] for stage in range(1, netlist.STAGES + 1)]
 
 
 def summary(ground, fringe):
@@ -72,15 +85,24 @@ def summary(ground, fringe):
         levels.setdefault(level_of(net), []).append(value)
     node = [sum(levels[level]) / len(levels[level]) for level in range(netlist.STAGES + 1)]
     spread = [max(levels[level]) - min(levels[level]) for level in range(netlist.STAGES + 1)]
-    return {"node_ff": node, "node_spread_ff": spread, "fringe_ff": sum(fringe) / len(fringe),
-            "fringe_spread_ff": max(fringe) - min(fringe)}
+    values = [[value for value, _ in stage] for stage in fringe]
+    return {"node_ff": node, "node_spread_ff": spread,
+            "fringe_ff": [sum(stage) / len(stage) for stage in values],
+            "fringe_spread_ff": [max(stage) - min(stage) for stage in values],
+            "plate_um2": [sum(area for _, area in stage) / len(stage) for stage in fringe]}
+
+
+def fringe_estimate(estimate, plate_um2):
+    """Fringe beside one MIM of the given plate area, by the design request's rule."""
+    return estimate["fringe_ff"] + estimate["fringe_ff_um2"] * plate_um2
 
 
 def compare(drawn, estimate):
     """Deviations of the extraction from the estimate, worst first; raises past the limit."""
     rows = [(f"node level {level}", drawn["node_ff"][level], estimate["node_ff"][level])
             for level in range(netlist.STAGES + 1)]
-    rows.append(("MIM fringe", drawn["fringe_ff"], estimate["fringe_ff"]))
+    rows += [(f"MIM fringe stage {stage}", drawn["fringe_ff"][stage - 1],
+              fringe_estimate(estimate, drawn["plate_um2"][stage - 1])) for stage in range(1, netlist.STAGES + 1)]
     rows = [(name, value, expected, value - expected) for name, value, expected in rows]
     rows.sort(key=lambda row: abs(row[3]), reverse=True)
     stale = [row for row in rows if abs(row[3]) > max(ABSOLUTE_FF, RELATIVE * abs(row[2]))]

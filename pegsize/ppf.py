@@ -11,6 +11,9 @@ from pegsize.measure import quad
 STAGES = 3
 BRANCHES = 4
 
+# dB of gain charged for each dB of droop, or degree of phase, over its limit
+TAPER_PENALTY = 20.0
+
 
 def _per_device(value):
     """A value per stage, or per stage and branch, as a 3 x 4 array."""
@@ -23,20 +26,27 @@ def _per_device(value):
 
 
 def response(freqs, r, c, r_source, c_load, r_parasitic=0.0, c_node=(0.0,) * (STAGES + 1),
-             c_fringe=0.0, tied=True, source=None, load=None):
+             c_fringe=0.0, tied=True, drive=None, load=None):
     """Complex I and Q outputs of the loaded filter for a 1 V differential source.
 
     r and c hold a value per stage or per stage and branch; r_parasitic is the whole
     substrate capacitance of each resistor, split between its ends. c_node is the wiring
     capacitance to ground of the input, stage-1, stage-2 and output nodes, and c_fringe
-    the layout's capacitance beside each MIM. With tied False the Q inputs of the first
-    stage are grounded instead (Type I drive). source(omega) and load(omega), where
-    given, are the complex source impedance of each input line (in place of r_source)
-    and an admittance to ground on each output beside c_load."""
+    the layout's capacitance beside each MIM, one value or one a stage. With tied False the Q inputs of the first
+    stage are grounded instead (Type I drive).
+
+    drive, where given, takes the place of r_source: the Norton current into INP and
+    INN and the admittance from each to ground, as two arrays of shape (frequencies, 2).
+    load, where given, is an admittance to ground on each output beside c_load, one
+    value per frequency."""
     r = _per_device(r)
     c = _per_device(c)
     r_parasitic = _per_device(np.broadcast_to(r_parasitic, (STAGES,)) if np.ndim(r_parasitic) == 0
                               else r_parasitic)
+    if len(c_node) != STAGES + 1:
+        raise ValueError(f"expected {STAGES + 1} node capacitances, got {len(c_node)}")
+    freqs = np.atleast_1d(np.asarray(freqs, dtype=float))
+    omega = 2 * math.pi * freqs
 
     # node numbering: 0 INP, 1 INN, then stage outputs
     def node(stage, branch):
@@ -47,45 +57,54 @@ def response(freqs, r, c, r_source, c_load, r_parasitic=0.0, c_node=(0.0,) * (ST
             return {0: 0, 2: 1}.get(branch, -1)
         return 2 + (stage - 1) * BRANCHES + branch
 
-    if len(c_node) != STAGES + 1:
-        raise ValueError(f"expected {STAGES + 1} node capacitances, got {len(c_node)}")
+    fringe = np.broadcast_to(np.asarray(c_fringe, dtype=float), (STAGES,))
     size = 2 + STAGES * BRANCHES
-    freqs = np.atleast_1d(np.asarray(freqs, dtype=float))
-    vi = np.empty(len(freqs), complex)
-    vq = np.empty(len(freqs), complex)
-    for index, frequency in enumerate(freqs):
-        omega = 2 * math.pi * frequency
-        matrix = np.zeros((size, size), complex)
-        current = np.zeros(size, complex)
+    conductance = np.zeros((size, size))
+    capacitance = np.zeros((size, size))
 
-        def stamp(a, b, admittance):
-            for x, y, sign in ((a, a, 1), (b, b, 1), (a, b, -1), (b, a, -1)):
-                if x >= 0 and y >= 0:
-                    matrix[x, y] += sign * admittance
+    def stamp(matrix, a, b, value):
+        for x, y, sign in ((a, a, 1), (b, b, 1), (a, b, -1), (b, a, -1)):
+            if x >= 0 and y >= 0:
+                matrix[x, y] += sign * value
 
-        impedance = r_source if source is None else source(omega)
-        stamp(0, -1, 1 / impedance)
-        stamp(1, -1, 1 / impedance)
-        current[0] = 0.5 / impedance
-        current[1] = -0.5 / impedance
-        for stage in range(1, STAGES + 1):
-            for branch in range(BRANCHES):
-                here, before = node(stage, branch), node(stage - 1, branch)
-                stamp(before, here, 1 / r[stage - 1, branch])
-                half = 0.5j * omega * r_parasitic[stage - 1, branch]
-                stamp(before, -1, half)
-                stamp(here, -1, half)
-                stamp(here, node(stage - 1, branch - 1), 1j * omega * (c[stage - 1, branch] + c_fringe))
-        for input_node in (0, 1):
-            stamp(input_node, -1, 1j * omega * c_node[0])
-        for stage in range(1, STAGES + 1):
-            for branch in range(BRANCHES):
-                stamp(node(stage, branch), -1, 1j * omega * c_node[stage])
+    # filter
+    for stage in range(1, STAGES + 1):
         for branch in range(BRANCHES):
-            stamp(node(STAGES, branch), -1, 1j * omega * c_load + (0 if load is None else load(omega)))
-        voltage = np.linalg.solve(matrix, current)
-        vi[index] = voltage[node(STAGES, 0)] - voltage[node(STAGES, 2)]
-        vq[index] = voltage[node(STAGES, 1)] - voltage[node(STAGES, 3)]
+            here, before = node(stage, branch), node(stage - 1, branch)
+            stamp(conductance, before, here, 1 / r[stage - 1, branch])
+            half = 0.5 * r_parasitic[stage - 1, branch]
+            stamp(capacitance, before, -1, half)
+            stamp(capacitance, here, -1, half)
+            stamp(capacitance, here, node(stage - 1, branch - 1), c[stage - 1, branch] + fringe[stage - 1])
+    for input_node in (0, 1):
+        stamp(capacitance, input_node, -1, c_node[0])
+    for stage in range(1, STAGES + 1):
+        for branch in range(BRANCHES):
+            stamp(capacitance, node(stage, branch), -1, c_node[stage])
+    outputs = [node(STAGES, branch) for branch in range(BRANCHES)]
+    for output in outputs:
+        stamp(capacitance, output, -1, c_load)
+    matrix = conductance[None] + 1j * omega[:, None, None] * capacitance[None]
+
+    # source and load
+    if drive is None:
+        currents = np.tile([0.5 / r_source, -0.5 / r_source], (len(freqs), 1)).astype(complex)
+        admittances = np.full((len(freqs), 2), 1 / r_source, complex)
+    else:
+        currents, admittances = (np.broadcast_to(np.asarray(array, complex), (len(freqs), 2))
+                                 for array in drive)
+    for input_node in (0, 1):
+        matrix[:, input_node, input_node] += admittances[:, input_node]
+    if load is not None:
+        extra = np.broadcast_to(np.asarray(load, complex), (len(freqs),))
+        for output in outputs:
+            matrix[:, output, output] += extra
+    current = np.zeros((len(freqs), size), complex)
+    current[:, :2] = currents
+
+    voltage = np.linalg.solve(matrix, current[..., None])[..., 0]
+    vi = voltage[:, node(STAGES, 0)] - voltage[:, node(STAGES, 2)]
+    vq = voltage[:, node(STAGES, 1)] - voltage[:, node(STAGES, 3)]
     return vi, vq
 
 
@@ -94,26 +113,42 @@ def _scaled(design, level):
                 r_parasitic=np.asarray(design["r_parasitic"]) / level)
 
 
+def _at_corner(freqs, design, name, r_scale, c_scale):
+    drive = design.get("drive")
+    fringe = design["fringe"](np.asarray(design["c"])) if "fringe" in design else design.get("c_fringe", 0.0)
+    return response(freqs, np.asarray(design["r"]) * r_scale, np.asarray(design["c"]) * c_scale,
+                    design.get("r_source"), design["c_load"], np.asarray(design["r_parasitic"]) * c_scale,
+                    design.get("c_node", (0.0,) * (STAGES + 1)), fringe,
+                    drive=None if drive is None else drive[name])
+
+
 def worst(freqs, design, corners):
     """Worst phase error (deg), amplitude imbalance (dB) and droop (dB) at each corner.
 
-    design: r (3), c, r_source, c_load, r_parasitic (3), and optionally c_node (4) and
-    c_fringe, which stay at every corner; corners: {name: (r scale (3), c scale)}."""
+    design: r (3), c (one or 3), c_load, r_parasitic (3), and either r_source or drive
+    ({corner: (Norton currents, admittances)} of the two input lines at freqs), and
+    optionally c_node (4) and either c_fringe or fringe (a function of the typical
+    capacitors that gives each stage's fringe), which stay at every corner;
+    corners: {name: (r scale (3), c scale)}."""
     table = {}
     for name, (r_scale, c_scale) in corners.items():
-        vi, vq = response(freqs, np.asarray(design["r"]) * r_scale, np.asarray(design["c"]) * c_scale,
-                          design["r_source"], design["c_load"],
-                          np.asarray(design["r_parasitic"]) * c_scale,
-                          design.get("c_node", (0.0,) * (STAGES + 1)), design.get("c_fringe", 0.0))
+        vi, vq = _at_corner(freqs, design, name, r_scale, c_scale)
         table[name] = (quad.phase_error_deg(freqs, vi, vq), quad.amplitude_imbalance_db(freqs, vi, vq),
                        quad.sum_droop_db(freqs, vi, vq))
     return table
 
 
+def gain_db(freqs, design, corners, at_hz, corner="tt"):
+    """Gain to the I outputs at at_hz, interpolated over freqs, at one corner."""
+    band = np.asarray(freqs, dtype=float)
+    vi, _ = _at_corner(band, design, corner, *corners[corner])
+    return 20 * math.log10(np.interp(at_hz, band, np.abs(vi)))
+
+
 def place_poles(freqs, design, corners):
     """Move the three resistors so that the worst phase error over every corner is least.
 
-    The capacitors stay equal and as they are, which keeps the impedance level that
+    The capacitors stay as they are, which keeps the impedance level that
     choose_level set."""
     start = np.log(np.asarray(design["r"], dtype=float))
 
@@ -124,6 +159,46 @@ def place_poles(freqs, design, corners):
     result = minimize(cost, start, method="Nelder-Mead",
                       options={"xatol": 1e-4, "fatol": 1e-4, "maxiter": 400})
     return dict(design, r=[float(value) for value in np.exp(result.x)]), float(result.fun)
+
+
+def place_taper(freqs, design, corners, phase_limit, droop_target, r_min, reference_hz=1e9, rounds=2):
+    """Resistor and capacitor of each stage for the most gain at reference_hz at tt,
+    with the worst droop held at droop_target and the worst phase error at phase_limit.
+
+    A stage's R scaled by z and its C by 1/z keeps its pole, so this moves the poles
+    and the three stage impedances together. Lower impedance in the later stages
+    cuts the droop that the source and the load cause, at the cost of gain. The
+    resistors' substrate capacitance follows their value, as the realised strips
+    will, and no resistor goes below r_min."""
+    r0 = np.asarray(design["r"], dtype=float)
+    c0 = np.broadcast_to(np.asarray(design["c"], dtype=float), (STAGES,)).copy()
+    parasitic0 = np.asarray(design["r_parasitic"], dtype=float)
+
+    def trial(x):
+        r = np.exp(x[:STAGES])
+        return dict(design, r=r, c=np.exp(x[STAGES:]), r_parasitic=parasitic0 * r / r0)
+
+    def figures(x):
+        placed = trial(x)
+        table = worst(freqs, placed, corners)
+        return (gain_db(freqs, placed, corners, reference_hz),
+                max(entry[2] for entry in table.values()), max(entry[0] for entry in table.values()))
+
+    def cost(x):
+        gain, droop, phase = figures(x)
+        below = np.maximum(0.0, np.log(r_min / np.exp(x[:STAGES])))
+        return -gain + TAPER_PENALTY * (max(0.0, droop - droop_target) + max(0.0, phase - phase_limit)
+                                        + float(below.sum()))
+
+    x = np.log(np.concatenate([r0, c0]))
+    for _ in range(rounds):
+        x = minimize(cost, x, method="Nelder-Mead",
+                     options={"xatol": 1e-4, "fatol": 1e-5, "maxiter": 1200, "adaptive": True}).x
+    gain, droop, phase = figures(x)
+    placed = trial(x)
+    return (dict(placed, r=[float(value) for value in placed["r"]], c=[float(value) for value in placed["c"]],
+                 r_parasitic=[float(value) for value in placed["r_parasitic"]]),
+            {"gain_db": gain, "droop_db": droop, "phase_err_deg": phase})
 
 
 def choose_level(freqs, design, corners, bounds=(0.2, 2.0)):

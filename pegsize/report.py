@@ -62,10 +62,16 @@ def sizing(record):
                  f"against {cancel['gm2_needed'] * 1e3:.2f} mA/V2 for no cubic term; cubic term of an RF device "
                  f"{cancel['gm3_ideal_tail'] * 1e3:.1f} mA/V3 on an ideal tail, "
                  f"{cancel['gm3_with_squaring'] * 1e3:.1f} mA/V3 on the squaring pair")
-    lines += ["ppf3 with the predicted load", f"  {'corner':<8} {'phase deg':>10} {'amp dB':>8} {'droop dB':>9}"]
-    for corner, figures in record["ppf3"]["predicted"].items():
+    filter_record = record["ppf3"]
+    lines += ["ppf3 driven by the balun with the predicted load",
+              f"  {'corner':<8} {'phase deg':>10} {'amp dB':>8} {'droop dB':>9} {'gain to I dB':>13}"]
+    for corner, figures in filter_record["predicted"].items():
         lines.append(f"  {corner:<8} {figures['phase_err_deg']:>10.3f} {figures['amp_imb_db']:>8.4f} "
-                     f"{figures['droop_db']:>9.3f}")
+                     f"{figures['droop_db']:>9.3f} {figures['gain_db']:>13.2f}")
+    untapered = filter_record["untapered_worst"]
+    lines.append("  stage taper " + ", ".join(f"{value:.2f}" for value in filter_record["taper"])
+                 + f" against equal capacitors, which leave {max(entry['droop_db'] for entry in untapered.values()):.2f} dB"
+                 + f" of droop and {filter_record['untapered_gain_db']:.2f} dB of gain to I at tt")
     mux = record["bb_mux"]
     lines.append(f"bb_mux: {mux['n_nf']} fingers a device, worst on-resistance {mux['ron_ohm']:.0f} ohm from "
                  f"{mux['pass_range_v'][0]:.2f} to {mux['pass_range_v'][1]:.2f} V ({mux['points_past_body_grid']} "

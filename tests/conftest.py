@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from pegsize import design, kits, params, sizing
+from pegsize import kits
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -24,16 +24,15 @@ def sky130():
 
 
 @pytest.fixture(scope="session")
-def sized_ppf3(sky130, tmp_path_factory):
-    """ppf3 alone, sized for the request's own load, into a build folder of its own."""
-    build = tmp_path_factory.mktemp("build")
-    request = design.read(ROOT / "designs" / "vecmul.toml")
-    values, record = sizing.size_ppf3(sky130, request, build, ROOT)
+def sized_ppf3():
+    """ppf3 as `make netlists` sized it for the balun's source and the predicted load,
+    read from build/; fails when the build is missing."""
+    build = ROOT / "build"
     params_path = build / "params" / "sky130" / "ppf3.spice"
-    params.write(params_path, values, "ppf3 sizes for sky130", "pegsize size")
     sizing_path = build / "sizing" / "sky130.json"
-    sizing_path.parent.mkdir(parents=True, exist_ok=True)
-    sizing_path.write_text(json.dumps({"kit": "sky130", "ppf3": record}) + "\n")
+    if not (build / "netlist" / "sky130" / ".written").is_file():
+        pytest.fail("no netlists of sky130 in build/; make netlists writes them")
+    record = json.loads(sizing_path.read_text())["ppf3"]
     return {"build": build, "params": params_path, "sizing": sizing_path, "record": record}
 
 

@@ -3,9 +3,11 @@
 # ------------------------------------------------------------------------------
 import pytest
 
-from pegsize import crosscheck, netlist, params
+import shutil
 
-MODEL = {"phase_err_deg": 1.0, "amp_imb_db": 0.0, "gain_db": -11.0, "angle_deg": 179.9}
+from pegsize import crosscheck
+
+MODEL = {"phase_err_deg": 1.0, "amp_imb_db": 0.0, "droop_db": 1.8, "gain_db": -11.0, "angle_deg": 179.9}
 
 
 def _shifted(name, amount):
@@ -35,10 +37,10 @@ def test_missing_figure_fails():
         crosscheck.compare(partial, MODEL)
 
 
-def test_ngspice_agrees_with_model(sky130, sized_ppf3):
-    build = sized_ppf3["build"]
-    netlist.write_ppf3(params.read(sized_ppf3["params"]), build / "netlist" / "sky130" / "ppf3.spice",
-                       sized_ppf3["params"])
+def test_ngspice_agrees_with_model(sky130, sized_ppf3, tmp_path):
+    build = tmp_path / "build"
+    for folder in ("params", "netlist"):
+        shutil.copytree(sized_ppf3["build"] / folder / "sky130", build / folder / "sky130")
     spice_figures, model_figures, residuals = crosscheck.run(sky130, build)
     assert spice_figures["gain_db"] < -3.0
     assert all(abs(value) <= crosscheck.LIMITS[name] for name, value in residuals.items())

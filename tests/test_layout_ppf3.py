@@ -11,7 +11,8 @@ from pegsize.layout import magic, main, ppf3
 VALUES = {"ppf_r1_w": 2.85, "ppf_r1_l": 1.2, "ppf_r1_n": 2,
           "ppf_r2_w": 1.41, "ppf_r2_l": 3.3, "ppf_r2_n": 1,
           "ppf_r3_w": 5.73, "ppf_r3_l": 6.0, "ppf_r3_n": 1,
-          "ppf_c_w": 14.5, "ppf_c_l": 12.0}
+          "ppf_c1_w": 10.5, "ppf_c1_l": 9.0, "ppf_c2_w": 12.0, "ppf_c2_l": 11.0,
+          "ppf_c3_w": 14.5, "ppf_c3_l": 12.0}
 
 
 def devices(values=VALUES):
@@ -62,7 +63,7 @@ def test_doubled_capacitor_fits_its_cell():
         left = floor.column_left[column]
         assert left + ppf3.CAP_GAP / 2 - 1e-6 <= item.x - half
         assert item.x + half <= left + column_width - ppf3.CAP_GAP / 2 + 1e-6
-    assert max(item.params["w"] for item in caps) == 2 * VALUES["ppf_c_w"]
+    assert max(item.params["w"] for item in caps) == 2 * VALUES["ppf_c3_w"]
 
 
 # ------------------------------------------------------------------------------
@@ -170,7 +171,8 @@ def test_tcl_builds_each_generator_cell_once(tmp_path):
     path = tmp_path / "ppf3.tcl"
     magic.write_tcl(cell, path, "mag", "ppf3.gds")
     text = path.read_text()
-    assert text.count("gencell_makecell") == 4
+    # three resistor geometries and one capacitor a stage
+    assert text.count("gencell_makecell") == 6
     assert text.count("port make") == len(netlist.PORTS)
     assert text.count("getcell") == len(cell.instances) == 12 + 4
 
@@ -190,9 +192,10 @@ def test_unknown_model_is_refused():
 
 
 # ------------------------------------------------------------------------------
-# Slow: one batch Magic build (about 2 s)
+# One batch Magic build (about 2 s)
 # ------------------------------------------------------------------------------
-def test_slow_magic_build_writes_clean_views(tmp_path):
+@pytest.mark.slow
+def test_magic_build_writes_clean_views(tmp_path):
     params = tmp_path / "params/sky130/ppf3.spice"
     params.parent.mkdir(parents=True)
     params.write_text("".join(f".param {name} = {value}\n" for name, value in VALUES.items()))

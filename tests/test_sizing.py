@@ -14,7 +14,9 @@ def test_outputs_written(sized_ppf3):
     values = params.read(sized_ppf3["params"])
     stored = json.loads(sized_ppf3["sizing"].read_text())
     assert stored["ppf3"]["params"] == pytest.approx(values)
-    assert values["ppf_cload"] == pytest.approx(100e-15)
+    request = sized_ppf3["record"]["request"]
+    assert values["ppf_cload"] == pytest.approx(request["load_f"] + request["wiring_f"])
+    assert request["load_predicted"]
 
 
 def test_rc_spread_read_from_kit(sized_ppf3):
@@ -39,12 +41,20 @@ def test_load_holds_wiring_allowance(sized_ppf3):
     assert request["c_load_f"] == pytest.approx(request["load_f"] + request["wiring_f"])
 
 
-def test_unreachable_resistor_fails(sky130, tmp_path):
+def test_unreachable_resistor_fails(sky130, sized_ppf3):
     request = copy.deepcopy(design.read("designs/vecmul.toml"))
     request["ppf3"]["resistor_units"] = [1]
     request["ppf3"]["resistor_min_l_um"] = 50.0
     with pytest.raises(sizing.SizingError):
-        sizing.size_ppf3(sky130, request, tmp_path)
+        sizing.size_ppf3(sky130, request, sized_ppf3["record"]["front"], sized_ppf3["build"])
+
+
+def test_missing_source_corner_fails(sky130, sized_ppf3):
+    request = design.read("designs/vecmul.toml")
+    front = dict(sized_ppf3["record"]["front"])
+    del front["ss_hot"]
+    with pytest.raises(sizing.SizingError, match="ss_hot"):
+        sizing.size_ppf3(sky130, request, front, sized_ppf3["build"])
 
 
 def test_missing_request_fails(tmp_path):

@@ -1,22 +1,17 @@
 # ------------------------------------------------------------------------------
 # ppfq.py  quadrature figures of the ppfq bench
 # ------------------------------------------------------------------------------
-import math
 import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
-from pegsize.measure import quad
+from pegsize.measure import quad, wrdata
+from pegsize.measure.wrdata import BenchError
 
 DATA_FILE = "ppfq.dat"
 OUTPUTS   = ["v(oip)", "v(oqp)", "v(oin)", "v(oqn)"]
-HEADER    = ["frequency"] + [name for name in OUTPUTS for _ in ("re", "im")]
-
-
-class BenchError(Exception):
-    pass
+VECTORS   = ["frequency"] + OUTPUTS
+HEADER    = wrdata.header(VECTORS, OUTPUTS)
 
 
 # ------------------------------------------------------------------------------
@@ -24,36 +19,8 @@ class BenchError(Exception):
 # ------------------------------------------------------------------------------
 def read(path):
     """Frequency and the complex output voltages from the wrdata file."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path}: no such file")
-    lines = [line.split() for line in path.read_text(errors="replace").splitlines()]
-    lines = [(number, fields) for number, fields in enumerate(lines, 1) if fields]
-    if not lines:
-        raise BenchError(f"{path}: empty")
-
-    # header written by wr_vecnames, one name for each real column
-    number, fields = lines[0]
-    if fields != HEADER:
-        raise BenchError(f"{path}:{number}: header {' '.join(fields)!r}, expected {' '.join(HEADER)!r}")
-
-    rows = []
-    for number, fields in lines[1:]:
-        if len(fields) != len(HEADER):
-            raise BenchError(f"{path}:{number}: {len(fields)} columns, expected {len(HEADER)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise BenchError(f"{path}:{number}: not a number in {' '.join(fields)!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise BenchError(f"{path}:{number}: value not finite in {' '.join(fields)!r}")
-        rows.append(values)
-    if not rows:
-        raise BenchError(f"{path}: no data rows")
-
-    table = np.array(rows)
-    outputs = table[:, 1::2] + 1j * table[:, 2::2]
-    return table[:, 0], dict(zip(OUTPUTS, outputs.T))
+    vectors = wrdata.read(path, VECTORS, OUTPUTS).vectors
+    return vectors["frequency"], {name: vectors[name] for name in OUTPUTS}
 
 
 def figures(path):

@@ -13,7 +13,7 @@ from pegsize.device import Transistor
 from pegsize.kits import KitError, corners as kit_corners, limit as kit_limit
 from pegsize.sizing import balun, bb_mux, bias, gilbert, passive, vm_core, vm_top
 from pegsize.sizing.passive import Capacitor, Resistor, SizingError, kit_value
-from pegsize.sizing.ppf3 import request_for, size_ppf3
+from pegsize.sizing.ppf3 import drive as ppf3_drive, request_for, size_ppf3
 
 FREQUENCY = 1e9
 TAIL_GUESS = 0.3
@@ -291,6 +291,28 @@ def _choose_squaring(kit, corners, tables, fits, request, vdd, front, build):
 
 
 # ------------------------------------------------------------------------------
+# Source of the filter
+# ------------------------------------------------------------------------------
+def _filter_front(kit, design, solutions, fits):
+    """Each corner's two filter input lines: the balun's load resistor and its drains
+    (at tt), the input coupling capacitor, whose bottom plate hangs on the balun side,
+    and the bias resistor on the filter side."""
+    front, core = design["balun"], design["core"]
+    points = solutions["tt", "zero"]["balun"]["points"]
+    plate = kit.BOTTOM_PLATE_F_UM2 * core["c_in"].side ** 2
+    lines = {}
+    for corner in fits:
+        lines[corner] = {}
+        for name, sign, resistor, device in (("inp", 1, front["r_load"], "M1"), ("inn", -1, front["r_cs"], "M3")):
+            drains = points[device]["cdd"] + plate
+            lines[corner][name] = {"sign": sign, "r_load": resistor.at(corner),
+                                   "c_drain": drains + resistor.parasitic(corner) / 2,
+                                   "c_drain_device": drains, "c_in": core["c_in"].at(corner),
+                                   "r_in": core["r_in"].at(corner), "c_bias": core["r_in"].parasitic(corner) / 2}
+    return lines
+
+
+# ------------------------------------------------------------------------------
 # Predictions for the operating-point proof
 # ------------------------------------------------------------------------------
 def _device(point):
@@ -325,22 +347,14 @@ def _core_gain(design, solution, ppf_record):
                               core["r_in"].at("tt"))
     gates = 2 * points["MSA1"]["cgg"]
     source_ohm = ppf_record["request"]["source_ohm"]
-
-    # each line with its bias resistor to VRF, as a Thevenin source
-    def line(omega):
-        return source_ohm + 1 / (1j * omega * c_in)
-
-    def source(omega):
-        return 1 / (1 / line(omega) + 1 / r_in)
-
-    def load(omega):
-        return 1 / (1 / (1j * omega * c_sq) + 1 / (1 / r_sq + 1j * omega * gates))
-
     omega = 2 * math.pi * FREQUENCY
-    vi, vq = ppf.response(np.array([FREQUENCY]), values["r"], [values["c"]] * 3, source_ohm,
-                          2 * points["MRA1"]["cgg"], values["rpar"], source=source, load=load)
-    scale = source(omega) / line(omega)
-    vi, vq = vi * scale, vq * scale
+
+    # each line from source_ohm through the coupling capacitor, with its bias resistor
+    lines = {name: {"sign": sign, "r_load": source_ohm, "c_drain": 0.0, "c_in": c_in, "r_in": r_in,
+                    "c_bias": core["r_in"].parasitic("tt") / 2} for name, sign in (("inp", 1), ("inn", -1))}
+    squaring = 1 / (1 / (1j * omega * c_sq) + 1 / (1 / r_sq + 1j * omega * gates))
+    vi, vq = ppf.response(np.array([FREQUENCY]), values["r"], values["c"], None, 2 * points["MRA1"]["cgg"],
+                          values["rpar"], drive=ppf3_drive([FREQUENCY], lines), load=squaring)
     # each output holds the drains of two RF devices of each cell
     drains = [points["MRA2"], points["MRB1"]] * 2
     admittance = (1 / solution["r_load"] + sum(point["gds"] for point in drains)
@@ -435,8 +449,9 @@ def _includes(kit, design, mux):
                    **strip("vc_rin", core["r_in"]), "vc_csq_w": core["c_sq"].side, **strip("vc_rsq", core["r_sq"])}
     mux_values = {"mx_w": finger, "mx_l": mux["l"], "mx_n_nf": mux["n_nf"], "mx_p_nf": mux["p_nf"],
                   "mx_inv_n_nf": mux["inv_n_nf"], "mx_inv_p_nf": mux["inv_p_nf"]}
+    top_values = {"vm_vcm": design["vcm"], "vm_fs": design["full_scale"], "vm_ibias": design["ibias"]}
     return {"gilbert": gilbert_values, "balun": balun_values, "bias": bias_values, "vm_core": core_values,
-            "bb_mux": mux_values}
+            "bb_mux": mux_values, "vm_top": top_values}
 
 
 def _passive_record(item):
@@ -519,7 +534,8 @@ def size(kit, request, build=Path("build"), project=Path(".")):
     # filter for the predicted load of its outputs
     points = solutions["tt", "zero"]["gilbert"]["points"]
     load = vm_core.filter_load(kit, points["MRA1"], points["MSA1"], design["core"]["c_sq"])
-    ppf_values, ppf_record = size_ppf3(kit, request, build, project, load_f=load["total_f"])
+    front = _filter_front(kit, design, solutions, fits)
+    ppf_values, ppf_record = size_ppf3(kit, request, front, build, project, load_f=load["total_f"])
     worst_filter = max(ppf_record["predicted"].values(), key=lambda figures: figures["phase_err_deg"])
     filter_cancellation = {"phase_err_deg": worst_filter["phase_err_deg"], "amp_imb_db": worst_filter["amp_imb_db"],
                            "cancellation_db": equations.cancellation_db(worst_filter["amp_imb_db"],

@@ -94,13 +94,15 @@ def corner_values(fits_by_corner, geometry):
         values[corner] = {
             "r": [resistance(fit, length, units) for length, units in geometry["r"]],
             "rpar": [units * (fit["p_a"] + fit["p_b"] * length) for length, units in geometry["r"]],
-            "c": capacitance(fit, geometry["c"])}
+            "c": ([capacitance(fit, side) for side in geometry["c"]] if np.ndim(geometry["c"])
+                  else capacitance(fit, geometry["c"]))}
     return values
 
 
 def corner_scales(values):
     typical = values["tt"]
-    return {corner: (np.asarray(value["r"]) / np.asarray(typical["r"]), value["c"] / typical["c"])
+    return {corner: (np.asarray(value["r"]) / np.asarray(typical["r"]),
+                     np.asarray(value["c"]) / np.asarray(typical["c"]))
             for corner, value in values.items()}
 
 
@@ -119,6 +121,11 @@ class Resistor:
 
     def at(self, corner):
         return resistance(self.fits[corner], self.length, self.units)
+
+    def parasitic(self, corner):
+        """Whole substrate capacitance of the strips, split between the two ends."""
+        fit = self.fits[corner]
+        return self.units * (fit["p_a"] + fit["p_b"] * self.length)
 
 
 class Capacitor:

@@ -6,17 +6,19 @@ counts as proved only when it is drawn, extracted and still meets its table.
 The first cell built end to end is ppf3, the three-stage Type II RC polyphase
 filter that gives the I and Q drive of the two Gilbert cells. The balun, the
 Gilbert cells, the bias network and the control multiplexers are sized on both
-kits and proved at their operating point against ngspice, and are not drawn
-yet.
+kits, proved at their operating point against ngspice and measured as vm_top by
+the op, ac and gainctl benches at every corner, and are not drawn yet.
 
 ## 1 Commands
 
 The two commands below do all the set-up, including the Python packages.
+pegsize runs as `python3 -m pegsize` from the project's root, where every
+command of this file is given, and needs no install of its own.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the transistor tables and charts of both kits, sizes every cell on both kits, writes their netlists, and draws the ppf3 layout, all into build/ |
-| `make check` | runs every test, the ngspice cross-check, the operating-point proof of both kits, `signoff run` on both configurations, and prints signoff/pending |
+| `make` | installs the packages, builds the transistor tables and charts of both kits, sizes every cell on both kits, writes their netlists, and draws the ppf3 layout, all into build/ |
+| `make check` | runs every test, the ngspice cross-check, the operating-point proof of both kits, the bandwidth budget, `signoff run` on both configurations, and prints signoff/pending |
 
 The tools below must be on the machine. `signoff` is the sign-off command of the
 project: its last line is the verdict, and only SIGNOFF PASS is signed off.
@@ -42,12 +44,13 @@ be rerun alone.
 | size | `python3 -m pegsize size --kit sky130` | build/params/sky130/CELL.spice (.param lines) for every cell, build/sizing/sky130.json (every prediction) |
 | netlists | `python3 -m pegsize netlists --kit sky130` | build/netlist/sky130/CELL.spice for ppf3, balun, gilbert, bias, bb_mux, vm_core and vm_top |
 | layout | `python3 -m pegsize.layout --kit sky130` | build/mag/sky130, build/gds/sky130/ppf3.gds |
-| cross-check | `python3 -m pegsize crosscheck --kit sky130` | ngspice against the nodal model of ppf3 at 1 GHz |
+| cross-check | `python3 -m pegsize crosscheck --kit sky130` | the ppfq bench in ngspice against the nodal model of ppf3 |
 | proof | `python3 -m pegsize proof --kit sky130` | ngspice operating point of each netlist against build/sizing/sky130.json |
+| budget | `python3 -m pegsize budget --kit sky130` | fall of each stage of vm_top from 1 to 2 GHz at every corner |
 | sign-off | `signoff run signoff/vecmul.toml` | build/signoff/vecmul/report.json |
 
 The design request is designs/vecmul.toml. It holds the band, the supplies, the
-source resistance and wiring of the filter, the currents, loads and gm/ID
+filter's phase share, droop target and drawn wiring, the currents, loads and gm/ID
 targets of the balun and the Gilbert cells, and the rules that the bias network
 and the coupling are sized by. The SG13G2 netlists are written from the same
 code with sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim. The specification is locked in
@@ -221,7 +224,7 @@ are given below.
 | PMOS tail, stack feed | finger counts trimmed at tt so that the PMOS tail equals one squaring tail at its own VSD |
 | VCM_BB | centred between the lowest control pin at 0.2 V and the PMOS tail's 0.25 V at the worst corner |
 | coupling | every corner a tenth of the band's bottom, squaring capacitors ten times their gates |
-| ppf3 | sized for the predicted load of its outputs (RF gates, squaring path, capacitor bottom plate) plus the wiring allowance |
+| ppf3 | sized for the balun's own source (its load resistors at each corner's value, its drains and the input coupling) and for the predicted load of its outputs (RF gates, squaring path, capacitor bottom plate) plus the wiring allowance (section 6) |
 
 The sizer fails with a message when a request cannot be met: a balun current
 below what 50 ohm needs, a node without headroom at any corner, a supply
@@ -315,12 +318,13 @@ IBIAS raised. The figures at tt are given below.
 | balun common-gate gain | -0.28 dB | -0.40 dB | -0.18 dB | -0.30 dB |
 | balun common-source gain | -0.01 dB | 0.00 dB | -0.14 dB | -0.12 dB |
 | gilbert transconductance at +FS | 4.23 mS | 4.25 mS | 5.64 mS | 5.64 mS |
-| vm_core gain at 1 GHz, both cells at +FS | -9.93 dB | -9.89 dB | -19.06 dB | -19.06 dB |
+| vm_core gain at 1 GHz, both cells at +FS | -11.42 dB | -11.38 dB | -22.48 dB | -22.49 dB |
 | vm_top input resistance | 50.3 ohm | 50.4 ohm | 49.1 ohm | 48.2 ohm |
 | vm_top supply current, control at zero | 5.871 mA | 5.869 mA | 5.725 mA | 5.729 mA |
 | VRF | 1.214 V | 1.214 V | 0.824 V | 0.824 V |
 | tail node, control at zero | 0.377 V | 0.377 V | 0.324 V | 0.324 V |
 | PMOS pair sources, control at zero | 1.294 V | 1.294 V | 0.853 V | 0.853 V |
+| outputs, control at zero | 1.604 V | 1.604 V | 1.002 V | 1.002 V |
 
 Three figures at other corners carry findings of the plan review. With IBIAS
 at 60 uA at ff_cold the SKY130 block draws 6.954 mA in ngspice (6.952 mA
@@ -334,27 +338,52 @@ devices then miss their overdrive by far more than 50 mV.
 
 ## 6 ppf3
 
+The filter is driven by the balun's own loads. Each input line is the balun's
+load resistor in res_high_po (RCG on INP, RCS on INN, each two strips of
+5.73 um), with the drain of M1 or M3 and the bottom plate of the input coupling
+capacitor on its node, then the coupling capacitor of vm_core and the bias
+resistor to VRF. The sizer takes each of these at every corner from the kit's
+values, and the drains at tt from the tables. The source values are given
+below.
+
+| Part | INP (common-gate line) | INN (common-source line) |
+|---|---|---|
+| load resistor, tt (ss_hot, ff_cold) | 100.1 ohm (118.3, 84.4) | 112.8 ohm (133.7, 95.0) |
+| drain of M1 or M3 | 109.2 fF | 55.8 fF |
+| bottom plate of the coupling capacitor | 70.0 fF | 70.0 fF |
+| coupling capacitor, bias resistor, tt | 11.37 pF, 5.0 kohm | 11.37 pF, 5.0 kohm |
+
 The filter is sized in four steps. The thesis guideline (High Linearity
 Broadband RF Vector Multiplier for Analog/RF Pre-distortion, Section 3.1.2)
 spreads three poles over the band widened by the kit's RC spread, which ngspice
-reads from res_high_po and cap_mim_m3_1 at the five corners. The impedance level
-is then scaled, with the poles kept, for the least droop of |I + Q| from 1 to
-2 GHz, because the guideline's level lets the 100 ohm source and the gate load
-take more of the bandwidth budget. The three resistors are then moved for the
-least worst phase error over 0.7 to 2 GHz at every corner, and the result is
-realised as res_high_po of 5.73 um width and square MIM capacitors. The first
-stage is tied, so each input line drives two adjacent nodes.
+reads from res_high_po and cap_mim_m3_1 at the five corners. The impedance
+level is scaled, with the poles kept, for the least droop of |I + Q| from 1 to
+2 GHz, and the three resistors are moved for the least worst phase error over
+0.7 to 2 GHz at every corner. The last step takes the three resistors and the
+three capacitors as free variables, which moves the poles and the impedance of
+each stage together, and keeps the most gain to the I outputs at 1 GHz and tt
+with the worst droop held at the request's 1.8 dB and the worst phase error at
+1.87 deg, under the filter's 1.9 deg share of the block's 3 deg. The result is
+realised as res_high_po of 5.73 um width and square MIM capacitors, and placed
+again on the realised geometry until it holds the phase share, because the
+corner spread of a resistor follows its length. The first stage is tied, so
+each input line drives two adjacent nodes.
 
 The sizes below were written by `python3 -m pegsize size --kit sky130` from
-designs/vecmul.toml in the `make check` run of this commit.
+designs/vecmul.toml in the `make check` run of this commit. Against the equal
+capacitors of the phase-only placement (420 fF), the stages are tapered by
+2.52, 1.48 and 0.94 in impedance. The phase-only placement leaves 2.79 dB of
+droop at ss_hot with this source, and the taper costs 0.46 dB of gain to the I
+outputs at 1 GHz and tt (-12.11 dB against -11.65 dB).
 
 | Device | Size | Value at tt |
 |---|---|---|
-| R1, each branch | res_high_po of 5.73 x 2.25 um | 200 ohm |
-| R2, each branch | res_high_po of 5.73 x 5.81 um | 402 ohm |
-| R3, each branch | res_high_po of 5.73 x 13.08 um | 814 ohm |
-| C, every stage and branch | cap_mim_m3_1 of 12.53 x 12.53 um | 322 fF |
-| source, each input line | bench resistor | 100 ohm |
+| R1, each branch | res_high_po of 5.73 x 5.18 um | 366 ohm |
+| R2, each branch | res_high_po of 5.73 x 6.59 um | 446 ohm |
+| R3, each branch | res_high_po of 5.73 x 8.95 um | 580 ohm |
+| C1, each branch | cap_mim_m3_1 of 8.98 x 8.98 um | 167 fF |
+| C2, each branch | cap_mim_m3_1 of 11.75 x 11.75 um | 283 fF |
+| C3, each branch | cap_mim_m3_1 of 14.83 x 14.83 um | 449 fF |
 | load, each output | 64.7 fF of gates and coupling capacitor predicted by the sizer, and 30 fF of wiring | 94.7 fF |
 
 The RC product that the sizer read from the kit moves from 0.738 (ff_cold) to
@@ -362,37 +391,110 @@ The RC product that the sizer read from the kit moves from 0.738 (ff_cold) to
 2.68 GHz. The guideline gives k = 2.02 and a least image rejection of 36.8 dB,
 which is 1.66 deg of phase error alone.
 
-The table below compares the prediction of the nodal model with the ppfq bench
-on the extracted layout. Both come from the CI run of `make check` on this
-commit (signoff/vecmul.toml, build/signoff/vecmul/spec/values.csv).
+The ppfq bench drives the filter as the sizer models it: 0.5 V behind each
+load resistor, drawn in the kit's res_high_po so that it follows the corner,
+the predicted drain and plate capacitance on its node, and the coupling
+capacitor and bias resistor in the kit's devices. The table below compares the
+prediction of the nodal model with the bench on the extracted layout. Both come
+from the CI run of `make check` on this commit (signoff/vecmul.toml,
+build/signoff/vecmul/spec/values.csv).
 
 | Corner | Phase error, predicted | Phase error, extracted | Amplitude, extracted | Droop 1 to 2 GHz, predicted | Droop, extracted |
 |---|---|---|---|---|---|
-| tt | 1.711 deg | 1.717 deg | 0.0056 dB | 2.35 dB | 2.36 dB |
-| ss_hot | 1.737 deg | 1.744 deg | 0.0052 dB | 2.51 dB | 2.52 dB |
-| ss_cold | 1.659 deg | 1.639 deg | 0.0052 dB | 2.45 dB | 2.45 dB |
-| ff_cold | 1.732 deg | 1.751 deg | 0.0061 dB | 2.55 dB | 2.56 dB |
-| ff_hot | 1.731 deg | 1.739 deg | 0.0062 dB | 2.46 dB | 2.47 dB |
+| tt | 1.857 deg | 1.855 deg | 0.0093 dB | 1.53 dB | 1.54 dB |
+| ss_hot | 1.842 deg | 1.841 deg | 0.0100 dB | 1.81 dB | 1.81 dB |
+| ss_cold | 1.825 deg | 1.824 deg | 0.0096 dB | 1.69 dB | 1.69 dB |
+| ff_cold | 1.891 deg | 1.884 deg | 0.0084 dB | 1.62 dB | 1.63 dB |
+| ff_hot | 1.871 deg | 1.876 deg | 0.0089 dB | 1.58 dB | 1.58 dB |
 
-The specification allows 2.5 deg and 0.3 dB. The droop is held by the
-project's stretch row ppf_droop at 2.4 dB, which it misses today (see
-doc/design_review.rst, section 3). `python3 -m pegsize crosscheck` compares
-ngspice on the schematic netlist with the nodal model at 1 GHz, and the
-residuals were 0.00006 deg of phase error and 0.00001 dB of amplitude imbalance
-and of gain.
+The specification allows 2.5 deg and 0.3 dB. The project's row ppf_droop holds
+the droop at 2.0 dB, the filter's share of the bandwidth budget, and is met at
+every corner. `python3 -m pegsize crosscheck` runs the ppfq bench on the schematic
+netlist in ngspice at tt and compares its band figures, and the gain and angle
+of I at 1 GHz, with the nodal model fed the kit's values of the same devices.
+The residuals were below 0.00001 in every figure (phase error 1.868 deg, droop
+1.336 dB, gain -11.654 dB).
 
 The layout holds one row per stage. Each row has a resistor bank of nine
 slots in its middle, with a dummy resistor at both ends and between branches,
 and two capacitors on each side, placed so that the I and Q capacitors of every
 stage share a centroid. The tracks between the rows are padded to equal length
-for the nets of one channel. The design request's wiring estimate, taken from
-an earlier extraction, is 22.1 fF to VSS on each input, 18.0 and 21.0 fF on the
-inner nodes and 9.8 fF on each output, and 15.1 fF beside each MIM.
-`python3 -m pegsize parasitics` compares it with a fresh extraction in every
-`make check`, and the extraction of this commit gave 21.9, 17.9, 20.9, 9.8 and
-14.8 fF.
+for the nets of one channel. The design request holds the drawn wiring as an
+estimate: 20.5 fF to VSS on each input, 17.8 and 21.7 fF on the inner nodes and
+10.2 fF on each output, and beside each MIM 0.80 fF plus 0.0884 fF for each
+um2 of plate. That rule was fitted to six plates of 8.5 to 15.9 um a side from
+two extractions, within 0.05 fF, and the sizer applies it to each stage's
+capacitor as it moves. `python3 -m pegsize parasitics` compares the estimate with a fresh
+extraction in every `make check`, and the extraction of this commit gave 20.1,
+18.2, 21.7 and 10.2 fF on the nodes and 7.9, 13.0 and 20.3 fF beside the MIMs
+of the three stages, each within 0.5 fF of the estimate.
 
-## 7 Status
+## 7 Benches
+
+The benches of vm_top are ngspice decks under benches/, run by signoff at every
+corner of each kit. benches/vm_top_conditions.sp holds the operating
+conditions that they share, and each kit's configuration includes the sizer's
+build/params/K/vm_top.spice, which gives VCM_BB, full scale and IBIAS, so that
+one deck serves both kits. The conditions are given below.
+
+| Condition | Value |
+|---|---|
+| supply | 1.8 V (SKY130), 1.2 V (SG13G2), from the corner |
+| RF source | 1 V AC behind 50 ohm and an ideal DC block |
+| output load | 50 fF from each output to VSS |
+| bias reference | 50 uA into IBIAS from the bench VDD (the parameter ibias) |
+| controls | VCM_BB plus and minus half of the setting, from 50 ohm into each pin, through bb_mux with TEST low and the test pins at VCM_BB |
+| maximum gain | VCI = VCQ = +FS |
+
+The benches and their figures are listed below. The ac and gainctl figures are
+read by post scripts in pegsize.measure from the data that ngspice writes, and a
+script fails on a missing or garbled file or on a response that never leaves
+its 3 dB window inside the sweep.
+
+| Bench | Stimulus | Figures |
+|---|---|---|
+| op | DC at (+FS, +FS) and (0, 0) | op.idd_ma, the larger supply current of the two settings (with idd_max_ma, idd_zero_ma and the PMOS tail VSD of each) |
+| ac | AC at maximum gain, 40 points a decade from 0.1 to 5 GHz | ac.gain_db, from the source EMF to the differential output at 1 GHz; ac.bw_ghz, the highest f with the gain within 3 dB of the 1 GHz gain from 0.7 GHz up to f, found in log frequency |
+| gainctl | AC at 1 GHz on the 5 x 5 grid of VCI and VCQ in {-FS, -FS/2, 0, FS/2, FS} | gainctl.range_db, largest minus smallest gain; gainctl.feedthrough_dbc, gain at (0, 0) against the largest; gainctl.gain_max_db |
+| ppfq | AC from 0.7 to 2 GHz on ppf3 with the balun's source and the sized load | ppfq.phase_err_deg, ppfq.amp_imb_db, ppfq.droop_db |
+
+vm_top has no layout yet, so signoff judges its rows on the schematic (items
+ROW/schematic) and keeps each row's extracted item open on signoff/pending.
+The figures below come from the CI run of `make check` on this commit
+(build/signoff/vecmul/spec/values.csv and its SG13G2 counterpart).
+
+| Corner | op.idd_ma | ac.gain_db | ac.bw_ghz | gainctl.range_db | gainctl.feedthrough_dbc |
+|---|---|---|---|---|---|
+| SKY130 tt | 5.918 | -11.71 | 3.414 | 267.1 | -267.1 |
+| SKY130 ss_hot | 5.976 | -12.39 | 2.854 | 262.8 | -262.8 |
+| SKY130 ss_cold | 5.529 | -9.95 | 3.036 | 264.7 | -264.7 |
+| SKY130 ff_cold | 5.951 | -8.73 | 3.896 | 271.7 | -271.7 |
+| SKY130 ff_hot | 6.659 | -14.45 | 3.739 | 267.3 | -267.3 |
+| SG13G2 tt | 5.795 | -23.34 | 2.378 | 249.0 | -249.0 |
+| SG13G2 ss_hot | 5.671 | -24.22 | 2.312 | 231.1 | -231.1 |
+| SG13G2 ff_cold | 6.047 | -22.90 | 2.362 | 238.3 | -238.3 |
+
+The specification asks for at most 8 mA, at least 2 GHz and at least 20 dB,
+and on SKY130 each is met at all five corners. The schematic is exactly
+symmetric, so the gain at zero control is the numerical floor of ngspice, and
+the range and feedthrough figures say only that nothing in the drawing breaks
+the symmetry. A real feedthrough figure needs mismatch or the layout. With
+IBIAS at 60 uA at ff_cold, `signoff sim signoff/vecmul.toml op --schematic
+--corner ff_cold --at ibias=60e-6` gives 7.017 mA.
+
+`python3 -m pegsize budget` splits the fall of the gain from 1 to 2 GHz at maximum gain
+into the input, the balun and filter, the Gilbert cells' internal nodes and the
+core output, from two AC runs of vm_top under the bench conditions, one with
+each output held at AC ground through a sense source. The stage figures
+multiply to the whole path's, so they add in dB. doc/design_review.rst,
+section 3, holds the table at every corner beside the bandwidth of the ac
+bench.
+
+A test runs the op bench at tt on both kits against the sum of the sizer's
+predicted branch currents (the reference, the VBP mirror, the stack and balun
+feeds, both balun branches and every squaring device), within 5%.
+
+## 8 Status
 
 The state of every row, cell and fault is kept in signoff/pending, which
 `make check` prints. The table below gives the state of the built parts.
@@ -403,10 +505,12 @@ The state of every row, cell and fault is kept in signoff/pending, which
 | equations, sizer and schematic netlists of every cell on both kits | built in every `make check`; the netlists are written by pegsize until the xschem schematics exist |
 | operating-point proof on both kits | passes in every `make check` |
 | drc, lvs, pex of ppf3 | pass |
-| ppf_phase, ppf_amplitude at five corners after extraction | pass |
+| ppf_phase, ppf_amplitude and the project's ppf_droop at five corners after extraction | pass |
+| core_current, rf_bandwidth, gain_range of SKY130 on the schematic at five corners | pass; the extracted items wait for the vm_top layout |
+| core_current of SG13G2 on the schematic at three corners | pass; the extracted item waits for the SG13G2 layout |
 | fault ppf_cap_doubled against ppf_phase | caught |
-| fault metal_spacing_cut against drc | open, signoff's faults check cannot see the drc item (a 'tool:' row); its stand-in metal_spacing_cut_magic is caught |
-| SG13G2 configuration | runs in CI; core_current is open until the SG13G2 layout |
+| fault tail_ratio_doubled against core_current, both kits | caught on the schematic item |
+| fault metal_spacing_cut against drc, and metal_spacing_cut_magic against the layout build's Magic count | caught |
 
 doc/design_review.rst holds the findings of the plan reviews and the test or
 run that covers each one.
