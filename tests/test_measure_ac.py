@@ -2,13 +2,12 @@
 # test_measure_ac.py  gain and bandwidth of the ac post script
 # ------------------------------------------------------------------------------
 import math
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+import post_script
 
 from pegsize.measure import ac
 
@@ -47,17 +46,7 @@ def shaped(knots_hz, knots_db, freq=FREQ):
 
 
 def run_post(*arguments, directory=None):
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    if directory is not None:
-        environment["SIGNOFF_DIR"] = str(directory)
-    return subprocess.run([sys.executable, "-m", "pegsize.measure.ac", *map(str, arguments)],
-                          cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
-
-
-def printed(result):
-    assert result.returncode == 0, result.stderr
-    names = [line.split(" = ") for line in result.stdout.splitlines()]
-    return {name: float(value) for name, value in names}
+    return post_script.run_post("ac", *arguments, directory=directory)
 
 
 def measured(tmp_path, vout, freq=FREQ):
@@ -110,7 +99,7 @@ def test_peaking_ends_the_band(tmp_path):
 # ------------------------------------------------------------------------------
 @pytest.mark.parametrize("edge_ghz, past", [(1.98, True), (2.02, False)])
 def test_bandwidth_near_limit(tmp_path, edge_ghz, past):
-    figures = printed(run_post(write_ac(tmp_path / "ac.dat", FREQ, single_pole(placed_pole(edge_ghz * 1e9)))))
+    figures = post_script.printed(run_post(write_ac(tmp_path / "ac.dat", FREQ, single_pole(placed_pole(edge_ghz * 1e9)))))
     assert figures["bw_ghz"] == pytest.approx(edge_ghz, rel=0.002)
     assert (figures["bw_ghz"] < BW_LIMIT_GHZ) == past
 
@@ -209,7 +198,7 @@ def test_bad_usage():
 # ------------------------------------------------------------------------------
 def test_sample_through_signoff_dir(tmp_path):
     (tmp_path / ac.DATA_FILE).write_bytes(SAMPLE.read_bytes())
-    figures = printed(run_post(directory=tmp_path))
+    figures = post_script.printed(run_post(directory=tmp_path))
     assert set(figures) == {"gain_db", "bw_ghz"}
     assert 2.0 < figures["bw_ghz"] < 3.0
     assert figures["gain_db"] == pytest.approx(-10.3, abs=0.1)

@@ -1,13 +1,12 @@
 # ------------------------------------------------------------------------------
 # test_measure_gainctl.py  control grid figures of the gainctl post script
 # ------------------------------------------------------------------------------
-import os
-import subprocess
-import sys
 from itertools import product
 from pathlib import Path
 
 import pytest
+
+import post_script
 
 from pegsize.measure import gainctl
 
@@ -42,17 +41,7 @@ def write_grid(path, gains, order=None):
 
 
 def run_post(*arguments, directory=None):
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    if directory is not None:
-        environment["SIGNOFF_DIR"] = str(directory)
-    return subprocess.run([sys.executable, "-m", "pegsize.measure.gainctl", *map(str, arguments)],
-                          cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
-
-
-def printed(result):
-    assert result.returncode == 0, result.stderr
-    names = [line.split(" = ") for line in result.stdout.splitlines()]
-    return {name: float(value) for name, value in names}
+    return post_script.run_post("gainctl", *arguments, directory=directory)
 
 
 # ------------------------------------------------------------------------------
@@ -91,7 +80,7 @@ def test_order_in_file(tmp_path, largest_first):
 def test_range_near_limit(tmp_path, level_db, past):
     gains = flat_grid()
     gains[(1.0, 1.0)] = 10 ** (level_db / 20)
-    figures = printed(run_post(write_grid(tmp_path / "gainctl.dat", gains)))
+    figures = post_script.printed(run_post(write_grid(tmp_path / "gainctl.dat", gains)))
     assert figures["range_db"] == pytest.approx(level_db, abs=1e-4)
     assert (figures["range_db"] < RANGE_LIMIT_DB) == past
 
@@ -100,7 +89,7 @@ def test_range_near_limit(tmp_path, level_db, past):
 def test_feedthrough_near_limit(tmp_path, level_db, past):
     gains = flat_grid()
     gains[(1.0, 1.0)] = 10 ** (level_db / 20)
-    figures = printed(run_post(write_grid(tmp_path / "gainctl.dat", gains)))
+    figures = post_script.printed(run_post(write_grid(tmp_path / "gainctl.dat", gains)))
     assert figures["feedthrough_dbc"] == pytest.approx(-level_db, abs=1e-4)
     assert (figures["feedthrough_dbc"] > FEEDTHROUGH_LIMIT_DB) == past
 
@@ -186,7 +175,7 @@ def test_missing_signoff_dir_fails():
 # residue near -258 dB and is a valid reading.
 def test_sample_through_signoff_dir(tmp_path):
     (tmp_path / gainctl.DATA_FILE).write_bytes(SAMPLE.read_bytes())
-    figures = printed(run_post(directory=tmp_path))
+    figures = post_script.printed(run_post(directory=tmp_path))
     assert set(figures) == {"range_db", "feedthrough_dbc", "gain_max_db"}
     assert figures["feedthrough_dbc"] < -200.0
     assert figures["range_db"] > 200.0

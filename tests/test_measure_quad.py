@@ -5,11 +5,12 @@ import math
 import os
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+import post_script
 
 from pegsize.measure import quad
 from pegsize.measure.ppfq import HEADER
@@ -43,17 +44,7 @@ def write_bench(path, freq, i, q):
 
 
 def run_post(*arguments, directory=None):
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    if directory is not None:
-        environment["SIGNOFF_DIR"] = str(directory)
-    return subprocess.run([sys.executable, "-m", "pegsize.measure.ppfq", *map(str, arguments)],
-                          cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
-
-
-def printed(result):
-    assert result.returncode == 0, result.stderr
-    names = [line.split(" = ") for line in result.stdout.splitlines()]
-    return {name: float(value) for name, value in names}
+    return post_script.run_post("ppfq", *arguments, directory=directory)
 
 
 # ------------------------------------------------------------------------------
@@ -77,14 +68,14 @@ def test_scaled_pair():
 # ------------------------------------------------------------------------------
 @pytest.mark.parametrize("phase_deg, past", [(2.51, True), (2.49, False), (-2.51, True)])
 def test_phase_near_limit(tmp_path, phase_deg, past):
-    figures = printed(run_post(write_bench(tmp_path / "ppfq.dat", FREQ, *pair(phase_deg=phase_deg))))
+    figures = post_script.printed(run_post(write_bench(tmp_path / "ppfq.dat", FREQ, *pair(phase_deg=phase_deg))))
     assert figures["phase_err_deg"] == pytest.approx(abs(phase_deg), abs=1e-4)
     assert (figures["phase_err_deg"] > PHASE_LIMIT_DEG) == past
 
 
 @pytest.mark.parametrize("amp_db, past", [(0.31, True), (0.29, False), (-0.31, True)])
 def test_amplitude_near_limit(tmp_path, amp_db, past):
-    figures = printed(run_post(write_bench(tmp_path / "ppfq.dat", FREQ, *pair(amp_db=amp_db))))
+    figures = post_script.printed(run_post(write_bench(tmp_path / "ppfq.dat", FREQ, *pair(amp_db=amp_db))))
     assert figures["amp_imb_db"] == pytest.approx(abs(amp_db), abs=1e-4)
     assert (figures["amp_imb_db"] > AMP_LIMIT_DB) == past
 
@@ -182,7 +173,7 @@ def test_rc_network_through_ngspice(tmp_path):
     environment = os.environ | {"OMP_NUM_THREADS": "1"}
     subprocess.run(["ngspice", "-b", str(CASES / "rc_quad.sp")], cwd=tmp_path, env=environment,
                    capture_output=True, check=True, timeout=60)
-    figures = printed(run_post(directory=tmp_path))
+    figures = post_script.printed(run_post(directory=tmp_path))
 
     # RC-CR pair keeps exactly 90 deg, and I + Q follows the loaded source node
     resistance, capacitance, source = 100.0, 1e-12, 50.0

@@ -1,14 +1,12 @@
 # ------------------------------------------------------------------------------
 # gainctl.py  gain range and feedthrough over the control grid
 # ------------------------------------------------------------------------------
-import os
 import sys
 from itertools import product
-from pathlib import Path
 
 import numpy as np
 
-from pegsize.measure import wrdata
+from pegsize.measure import command_line, wrdata
 from pegsize.measure.wrdata import BenchError
 
 DATA_FILE    = "gainctl.dat"
@@ -80,26 +78,7 @@ def figures(path):
 # Command line
 # ------------------------------------------------------------------------------
 def main(argv):
-    if len(argv) > 1:
-        print("usage: python3 -m pegsize.measure.gainctl [DATA_FILE]", file=sys.stderr)
-        return 2
-    if argv:
-        path = Path(argv[0])
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"]) / DATA_FILE
-    else:
-        print("gainctl: SIGNOFF_DIR is not set and no data file was given", file=sys.stderr)
-        return 1
-
-    try:
-        results = figures(path)
-    except BenchError as error:
-        print(f"gainctl: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in results.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return command_line("gainctl", argv, DATA_FILE, figures, BenchError)
 
 
 if __name__ == "__main__":

@@ -1,11 +1,9 @@
 # ------------------------------------------------------------------------------
 # ppfq.py  quadrature figures of the ppfq bench
 # ------------------------------------------------------------------------------
-import os
 import sys
-from pathlib import Path
 
-from pegsize.measure import quad, wrdata
+from pegsize.measure import command_line, quad, wrdata
 from pegsize.measure.wrdata import BenchError
 
 DATA_FILE = "ppfq.dat"
@@ -39,26 +37,7 @@ def figures(path):
 # Command line
 # ------------------------------------------------------------------------------
 def main(argv):
-    if len(argv) > 1:
-        print("usage: python3 -m pegsize.measure.ppfq [DATA_FILE]", file=sys.stderr)
-        return 2
-    if argv:
-        path = Path(argv[0])
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"]) / DATA_FILE
-    else:
-        print("ppfq: SIGNOFF_DIR is not set and no data file was given", file=sys.stderr)
-        return 1
-
-    try:
-        results = figures(path)
-    except BenchError as error:
-        print(f"ppfq: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in results.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return command_line("ppfq", argv, DATA_FILE, figures, BenchError)
 
 
 if __name__ == "__main__":
