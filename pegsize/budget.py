@@ -2,7 +2,6 @@
 # budget.py  bandwidth budget of vm_top by stage
 # ------------------------------------------------------------------------------
 import math
-import re
 from pathlib import Path
 
 from pegsize import spice
@@ -10,7 +9,6 @@ from pegsize.kits import corners as kit_corners
 
 CONDITIONS = Path("benches") / "vm_top_conditions.sp"
 BAND_HZ = (1e9, 2e9)
-INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.I)
 
 # gates of the two Gilbert cells, as vm_core names the filter outputs
 GATES = "v(xdut.xcore.oip) - v(xdut.xcore.oin) + v(xdut.xcore.oqp) - v(xdut.xcore.oqn)"

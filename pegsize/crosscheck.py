@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------
 import cmath
 import math
-import re
 from pathlib import Path
 
 import numpy as np
@@ -58,26 +57,6 @@ def compare(spice_figures, model_figures, limits=LIMITS):
 
 
 BENCH = Path("benches") / "ppfq.sp"
-INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.I)
-
-
-def _deck(kit, corner, netlist_path, project=Path(".")):
-    """The ppfq bench as signoff runs it: the kit's models and the netlist ahead of the
-    bench's own lines, with its includes made absolute."""
-    bench = Path(project) / BENCH
-    if not bench.is_file():
-        raise CrosscheckError(f"no bench {bench}")
-    title, *body = bench.read_text().splitlines()
-    lines = [title] + kit.header(corner) + [f".include {Path(netlist_path).resolve()}"]
-    for line in body:
-        match = INCLUDE.match(line)
-        if match:
-            included = (Path(project) / match.group(1)).resolve()
-            if not included.is_file():
-                raise CrosscheckError(f"the bench includes {match.group(1)}, which is missing")
-            line = f".include {included}"
-        lines.append(line)
-    return "\n".join(lines) + "\n"
 
 
 def _line(values, table, index, sign, load, units, drain):
@@ -103,7 +82,8 @@ def run(kit, build=Path("build"), project=Path(".")):
 
     # second simulation: the ppfq bench in ngspice
     run_folder = Path(build) / "runs" / "crosscheck" / kit.NAME
-    spice.run(_deck(kit, corner, netlist_path, project), run_folder, kit, "crosscheck")
+    deck = spice.bench_deck(kit, corner, BENCH, project, [f".include {Path(netlist_path).resolve()}"])
+    spice.run(deck, run_folder, kit, "crosscheck")
     try:
         freq, outputs = ppfq.read(run_folder / ppfq.DATA_FILE)
     except ppfq.BenchError as error:

@@ -9,6 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 _VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+_INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.I)
 _FATAL = re.compile(r"^\s*(Error|ERROR|.*\bfatal\b|.*could not find|.*unknown subckt|.*Unknown model)", re.I)
 TIME_LIMIT = 600
 
@@ -64,3 +65,25 @@ def run_many(jobs, workers):
     """Run (deck, folder, kit, name) jobs, one ngspice process each, `workers` at a time."""
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
         return list(pool.map(lambda job: run(*job), jobs))
+
+
+def bench_deck(kit, corner, bench, project=Path("."), before=(), after=()):
+    """A bench deck of benches/ as signoff runs it: the title, the kit's models and
+    `before` ahead of the bench's own lines, whose includes are made absolute, then
+    `after` (parameters that signoff would set last) and .end."""
+    path = Path(project) / bench
+    if not path.is_file():
+        raise SpiceError(f"no bench {path}")
+    title, *body = path.read_text().splitlines()
+    lines = [title] + kit.header(corner) + list(before)
+    for line in body:
+        if line.strip().lower() == ".end":
+            continue
+        match = _INCLUDE.match(line)
+        if match:
+            included = (Path(project) / match.group(1)).resolve()
+            if not included.is_file():
+                raise SpiceError(f"{path} includes {match.group(1)}, which is missing")
+            line = f".include {included}"
+        lines.append(line)
+    return "\n".join(lines + list(after) + [".end"]) + "\n"

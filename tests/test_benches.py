@@ -11,22 +11,13 @@ from pegsize import kits, params, spice
 from pegsize.kits import corners
 
 ROOT = Path(__file__).resolve().parents[1]
-INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.I)
 
 
 def _deck(kit, corner, bench, netlists, include, extra=()):
-    """A bench as signoff runs it: models, supply, the kit's vm_top include and the
-    netlist ahead of the bench's own lines, whose includes are read in, and the
-    `extra` parameters after them, as signoff sets those of --at."""
-    title, *body = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
-    lines = [title] + kit.header(corner) + [f".param vdd={corner['vdd']}", f".include {include}",
-                                            f".include {netlists / 'vm_top.spice'}"]
-    for line in body:
-        match = INCLUDE.match(line)
-        if line.strip().lower() == ".end":
-            continue
-        lines += (ROOT / match.group(1)).read_text().splitlines() if match else [line]
-    return "\n".join(lines + list(extra) + [".end"]) + "\n"
+    """A bench as signoff runs it, with the kit's vm_top include and the netlist ahead
+    of its lines, and the `extra` parameters after them, as signoff sets those of --at."""
+    before = [f".param vdd={corner['vdd']}", f".include {include}", f".include {netlists / 'vm_top.spice'}"]
+    return spice.bench_deck(kit, corner, Path("benches") / f"{bench}.sp", ROOT, before, extra)
 
 
 def _corner(kit, name):
@@ -102,3 +93,27 @@ def test_ppfq_draws_the_sized_strip_counts(built_design):
     drawn = {prefix: len(re.findall(rf"^x\S+\s.*l=\{{{prefix}_l\}}\s*$", bench, re.M))
              for prefix in ("bl_rl", "bl_rs", "vc_rin")}
     assert drawn == {"bl_rl": values["bl_rl_n"], "bl_rs": values["bl_rs_n"], "vc_rin": 2 * values["vc_rin_n"]}
+
+
+# ------------------------------------------------------------------------------
+# Deck builder
+# ------------------------------------------------------------------------------
+def test_bench_deck_orders_its_parts(tmp_path):
+    kit = kits.load("sky130")
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "part.sp").write_text("r1 a 0 1k\n")
+    (tmp_path / "benches" / "b.sp").write_text("* title\n.include part.sp\nv1 a 0 1\n.end\n")
+    text = spice.bench_deck(kit, _corner(kit, "tt"), Path("benches") / "b.sp", tmp_path,
+                            [".param before=1"], [".param after=2"]).splitlines()
+    assert text[0] == "* title" and text[-1] == ".end" and text.count(".end") == 1
+    assert text.index(".param before=1") < text.index(f".include {(tmp_path / 'part.sp').resolve()}")
+    assert text.index("v1 a 0 1") < text.index(".param after=2") < len(text) - 1
+
+
+def test_bench_deck_refuses_missing_files(tmp_path):
+    kit = kits.load("sky130")
+    with pytest.raises(spice.SpiceError, match="no bench"):
+        spice.bench_deck(kit, _corner(kit, "tt"), Path("benches") / "none.sp", tmp_path)
+    (tmp_path / "b.sp").write_text("* title\n.include gone.sp\n")
+    with pytest.raises(spice.SpiceError, match="gone.sp"):
+        spice.bench_deck(kit, _corner(kit, "tt"), Path("b.sp"), tmp_path)
