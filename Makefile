@@ -16,18 +16,20 @@ GDS     := $(BUILD)/gds/sky130/ppf3.gds
 TABLES  := $(foreach kit,$(TABLE_KITS),$(BUILD)/tables/$(kit)/.built)
 CHARTS  := $(foreach kit,$(TABLE_KITS),$(BUILD)/charts/$(kit)_tt.png)
 TABLER  := pegsize/tables.py pegsize/rawfile.py pegsize/spice.py $(wildcard pegsize/kits/*.py)
-SIZER   := $(filter-out pegsize/netlist.py pegsize/charts.py pegsize/proof.py pegsize/proofbench.py \
+DRAWINGS := $(wildcard xschem/*.sch xschem/*.sym xschem/*.tcl) xschem/xschemrc
+SIZER   := $(filter-out pegsize/charts.py pegsize/proof.py pegsize/proofbench.py \
              pegsize/budget.py pegsize/crosscheck.py pegsize/parasitics.py,\
              $(wildcard pegsize/*.py pegsize/kits/*.py pegsize/sizing/*.py)) \
            pegsize/measure/__init__.py pegsize/measure/quad.py \
-           pegsize/schematic/gilbert.py pegsize/schematic/__init__.py
-WRITER  := pegsize/netlist.py pegsize/params.py $(wildcard pegsize/schematic/*.py)
-DRAWER  := pegsize/netlist.py pegsize/params.py $(wildcard pegsize/layout/*.py)
+           xschem/gilbert.sch xschem/nfet.sym xschem/pfet.sym xschem/pegsize.tcl xschem/netlist.tcl xschem/xschemrc
+WRITER  := pegsize/xschem.py pegsize/netlist.py pegsize/params.py $(DRAWINGS)
+DRAWER  := pegsize/netlist.py $(wildcard pegsize/layout/*.py)
+FIGURES := $(foreach kit,$(KITS),$(BUILD)/figures/$(kit)/.drawn)
 
-.PHONY: all tables charts bench-tables size netlists layout proof test crosscheck parasitics budget \
+.PHONY: all tables charts bench-tables size netlists figures layout proof test crosscheck parasitics budget \
         signoff pending check clean
 
-all: tables charts size netlists layout
+all: tables charts size netlists figures layout
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -59,9 +61,15 @@ $(BUILD)/params/%/.sized: $(BUILD)/tables/%/.built $(DESIGN) $(SIZER) signoff/ve
 	$(PYTHON) -m pegsize size --kit $* --design $(DESIGN) --build $(BUILD)
 	@touch $@
 
+# xschem in batch, one drawing for both kits
 netlists: $(NETLIST)
 $(BUILD)/netlist/%/.written: $(BUILD)/params/%/.sized $(WRITER)
 	$(PYTHON) -m pegsize netlists --kit $* --build $(BUILD)
+	@touch $@
+
+figures: $(FIGURES)
+$(BUILD)/figures/%/.drawn: $(BUILD)/params/%/.sized $(WRITER)
+	$(PYTHON) -m pegsize figures --kit $* --build $(BUILD)
 	@touch $@
 
 layout: $(GDS)

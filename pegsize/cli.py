@@ -7,8 +7,8 @@ import sys
 import time
 from pathlib import Path
 
-from pegsize import (budget, crosscheck, design, kits, lookup, parasitics, params, proof, proofbench,
-                     rawfile, report, schematic, sizing, spice, tables)
+from pegsize import (budget, crosscheck, design, kits, lookup, netlist, parasitics, params, proof, proofbench,
+                     rawfile, report, sizing, spice, tables, xschem)
 from pegsize.device import DeviceError
 
 
@@ -23,7 +23,13 @@ def _size(arguments):
 
 def _netlists(arguments):
     kit = kits.load(arguments.kit)
-    for path in schematic.write_all(kit, Path(arguments.build)):
+    for path in xschem.write_all(kit.NAME, Path(arguments.build)):
+        print(f"wrote {path}")
+
+
+def _figures(arguments):
+    kit = kits.load(arguments.kit)
+    for path in xschem.figures(kit.NAME, Path(arguments.build)):
         print(f"wrote {path}")
 
 
@@ -119,7 +125,8 @@ def _budget(arguments):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="pegsize")
     commands = parser.add_subparsers(dest="command", required=True)
-    for name, action in (("size", _size), ("netlists", _netlists), ("proof", _proof), ("crosscheck", _crosscheck),
+    for name, action in (("size", _size), ("netlists", _netlists), ("figures", _figures), ("proof", _proof),
+                         ("crosscheck", _crosscheck),
                          ("parasitics", _parasitics), ("tables", _tables), ("charts", _charts),
                          ("bench-tables", _bench_tables), ("budget", _budget)):
         command = commands.add_parser(name)
@@ -146,7 +153,7 @@ def main(argv=None):
     except (kits.KitError, design.DesignError, sizing.SizingError, params.ParamError,
             crosscheck.CrosscheckError, spice.SpiceError, parasitics.ParasiticError,
             tables.TableError, rawfile.RawError, lookup.LookupTableError, DeviceError,
-            schematic.SchematicError, proof.ProofError, budget.BudgetError) as error:
+            xschem.SchematicError, netlist.NetlistError, proof.ProofError, budget.BudgetError) as error:
         print(f"pegsize: {error}", file=sys.stderr)
         return 2
     return 0

@@ -1,44 +1,101 @@
 # ------------------------------------------------------------------------------
-# netlist.py  schematic netlists written from the parameter includes
+# netlist.py  reading xschem netlists, and the ppf3 ring nodes
 # ------------------------------------------------------------------------------
+from dataclasses import dataclass, field
 from pathlib import Path
 
-from pegsize import params as paramfile
+from pegsize import params
 
 STAGES = 3
 BRANCHES = 4
 PORTS = ["INP", "INN", "OIP", "OQP", "OIN", "OQN", "VSS"]
 OUTPUTS = ["OIP", "OQP", "OIN", "OQN"]
-RESISTOR = {1.41: "sky130_fd_pr__res_high_po_1p41",
-            2.85: "sky130_fd_pr__res_high_po_2p85",
-            5.73: "sky130_fd_pr__res_high_po_5p73"}
-CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
-
-# SG13G2 draws rppd at any width from its minimum; sizes are given in metres
-SG13G2_RESISTOR = "rppd"
-SG13G2_CAPACITOR = "cap_cmim"
-SG13G2_MIN_WIDTH = 0.5
 
 
-def resistor_model(kit, width):
-    """Model of a resistor strip of `width` um, or None where the kit draws no such width."""
-    if kit == "sky130":
-        return RESISTOR.get(round(width, 2))
-    if kit == "sg13g2":
-        return SG13G2_RESISTOR if width >= SG13G2_MIN_WIDTH else None
-    return None
+class NetlistError(ValueError):
+    pass
 
 
-def capacitor_model(kit):
-    return CAPACITOR if kit == "sky130" else SG13G2_CAPACITOR
+@dataclass(frozen=True)
+class Instance:
+    name: str
+    nodes: tuple
+    model: str
+    sizes: dict = field(hash=False)
 
 
-def size_text(kit, sizes):
-    """Instance sizes in the kit's own units (um on SKY130, metres with u on SG13G2)."""
-    unit = "u" if kit == "sg13g2" else ""
-    return " ".join(f"{key}={value:.6g}{unit}" for key, value in sizes.items())
+@dataclass
+class Subcircuit:
+    name: str
+    ports: list
+    instances: list
 
 
+# ------------------------------------------------------------------------------
+# Reading
+# ------------------------------------------------------------------------------
+def _lines(text):
+    """Lines with their continuations joined, comments and blanks left out."""
+    joined = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if stripped.startswith("+") and joined:
+            joined[-1] += " " + stripped[1:]
+        elif stripped and not stripped.startswith("*"):
+            joined.append(stripped)
+    return joined
+
+
+def _instance(words, source):
+    model_at = max((index for index, word in enumerate(words) if "=" not in word), default=0)
+    if model_at < 2:
+        raise NetlistError(f"{source}: instance without nodes and model: {' '.join(words)}")
+    sizes = {}
+    for word in words[model_at + 1:]:
+        key, _, value = word.partition("=")
+        try:
+            sizes[key.lower()] = params.number(value)
+        except params.ParamError as error:
+            raise NetlistError(f"{source}: {words[0]}: {error}") from error
+    return Instance(words[0], tuple(words[1:model_at]), words[model_at], sizes)
+
+
+def read_text(text, source="netlist"):
+    """Every subcircuit of a netlist by name."""
+    found, current = {}, None
+    for line in _lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if current is not None:
+                raise NetlistError(f"{source}: .subckt {words[1]} inside {current.name}")
+            current = Subcircuit(words[1], words[2:], [])
+            found[current.name] = current
+        elif keyword == ".ends":
+            if current is None:
+                raise NetlistError(f"{source}: .ends without .subckt")
+            current = None
+        elif keyword.startswith("."):
+            continue
+        elif current is None:
+            raise NetlistError(f"{source}: device {words[0]} outside a subcircuit")
+        else:
+            current.instances.append(_instance(words, source))
+    if current is not None:
+        raise NetlistError(f"{source}: subcircuit {current.name} has no .ends")
+    return found
+
+
+def read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"no netlist at {path}")
+    return read_text(path.read_text(), path)
+
+
+# ------------------------------------------------------------------------------
+# ppf3 ring
+# ------------------------------------------------------------------------------
 def ppf_node(stage, branch):
     """Net name of ring node `branch` after `stage` (stage 0 is the input)."""
     branch %= BRANCHES
@@ -47,45 +104,3 @@ def ppf_node(stage, branch):
     if stage == STAGES:
         return OUTPUTS[branch]
     return f"n{stage}_{branch}"
-
-
-def ppf_devices(values, kit="sky130"):
-    """Every device of ppf3 as (name, model, nodes, sizes)."""
-    devices = []
-    for stage in range(1, STAGES + 1):
-        width = values[f"ppf_r{stage}_w"]
-        model = resistor_model(kit, width)
-        if model is None:
-            raise paramfile.ParamError(f"ppf_r{stage}_w = {width} is no resistor width of {kit}")
-        units = int(values[f"ppf_r{stage}_n"])
-        for branch in range(BRANCHES):
-            for unit in range(units):
-                suffix = chr(ord("a") + unit) if units > 1 else ""
-                devices.append((f"XR{stage}{branch}{suffix}", model,
-                                [ppf_node(stage - 1, branch), ppf_node(stage, branch), "VSS"],
-                                {"l": values[f"ppf_r{stage}_l"]} if kit == "sky130"
-                                else {"w": width, "l": values[f"ppf_r{stage}_l"]}))
-
-        # top plate on the stage output, bottom plate on the leading input
-        for branch in range(BRANCHES):
-            devices.append((f"XC{stage}{branch}", capacitor_model(kit),
-                            [ppf_node(stage, branch), ppf_node(stage - 1, branch - 1)],
-                            {"w": values[f"ppf_c{stage}_w"], "l": values[f"ppf_c{stage}_l"]}))
-    return devices
-
-
-def ppf3_lines(values, kit="sky130"):
-    lines = [f".subckt ppf3 {' '.join(PORTS)}"]
-    for name, model, nodes, sizes in ppf_devices(values, kit):
-        lines.append(f"{name} {' '.join(nodes)} {model} {size_text(kit, sizes)}")
-    lines.append(".ends ppf3")
-    return lines
-
-
-def write_ppf3(values, path, source, kit="sky130"):
-    lines = ["* ppf3 three-stage Type II RC polyphase filter",
-             f"* Generated by pegsize.netlist from {source}; edits are lost on the next run."]
-    lines += ppf3_lines(values, kit)
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")

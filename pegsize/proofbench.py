@@ -32,36 +32,26 @@ PORTS = {
 # ------------------------------------------------------------------------------
 def transistors(text, top, kit):
     """Hierarchical names (XGI.MRA1) of every transistor under subcircuit `top`."""
-    bodies, current = {}, None
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            current = words[1]
-            bodies[current] = []
-        elif words[0].lower() == ".ends":
-            current = None
-        elif current is not None and words[0][0] in "Xx":
-            bodies[current].append(words)
+    try:
+        bodies = netlist.read_text(text)
+    except netlist.NetlistError as error:
+        raise proof.ProofError(str(error)) from error
     if top not in bodies:
         raise proof.ProofError(f"the netlist has no subcircuit {top}")
     devices = (kit.NFET, kit.PFET)
-    passives = set(netlist.RESISTOR.values()) | {netlist.CAPACITOR, netlist.SG13G2_RESISTOR,
-                                                  netlist.SG13G2_CAPACITOR}
+    passives = set(kit.PASSIVES)
 
     def walk(cell, prefix):
         found = []
-        for words in bodies[cell]:
-            model = next((word for word in reversed(words) if "=" not in word), None)
-            if model in devices:
-                found.append((prefix + words[0][1:], model))
-            elif model in bodies:
-                found += walk(model, prefix + words[0] + ".")
-            elif model in passives:
+        for item in bodies[cell].instances:
+            if item.model in devices:
+                found.append((prefix + item.name[1:], item.model))
+            elif item.model in bodies:
+                found += walk(item.model, prefix + item.name + ".")
+            elif item.model in passives:
                 continue
             else:
-                raise proof.ProofError(f"{words[0]} in {cell} is an instance of {model}, which is no "
+                raise proof.ProofError(f"{item.name} in {cell} is an instance of {item.model}, which is no "
                                        "transistor and no subcircuit of the netlist")
         return found
 

@@ -1,11 +1,15 @@
 # ------------------------------------------------------------------------------
 # test_layout_ppf3.py  placement and wiring rules of the ppf3 layout
 # ------------------------------------------------------------------------------
+import functools
 import shutil
+import tempfile
+from pathlib import Path
 
 import pytest
 
-from pegsize import netlist
+from pegsize import netlist, params, xschem
+from pegsize.layout import devices as netlist_devices
 from pegsize.layout import magic, main, ppf3
 
 VALUES = {"ppf_r1_w": 2.85, "ppf_r1_l": 1.2, "ppf_r1_n": 2,
@@ -15,8 +19,19 @@ VALUES = {"ppf_r1_w": 2.85, "ppf_r1_l": 1.2, "ppf_r1_n": 2,
           "ppf_c3_w": 14.5, "ppf_c3_l": 12.0}
 
 
+@functools.cache
+def _drawn(items):
+    """The ppf3 drawing netlisted for sizes given as sorted (name, value) pairs."""
+    with tempfile.TemporaryDirectory() as folder:
+        include = Path(folder) / "ppf3.spice"
+        params.write(include, dict(items), "ppf3 test sizes", "test_layout_ppf3")
+        path, = xschem.write("sky130", ["ppf3"], [include], Path(folder) / "out")
+        return tuple(netlist_devices(path, "ppf3"))
+
+
 def devices(values=VALUES):
-    return netlist.ppf_devices(values)
+    """Every device of the drawing, each a fresh copy that a test may change."""
+    return [(name, model, list(nodes), dict(sizes)) for name, model, nodes, sizes in _drawn(tuple(sorted(values.items())))]
 
 
 def doubled_output_cap(values=VALUES):
@@ -180,9 +195,9 @@ def test_tcl_builds_each_generator_cell_once(tmp_path):
 # ------------------------------------------------------------------------------
 # Inputs
 # ------------------------------------------------------------------------------
-def test_missing_params_file_fails_clearly(tmp_path, capsys):
+def test_missing_netlist_fails_clearly(tmp_path, capsys):
     assert main(["--kit", "sky130", "--build", str(tmp_path)]) == 1
-    assert "no parameter include at" in capsys.readouterr().err
+    assert "no netlist at" in capsys.readouterr().err
 
 
 def test_unknown_model_is_refused():
@@ -196,9 +211,9 @@ def test_unknown_model_is_refused():
 # ------------------------------------------------------------------------------
 @pytest.mark.slow
 def test_magic_build_writes_clean_views(tmp_path):
-    params = tmp_path / "params/sky130/ppf3.spice"
-    params.parent.mkdir(parents=True)
-    params.write_text("".join(f".param {name} = {value}\n" for name, value in VALUES.items()))
+    include = tmp_path / "params/sky130/ppf3.spice"
+    params.write(include, VALUES, "ppf3 test sizes", "test_layout_ppf3")
+    xschem.write("sky130", ["ppf3"], [include], tmp_path / "netlist/sky130")
     assert shutil.which("magic"), "batch Magic is needed for this test"
     assert main(["--kit", "sky130", "--build", str(tmp_path)]) == 0
     assert (tmp_path / "gds/sky130/ppf3.gds").stat().st_size > 0

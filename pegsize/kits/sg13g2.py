@@ -12,6 +12,10 @@ NFET = "sg13_lv_nmos"
 PFET = "sg13_lv_pmos"
 RESISTOR = "rppd"
 CAPACITOR = "cap_cmim"
+PASSIVES = (RESISTOR, CAPACITOR)
+
+# rppd is drawn at any width from its minimum
+RESISTOR_MIN_WIDTH = 0.5
 
 # bottom plate (Metal5) over field, Magic's extraction rules, against 1.5 fF/um2
 BOTTOM_PLATE_F_UM2 = 7.14e-18
@@ -52,6 +56,11 @@ def mosfet(name, drain, gate, source, bulk, device, width, length, fingers=1):
     multiplier = f" m={fingers}" if fingers != 1 else ""
     return (f"{name} {drain} {gate} {source} {bulk} {device} "
             f"w={width:.6g}u l={length:.6g}u ng=1{multiplier}")
+
+
+def resistor_model(width):
+    """Model of a resistor strip of `width` um, or None where the kit draws no such width."""
+    return RESISTOR if width >= RESISTOR_MIN_WIDTH else None
 
 
 def resistor(name, node_a, node_b, width, length):

@@ -14,6 +14,10 @@ RESISTOR = "sky130_fd_pr__res_high_po"
 RESISTOR_WIDTHS = (1.41, 2.85, 5.73)
 CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
 
+# res_high_po is drawn in three widths, each a model of its own
+RESISTOR_MODELS = {width: f"{RESISTOR}_{width:.2f}".replace(".", "p") for width in RESISTOR_WIDTHS}
+PASSIVES = (*RESISTOR_MODELS.values(), CAPACITOR)
+
 # bottom plate (metal3) over field, Magic's extraction rules, against 2 fF/um2
 BOTTOM_PLATE_F_UM2 = 12.37e-18
 
@@ -62,6 +66,11 @@ def header(corner):
     lines.append(f".include {models / 'rescap' / ('res_' + _RESCAP[res] + '__cap_' + _RESCAP[cap])}.spice")
     lines.append(f".temp {corner['temp']}")
     return lines
+
+
+def resistor_model(width):
+    """Model of a resistor strip of `width` um, or None where the kit draws no such width."""
+    return RESISTOR_MODELS.get(round(width, 2))
 
 
 def resistor(name, node_a, node_b, width, length):

@@ -6,26 +6,29 @@ import sys
 from pathlib import Path
 
 from pegsize import netlist
-from pegsize import params as paramfile
 from pegsize.layout import magic, ppf3
 
 CELLS = {"ppf3": ppf3}
 KITS = ["sky130"]
 
 
+def devices(path, cell_name):
+    """Every device of a cell's schematic netlist as (name, model, nodes, sizes)."""
+    found = netlist.read(path)
+    if cell_name not in found:
+        raise netlist.NetlistError(f"{path} holds no subcircuit {cell_name}")
+    return [(item.name, item.model, list(item.nodes), item.sizes) for item in found[cell_name].instances]
+
+
 def build_cell(cell_name, kit, build="build"):
     build = Path(build)
-    params_path = build / "params" / kit / f"{cell_name}.spice"
     netlist_path = build / "netlist" / kit / f"{cell_name}.spice"
     script = build / "layout" / kit / f"{cell_name}.tcl"
     run_dir = build / "layout" / kit / f"run_{cell_name}"
     mag_dir = build / "mag" / kit
     gds_path = build / "gds" / kit / f"{cell_name}.gds"
 
-    values = paramfile.read(params_path)
-    netlist.write_ppf3(values, netlist_path, params_path.as_posix())
-
-    cell, _ = CELLS[cell_name].draw(netlist.ppf_devices(values))
+    cell, _ = CELLS[cell_name].draw(devices(netlist_path, cell_name))
     magic.write_tcl(cell, script, mag_dir.resolve().as_posix(), gds_path.resolve().as_posix())
     gds_path.unlink(missing_ok=True)
     seconds, drc_count = magic.run(script, run_dir)
@@ -51,7 +54,7 @@ def main(argv=None):
     for cell_name in args.cell or sorted(CELLS):
         try:
             seconds, drc_count, gds_path = build_cell(cell_name, args.kit, args.build)
-        except (magic.LayoutError, paramfile.ParamError) as error:
+        except (magic.LayoutError, netlist.NetlistError) as error:
             print(f"{cell_name}: {error}", file=sys.stderr)
             status = 1
             continue

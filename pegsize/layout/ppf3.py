@@ -5,6 +5,7 @@ import itertools
 from dataclasses import dataclass, field
 
 from pegsize import netlist
+from pegsize.kits import sky130
 from pegsize.layout.magic import Cell, Instance, Label, LayoutError, Rect, snap
 
 STAGES = netlist.STAGES
@@ -12,7 +13,7 @@ BRANCHES = netlist.BRANCHES
 COLUMNS = 4
 COLUMN_OFFSET = (0, 3, 1, 2)
 SLOTS = 9
-WIDTHS = {model: width for width, model in netlist.RESISTOR.items()}
+WIDTHS = {model: width for width, model in sky130.RESISTOR_MODELS.items()}
 
 # ------------------------------------------------------------------------------
 # Rules and pitches (um)
@@ -96,11 +97,11 @@ def split_devices(devices):
     positions = node_positions()
     resistors, capacitors = [], []
     for name, model, nodes, sizes in devices:
-        if model == netlist.CAPACITOR:
+        if model == sky130.CAPACITOR:
             stage, branch = positions[nodes[0]]
             capacitors.append(Capacitor(name, stage, branch, nodes[0], nodes[1],
                                         float(sizes["w"]), float(sizes["l"])))
-        elif model in netlist.RESISTOR.values():
+        elif model in WIDTHS:
             stage, branch = positions[nodes[1]]
             resistors.append(Resistor(name, model, stage, branch, tuple(nodes), float(sizes["l"])))
         else:

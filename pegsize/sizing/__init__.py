@@ -215,10 +215,10 @@ def _design_core(kit, tables, fits, request, vdd, squaring, front):
 # ------------------------------------------------------------------------------
 # Squaring devices on the whole cell at maximum gain
 # ------------------------------------------------------------------------------
-def _cell_values(cell):
+def _cell_values(cell, finger):
     return {"gc_rf_l": cell["rf_l"], "gc_rf_nf": cell["rf_nf"], "gc_sq_l": cell["sq_l"],
             "gc_sq_nf": cell["sq_nf"], "gc_ctl_l": cell["ctl_l"], "gc_ctl_nf": cell["ctl_nf"],
-            "gc_tail_l": cell["tail_l"], "gc_tail_nf": cell["tail_nf"]}
+            "gc_tail_l": cell["tail_l"], "gc_tail_nf": cell["tail_nf"], "gc_w": finger}
 
 
 def _sweep_levels(design, solution):
@@ -238,7 +238,7 @@ def _squaring_options(table, cell):
 
 def _imd3(kit, corners, design, solution, request, folder):
     tt = next(corner for corner in corners if corner["name"] == "tt")
-    candidate = (_cell_values(design["gilbert"]), _sweep_levels(design, solution))
+    candidate = (_cell_values(design["gilbert"], kit.TABLE_WIDTH), _sweep_levels(design, solution))
     return vm_core.static_imd3(kit, tt, [candidate], request["gilbert"]["drive_vpp"], folder)[0]
 
 
@@ -278,7 +278,8 @@ def _choose_squaring(kit, corners, tables, fits, request, vdd, front, build):
     if not usable:
         raise SizingError("no squaring device gives a working cell: " + "; ".join(
             f"{trial['sq_nf']} x L {trial['sq_l']:g} um: {trial['error']}" for trial in trials))
-    candidates = [(_cell_values(trial["design"]["gilbert"]), _sweep_levels(trial["design"], trial["solution"]))
+    candidates = [(_cell_values(trial["design"]["gilbert"], kit.TABLE_WIDTH),
+                   _sweep_levels(trial["design"], trial["solution"]))
                   for trial in usable]
     folder = Path(build) / "runs" / "sizing" / kit.NAME / "squaring"
     results = vm_core.static_imd3(kit, tt_corner, candidates, request["gilbert"]["drive_vpp"], folder)
@@ -435,7 +436,7 @@ def _includes(kit, design, mux):
     def strip(prefix, resistor):
         return {f"{prefix}_w": resistor.width, f"{prefix}_l": resistor.length, f"{prefix}_n": resistor.units}
 
-    gilbert_values = dict(_cell_values(cell), gc_w=finger)
+    gilbert_values = _cell_values(cell, finger)
     balun_values = {"bl_w": finger, "bl_l": front["l"], "bl_m1_nf": front["m1_nf"], "bl_m2_nf": front["m2_nf"],
                     "bl_m3_nf": front["m3_nf"], "bl_m1r_nf": front["m1r_nf"], "bl_m2r_nf": front["m2r_nf"],
                     **strip("bl_rl", front["r_load"]), **strip("bl_rs", front["r_cs"]),

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pegsize import equations, netlist, ppf
+from pegsize import equations, ppf
 from pegsize.kits import corners as kit_corners
 from pegsize.measure import quad
 from pegsize.sizing.passive import (SPREAD_GEOMETRY, SizingError, capacitance,
@@ -70,7 +70,7 @@ def size_ppf3(kit, request, front, build=Path("build"), project=Path("."), load_
     f_min, f_max = band["f_min_ghz"] * 1e9, band["f_max_ghz"] * 1e9
     wanted = request_for(kit, request)
     width = wanted["resistor_width_um"]
-    if netlist.resistor_model(kit.NAME, width) is None:
+    if kit.resistor_model(width) is None:
         raise SizingError(f"resistor width {width} um is no fixed {kit.RESISTOR} width")
     names = [corner["name"] for corner in kit_corners(kit, project)]
     if "tt" not in names:

@@ -6,8 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pegsize import equations, spice
-from pegsize.schematic import gilbert as gilbert_schematic
+from pegsize import equations, spice, xschem
 from pegsize.sizing.passive import Capacitor, Resistor, SizingError, kit_value
 
 SWEEP_STEP = 0.005
@@ -45,13 +44,28 @@ def filter_load(kit, cell_point_rf, cell_point_sq, c_sq):
 # ------------------------------------------------------------------------------
 # Static sweep of one cell at maximum gain
 # ------------------------------------------------------------------------------
-def sweep_deck(kit, corner, candidates, drive_vpp):
+def trial_cell(kit, values, name, folder):
+    """The gilbert drawing netlisted for trial sizes, as subcircuit `name`."""
+    try:
+        text, _ = xschem.subcircuit(kit.NAME, "gilbert", values, folder)
+    except xschem.SchematicError as error:
+        raise SizingError(f"trial cell {name}: {error}") from error
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "gilbert"]:
+            line = " ".join([".subckt", name] + words[2:])
+        lines.append(line)
+    return lines
+
+
+def sweep_deck(kit, corner, candidates, drive_vpp, folder):
     """One deck that sweeps every candidate cell with the differential RF input.
 
-    candidates: (cell, levels), where the cell is a dict of gilbert parameters or
-    the path of a netlist that holds the subcircuit gilbert (one such at most), and
-    levels hold v_rf, v_sq, v_bp, vcp, vcn, v_out, vdd and divider (the squaring
-    gates' share of the input)."""
+    candidates: (cell, levels), where the cell is a dict of gilbert parameters,
+    netlisted from the drawing in `folder`, or the path of a netlist that holds
+    the subcircuit gilbert (one such at most), and levels hold v_rf, v_sq, v_bp,
+    vcp, vcn, v_out, vdd and divider (the squaring gates' share of the input)."""
     span = drive_vpp / 2
     lines = ["* static sweep of Gilbert cells at maximum gain"] + kit.header(corner)
     lines += ["VD d 0 0"]
@@ -65,7 +79,7 @@ def sweep_deck(kit, corner, candidates, drive_vpp):
             lines.append(f".include {values.resolve()}")
         else:
             name = f"gilbert{index}"
-            lines += gilbert_schematic.lines(kit, values, name)
+            lines += trial_cell(kit, values, name, Path(folder) / name)
         lines += [f"VDD{index} vdd{index} 0 {levels['vdd']:.6g}",
                   f"VRF{index} rf{index} 0 {levels['v_rf']:.6g}",
                   f"VSQ{index} sq{index} 0 {levels['v_sq']:.6g}",
@@ -102,7 +116,7 @@ def read_sweep(path):
 
 def static_imd3(kit, corner, candidates, drive_vpp, folder):
     """IMD3 in dBc and the slope of each candidate from one ngspice run."""
-    spice.run(sweep_deck(kit, corner, candidates, drive_vpp), folder, kit, "sweep")
+    spice.run(sweep_deck(kit, corner, candidates, drive_vpp, folder), folder, kit, "sweep")
     results = []
     for index in range(len(candidates)):
         voltage, current = read_sweep(Path(folder) / f"sweep{index}.txt")

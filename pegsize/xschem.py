@@ -1,0 +1,104 @@
+# ------------------------------------------------------------------------------
+# xschem.py  batch netlists and figures of the xschem drawings
+# ------------------------------------------------------------------------------
+import os
+import shutil
+import subprocess
+import tempfile
+from pathlib import Path
+
+from pegsize import kits, netlist, params
+
+FOLDER = Path(__file__).resolve().parents[1] / "xschem"
+CELLS = ("ppf3", "balun", "gilbert", "bias", "bb_mux", "vm_core", "vm_top")
+
+
+class SchematicError(ValueError):
+    pass
+
+
+def run(script, environment, folder, drawings=FOLDER):
+    """One batch xschem run, in `folder`, of a script of the drawings' folder."""
+    if shutil.which("xschem") is None:
+        raise SchematicError("xschem is not on PATH")
+    drawings = Path(drawings)
+    command = ["xschem", "--rcfile", str(drawings / "xschemrc"), "--no_readline", "--no_x", "--quit",
+               "--script", str(drawings / script)]
+    result = subprocess.run(command, cwd=folder, env=dict(os.environ, PEGSIZE_BATCH="1", **environment),
+                            stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    messages = [line.removeprefix("pegsize: ") for line in result.stderr.splitlines()
+                if line.startswith("pegsize: ")]
+    if messages:
+        raise SchematicError("; ".join(messages))
+    if result.returncode != 0:
+        tail = " | ".join(result.stderr.strip().splitlines()[-3:])
+        raise SchematicError(f"xschem exited with {result.returncode}: {tail}")
+    return result
+
+
+def _check(path, cell):
+    if not path.is_file():
+        raise SchematicError(f"xschem wrote no netlist of {cell}")
+    text = path.read_text()
+
+    # a failed evaluation in a symbol's format leaves a bare '?' line
+    for number, line in enumerate(text.splitlines(), 1):
+        if line.strip() == "?" or "pegsize error" in line:
+            raise SchematicError(f"{cell}: line {number} of the netlist was not evaluated: {line.strip()}")
+    if cell not in netlist.read_text(text, path):
+        raise SchematicError(f"the netlist of {cell} holds no subcircuit {cell}")
+
+
+def write(kit_name, cells, includes, folder, drawings=FOLDER):
+    """Netlists CELL.spice of `cells` in `folder`, from the drawings and the parameter
+    includes. Nothing is written unless every cell netlists cleanly."""
+    if kit_name not in kits.KITS:
+        raise SchematicError(f"unknown kit {kit_name!r}; the drawings know {', '.join(sorted(kits.KITS))}")
+    folder = Path(folder)
+    with tempfile.TemporaryDirectory(prefix="pegsize-xschem-") as staging:
+        staging = Path(staging)
+        run("netlist.tcl", {"PEGSIZE_KIT": kit_name,
+                            "PEGSIZE_PARAMS": " ".join(str(Path(path).resolve()) for path in includes),
+                            "PEGSIZE_CELLS": " ".join(cells), "PEGSIZE_OUT": str(staging)}, staging, drawings)
+        for cell in cells:
+            _check(staging / f"{cell}.spice", cell)
+        folder.mkdir(parents=True, exist_ok=True)
+        written = []
+        for cell in cells:
+            written.append(Path(shutil.copy(staging / f"{cell}.spice", folder / f"{cell}.spice")))
+    return written
+
+
+def write_all(kit_name, build=Path("build")):
+    """Every cell's netlist of one kit from the includes that the sizer wrote."""
+    build = Path(build)
+    includes = [build / "params" / kit_name / f"{cell}.spice" for cell in CELLS]
+    return write(kit_name, CELLS, includes, build / "netlist" / kit_name)
+
+
+def subcircuit(kit_name, cell, values, folder):
+    """The subcircuit of one drawing for sizes that are not yet in an include,
+    such as the sizer's trial cells: (text of the netlist, parsed subcircuits)."""
+    folder = Path(folder)
+    include = folder / "params" / f"{cell}.spice"
+    params.write(include, values, f"{cell} trial sizes", "pegsize.xschem")
+    path, = write(kit_name, [cell], [include], folder)
+    text = path.read_text()
+    return text, netlist.read_text(text, path)
+
+
+def figures(kit_name, build=Path("build")):
+    """SVG of every drawing with the sizes of the kit's includes, in build/figures/KIT."""
+    if kit_name not in kits.KITS:
+        raise SchematicError(f"unknown kit {kit_name!r}; the drawings know {', '.join(sorted(kits.KITS))}")
+    build = Path(build).resolve()
+    out = build / "figures" / kit_name
+    includes = [build / "params" / kit_name / f"{cell}.spice" for cell in CELLS]
+    out.mkdir(parents=True, exist_ok=True)
+    run("figures.tcl", {"PEGSIZE_KIT": kit_name, "PEGSIZE_PARAMS": " ".join(map(str, includes)),
+                            "PEGSIZE_CELLS": " ".join(CELLS), "PEGSIZE_OUT": str(out)}, out)
+    written = [out / f"{cell}.svg" for cell in CELLS]
+    for path in written:
+        if not path.is_file() or "<svg" not in path.read_text()[:2000]:
+            raise SchematicError(f"xschem wrote no figure at {path}")
+    return written

@@ -7,7 +7,9 @@ The first cell built end to end is ppf3, the three-stage Type II RC polyphase
 filter that gives the I and Q drive of the two Gilbert cells. The balun, the
 Gilbert cells, the bias network and the control multiplexers are sized on both
 kits, proved at their operating point against ngspice and measured as vm_top by
-the op, ac and gainctl benches at every corner, and are not drawn yet.
+the op, ac and gainctl benches at every corner, and are not laid out yet. Every
+cell is an xschem schematic that reads its sizes from the sizer's parameter
+includes, and one drawing serves both kits.
 
 ## 1 Commands
 
@@ -17,7 +19,7 @@ command of this file is given, and needs no install of its own.
 
 | Command | What it does |
 |---|---|
-| `make` | installs the packages, builds the transistor tables and charts of both kits, sizes every cell on both kits, writes their netlists, and draws the ppf3 layout, all into build/ |
+| `make` | installs the packages, builds the transistor tables and charts of both kits, sizes every cell on both kits, writes their netlists and schematic figures with xschem, and draws the ppf3 layout, all into build/ |
 | `make check` | runs every test, the ngspice cross-check, the operating-point proof of both kits, the bandwidth budget, `signoff run` on both configurations, and prints signoff/pending |
 
 The tools below must be on the machine. `signoff` is the sign-off command of the
@@ -28,6 +30,7 @@ SIGNOFF OPEN means that every failed item is on signoff/pending.
 |---|---|
 | signoff | DRC, LVS, extraction, the specification rows over corners, the planted faults |
 | ngspice | kit values of resistors and capacitors, the tables, the sizer's static sweeps, the cross-check, the operating-point proof, every bench |
+| xschem | the schematics, netlisted and exported as SVG in batch |
 | Magic, netgen, KLayout | layout generation in batch, and the checks that signoff runs |
 | Python 3.11 with numpy, scipy, matplotlib and pytest | pegsize itself, its charts and its tests |
 | $PDK_ROOT with sky130A and ihp-sg13g2 | models and device generators |
@@ -42,7 +45,8 @@ be rerun alone.
 | tables | `python3 -m pegsize tables --kit sky130` | build/tables/sky130/CORNER.npz, one for each corner |
 | charts | `python3 -m pegsize charts --kit sky130` | build/charts/sky130_tt.png |
 | size | `python3 -m pegsize size --kit sky130` | build/params/sky130/CELL.spice (.param lines) for every cell, build/sizing/sky130.json (every prediction) |
-| netlists | `python3 -m pegsize netlists --kit sky130` | build/netlist/sky130/CELL.spice for ppf3, balun, gilbert, bias, bb_mux, vm_core and vm_top |
+| netlists | `python3 -m pegsize netlists --kit sky130` | build/netlist/sky130/CELL.spice for ppf3, balun, gilbert, bias, bb_mux, vm_core and vm_top, written by xschem from xschem/CELL.sch |
+| figures | `python3 -m pegsize figures --kit sky130` | build/figures/sky130/CELL.svg, each schematic with the kit's sizes |
 | layout | `python3 -m pegsize.layout --kit sky130` | build/mag/sky130, build/gds/sky130/ppf3.gds |
 | cross-check | `python3 -m pegsize crosscheck --kit sky130` | the ppfq bench in ngspice against the nodal model of ppf3 |
 | proof | `python3 -m pegsize proof --kit sky130` | ngspice operating point of each netlist against build/sizing/sky130.json |
@@ -53,7 +57,7 @@ The design request is designs/vecmul.toml. It holds the band, the supplies, the
 filter's phase share, droop target and drawn wiring, the currents, loads and gm/ID
 targets of the balun and the Gilbert cells, and the rules that the bias network
 and the coupling are sized by. The SG13G2 netlists are written from the same
-code with sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim. The specification is locked in
+drawings with sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim. The specification is locked in
 signoff/vecmul.limits.toml and signoff/vecmul_sg13g2.limits.toml, and
 signoff/pending lists every row, cell and fault that is not met or not built.
 
@@ -224,7 +228,7 @@ are given below.
 | PMOS tail, stack feed | finger counts trimmed at tt so that the PMOS tail equals one squaring tail at its own VSD |
 | VCM_BB | centred between the lowest control pin at 0.2 V and the PMOS tail's 0.25 V at the worst corner |
 | coupling | every corner a tenth of the band's bottom, squaring capacitors ten times their gates |
-| ppf3 | sized for the balun's own source (its load resistors at each corner's value, its drains and the input coupling) and for the predicted load of its outputs (RF gates, squaring path, capacitor bottom plate) plus the wiring allowance (section 6) |
+| ppf3 | sized for the balun's own source (its load resistors at each corner's value, its drains and the input coupling) and for the predicted load of its outputs (RF gates, squaring path, capacitor bottom plate) plus the wiring allowance (section 7) |
 
 The sizer fails with a message when a request cannot be met: a balun current
 below what 50 ohm needs, a node without headroom at any corner, a supply
@@ -280,7 +284,52 @@ short at ss_hot. The squaring devices then sit near weak inversion, where they
 square poorly, so the SG13G2 cell reaches only -34.6 dBc and loads each filter
 output with 362 fF. Its imd3 and bandwidth rows are stretch rows.
 
-## 5 Operating-point proof
+## 5 Schematics
+
+Every cell is an xschem schematic in xschem/, with a symbol of the same name
+whose pins give the subcircuit's port order. One drawing serves both kits. The
+devices are the project's own symbols, whose netlist format calls
+xschem/pegsize.tcl with the kit that is chosen when the netlist is written, so
+the same instance becomes an nfet_01v8 or an sg13_lv_nmos. Every size on a
+drawing is the name of a parameter of the kit's includes
+(build/params/K/*.spice), or an expression of such names, and the netlister
+reads the includes itself and writes plain numbers, which LVS and the benches
+need. The device symbols are listed below.
+
+| Symbol | Attributes | SKY130 | SG13G2 |
+|---|---|---|---|
+| nfet, pfet | w (finger width), l, m (fingers, each a device of its own) | nfet_01v8, pfet_01v8, each finger with the diffusion of the kit's own symbols | sg13_lv_nmos, sg13_lv_pmos, one gate a finger (ng = 1) |
+| resistor | w, l, strips | res_high_po of 1.41, 2.85 or 5.73 um, one instance a strip | rppd of 0.5 um or wider, one instance a strip |
+| capacitor | w, l | cap_mim_m3_1, top plate first | cap_cmim, top plate first |
+
+`make netlists` runs xschem in batch (xschem/netlist.tcl) for each kit and
+writes build/netlist/K/CELL.spice, each holding the cell and every subcircuit
+under it. The proof, the cross-check, the budget, the benches and LVS read these
+files, the ppf3 layout is drawn from its netlist, and the sizer's static sweep
+netlists the gilbert drawing for each trial size. Nothing is written when a
+drawing fails, and the message names the file, line or parameter. A drawing
+fails on a missing include, a line of an include that is no `.param NAME =
+NUMBER`, a name given twice, a size that names no parameter or is a number
+typed into the drawing, a finger or strip count that is not whole, a resistor
+width that the kit does not draw, or an unknown kit.
+
+A cell opens from the project's root with
+`PEGSIZE_KIT=sg13g2 xschem --rcfile xschem/xschemrc xschem/vm_top.sch`
+once `make` has sized the kit (sky130 without the variable), and the device
+texts show that kit's sizes. `make figures` exports every schematic as SVG with
+the sizes of each kit, for example the SKY130 drawings below.
+
+| Cell | Figure |
+|---|---|
+| vm_top | [build/figures/sky130/vm_top.svg](build/figures/sky130/vm_top.svg) |
+| vm_core | [build/figures/sky130/vm_core.svg](build/figures/sky130/vm_core.svg) |
+| ppf3 | [build/figures/sky130/ppf3.svg](build/figures/sky130/ppf3.svg) |
+| gilbert | [build/figures/sky130/gilbert.svg](build/figures/sky130/gilbert.svg) |
+| balun | [build/figures/sky130/balun.svg](build/figures/sky130/balun.svg) |
+| bias | [build/figures/sky130/bias.svg](build/figures/sky130/bias.svg) |
+| bb_mux | [build/figures/sky130/bb_mux.svg](build/figures/sky130/bb_mux.svg) |
+
+## 6 Operating-point proof
 
 `make proof` runs an ngspice operating point of each generated netlist and
 compares every transistor's drain current, gm and VGS - VTH with the sizer's
@@ -336,7 +385,7 @@ The proof also fails when a bias level is typed in 0.3 V low: a test replaces
 the bias network's VRF in a copy of vm_core with a typed source, and the RF
 devices then miss their overdrive by far more than 50 mV.
 
-## 6 ppf3
+## 7 ppf3
 
 The filter is driven by the balun's own loads. Each input line is the balun's
 load resistor in res_high_po (RCG on INP, RCS on INN, each two strips of
@@ -429,7 +478,7 @@ extraction in every `make check`, and the extraction of this commit gave 20.1,
 18.2, 21.7 and 10.2 fF on the nodes and 7.9, 13.0 and 20.3 fF beside the MIMs
 of the three stages, each within 0.5 fF of the estimate.
 
-## 7 Benches
+## 8 Benches
 
 The benches of vm_top are ngspice decks under benches/, run by signoff at every
 corner of each kit. benches/vm_top_conditions.sp holds the operating
@@ -494,7 +543,7 @@ A test runs the op bench at tt on both kits against the sum of the sizer's
 predicted branch currents (the reference, the VBP mirror, the stack and balun
 feeds, both balun branches and every squaring device), within 5%.
 
-## 8 Status
+## 9 Status
 
 The state of every row, cell and fault is kept in signoff/pending, which
 `make check` prints. The table below gives the state of the built parts.
@@ -502,7 +551,8 @@ The state of every row, cell and fault is kept in signoff/pending, which
 | Item | State |
 |---|---|
 | gm/ID tables of both kits at every corner | built in every `make check` |
-| equations, sizer and schematic netlists of every cell on both kits | built in every `make check`; the netlists are written by pegsize until the xschem schematics exist |
+| equations and sizer of every cell on both kits | built in every `make check` |
+| xschem schematics and symbols of every cell, netlists and figures of both kits | built in every `make check` |
 | operating-point proof on both kits | passes in every `make check` |
 | drc, lvs, pex of ppf3 | pass |
 | ppf_phase, ppf_amplitude and the project's ppf_droop at five corners after extraction | pass |
