@@ -24,8 +24,13 @@ def run(script, environment, folder, drawings=FOLDER):
     drawings = Path(drawings)
     command = ["xschem", "--rcfile", str(drawings / "xschemrc"), "--no_readline", "--no_x", "--quit",
                "--script", str(drawings / script)]
-    result = subprocess.run(command, cwd=folder, env=dict(os.environ, PEGSIZE_BATCH="1", **environment),
-                            stdin=subprocess.DEVNULL, capture_output=True, text=True)
+
+    # Each run gets a home of its own with its .xschem folder made, because
+    # runs that start together without one can exit 1 and write no netlist.
+    with tempfile.TemporaryDirectory(prefix="pegsize-xschem-home-") as home:
+        (Path(home) / ".xschem").mkdir()
+        result = subprocess.run(command, cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True,
+                                env=dict(os.environ, HOME=home, PEGSIZE_BATCH="1", **environment))
     messages = [line.removeprefix("pegsize: ") for line in result.stderr.splitlines()
                 if line.startswith("pegsize: ")]
     if messages:
@@ -36,7 +41,7 @@ def run(script, environment, folder, drawings=FOLDER):
     return result
 
 
-def _check(path, cell):
+def _check(path, cell, kit):
     if not path.is_file():
         raise SchematicError(f"xschem wrote no netlist of {cell}")
     text = path.read_text()
@@ -45,8 +50,20 @@ def _check(path, cell):
     for number, line in enumerate(text.splitlines(), 1):
         if line.strip() == "?" or "pegsize error" in line:
             raise SchematicError(f"{cell}: line {number} of the netlist was not evaluated: {line.strip()}")
-    if cell not in netlist.read_text(text, path):
+    try:
+        found = netlist.read_text(text, path)
+    except netlist.NetlistError as error:
+        raise SchematicError(str(error)) from error
+    if cell not in found:
         raise SchematicError(f"the netlist of {cell} holds no subcircuit {cell}")
+
+    # a hierarchical netlist that was cut short lacks a subcircuit that it uses
+    devices = {kit.NFET, kit.PFET, *kit.PASSIVES}
+    for body in found.values():
+        for item in body.instances:
+            if item.model not in devices and item.model not in found:
+                raise SchematicError(f"the netlist of {cell} uses {item.model} in {body.name}, "
+                                     "which it does not define")
 
 
 def write(kit_name, cells, includes, folder, drawings=FOLDER):
@@ -54,6 +71,7 @@ def write(kit_name, cells, includes, folder, drawings=FOLDER):
     includes. Nothing is written unless every cell netlists cleanly."""
     if kit_name not in kits.KITS:
         raise SchematicError(f"unknown kit {kit_name!r}; the drawings know {', '.join(sorted(kits.KITS))}")
+    kit = kits.load(kit_name)
     folder = Path(folder)
     with tempfile.TemporaryDirectory(prefix="pegsize-xschem-") as staging:
         staging = Path(staging)
@@ -61,7 +79,7 @@ def write(kit_name, cells, includes, folder, drawings=FOLDER):
                             "PEGSIZE_PARAMS": " ".join(str(Path(path).resolve()) for path in includes),
                             "PEGSIZE_CELLS": " ".join(cells), "PEGSIZE_OUT": str(staging)}, staging, drawings)
         for cell in cells:
-            _check(staging / f"{cell}.spice", cell)
+            _check(staging / f"{cell}.spice", cell, kit)
         folder.mkdir(parents=True, exist_ok=True)
         written = []
         for cell in cells:

@@ -196,3 +196,16 @@ def test_trial_cell_gets_its_own_name(sky130, built_design, tmp_path):
     cells = netlist.read_text("\n".join(lines))
     assert list(cells) == ["gilbert3"]
     assert len(cells["gilbert3"].instances) == 11
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace(".subckt gilbert", ".subckt gilbert_cut"), "uses gilbert in vm_core"),
+    (lambda text: text.replace("XGI ", "?\nXGI ", 1), "was not evaluated"),
+    (lambda text: text.replace(".subckt vm_core", ".subckt core"), "holds no subcircuit vm_core"),
+])
+def test_damaged_netlist_is_refused(sky130, built_design, tmp_path, change, message):
+    path = tmp_path / "vm_core.spice"
+    path.write_text(change((built_design("sky130")["netlists"] / "vm_core.spice").read_text()))
+    with pytest.raises(xschem.SchematicError, match=message):
+        xschem._check(path, "vm_core", sky130)
+    xschem._check(built_design("sky130")["netlists"] / "vm_core.spice", "vm_core", sky130)

@@ -18,6 +18,10 @@ if {[info exists env(PDK_ROOT)]} {
 # every cell is written as a subcircuit with its symbol's port order
 set top_is_subckt 1
 set spiceprefix 1
+
+# Undo is kept in memory, because batch runs that start in the same second
+# can otherwise exit 1 or cut a hierarchical netlist short.
+set undo_type memory
 set netlist_dir [pwd]/build/netlist
 
 # figures on a white sheet
