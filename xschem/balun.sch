@@ -1,4 +1,8 @@
-v {xschem version=3.4.5 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2
+* ------------------------------------------------------------------------------
+* balun.sch  common-gate common-source active balun
+* ------------------------------------------------------------------------------
+}
 G {}
 K {}
 V {}

@@ -1,4 +1,8 @@
-v {xschem version=3.4.5 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2
+* ------------------------------------------------------------------------------
+* bias.sch  replica bias network fed from IBIAS
+* ------------------------------------------------------------------------------
+}
 G {}
 K {}
 V {}

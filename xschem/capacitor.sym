@@ -1,4 +1,8 @@
-v {xschem version=3.4.5 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2
+* ------------------------------------------------------------------------------
+* capacitor.sym  MIM capacitor of either kit
+* ------------------------------------------------------------------------------
+}
 G {}
 K {type=capacitor
 format="tcleval(X@name @pinlist [pegsize::capacitor X@name @w @l ] )"

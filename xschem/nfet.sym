@@ -1,4 +1,8 @@
-v {xschem version=3.4.5 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2
+* ------------------------------------------------------------------------------
+* nfet.sym  n transistor of either kit
+* ------------------------------------------------------------------------------
+}
 G {}
 K {type=nmos
 format="tcleval(X@name @pinlist [pegsize::mosfet nfet X@name @w @l @m ] )"

@@ -1,4 +1,8 @@
-v {xschem version=3.4.5 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2
+* ------------------------------------------------------------------------------
+* pfet.sym  p transistor of either kit
+* ------------------------------------------------------------------------------
+}
 G {}
 K {type=pmos
 format="tcleval(X@name @pinlist [pegsize::mosfet pfet X@name @w @l @m ] )"

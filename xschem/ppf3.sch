@@ -1,4 +1,8 @@
-v {xschem version=3.4.5 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2
+* ------------------------------------------------------------------------------
+* ppf3.sch  three-stage Type II RC polyphase filter
+* ------------------------------------------------------------------------------
+}
 G {}
 K {}
 V {}

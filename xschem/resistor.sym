@@ -1,4 +1,8 @@
-v {xschem version=3.4.5 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2
+* ------------------------------------------------------------------------------
+* resistor.sym  poly resistor of either kit, in strips
+* ------------------------------------------------------------------------------
+}
 G {}
 K {type=resistor
 format="tcleval([pegsize::resistor X@name \{@pinlist \} @w @l @strips ] )"

@@ -1,4 +1,8 @@
-v {xschem version=3.4.5 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2
+* ------------------------------------------------------------------------------
+* vm_core.sch  filter, Gilbert cells, shared load and bias
+* ------------------------------------------------------------------------------
+}
 G {}
 K {}
 V {}
