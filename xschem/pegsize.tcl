@@ -132,6 +132,10 @@ proc pegsize::number {value} {
   return [format %.6g $value]
 }
 
+proc pegsize::dimensions {name w l} {
+  return [list [value $w "width of $name"] [value $l "length of $name"]]
+}
+
 proc pegsize::count {text name} {
   set value [value $text "finger count of $name"]
   if {$value != int($value) || $value < 1} {
@@ -161,8 +165,7 @@ proc pegsize::mosfet {type name w l fingers} {
     variable kit
     variable device
     variable diffusion
-    set width [value $w "width of $name"]
-    set length [value $l "length of $name"]
+    lassign [dimensions $name $w $l] width length
     set m [count $fingers $name]
     set multiplier [expr {$m == 1 ? {} : " m=$m"}]
     set model $device($kit,$type)
@@ -182,8 +185,7 @@ proc pegsize::resistor {name pins w l strips} {
     variable device
     variable strip
     variable rppd_min_width
-    set width [value $w "width of $name"]
-    set length [value $l "length of $name"]
+    lassign [dimensions $name $w $l] width length
     set count [count $strips $name]
     if {$kit eq {sky130}} {
       set key [format %.2f $width]
@@ -211,8 +213,7 @@ proc pegsize::capacitor {name w l} {
     variable kit
     variable device
     set unit $device($kit,unit)
-    set width [value $w "width of $name"]
-    set length [value $l "length of $name"]
+    lassign [dimensions $name $w $l] width length
     return "$device($kit,capacitor) w=[number $width]$unit l=[number $length]$unit"
   }
 }
