@@ -43,7 +43,11 @@ def transistors(text, top, kit):
 
     def walk(cell, prefix):
         found = []
+
+        # sources and other elements of a bench are no instances
         for item in bodies[cell].instances:
+            if not item.name.upper().startswith("X"):
+                continue
             if item.model in devices:
                 found.append((prefix + item.name[1:], item.model))
             elif item.model in bodies:

@@ -10,8 +10,8 @@ S {}
 E {}
 T {balun  common-gate common-source active balun} -220 -420 0 0 0.5 0.5 {}
 T {replica} 120 -330 0 0 0.3 0.3 {}
-C {nfet.sym} 150 -80 0 0 {name=M1R w=bl_w l=bl_l m=bl_m1r_nf}
-C {nfet.sym} 150 60 0 0 {name=M2R w=bl_w l=bl_l m=bl_m2r_nf}
+C {nfet.sym} 500 -80 0 0 {name=M1 w=bl_w l=bl_l m=bl_m1_nf}
+C {nfet.sym} 500 60 0 0 {name=M2 w=bl_w l=bl_l m=bl_m2_nf}
 N 170 -110 170 -140 {lab=IBAL}
 N 170 -140 110 -140 {lab=IBAL}
 N 110 -140 110 -80 {lab=IBAL}
@@ -26,16 +26,16 @@ N 110 -10 110 60 {lab=INR}
 N 110 60 130 60 {lab=INR}
 C {lab_pin.sym} 110 -10 0 0 {name=l2 sig_type=std_logic lab=INR}
 N 170 60 170 90 {lab=VSS}
-C {capacitor.sym} 260 60 0 0 {name=CG w=bl_cg_w l=bl_cg_w}
+C {nfet.sym} 780 60 0 0 {name=M3 w=bl_w l=bl_l m=bl_m3_nf}
 N 170 -140 260 -140 {lab=IBAL}
 N 260 -140 260 30 {lab=IBAL}
 N 260 -140 400 -140 {lab=IBAL}
 N 400 -140 400 -80 {lab=IBAL}
 N 400 -80 480 -80 {lab=IBAL}
 T {common gate} 460 -330 0 0 0.3 0.3 {}
+C {nfet.sym} 150 -80 0 0 {name=M1R w=bl_w l=bl_l m=bl_m1r_nf}
+C {nfet.sym} 150 60 0 0 {name=M2R w=bl_w l=bl_l m=bl_m2r_nf}
 C {resistor.sym} 520 -200 0 0 {name=RCG w=bl_rl_w l=bl_rl_l strips=bl_rl_n}
-C {nfet.sym} 500 -80 0 0 {name=M1 w=bl_w l=bl_l m=bl_m1_nf}
-C {nfet.sym} 500 60 0 0 {name=M2 w=bl_w l=bl_l m=bl_m2_nf}
 N 540 -200 580 -200 {lab=VSS}
 C {lab_pin.sym} 580 -200 0 1 {name=l3 sig_type=std_logic lab=VSS}
 N 520 -230 520 -280 {lab=VDD}
@@ -54,7 +54,7 @@ C {lab_pin.sym} 420 -10 0 0 {name=l5 sig_type=std_logic lab=RFIN}
 N 520 60 520 90 {lab=VSS}
 T {common source} 740 -330 0 0 0.3 0.3 {}
 C {resistor.sym} 800 -200 0 0 {name=RCS w=bl_rs_w l=bl_rs_l strips=bl_rs_n}
-C {nfet.sym} 780 60 0 0 {name=M3 w=bl_w l=bl_l m=bl_m3_nf}
+C {capacitor.sym} 260 60 0 0 {name=CG w=bl_cg_w l=bl_cg_w}
 N 820 -200 860 -200 {lab=VSS}
 C {lab_pin.sym} 860 -200 0 1 {name=l6 sig_type=std_logic lab=VSS}
 N 800 -230 800 -280 {lab=VDD}

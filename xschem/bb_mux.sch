@@ -10,8 +10,8 @@ S {}
 E {}
 T {bb_mux  transmission-gate multiplexers of the controls} -240 -300 0 0 0.5 0.5 {}
 T {TEST inverter} 20 -200 0 0 0.3 0.3 {}
-C {pfet.sym} 100 -40 0 0 {name=MINVP w=mx_w l=mx_l m=mx_inv_p_nf}
 C {nfet.sym} 100 80 0 0 {name=MINVN w=mx_w l=mx_l m=mx_inv_n_nf}
+C {pfet.sym} 100 -40 0 0 {name=MINVP w=mx_w l=mx_l m=mx_inv_p_nf}
 N 120 -40 120 -70 {lab=VDD}
 N 120 -70 120 -100 {lab=VDD}
 C {lab_pin.sym} 120 -100 0 1 {name=l1 sig_type=std_logic lab=VDD}

@@ -10,9 +10,9 @@ S {}
 E {}
 T {bias  replica bias network fed from IBIAS} -220 -420 0 0 0.5 0.5 {}
 T {reference} 60 -330 0 0 0.3 0.3 {}
-C {pfet.sym} 200 -180 0 0 {name=MP0 w=bs_w l=bs_p_l m=bs_p0_nf}
 C {nfet.sym} 100 170 0 1 {name=MN0 w=bs_w l=bs_n_l m=bs_n0_nf}
 C {nfet.sym} 200 170 0 0 {name=MN1 w=bs_w l=bs_n_l m=bs_n1_nf}
+C {pfet.sym} 200 -180 0 0 {name=MP0 w=bs_w l=bs_p_l m=bs_p0_nf}
 N 220 -150 220 -100 {lab=VBP}
 N 220 -100 160 -100 {lab=VBP}
 N 160 -100 160 -180 {lab=VBP}
@@ -30,7 +30,7 @@ N 80 100 40 100 {lab=IBIAS}
 C {lab_pin.sym} 40 100 0 0 {name=l2 sig_type=std_logic lab=IBIAS}
 T {replica} 440 -330 0 0 0.3 0.3 {}
 C {pfet.sym} 480 -180 0 0 {name=MPS w=bs_w l=bs_p_l m=bs_ps_nf}
-C {resistor.sym} 500 -50 0 0 {name=RS w=bs_rs_w l=bs_rs_l strips=bs_rs_n}
+C {pfet.sym} 980 -180 0 0 {name=MPB w=bs_w l=bs_p_l m=bs_pb_nf}
 C {nfet.sym} 480 70 0 0 {name=MBR w=bs_w l=bs_rf_l m=bs_rf_nf}
 C {nfet.sym} 480 170 0 0 {name=MBS w=bs_w l=bs_sq_l m=bs_sq_nf}
 C {lab_pin.sym} 460 -180 0 0 {name=l3 sig_type=std_logic lab=VBP}
@@ -50,7 +50,7 @@ N 500 120 500 140 {lab=TR}
 N 500 120 540 120 {lab=TR}
 C {lab_pin.sym} 540 120 0 1 {name=l6 sig_type=std_logic lab=TR}
 C {lab_pin.sym} 460 170 0 0 {name=l7 sig_type=std_logic lab=VSQ}
-C {capacitor.sym} 650 170 0 0 {name=CSQ w=bs_cd_w l=bs_cd_w}
+C {resistor.sym} 500 -50 0 0 {name=RS w=bs_rs_w l=bs_rs_l strips=bs_rs_n}
 C {capacitor.sym} 760 170 0 0 {name=CRF w=bs_cd_w l=bs_cd_w}
 N 500 10 650 10 {lab=VSQ}
 N 650 10 650 140 {lab=VSQ}
@@ -61,7 +61,7 @@ N 760 -110 760 140 {lab=VRF}
 N 760 -110 840 -110 {lab=VRF}
 C {lab_pin.sym} 840 -110 0 1 {name=l9 sig_type=std_logic lab=VRF}
 T {balun gate} 920 -330 0 0 0.3 0.3 {}
-C {pfet.sym} 980 -180 0 0 {name=MPB w=bs_w l=bs_p_l m=bs_pb_nf}
+C {capacitor.sym} 650 170 0 0 {name=CSQ w=bs_cd_w l=bs_cd_w}
 C {lab_pin.sym} 960 -180 0 0 {name=l10 sig_type=std_logic lab=VBP}
 N 1000 -150 1000 -100 {lab=IBAL}
 C {lab_pin.sym} 1000 -100 0 1 {name=l11 sig_type=std_logic lab=IBAL}

@@ -13,8 +13,8 @@ T {tail A} 180 -240 0 0 0.3 0.3 {}
 T {tail B} 680 -240 0 0 0.3 0.3 {}
 C {nfet.sym} 100 -40 0 0 {name=MRA1 w=gc_w l=gc_rf_l m=gc_rf_nf}
 C {nfet.sym} 340 -40 0 1 {name=MRA2 w=gc_w l=gc_rf_l m=gc_rf_nf}
-C {nfet.sym} 100 120 0 0 {name=MSA1 w=gc_w l=gc_sq_l m=gc_sq_nf}
-C {nfet.sym} 340 120 0 1 {name=MSA2 w=gc_w l=gc_sq_l m=gc_sq_nf}
+C {nfet.sym} 600 -40 0 0 {name=MRB1 w=gc_w l=gc_rf_l m=gc_rf_nf}
+C {nfet.sym} 840 -40 0 1 {name=MRB2 w=gc_w l=gc_rf_l m=gc_rf_nf}
 C {lab_pin.sym} 80 -40 0 0 {name=l1 sig_type=std_logic lab=RFP}
 C {lab_pin.sym} 360 -40 0 1 {name=l2 sig_type=std_logic lab=RFN}
 C {lab_pin.sym} 80 120 0 0 {name=l3 sig_type=std_logic lab=SQP}
@@ -34,8 +34,8 @@ N 120 120 120 150 {lab=VSS}
 N 120 150 120 240 {lab=VSS}
 N 320 120 320 150 {lab=VSS}
 N 320 150 320 240 {lab=VSS}
-C {nfet.sym} 600 -40 0 0 {name=MRB1 w=gc_w l=gc_rf_l m=gc_rf_nf}
-C {nfet.sym} 840 -40 0 1 {name=MRB2 w=gc_w l=gc_rf_l m=gc_rf_nf}
+C {nfet.sym} 100 120 0 0 {name=MSA1 w=gc_w l=gc_sq_l m=gc_sq_nf}
+C {nfet.sym} 340 120 0 1 {name=MSA2 w=gc_w l=gc_sq_l m=gc_sq_nf}
 C {nfet.sym} 600 120 0 0 {name=MSB1 w=gc_w l=gc_sq_l m=gc_sq_nf}
 C {nfet.sym} 840 120 0 1 {name=MSB2 w=gc_w l=gc_sq_l m=gc_sq_nf}
 C {lab_pin.sym} 580 -40 0 0 {name=l8 sig_type=std_logic lab=RFP}
@@ -73,9 +73,9 @@ N 320 240 620 240 {lab=VSS}
 N 620 240 820 240 {lab=VSS}
 C {lab_pin.sym} 40 240 0 0 {name=l17 sig_type=std_logic lab=VSS}
 T {control pair} 1060 60 0 0 0.3 0.3 {}
-C {pfet.sym} 1100 -230 0 0 {name=MT w=gc_w l=gc_tail_l m=gc_tail_nf}
 C {pfet.sym} 1000 -80 0 0 {name=MC1 w=gc_w l=gc_ctl_l m=gc_ctl_nf}
 C {pfet.sym} 1240 -80 0 1 {name=MC2 w=gc_w l=gc_ctl_l m=gc_ctl_nf}
+C {pfet.sym} 1100 -230 0 0 {name=MT w=gc_w l=gc_tail_l m=gc_tail_nf}
 C {lab_pin.sym} 1080 -230 0 0 {name=l18 sig_type=std_logic lab=VBP}
 N 1120 -230 1120 -260 {lab=VDD}
 N 1120 -260 1120 -300 {lab=VDD}
