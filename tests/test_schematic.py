@@ -209,3 +209,22 @@ def test_damaged_netlist_is_refused(sky130, built_design, tmp_path, change, mess
     with pytest.raises(xschem.SchematicError, match=message):
         xschem._check(path, "vm_core", sky130)
     xschem._check(built_design("sky130")["netlists"] / "vm_core.spice", "vm_core", sky130)
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+def test_figures_show_the_kits_sizes(built_design, tmp_path):
+    build = _params(built_design("sg13g2"), tmp_path)
+    written = xschem.figures("sg13g2", build)
+    assert [path.name for path in written] == [f"{cell}.svg" for cell in xschem.CELLS]
+    gilbert = (build / "figures" / "sg13g2" / "gilbert.svg").read_text()
+    values = params.read(build / "params" / "sg13g2" / "gilbert.spice")
+    assert f"{values['gc_tail_nf']:g} x {values['gc_w']:g} / {values['gc_tail_l']:g}" in gilbert
+    assert "gc_tail_nf" not in gilbert
+
+
+def test_figures_of_nokit_fail(tmp_path):
+    with pytest.raises(xschem.SchematicError, match="unknown kit 'nokit'"):
+        xschem.figures("nokit", tmp_path)
+    assert not any(tmp_path.iterdir())
