@@ -558,9 +558,16 @@ The state of every row, cell and fault is kept in signoff/pending, which
 | ppf_phase, ppf_amplitude and the project's ppf_droop at five corners after extraction | pass |
 | core_current, rf_bandwidth, gain_range of SKY130 on the schematic at five corners | pass; the extracted items wait for the vm_top layout |
 | core_current of SG13G2 on the schematic at three corners | pass; the extracted item waits for the SG13G2 layout |
+| gain_range_mc of SKY130 on the schematic, 30 samples at tt | pass, worst sample 20.92 dB; the extracted item waits for the vm_top layout |
+| gain_range_mc_cold of SKY130 on the schematic, 30 samples at ff_cold | missed, 18.63 dB in sample 3 and one more sample under 20 dB |
+| feedthrough_mc of SKY130 (stretch), 30 samples at tt | missed, worst sample -20.92 dBc against -40 dBc |
 | fault ppf_cap_doubled against ppf_phase | caught |
 | fault tail_ratio_doubled against core_current, both kits | caught on the schematic item |
 | fault metal_spacing_cut against drc, and metal_spacing_cut_magic against the layout build's Magic count | caught |
 
-doc/design_review.rst holds the findings of the plan reviews and the test or
-run that covers each one.
+The mismatch figures come from the CI run of `make check` on this commit
+(build/signoff/vecmul/spec/values.csv). The netlists give every finger of a
+device its instance multiplier but not the kit's mismatch multiplier, so the
+fingers of one SKY130 device share one threshold draw and the spread is wider
+than the silicon's. doc/design_review.rst holds the findings of the plan
+reviews and the test or run that covers each one.
