@@ -87,11 +87,14 @@ def write(kit_name, cells, includes, folder, drawings=FOLDER):
     return written
 
 
+def includes(kit_name, build):
+    """The include of every cell that the sizer wrote for one kit."""
+    return [Path(build) / "params" / kit_name / f"{cell}.spice" for cell in CELLS]
+
+
 def write_all(kit_name, build=Path("build")):
     """Every cell's netlist of one kit from the includes that the sizer wrote."""
-    build = Path(build)
-    includes = [build / "params" / kit_name / f"{cell}.spice" for cell in CELLS]
-    return write(kit_name, CELLS, includes, build / "netlist" / kit_name)
+    return write(kit_name, CELLS, includes(kit_name, build), Path(build) / "netlist" / kit_name)
 
 
 def subcircuit(kit_name, cell, values, folder):
@@ -111,10 +114,9 @@ def figures(kit_name, build=Path("build")):
         raise SchematicError(f"unknown kit {kit_name!r}; the drawings know {', '.join(sorted(kits.KITS))}")
     build = Path(build).resolve()
     out = build / "figures" / kit_name
-    includes = [build / "params" / kit_name / f"{cell}.spice" for cell in CELLS]
     out.mkdir(parents=True, exist_ok=True)
-    run("figures.tcl", {"PEGSIZE_KIT": kit_name, "PEGSIZE_PARAMS": " ".join(map(str, includes)),
-                            "PEGSIZE_CELLS": " ".join(CELLS), "PEGSIZE_OUT": str(out)}, out)
+    run("figures.tcl", {"PEGSIZE_KIT": kit_name, "PEGSIZE_PARAMS": " ".join(map(str, includes(kit_name, build))),
+                        "PEGSIZE_CELLS": " ".join(CELLS), "PEGSIZE_OUT": str(out)}, out)
     written = [out / f"{cell}.svg" for cell in CELLS]
     for path in written:
         if not path.is_file() or "<svg" not in path.read_text()[:2000]:

@@ -23,10 +23,8 @@ VALUES = {"ppf_r1_w": 2.85, "ppf_r1_l": 1.2, "ppf_r1_n": 2,
 def _drawn(items):
     """The ppf3 drawing netlisted for sizes given as sorted (name, value) pairs."""
     with tempfile.TemporaryDirectory() as folder:
-        include = Path(folder) / "ppf3.spice"
-        params.write(include, dict(items), "ppf3 test sizes", "test_layout_ppf3")
-        path, = xschem.write("sky130", ["ppf3"], [include], Path(folder) / "out")
-        return tuple(netlist_devices(path, "ppf3"))
+        xschem.subcircuit("sky130", "ppf3", dict(items), folder)
+        return tuple(netlist_devices(Path(folder) / "ppf3.spice", "ppf3"))
 
 
 def devices(values=VALUES):

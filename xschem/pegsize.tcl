@@ -228,3 +228,35 @@ proc pegsize::shown {text} {
   }
   return [number $result]
 }
+
+# ------------------------------------------------------------------------------
+# Batch runs
+# ------------------------------------------------------------------------------
+# The batch scripts take the kit, the includes and the cells from PEGSIZE_KIT,
+# PEGSIZE_PARAMS and PEGSIZE_CELLS, and exit 1 with every error on stderr.
+proc pegsize::fail {messages} {
+  foreach message $messages {
+    puts stderr "pegsize: $message"
+  }
+  exit 1
+}
+
+proc pegsize::batch {} {
+  global env
+  if {[catch {
+    use $env(PEGSIZE_KIT) $env(PEGSIZE_PARAMS)
+    load
+  } message]} {
+    fail [list $message]
+  }
+  return $env(PEGSIZE_CELLS)
+}
+
+proc pegsize::drawing {folder cell} {
+  set path $folder/$cell.sch
+  if {![file isfile $path]} {
+    fail [list "no drawing at $path"]
+  }
+  return $path
+}
+
