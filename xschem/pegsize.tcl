@@ -170,6 +170,10 @@ proc pegsize::mosfet {type name w l fingers} {
     set multiplier [expr {$m == 1 ? {} : " m=$m"}]
     set model $device($kit,$type)
     if {$kit eq {sky130}} {
+      # the kit scales its threshold draw by mult, not by the instance's m
+      if {$m != 1} {
+        append multiplier " mult=$m"
+      }
       set area [number [expr {$width * $diffusion}]]
       set perimeter [number [expr {2 * ($width + $diffusion)}]]
       return "$model w=[number $width] l=[number $length] ad=$area as=$area pd=$perimeter ps=$perimeter$multiplier"

@@ -1,7 +1,10 @@
 # ------------------------------------------------------------------------------
 # sky130.py  SkyWater 130 nm kit description
 # ------------------------------------------------------------------------------
-from pegsize.kits import KitError, pdk_root
+import functools
+
+from pegsize.kits import (Expressions, KitError, element, model_card, parameters, pdk_root, spread,
+                          statements, subcircuit)
 
 NAME   = "sky130"
 PDK    = "sky130A"
@@ -43,9 +46,14 @@ OPERATING_POINT = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdd", "cgso"
 _RESCAP = {"high": "high", "low": "low", None: "typical"}
 _PARAMETERS = {"high": "high", "low": "low", None: "nom"}
 
+# statistics switches of the combined library, with mismatch off
+SWITCHES = {"MC_MM_SWITCH": 0, "MC_PR_SWITCH": 0, "corner_factor": 1, "process_mc_factor": 1,
+            "mismatch_factor": 1}
 
-def header(corner):
-    """ngspice lines that load the models of one corner, as the kit's combined library does."""
+
+def header(corner, seed=None):
+    """ngspice lines that load the models of one corner, as the kit's combined library does.
+    A seed turns on the kit's mismatch draws, as signoff does for its samples."""
     process = corner["process"]
     res, cap = corner.get("res"), corner.get("cap")
     if process not in ("tt", "ss", "ff", "sf", "fs"):
@@ -56,14 +64,16 @@ def header(corner):
         raise KitError("sky130: res and cap corners go together")
     models = pdk_root() / PDK / "libs.tech" / "combined"
     continuous = models / "continuous"
-    lines = [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 "
-             "process_mc_factor=1 mismatch_factor=1"]
+    switches = dict(SWITCHES, MC_MM_SWITCH=0 if seed is None else 1)
+    lines = [".param " + " ".join(f"{name}={value}" for name, value in switches.items())]
     for name in (f"parameters_fet_{process}", f"parameters_res_{_PARAMETERS[res]}",
                  f"parameters_cap_{_PARAMETERS[cap]}", "models_global", "models_fet",
                  "models_bjt", "models_diodes", "models_resistors", "models_capacitors"):
         lines.append(f".include {continuous / name}.spice")
     lines.append(f".include {models / 'corners' / process}.spice")
     lines.append(f".include {models / 'rescap' / ('res_' + _RESCAP[res] + '__cap_' + _RESCAP[cap])}.spice")
+    if seed is not None:
+        lines.append(f".option seed={int(seed)}")
     lines.append(f".temp {corner['temp']}")
     return lines
 
@@ -86,7 +96,9 @@ def mosfet(name, drain, gate, source, bulk, device, width, length, fingers=1):
     the kit's schematic symbols, so that every finger is the table's own device."""
     diffusion = width * 0.29
     perimeter = 2 * (width + 0.29)
-    multiplier = f" m={fingers}" if fingers != 1 else ""
+    # The kit scales its threshold draw by mult, not by the instance's m, so
+    # both are given to keep the fingers' mismatch apart.
+    multiplier = f" m={fingers} mult={fingers}" if fingers != 1 else ""
     return (f"{name} {drain} {gate} {source} {bulk} {device} w={width:.6g} l={length:.6g} "
             f"ad={diffusion:.6g} as={diffusion:.6g} pd={perimeter:.6g} ps={perimeter:.6g}{multiplier}")
 
@@ -108,3 +120,117 @@ def terminal(op):
 
 def spiceinit():
     return None
+
+
+# ------------------------------------------------------------------------------
+# Mismatch formula
+# ------------------------------------------------------------------------------
+_VALUES = ("parameters_fet_tt", "parameters_res_nom", "parameters_cap_nom", "models_global")
+
+
+def _continuous(name):
+    return statements(pdk_root() / PDK / "libs.tech" / "combined" / "continuous" / f"{name}.spice")
+
+
+@functools.lru_cache(maxsize=None)
+def _nominal_values():
+    values = {}
+    for name in _VALUES:
+        values.update(parameters(_continuous(name)))
+    switches = dict(SWITCHES, MC_MM_SWITCH=1)
+    values.update({name.lower(): str(value) for name, value in switches.items()})
+    return values
+
+
+def _texts(subcircuit_values, **sizes):
+    given = {name: repr(float(value)) for name, value in sizes.items()}
+    return {**_nominal_values(), **subcircuit_values, **given}
+
+
+def _strip_width(device):
+    """Width fixed by one of the kit's res_high_po strip models."""
+    path = pdk_root() / PDK / "libs.tech" / "combined" / "rescap" / "sky130_fd_pr__model__res.model.spice"
+    _, elements = subcircuit(statements(path), device, path)
+    widths = {element(line)[1].get("w") for line in elements}
+    if len(widths) != 1 or None in widths:
+        raise KitError(f"sky130: {device} in {path} gives no single width")
+    return float(widths.pop())
+
+
+def _threshold(device, width, length, fingers):
+    found = _continuous("models_fet")
+    values, elements = subcircuit(found, device)
+    settings = [element(line)[1] for line in elements if line.startswith("m")]
+    if len(settings) != 1 or "delvto" not in settings[0]:
+        raise KitError(f"sky130: {device} has no single transistor with delvto")
+    texts = _texts(values, w=width, l=length, mult=fingers)
+
+    def delvto(draws):
+        expressions = Expressions(texts, draws)
+        return expressions.evaluate(settings[0]["delvto"], "delvto"), expressions.sites
+
+    return spread(delvto)[1]
+
+
+def _resistor(width, length, fingers):
+    found = _continuous("models_resistors")
+    values, elements = subcircuit(found, RESISTOR)
+    strips = [element(line) for line in elements if line.startswith("r")]
+    texts = _texts(values, w=width, l=length, mult=fingers)
+
+    def resistance(draws):
+        expressions = Expressions(texts, draws)
+        total = 0.0
+        for words, settings in strips:
+            sheet = expressions.evaluate(model_card(found, words[-1])["rsh"], f"{words[0]}.rsh")
+            total += (sheet * expressions.evaluate(settings["l"], f"{words[0]}.l")
+                      / expressions.evaluate(settings["w"], f"{words[0]}.w"))
+        return total, expressions.sites
+
+    nominal, sigma = spread(resistance)
+    return sigma / nominal
+
+
+def _capacitor(width, length, fingers):
+    values, elements = subcircuit(_continuous("models_capacitors"), CAPACITOR)
+    plates = [element(line)[1] for line in elements if line.startswith("c")]
+    texts = _texts(values, w=width, l=length, mult=fingers)
+
+    def capacitance(draws):
+        expressions = Expressions(texts, draws)
+        total = sum(expressions.evaluate(settings["c"], f"c{index}") for index, settings in enumerate(plates))
+        return total, expressions.sites
+
+    nominal, sigma = spread(capacitance)
+    return sigma / nominal
+
+
+@functools.lru_cache(maxsize=None)
+def mismatch_sigma(device, width, length, fingers=1):
+    """Sigma of one device's mismatch draw under the kit's own formula: the
+    threshold shift in volts for NFET and PFET, and the relative value for
+    RESISTOR (or a strip model of RESISTOR_MODELS) and CAPACITOR. Sizes are in
+    um, and `fingers` is the m count, which the netlists pass on as mult.
+
+    The formula is the kit's expression as written in its model files, read at
+    run time and taken to first order in each of its draws: the delvto of the
+    transistor subcircuit (geometry factor included for the n device), the
+    sheet resistances of the head and the body of res_high_po added by their
+    shares of one strip, and the area term of cap_mim_m3_1. Values are those
+    of the tt and nominal parameter files."""
+    if fingers < 1 or fingers != int(fingers):
+        raise KitError(f"sky130: {fingers} is no finger count")
+    if width <= 0 or length <= 0:
+        raise KitError(f"sky130: {device} of {width} by {length} um has no area")
+    if device in (NFET, PFET):
+        return _threshold(device, width, length, int(fingers))
+    if device in RESISTOR_MODELS.values():
+        strip = _strip_width(device)
+        if abs(strip - width) > 0.005:
+            raise KitError(f"sky130: {device} is {strip:g} um wide, not {width:g}")
+        return _resistor(strip, length, int(fingers))
+    if device == RESISTOR:
+        return _resistor(width, length, int(fingers))
+    if device == CAPACITOR:
+        return _capacitor(width, length, int(fingers))
+    raise KitError(f"sky130: no mismatch formula for {device}")
