@@ -1,16 +1,30 @@
 # ------------------------------------------------------------------------------
-# quad.py  quadrature phase and amplitude errors
+# quad.py  quadrature errors, and the quad bench of vm_top
 # ------------------------------------------------------------------------------
+import sys
+
 import numpy as np
+
+from pegsize.measure import command_line, wrdata
+from pegsize.measure.wrdata import BenchError
 
 # Q leads I by 90 deg in ppf3 as netlisted (angle(Q/I) is near +90 deg at
 # 1 GHz). Errors are taken from this sense, so swapped outputs read near 180 deg.
 QUADRATURE_DEG = 90.0
 
+# HQ leads HI in vm_top too, angle(HQ/HI) = +91.4 deg at 1 GHz in the tt run.
+TOP_QUADRATURE_DEG = 90.0
+
 BAND_HZ        = (0.7e9, 2.0e9)
 DROOP_HZ       = (1.0e9, 2.0e9)
 MIN_POINTS     = 14
 EDGE_TOLERANCE = 1e-6
+
+DATA_FILE      = "quad.dat"
+VECTORS        = ["frequency", "vci", "vcq", "vout"]
+SETTINGS       = ((1.0, 0.0), (-1.0, 0.0), (0.0, 1.0), (0.0, -1.0))
+TOLERANCE      = 1e-6
+RATIO_HZ       = 1.0e9
 
 
 class QuadError(ValueError):
@@ -60,10 +74,10 @@ def wrap_deg(angle):
     return (angle + 180.0) % 360.0 - 180.0
 
 
-def phase_error_deg(freq, i, q):
-    """Worst |angle(Q/I) - QUADRATURE_DEG| over the band, wrapped to 180 deg."""
+def phase_error_deg(freq, i, q, sense_deg=QUADRATURE_DEG):
+    """Worst |angle(Q/I) - sense_deg| over the band, wrapped to 180 deg."""
     _, i, q = in_band(freq, i, q)
-    error = wrap_deg(np.angle(q / i, deg=True) - QUADRATURE_DEG)
+    error = wrap_deg(np.angle(q / i, deg=True) - sense_deg)
     return float(np.max(np.abs(error)))
 
 
@@ -81,3 +95,98 @@ def sum_droop_db(freq, i, q):
         raise QuadError("I + Q has zero magnitude in the band")
     low, high = np.interp(DROOP_HZ, freq, total)
     return float(20.0 * np.log10(low / high))
+
+
+def ratio_db(freq, i, q, at_hz=RATIO_HZ):
+    """Signed 20 log10(|I|/|Q|) at one frequency of the band, interpolated."""
+    freq, i, q = in_band(freq, i, q)
+    return float(np.interp(at_hz, freq, 20.0 * np.log10(np.abs(i) / np.abs(q))))
+
+
+# ------------------------------------------------------------------------------
+# Bench reading
+# ------------------------------------------------------------------------------
+def setting_of(vci, vcq):
+    """The bench setting within TOLERANCE of (vci, vcq), or None."""
+    for setting in SETTINGS:
+        if abs(vci - setting[0]) <= TOLERANCE and abs(vcq - setting[1]) <= TOLERANCE:
+            return setting
+    return None
+
+
+def label(setting):
+    return f"({setting[0]:g}, {setting[1]:g})"
+
+
+def read_bench(path):
+    """Frequency and the output vector of each setting, after checking that every
+    setting was swept exactly once and that the sweeps agree."""
+    table = wrdata.read(path, VECTORS, ["vout"])
+    vectors = table.vectors
+
+    # Sweeps are the runs of adjacent data lines, so a header or a blank line
+    # between two blocks of one setting counts as a second sweep.
+    sweeps = {}
+    first_line = {}
+    previous = None
+    for row, number in enumerate(table.lines):
+        vci, vcq = vectors["vci"][row], vectors["vcq"][row]
+        setting = setting_of(vci, vcq)
+        if setting is None:
+            raise BenchError(f"{table.where(row)}: setting ({vci:g}, {vcq:g}) is none of "
+                             f"{', '.join(label(known) for known in SETTINGS)}")
+
+        starts = previous is None or setting != previous[0] or number != previous[1] + 1
+        if starts and setting in sweeps:
+            raise BenchError(f"{table.where(row)}: setting {label(setting)} repeated, "
+                             f"first at line {first_line[setting]}")
+        if starts:
+            sweeps[setting] = []
+            first_line[setting] = number
+        sweeps[setting].append(row)
+        previous = (setting, number)
+
+    missing = [setting for setting in SETTINGS if setting not in sweeps]
+    if missing:
+        raise BenchError(f"{table.path}: {len(missing)} settings missing: "
+                         f"{', '.join(label(setting) for setting in missing)}")
+
+    reference = SETTINGS[0]
+    freq = vectors["frequency"][sweeps[reference]]
+    for setting in SETTINGS[1:]:
+        other = vectors["frequency"][sweeps[setting]]
+        if other.shape != freq.shape or np.any(np.abs(other - freq) > np.abs(freq) * TOLERANCE):
+            raise BenchError(f"{table.path}:{first_line[setting]}: sweep of {label(setting)} "
+                             f"({other.size} points, {other[0]:.6g} to {other[-1]:.6g} Hz) differs from "
+                             f"that of {label(reference)} ({freq.size} points, {freq[0]:.6g} to {freq[-1]:.6g} Hz)")
+    return freq, {setting: vectors["vout"][rows] for setting, rows in sweeps.items()}
+
+
+def gain_vectors(outputs):
+    """HI and HQ, the odd parts of the output in each control, which leave out the
+    feedthrough."""
+    i = (outputs[(1.0, 0.0)] - outputs[(-1.0, 0.0)]) / 2
+    q = (outputs[(0.0, 1.0)] - outputs[(0.0, -1.0)]) / 2
+    return i, q
+
+
+def figures(path):
+    freq, outputs = read_bench(path)
+    i, q = gain_vectors(outputs)
+    try:
+        return {"phase_err_deg": phase_error_deg(freq, i, q, TOP_QUADRATURE_DEG),
+                "amp_imb_db":    amplitude_imbalance_db(freq, i, q),
+                "ratio_1ghz_db": ratio_db(freq, i, q)}
+    except QuadError as error:
+        raise BenchError(f"{path}: {error}") from None
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+def main(argv):
+    return command_line("quad", argv, DATA_FILE, figures, BenchError)
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
