@@ -19,7 +19,8 @@ REQUIRED = {"band": ("f_min_ghz", "f_max_ghz"),
                      "tail_headroom_v", "gate_headroom_v", "control_floor_v", "decouple_pf"),
             "core": ("high_pass_ratio", "coupling_ratio", "input_bias_ratio", "gate_coupling_ratio",
                      "bias_resistor_width_um", "load_resistor_width_um", "resistor_min_l_um"),
-            "bb_mux": ("ron_target_ohm", "pass_low_v", "pass_headroom_v")}
+            "bb_mux": ("ron_target_ohm", "pass_low_v", "pass_headroom_v"),
+            "matching": ("ratio_sigma_db",)}
 
 
 def read(path):

@@ -1,6 +1,9 @@
 # ------------------------------------------------------------------------------
 # report.py  printed tables of a sizing record
 # ------------------------------------------------------------------------------
+from pegsize.sizing import matching
+
+
 def worst_corner(headroom):
     return min(headroom, key=lambda corner: min(row["margin_v"] for row in headroom[corner]))
 
@@ -51,6 +54,20 @@ def sizing(record):
     for corner, value in record["supply"].items():
         lines.append(f"  {corner:<8} {value['nominal_a'] * 1e3:>9.2f} {value['ibias_high_a'] * 1e3:>14.2f}")
     lines.append(f"  specification {record['supply_limit_a'] * 1e3:.1f} mA")
+    lines += ["PMOS tail against the squaring tails, and the cell at full scale",
+              f"  {'corner':<8} {'tail mA':>8} {'squaring mA':>12} {'idle uA':>9} {'leak uA':>8} "
+              f"{'replica uA':>11} {'idle -1s uA':>12} {'idle +1s uA':>12} {'idle tail V':>12} "
+              f"{'tail VSD V':>11} {'ratio sigma dB':>15}"]
+    for corner, value in record["fold"].items():
+        lines.append(f"  {corner:<8} {value['tail_a'] * 1e3:>8.3f} {value['squaring_tail_a'] * 1e3:>12.3f} "
+                     f"{value['idle_a'] * 1e6:>9.2f} {value['leak_a'] * 1e6:>8.1f} "
+                     f"{value['replica_sigma_a'] * 1e6:>11.1f} {value['idle_replica_low_a'] * 1e6:>12.2f} "
+                     f"{value['idle_replica_high_a'] * 1e6:>12.2f} {value['idle_node_v']:>12.3f} "
+                     f"{value['tail_vsd_v']:>11.3f} {value['ratio_sigma_db']:>15.3f}")
+    search = design["tail_search"]
+    lines.append(f"  PMOS tail of {search['fingers']} fingers ({search['equal_fingers']} fold one squaring tail): "
+                 f"worst-corner ratio sigma {search['worst_db']:.3f} dB by the tables, {search['fewer_db']:.3f} dB "
+                 f"with {search['step']} fewer and {search['more_db']:.3f} dB with {search['step']} more")
     load = record["filter_load"]
     lines.append(f"filter output load: RF gates {load['rf_gates_f'] * 1e15:.1f} fF, squaring path "
                  f"{load['squaring_path_f'] * 1e15:.1f} fF, plate {load['bottom_plate_f'] * 1e15:.1f} fF, "
@@ -76,6 +93,7 @@ def sizing(record):
     lines.append(f"bb_mux: {mux['n_nf']} fingers a device, worst on-resistance {mux['ron_ohm']:.0f} ohm from "
                  f"{mux['pass_range_v'][0]:.2f} to {mux['pass_range_v'][1]:.2f} V ({mux['points_past_body_grid']} "
                  f"of {mux['points']} points with a body bias held at the table's edge)")
+    lines += matching.report(record["matching"])
     filtered = record["filter_cancellation"]
     lines.append(f"the filter's worst error ({filtered['phase_err_deg']:.2f} deg, {filtered['amp_imb_db']:.3f} dB) "
                  f"allows {-filtered['cancellation_db']:.1f} dB of distortion cancellation")

@@ -34,15 +34,20 @@ def test_prediction_includes_the_idle_pair(name, built_design, tmp_path):
     whole = vm_core.static_imd3(kit, tt, [(netlist, _levels(record))], drive, tmp_path / "whole")[0]
     assert whole["imd3_dbc"] == pytest.approx(record["imd3"]["imd3_dbc"], abs=0.5)
 
-    # the same cell without the idle pair reads differently, so the prediction
-    # above could not have left it out
+    # The same cell without the idle pair reads differently where that pair still
+    # conducts at full scale, so the prediction above could not have left it out.
+    # Where the PMOS tail cuts it off, it adds no term and the two agree.
     trimmed = tmp_path / "trimmed.spice"
     text = netlist.read_text()
     trimmed.write_text("\n".join(line for line in text.splitlines() if line.split()[:1] not in ([IDLE[0]], [IDLE[1]]))
                        + "\n")
     assert trimmed.read_text().count("XMR") == text.count("XMR") - 2
     alone = vm_core.static_imd3(kit, tt, [(trimmed, _levels(record))], drive, tmp_path / "alone")[0]
-    assert abs(alone["imd3_dbc"] - whole["imd3_dbc"]) > 1.0
+    fold = record["fold"]["tt"]
+    if fold["idle_a"] > 0.01 * fold["squaring_tail_a"]:
+        assert abs(alone["imd3_dbc"] - whole["imd3_dbc"]) > 1.0
+    else:
+        assert abs(alone["imd3_dbc"] - whole["imd3_dbc"]) < 1.0
 
 
 def test_garbled_sweep_fails(tmp_path):

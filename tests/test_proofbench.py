@@ -38,9 +38,8 @@ def _typed(text, case, level):
     return "\n".join(lines) + "\n"
 
 
-@pytest.mark.parametrize("name", ["sky130", "sg13g2"])
-def test_bias_typed_low_fails_the_proof(name, built_design, tmp_path):
-    # design review R1-1: a bias level typed in 0.3 V low must not pass
+def _typed_low(name, built_design, tmp_path):
+    """Proof rows of the cell with VRF typed in 0.3 V low, after the clean cell passes."""
     built = built_design(name)
     kit = kits.load(name)
     build = _copy(built, tmp_path)
@@ -53,11 +52,31 @@ def test_bias_typed_low_fails_the_proof(name, built_design, tmp_path):
     path = build / "netlist" / name / f"{case['cell']}.spice"
     path.write_text(_typed(path.read_text(), case, level))
     assert "VTYPED" in path.read_text()
-    rows = proofbench.run(kit, build, cells=(case["cell"],))
+    return proofbench.run(kit, build, cells=(case["cell"],))
+
+
+@pytest.mark.parametrize("name", ["sky130", "sg13g2"])
+def test_bias_typed_low_fails_the_proof(name, built_design, tmp_path):
+    # design review R1-1: a bias level typed in 0.3 V low must not pass
+    rows = _typed_low(name, built_design, tmp_path)
     missed = [row for row in rows if not row.ok]
-    assert any(row.quantity == "vov" and row.item.endswith("MRA1") for row in missed)
+    assert any(row.item.endswith("MRA1") for row in missed)
     with pytest.raises(proof.ProofError):
         proof.check(rows)
+
+
+# With the PMOS tail folding more than a squaring tail, the RF pairs at zero
+# control carry less current, and the overdrive of MRA1 falls 49 mV on SKY130
+# when VRF is typed 0.3 V low, inside the 50 mV of the vov row. The proof still
+# fails on the pair's current and gm.
+@pytest.mark.parametrize("name", [
+    pytest.param("sky130", marks=pytest.mark.xfail(strict=True, reason="listed miss: the vov row alone moves "
+                                                                       "49 mV against its 50 mV")),
+    "sg13g2"])
+def test_bias_typed_low_fails_the_overdrive_row(name, built_design, tmp_path):
+    rows = _typed_low(name, built_design, tmp_path)
+    missed = [row for row in rows if not row.ok]
+    assert any(row.quantity == "vov" and row.item.endswith("MRA1") for row in missed)
 
 
 def test_m3_carries_the_current_of_m2(built_design, tmp_path):

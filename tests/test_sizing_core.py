@@ -3,13 +3,14 @@
 # ------------------------------------------------------------------------------
 import copy
 import json
+import re
 
 import pytest
 
 from pegsize import design, lookup, report
 from pegsize.device import DeviceError, Transistor
-from pegsize.sizing import (SizingError, balun, check_headroom, check_supply, check_targets, gilbert,
-                            passive, pick_squaring, vm_top)
+from pegsize.sizing import (SizingError, balun, check_headroom, check_matching, check_supply, check_targets,
+                            gilbert, passive, pick_squaring, vm_top)
 
 REQUEST = design.read("designs/vecmul.toml")
 
@@ -49,16 +50,23 @@ def test_control_pair_too_weak_for_its_tail_fails_clearly(tt):
 
 
 # request (branch 0.56 mA, 50 ohm): a value just inside and just past each target
-@pytest.mark.parametrize("branch, rin, squaring, pmos, failures", [
-    (0.56e-3 * 1.049, 50.0, 1.1e-3, 1.1e-3, 0), (0.56e-3 * 1.051, 50.0, 1.1e-3, 1.1e-3, 1),
-    (0.56e-3 * 0.951, 50.0, 1.1e-3, 1.1e-3, 0), (0.56e-3 * 0.949, 50.0, 1.1e-3, 1.1e-3, 1),
-    (0.56e-3, 50.0 * 1.099, 1.1e-3, 1.1e-3, 0), (0.56e-3, 50.0 * 1.101, 1.1e-3, 1.1e-3, 1),
-    (0.56e-3, 50.0 * 0.901, 1.1e-3, 1.1e-3, 0), (0.56e-3, 50.0 * 0.899, 1.1e-3, 1.1e-3, 1),
-    (0.56e-3, 50.0, 1.1e-3, 1.1e-3 * 1.049, 0), (0.56e-3, 50.0, 1.1e-3, 1.1e-3 * 1.051, 1),
-    (0.56e-3, 50.0, 1.1e-3, 1.1e-3 * 0.951, 0), (0.56e-3, 50.0, 1.1e-3, 1.1e-3 * 0.949, 1),
+@pytest.mark.parametrize("branch, rin, failures", [
+    (0.56e-3 * 1.049, 50.0, 0), (0.56e-3 * 1.051, 50.0, 1),
+    (0.56e-3 * 0.951, 50.0, 0), (0.56e-3 * 0.949, 50.0, 1),
+    (0.56e-3, 50.0 * 1.099, 0), (0.56e-3, 50.0 * 1.101, 1),
+    (0.56e-3, 50.0 * 0.901, 0), (0.56e-3, 50.0 * 0.899, 1),
 ])
-def test_targets_just_inside_and_past(branch, rin, squaring, pmos, failures):
-    assert len(check_targets(REQUEST, branch, rin, squaring, pmos)) == failures
+def test_targets_just_inside_and_past(branch, rin, failures):
+    assert len(check_targets(REQUEST, branch, rin)) == failures
+
+
+def test_matching_budget_just_past_the_limit_in_either_order():
+    def corners(tt, ss_cold):
+        return {"tt": {"sigma": {"ratio_db": tt}}, "ss_cold": {"sigma": {"ratio_db": ss_cold}}}
+    assert check_matching(corners(0.05, 0.0999), 0.10) is None
+    assert check_matching(corners(0.0999, 0.05), 0.10) is None
+    for order in (corners(0.05, 0.1001), dict(reversed(list(corners(0.05, 0.1001).items())))):
+        assert "0.100 dB at ss_cold" in check_matching(order, 0.10)
 
 
 def test_supply_just_past_the_limit_in_either_order():
@@ -85,7 +93,7 @@ def test_kit_value_without_the_kit_fails():
 
 
 def test_request_without_a_core_entry_fails(tmp_path):
-    text = open("designs/vecmul.toml").read().replace("tail_ma   = 1.1\n", "")
+    text = re.sub(r"(?m)^tail_ma .*\n", "", open("designs/vecmul.toml").read())
     path = tmp_path / "request.toml"
     path.write_text(text)
     with pytest.raises(design.DesignError, match="tail_ma"):
@@ -135,6 +143,18 @@ def test_worst_corner_in_either_order():
     rows = {"tt": [{"margin_v": 0.05}], "ss_hot": [{"margin_v": 0.01}]}
     assert report.worst_corner(rows) == "ss_hot"
     assert report.worst_corner(dict(reversed(list(rows.items())))) == "ss_hot"
+
+
+def _points(ids):
+    return {name: {"id": value, "gm": 10 * value} for name, value in ids.items()}
+
+
+def test_idle_side_is_the_pair_of_less_current_in_either_order():
+    low, high = 2e-6, 1.0e-3
+    for side, (a, b) in (("A", (low, high)), ("B", (high, low))):
+        points = _points({"MRA1": a, "MRA2": a, "MRB1": b, "MRB2": b})
+        assert gilbert.idle_side(points) == side
+        assert gilbert.idle_current(points) == pytest.approx(2 * low)
 
 
 def test_squaring_pick_takes_the_least_load_near_the_best():
@@ -200,3 +220,36 @@ def test_rf_pair_hand_check(built_design, tt):
     vgs = finger.vgs_for(per_finger, 1.25, 0.33)
     point = finger.point(vgs, 1.25, 0.33)
     assert 7.0 < point["gm"] / point["id"] < 10.5
+
+
+# ------------------------------------------------------------------------------
+# Idle pair at full scale
+# ------------------------------------------------------------------------------
+def test_tail_count_is_the_least_ratio_sigma_of_its_neighbours(built_design):
+    search = _record(built_design, "sky130")["design"]["tail_search"]
+    assert search["worst_db"] <= search["fewer_db"] and search["worst_db"] <= search["more_db"]
+    assert search["fingers"] > search["equal_fingers"]
+
+
+@pytest.mark.parametrize("name", ["sky130", "sg13g2"])
+def test_pmos_tail_folds_more_than_a_squaring_tail(name, built_design):
+    record = _record(built_design, name)
+    for corner, value in record["fold"].items():
+        assert value["tail_a"] > value["squaring_tail_a"], corner
+
+
+def test_idle_pair_is_off_at_full_scale_at_tt_and_ss_cold(built_design):
+    record = _record(built_design, "sky130")
+    for corner in ("tt", "ss_cold"):
+        value = record["fold"][corner]
+        assert value["idle_a"] < 0.01 * value["squaring_tail_a"], corner
+
+
+@pytest.mark.parametrize("name", ["sky130", "sg13g2"])
+def test_table_ratio_sigma_agrees_with_the_sensitivity_run(name, built_design):
+    # second method at every corner: the tables' one-cell model, which counts the
+    # squaring devices and PMOS tails only, against ngspice on the whole of vm_top
+    record = _record(built_design, name)
+    for corner, value in record["fold"].items():
+        measured = record["matching"]["corners"][corner]["sigma"]["ratio_db"]
+        assert value["ratio_sigma_db"] == pytest.approx(measured, rel=0.4), corner

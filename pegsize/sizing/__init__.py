@@ -8,10 +8,10 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from pegsize import equations, lookup, params, ppf
+from pegsize import equations, lookup, params, ppf, spice, xschem
 from pegsize.device import Transistor
 from pegsize.kits import KitError, corners as kit_corners, limit as kit_limit
-from pegsize.sizing import balun, bb_mux, bias, gilbert, passive, vm_core, vm_top
+from pegsize.sizing import balun, bb_mux, bias, gilbert, matching, passive, vm_core, vm_top
 from pegsize.sizing.passive import Capacitor, Resistor, SizingError, kit_value
 from pegsize.sizing.ppf3 import drive as ppf3_drive, request_for, size_ppf3
 
@@ -25,25 +25,25 @@ BALUN_ROUNDS = 6
 CORE_LOAD_F = 50e-15
 TAYLOR_STEP = 0.05
 
+# PMOS tail search, as fractions of the count that folds one squaring tail
+FOLD_RANGE = (1.0, 1.4)
+FOLD_STEP = 0.02
+
 
 # targets that the finished design must meet at tt, as fractions
 BRANCH_TOLERANCE = 0.05
 RIN_TOLERANCE = 0.10
-TAIL_TOLERANCE = 0.05
 
 
-def check_targets(request, branch, rin, squaring_tail, pmos_tail):
+def check_targets(request, branch, rin):
     """Failures of the finished design against its request at tt: the balun's branch
-    current and input resistance, and the PMOS tail against one squaring tail."""
+    current and input resistance."""
     wanted = request["balun"]["branch_ma"] * 1e-3, request["balun"]["rin_ohm"]
     failures = []
     if abs(branch / wanted[0] - 1) > BRANCH_TOLERANCE:
         failures.append(f"balun branch {branch * 1e3:.3f} mA against {wanted[0] * 1e3:.3f} mA")
     if abs(rin / wanted[1] - 1) > RIN_TOLERANCE:
         failures.append(f"balun input {rin:.1f} ohm against {wanted[1]:.1f} ohm")
-    if abs(pmos_tail / squaring_tail - 1) > TAIL_TOLERANCE:
-        failures.append(f"PMOS tail {pmos_tail * 1e3:.3f} mA against a squaring tail of "
-                        f"{squaring_tail * 1e3:.3f} mA")
     return failures
 
 
@@ -51,6 +51,16 @@ def check_supply(supply, limit):
     """The corner whose current with IBIAS raised is over `limit`, or None."""
     worst = max(supply, key=lambda corner: supply[corner]["ibias_high_a"])
     return worst if supply[worst]["ibias_high_a"] > limit else None
+
+
+def check_matching(corners, allowed):
+    """The I/Q ratio's predicted sigma at its worst corner against the budget, as a
+    failure text, or None."""
+    worst = max(corners, key=lambda corner: corners[corner]["sigma"]["ratio_db"])
+    sigma = corners[worst]["sigma"]["ratio_db"]
+    if sigma > allowed:
+        return f"predicted I/Q ratio sigma {sigma:.3f} dB at {worst} is over the budget of {allowed:.2f} dB"
+    return None
 
 
 def check_headroom(headroom):
@@ -143,8 +153,85 @@ def _place_tail(tables, design, tail_target):
     return solutions
 
 
+def _threshold_sigma(kit):
+    """The kit's threshold sigma in V of a transistor of table-width fingers."""
+    devices = {"nfet": kit.NFET, "pfet": kit.PFET}
+
+    def sigma(kind, length, fingers):
+        return kit.mismatch_sigma(devices[kind], kit.TABLE_WIDTH, length, fingers)
+    return sigma
+
+
+def _levels(solution, vdd):
+    network = solution["bias"]
+    return {"v_rf": network["v_rf"], "v_sq": network["v_sq"], "vsg_tail": network["vsg_tail"], "vdd": vdd}
+
+
+def _ratio(table, design, solution, count, vth_sigma):
+    """Table prediction of the I/Q ratio sigma at one corner for a PMOS tail of
+    `count` fingers."""
+    cell = dict(design["gilbert"], tail_nf=count)
+    return gilbert.ratio_sigma(table, cell, _levels(solution, design["vdd"]), solution["control"],
+                               solution["gilbert"]["v_out"], vth_sigma("nfet", cell["sq_l"], cell["sq_nf"]),
+                               vth_sigma("pfet", cell["tail_l"], count))
+
+
+def _matched_fingers(tables, design, solutions, vth_sigma):
+    """PMOS tail fingers that give the least I/Q ratio sigma at the worst corner.
+
+    Too little folded current leaves the idle RF pair on, and the ratio then rests
+    on the difference of the folded and squaring currents. Too much leaks through
+    the off control device into the active tail, where both tails' squaring
+    errors reach the active pair. A coarse grid finds the region between, and
+    unit steps about its best point finish."""
+    cell = design["gilbert"]
+    zero = solutions["tt", "zero"]["gilbert"]["points"]
+    equal = max(4, round(cell["tail_nf"] * 2 * zero["MSA1"]["id"] / zero["MT"]["id"]))
+
+    def worst(count):
+        try:
+            return max(_ratio(table, design, solutions[corner, "max"], count, vth_sigma)["ratio_db"]
+                       for corner, table in tables.items())
+        except SizingError:
+            return math.inf
+
+    step = max(1, round(FOLD_STEP * equal))
+    coarse = range(round(FOLD_RANGE[0] * equal), round(FOLD_RANGE[1] * equal) + 1, step)
+    best = min(coarse, key=worst)
+    found = min(range(max(2, best - step + 1), best + step), key=worst)
+    if not math.isfinite(worst(found)):
+        raise SizingError(f"no PMOS tail from {coarse[0]} to {coarse[-1]} fingers gives a working cell at "
+                          "full scale at every corner")
+    design["tail_search"] = {"fingers": found, "equal_fingers": equal, "step": step,
+                             "worst_db": worst(found), "fewer_db": worst(found - step),
+                             "more_db": worst(found + step)}
+    return found
+
+
+def fold(table, design, solutions, corner, vth_sigma):
+    """The idle pair and the folded current at full scale at one corner, also with
+    every squaring tail moved by one sigma of the replica."""
+    zero, full = solutions[corner, "zero"], solutions[corner, "max"]
+    cell = design["gilbert"]
+    points = zero["gilbert"]["points"]
+    levels = _levels(full, design["vdd"])
+    record = gilbert.full_scale_point(table, cell, levels, full["control"], full["gilbert"]["v_out"])
+    shift = gilbert.replica_sigma(vth_sigma, design["bias"], points)
+    for name, current in (("replica_high", -shift), ("replica_low", shift)):
+        moved = gilbert.full_scale_point(table, cell, gilbert.shifted(levels, points["MT"], current),
+                                         full["control"], full["gilbert"]["v_out"])
+        record[f"idle_{name}_a"] = moved["idle_a"]
+    predicted = _ratio(table, design, full, cell["tail_nf"], vth_sigma)
+    record.update({"tail_a": points["MT"]["id"], "squaring_tail_a": 2 * points["MSA1"]["id"],
+                   "replica_sigma_a": shift, "ratio_sigma_db": predicted["ratio_db"],
+                   "squaring_mdb_per_mv": predicted["squaring_db_per_v"],
+                   "tail_mdb_per_mv": predicted["tail_db_per_v"]})
+    return record
+
+
 def _design_core(kit, tables, fits, request, vdd, squaring, front):
     tt = tables["tt"]
+    vth_sigma = _threshold_sigma(kit)
     front = dict(front)
     cell, network, stack_current = _first_cut(tt, fits, request, vdd, squaring, front)
     wanted, core = request["bias"], request["core"]
@@ -166,7 +253,8 @@ def _design_core(kit, tables, fits, request, vdd, squaring, front):
     # its margin, while the PMOS tail, the stack feed and the balun feed are
     # trimmed to their currents and VCM_BB is centred in its window.
     tail_target = TAIL_GUESS
-    for round_number in range(DESIGN_ROUNDS):
+    matched = False
+    for round_number in range(2 * DESIGN_ROUNDS):
         solutions = _place_tail(tables, design, tail_target)
         rows = {key: vm_top.headroom([solution], design) for key, solution in solutions.items()}
         margins = {key: {row["node"]: row["margin_v"] for row in value} for key, value in rows.items()}
@@ -175,8 +263,16 @@ def _design_core(kit, tables, fits, request, vdd, squaring, front):
 
         zero = solutions["tt", "zero"]["gilbert"]["points"]
         squaring_tail = zero["MSA1"]["id"] * 2
-        ratio = squaring_tail / zero["MT"]["id"]
-        cell["tail_nf"] = max(1, round(cell["tail_nf"] * ratio))
+        # the PMOS tail folds one squaring tail until the rest has settled, and
+        # then takes the count of least ratio sigma
+        count = cell["tail_nf"] if matched else max(1, round(cell["tail_nf"] * squaring_tail / zero["MT"]["id"]))
+        moved = abs(count / cell["tail_nf"] - 1)
+        # full scale leaves the off control device its share of the tail at every corner
+        tails = {corner: solutions[corner, "zero"]["gilbert"]["points"]["MT"]["id"] * count / cell["tail_nf"]
+                 for corner in tables}
+        cell["tail_nf"] = count
+        design["full_scale"] = math.ceil(max(gilbert.full_scale(table, cell, tails[corner], vdd)
+                                             for corner, table in tables.items()) * 100) / 100
         network["ps_nf"] = max(1, round(network["ps_nf"] * design["tail_current"] / squaring_tail))
         # The balun's feed is drawn in whole PMOS fingers, never above the current
         # that the balun was sized for, so that the replica's density and the gate
@@ -202,11 +298,20 @@ def _design_core(kit, tables, fits, request, vdd, squaring, front):
             step = -(squaring_margin - 0.02)
         else:
             step = 0.0
-        settled = (step == 0.0 and abs(ratio - 1) < 0.02 and abs(trim - 1) <= BRANCH_TOLERANCE / 4
+        settled = (step == 0.0 and moved < 0.02 and abs(trim - 1) <= BRANCH_TOLERANCE / 4
                    and abs(squaring_tail / design["tail_current"] - 1) < 0.02)
         if settled and round_number > 0:
-            break
+            if matched:
+                break
+            count = _matched_fingers(tables, design, solutions, vth_sigma)
+            tails = {corner: tails[corner] * count / cell["tail_nf"] for corner in tables}
+            cell["tail_nf"] = count
+            design["full_scale"] = math.ceil(max(gilbert.full_scale(table, cell, tails[corner], vdd)
+                                                 for corner, table in tables.items()) * 100) / 100
+            matched = True
         tail_target += step
+    if not matched:
+        cell["tail_nf"] = _matched_fingers(tables, design, solutions, vth_sigma)
     solutions = _place_tail(tables, design, tail_target)
     design["tail_target"] = tail_target
     return design, solutions
@@ -510,10 +615,11 @@ def size(kit, request, build=Path("build"), project=Path(".")):
     if short:
         raise SizingError("the design leaves no headroom at " + "; ".join(short))
     zero = solutions["tt", "zero"]
-    failures = check_targets(request, zero["balun"]["branch"], zero["balun"]["rin_ohm"],
-                             2 * zero["gilbert"]["points"]["MSA1"]["id"], zero["gilbert"]["points"]["MT"]["id"])
+    failures = check_targets(request, zero["balun"]["branch"], zero["balun"]["rin_ohm"])
     if failures:
         raise SizingError("the design misses its request at tt: " + "; ".join(failures))
+    vth_sigma = _threshold_sigma(kit)
+    folds = {corner: fold(table, design, solutions, corner, vth_sigma) for corner, table in tables.items()}
     high = request["bias"]["ibias_high"] * design["ibias"]
     supply = {}
     raised = {}
@@ -549,12 +655,25 @@ def size(kit, request, build=Path("build"), project=Path(".")):
         params.write(build / "params" / kit.NAME / f"{cell}.spice", values, f"{cell} sizes for {kit.NAME}",
                      "pegsize size")
 
+    # matching budget of the drawings at these sizes, from ngspice
+    try:
+        drawn, = xschem.write(kit.NAME, [matching.TOP], xschem.includes(kit.NAME, build),
+                              build / "runs" / "sizing" / kit.NAME / "matching")
+        budget = matching.run(kit, build, project, netlist_path=drawn)
+    except (xschem.SchematicError, matching.MatchingError, spice.SpiceError) as error:
+        raise SizingError(f"matching budget of {kit.NAME}: {error}") from error
+    over = check_matching(budget["corners"], request["matching"]["ratio_sigma_db"])
+    if over:
+        raise SizingError(over)
+
     record = {
         "kit": kit.NAME, "vdd": vdd,
+        "matching": budget,
         "ppf3": ppf_record,
         "squaring_trials": trials,
         "design": _plain({key: value for key, value in design.items() if key != "fits"}),
         "imd3": imd3,
+        "fold": folds,
         "cancellation": _cancellation(tables["tt"], design, solutions["tt", "max"]),
         "filter_cancellation": filter_cancellation,
         "filter_load": load,

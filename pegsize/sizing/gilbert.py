@@ -44,14 +44,20 @@ def first_cut(table, request, vdd, tail_guess):
 # ------------------------------------------------------------------------------
 # Operating point
 # ------------------------------------------------------------------------------
-def _tail_node(parts, v_ps, v_gate, levels, v_out):
+def _squaring_gate(levels, side):
+    """VSQ of one side; a side may be offset to find its squaring pair's share."""
+    return levels["v_sq"] + levels.get("v_sq_offset", {}).get(side, 0.0)
+
+
+def _tail_node(parts, v_ps, v_gate, levels, v_out, side):
     """Tail node where the squaring pair takes the RF pair's and control device's current."""
     rf, sq, ctl = parts["rf"], parts["sq"], parts["ctl"]
+    v_sq = _squaring_gate(levels, side)
 
     def excess(node):
         control = ctl.current(v_ps - v_gate, v_ps - node)
         pair = 2 * rf.current(levels["v_rf"] - node, v_out - node, node)
-        return control + pair - 2 * sq.current(levels["v_sq"], node)
+        return control + pair - 2 * sq.current(v_sq, node)
 
     # Outside the bracket the node is pinned at its end, which the outer search
     # passes through on its way to the balance; a solution that keeps it pinned
@@ -74,8 +80,8 @@ def solve(table, cell, levels, control, v_out):
     vcp, vcn = control
 
     def excess(v_ps):
-        ta, _ = _tail_node(parts, v_ps, vcp, levels, v_out)
-        tb, _ = _tail_node(parts, v_ps, vcn, levels, v_out)
+        ta, _ = _tail_node(parts, v_ps, vcp, levels, v_out, "A")
+        tb, _ = _tail_node(parts, v_ps, vcn, levels, v_out, "B")
         steered = (parts["ctl"].current(v_ps - vcp, v_ps - ta) + parts["ctl"].current(v_ps - vcn, v_ps - tb))
         return parts["tail"].current(levels["vsg_tail"], vdd - v_ps) - steered
 
@@ -83,8 +89,8 @@ def solve(table, cell, levels, control, v_out):
     if excess(low) < 0 or excess(high) > 0:
         raise SizingError("no source voltage of the control pair carries the PMOS tail")
     v_ps = brentq(excess, low, high, xtol=1e-6)
-    (ta, pinned_a), (tb, pinned_b) = (_tail_node(parts, v_ps, vcp, levels, v_out),
-                                      _tail_node(parts, v_ps, vcn, levels, v_out))
+    (ta, pinned_a), (tb, pinned_b) = (_tail_node(parts, v_ps, vcp, levels, v_out, "A"),
+                                      _tail_node(parts, v_ps, vcn, levels, v_out, "B"))
     if pinned_a or pinned_b:
         raise SizingError(f"a tail node of the Gilbert cell finds no balance at {v_ps:.3f} V on the "
                           f"control pair's sources (VRF {levels['v_rf']:.3f} V, VSQ {levels['v_sq']:.3f} V)")
@@ -94,7 +100,7 @@ def solve(table, cell, levels, control, v_out):
         rf = parts["rf"].point(levels["v_rf"] - node, v_out - node, node)
         for index in (1, 2):
             points[f"MR{side}{index}"] = rf
-            points[f"MS{side}{index}"] = parts["sq"].point(levels["v_sq"], node, 0.0)
+            points[f"MS{side}{index}"] = parts["sq"].point(_squaring_gate(levels, side), node, 0.0)
         points["MC1" if side == "A" else "MC2"] = parts["ctl"].point(v_ps - gate, v_ps - node, 0.0)
     points["MT"] = parts["tail"].point(levels["vsg_tail"], vdd - v_ps, 0.0)
     side_current = (points["MRA1"]["id"] + points["MRB1"]["id"])
@@ -127,3 +133,70 @@ def full_scale(table, cell, i_tail, vdd):
     if off_share(vdd / 2) > 0:
         raise SizingError("the control pair does not steer its tail within half the supply")
     return brentq(off_share, 1e-3, vdd / 2, xtol=1e-5)
+
+
+# ------------------------------------------------------------------------------
+# Idle pair at full scale
+# ------------------------------------------------------------------------------
+def idle_side(points):
+    """The side whose RF pair carries less current."""
+    return "A" if points["MRA1"]["id"] < points["MRB1"]["id"] else "B"
+
+
+def idle_current(points):
+    """Current of the idle RF pair, both devices."""
+    side = idle_side(points)
+    return points[f"MR{side}1"]["id"] + points[f"MR{side}2"]["id"]
+
+
+def full_scale_point(table, cell, levels, control, v_out):
+    """The cell at one control setting: its differential gm, the idle pair's current,
+    the current of the control device that feeds the active tail, and the levels."""
+    core = solve(table, cell, levels, control, v_out)
+    points = core["points"]
+    idle = idle_side(points)
+    leak = points["MC2" if idle == "A" else "MC1"]["id"]
+    return {"gm_fs": abs(points["MRA1"]["gm"] - points["MRB1"]["gm"]), "idle_a": idle_current(points),
+            "leak_a": leak, "idle_node_v": core["ta"] if idle == "A" else core["tb"],
+            "tail_vsd_v": points["MT"]["vds"]}
+
+
+def replica_sigma(vth_sigma, network, zero):
+    """Sigma of every squaring tail's current from the threshold of the one-finger
+    replica that sets VSQ. It moves both cells together."""
+    squaring = zero["MSA1"]
+    return 2 * abs(squaring["id"]) * squaring["gm"] / abs(squaring["id"]) * vth_sigma("nfet", network["sq_l"], 1)
+
+
+def shifted(levels, tail_point, current):
+    """Levels with the PMOS tail's gate drive moved so that it carries `current` more."""
+    return dict(levels, vsg_tail=levels["vsg_tail"] + current / tail_point["gm"])
+
+
+def gain_db(points):
+    """Full-scale gain of a cell in dB of its differential gm."""
+    return 20 * math.log10(abs(points["MRA1"]["gm"] - points["MRB1"]["gm"]))
+
+
+def ratio_sigma(table, cell, levels, control, v_out, sigma_squaring, sigma_tail, step=1e-3):
+    """Sigma in dB of the I/Q gain ratio of two cells at full scale from the
+    threshold sigma of their squaring devices and PMOS tails, by the tables.
+
+    One squaring device moves its tail's current as half that shift on the pair's
+    gate. HI averages the two full-scale settings, in which each side is once the
+    active and once the idle tail, and the PMOS tail counts in both."""
+    base = solve(table, cell, levels, control, v_out)
+    reference = gain_db(base["points"])
+    idle = idle_side(base["points"])
+    active = "B" if idle == "A" else "A"
+
+    def moved(changed):
+        return (gain_db(solve(table, cell, changed, control, v_out)["points"]) - reference) / step
+
+    slope_active = moved(dict(levels, v_sq_offset={active: step}))
+    slope_idle = moved(dict(levels, v_sq_offset={idle: step}))
+    slope_tail = moved(dict(levels, vsg_tail=levels["vsg_tail"] + step))
+    device = (slope_active + slope_idle) / 4
+    cell_variance = 4 * (device * sigma_squaring) ** 2 + (slope_tail * sigma_tail) ** 2
+    return {"ratio_db": math.sqrt(2 * cell_variance), "squaring_db_per_v": device, "tail_db_per_v": slope_tail,
+            "gain_db": reference}

@@ -387,9 +387,11 @@ def _dbc(ratio):
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
-def _inputs(kit, build):
+def _inputs(kit, build, netlist_path=None):
     build = Path(build)
-    netlist_path = build / "netlist" / kit.NAME / f"{TOP}.spice"
+    if netlist_path is None:
+        netlist_path = build / "netlist" / kit.NAME / f"{TOP}.spice"
+    netlist_path = Path(netlist_path)
     params_folder = build / "params" / kit.NAME
     if not netlist_path.is_file():
         raise MatchingError(f"no netlist at {netlist_path}")
@@ -413,9 +415,11 @@ def simulate(kit, corners, flat, found, includes, build=Path("build"), project=P
             for folder, values in zip(folders, printed)]
 
 
-def run(kit, build=Path("build"), project=Path("."), jobs=JOBS):
-    """The matching record of vm_top at every corner of the kit, JSON-ready."""
-    netlist_path, includes = _inputs(kit, build)
+def run(kit, build=Path("build"), project=Path("."), jobs=JOBS, netlist_path=None):
+    """The matching record of vm_top at every corner of the kit, JSON-ready, from
+    build/netlist/KIT or the netlist given."""
+    built, includes = _inputs(kit, build, netlist_path)
+    netlist_path = built
     try:
         bodies = netlist.read(netlist_path)
     except netlist.NetlistError as error:

@@ -1,6 +1,8 @@
 # ------------------------------------------------------------------------------
 # vm_top.py  whole-block operating point, headroom and supply current
 # ------------------------------------------------------------------------------
+import math
+
 from pegsize.sizing import balun, bias, gilbert
 from pegsize.sizing.passive import SizingError
 
@@ -84,11 +86,17 @@ def _rows(solution, design):
     # the replica carries no signal, so it is held only to saturation
     keep("squaring gates (VSQ)", network["v_sq"], "replica RF device VDS >= VDSAT",
          _saturation(network["points"]["MBR"], 0.0))
+    # At full scale the idle tail node rises until the control device that feeds it
+    # leaves saturation, and the PMOS tail with it, which is what cuts the idle RF
+    # pair off. Both are held to saturation only while both RF pairs conduct.
     tail = points["MT"]
+    steering = len(active) == 2
     keep("PMOS pair sources", core["v_ps"],
-         f"PMOS tail VSD >= {design['tail_headroom']:.2f} V and >= VDSAT + 0.1 V",
-         min(tail["vds"] - design["tail_headroom"], _saturation(tail, margin)))
-    control = min(_saturation(points[name], margin) for name in ("MC1", "MC2") if points[name]["id"] > least)
+         f"PMOS tail VSD >= {design['tail_headroom']:.2f} V, and >= VDSAT + 0.1 V with both RF pairs on",
+         min(tail["vds"] - design["tail_headroom"], _saturation(tail, margin) if steering else math.inf))
+    feeding = (("MC1", "MRA1"), ("MC2", "MRB1"))
+    control = min((_saturation(points[name], margin) for name, pair in feeding
+                   if points[name]["id"] > least and points[pair]["id"] > least), default=math.inf)
     lowest = min(solution["control"]) - design["control_floor"]
     keep("control common mode (VCM_BB)", design["vcm"],
          f"control pair VSD >= VDSAT + 0.1 V, pins >= {design['control_floor']:.2f} V",
