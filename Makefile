@@ -20,7 +20,8 @@ DRAWINGS := $(wildcard xschem/*.sch xschem/*.sym xschem/*.tcl) xschem/xschemrc
 SIZER   := $(filter-out pegsize/charts.py pegsize/proof.py pegsize/proofbench.py \
              pegsize/budget.py pegsize/crosscheck.py pegsize/parasitics.py,\
              $(wildcard pegsize/*.py pegsize/kits/*.py pegsize/sizing/*.py)) \
-           pegsize/measure/__init__.py pegsize/measure/quad.py \
+           pegsize/measure/__init__.py pegsize/measure/quad.py pegsize/measure/wrdata.py \
+           benches/vm_top_conditions.sp \
            xschem/gilbert.sch xschem/nfet.sym xschem/pfet.sym xschem/pegsize.tcl xschem/netlist.tcl xschem/xschemrc
 WRITER  := pegsize/xschem.py pegsize/netlist.py pegsize/params.py $(DRAWINGS)
 DRAWER  := pegsize/netlist.py $(wildcard pegsize/layout/*.py)
@@ -54,11 +55,16 @@ $(BUILD)/charts/%_tt.png: $(BUILD)/tables/%/.built pegsize/charts.py pegsize/loo
 bench-tables: $(SETUP)
 	@for kit in $(TABLE_KITS); do $(PYTHON) -m pegsize bench-tables --kit $$kit --build $(BUILD) || exit 1; done
 
-# one sizer a kit, each on one core; make check runs the two side by side
+# One sizer a kit, each on one core with half the cores for its matching run;
+# make check runs the two side by side. The matching run netlists every drawing,
+# while the sizes depend on the Gilbert cell's alone, so a change to another
+# drawing leaves the sizing report's matching table as it was until the next
+# make size.
+SIZE_JOBS := $(shell echo $$(( $(JOBS) > 3 ? $(JOBS) / 2 : 1 )))
 size: $(PARAMS)
 $(BUILD)/params/%/.sized: $(BUILD)/tables/%/.built $(DESIGN) $(SIZER) signoff/vecmul.limits.toml \
                           signoff/vecmul_sg13g2.limits.toml
-	$(PYTHON) -m pegsize size --kit $* --design $(DESIGN) --build $(BUILD)
+	$(PYTHON) -m pegsize size --kit $* --design $(DESIGN) --build $(BUILD) --jobs $(SIZE_JOBS)
 	@touch $@
 
 # xschem in batch, one drawing for both kits

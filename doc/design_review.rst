@@ -44,7 +44,11 @@ row of ``signoff/pending`` that holds it.
      - imd3 at five corners; a sizer test that the prediction holds the
        idle pair.
      - test_prediction_includes_the_idle_pair (static sweep of the
-       generated netlist, both kits). imd3 bench open (vecmul:spec:imd3).
+       generated netlist, both kits). Since the PMOS tail cuts the idle pair
+       off at full scale (finding M-3), leaving it out moves the SKY130 sweep
+       by under 1 dB, and the test asks for that there and for more than 1 dB
+       on SG13G2, whose idle pair still carries 11 uA at tt. imd3 bench open
+       (vecmul:spec:imd3).
    * - R3-1
      - The balun of the plan gives -38 dBc IM3 at full drive, so the whole
        path misses -40 dBc.
@@ -99,8 +103,8 @@ row of ``signoff/pending`` that holds it.
      - Fault ppf_cap_doubled against spec:ppf_phase;
        test_third_stage_doubled_capacitor_seen_at_every_corner;
        test_first_stage_doubled_q_capacitor_seen as a listed miss.
-     - ppf_phase entry in place. quad_phase entry open with vm_top
-       (pegsize:fault:ppf_cap_doubled).
+     - done. Entries ppf_cap_doubled (spec:ppf_phase) and
+       ppf_cap_doubled_quad (spec:quad_phase) are both caught.
    * - R1-2, R2-4
      - The binding SG13G2 core_current row stays open until the SG13G2
        layout.
@@ -310,3 +314,123 @@ listed below with its state on this commit.
        taper takes its cost in the filter's gain instead.
      - imd3path at tt and ff_cold, and a two-tone bench of the balun alone.
      - open (pegsize:stretch:imd3_path).
+
+5 Review of the matching change
+===============================
+
+A 30-sample run of the gainctl bench on the schematic at 6ef0b99 (tt, seed
+52211) gave the I/Q gain ratio 0.65 dB of sigma at 1 GHz, because the netlists gave every SKY130 finger its
+instance multiplier m but not the kit's mismatch multiplier mult, so all the
+fingers of a device shared one threshold draw. A reviewer then worked the
+corrected model through at every corner. Each finding is listed below with its
+state on this commit. The figures come from the CI run of ``make check`` on
+this commit (the sizing report and build/signoff/vecmul/spec/values.csv), and
+the 200-sample runs from ``signoff sim signoff/vecmul.toml quad --schematic
+--corner tt,ss_cold --samples 200``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 7 25 18 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - State
+   * - M-1
+     - The budget and the Monte Carlo ran at tt only, while the ratio is most
+       sensitive at ss_cold.
+     - high
+     - The sizer predicts the sigma of the ratio, the phase and the
+       feedthrough at every corner from ngspice sensitivities, and the rows
+       quad_amplitude_mc_cold (ss_cold) and gain_range_mc_cold (ff_cold) run
+       30 samples at the worst corners.
+     - The sizing report's matching table; the two cold rows in signoff.
+     - done. Predicted ratio sigma on SKY130 0.037, 0.034, 0.048, 0.061
+       and 0.059 dB at tt, ss_hot, ss_cold, ff_cold and ff_hot.
+       quad_amplitude_mc_cold worst 0.217 dB and gain_range_mc_cold worst
+       27.48 dB, both met in every sample.
+   * - M-2
+     - The worst of 30 samples passes 2.5 sigma in about a third of seeds, so
+       a design at 0.12 dB has no margin.
+     - high
+     - The sizer fails when the predicted ratio sigma at its worst corner is
+       over 0.10 dB (the request's [matching] ratio_sigma_db).
+     - test_matching_budget_just_past_the_limit_in_either_order;
+       quad_amplitude_mc and quad_amplitude_mc_cold in every sample.
+     - done. Worst predicted 0.061 dB (ff_cold). The 30 samples give a
+       ratio sigma at 1 GHz of 0.053 dB at tt and 0.066 dB at ss_cold, 30%
+       and 27% above the prediction, outside the 25% asked; 200 samples give
+       0.045 and 0.054 dB (17% and 11%).
+   * - M-3
+     - At +FS the idle RF pair keeps 59 uA, the difference of two large
+       currents, so the ratio follows every error of either.
+     - high
+     - The PMOS tail folds more than a squaring tail. Its finger count is the
+       one of least ratio sigma at the worst corner by the tables' model of a
+       cell at full scale, in which too little folded current leaves the idle
+       pair on and too much leaks through the off control device into the
+       active tail. A tail held off by three sigma at every corner was tried
+       first and took 8.66 mA at ff_hot with IBIAS 20% high. The squaring
+       tails were cut to 1.02 mA to give the current back, and full scale is
+       taken at the corner that needs the most.
+     - The sizer's full-scale table (idle current, leak and predicted sigma
+       at each corner); test_tail_count_is_the_least_ratio_sigma_of_its_neighbours;
+       test_table_ratio_sigma_agrees_with_the_sensitivity_run; core_current
+       at five corners; op at ff_hot with IBIAS at 60 uA.
+     - done. The idle pair carries 0.01 to 0.37 uA at +FS at tt, ss_hot,
+       ss_cold and ff_cold and 17 uA at ff_hot, against 59 uA at tt before.
+       core_current 5.36 to 6.48 mA (5.53 to 6.66 before); 7.555 mA at ff_hot
+       with IBIAS at 60 uA; maximum gain 0.4 to 1.4 dB higher. The sizer's
+       IMD3 at +FS is -43.4 dBc against -46.9 dBc before, and the imd3 bench
+       is open (vecmul:spec:imd3).
+   * - M-4
+     - Squaring area alone would need about 18 times today's to close the
+       budget and runs into the droop row.
+     - high
+     - Area is left to the squaring choice, and the ratio is closed by the
+       folded current.
+     - ppf_droop at five corners after extraction.
+     - done. Two squaring fingers at 0.22 um load each filter output with
+       69.2 fF (64.7 fF before), and ppf_droop after extraction is 1.52 to
+       1.81 dB, worst at ss_hot.
+   * - M-5
+     - The control pair's offset and the RF pairs set a feedthrough floor near
+       -34.5 dBc that area does not move.
+     - medium
+     - None. feedthrough_mc is a stretch row and stands unmet with its best
+       figure, since no trim is drawn.
+     - feedthrough_mc with its worst sample; the predicted rms feedthrough at
+       every corner.
+     - open (pegsize:stretch:feedthrough_mc). Worst sample -29.81 dBc at
+       tt; predicted rms -34.0 to -37.4 dBc over the corners.
+   * - M-6
+     - The phase spread comes mostly from the filter's resistors and
+       capacitors, which a transistor-only method cannot predict.
+     - medium
+     - Every resistor and capacitor of vm_top is in the sensitivity set, each
+       stepped by 1% of its value as measured in the same ngspice run.
+     - quad_phase_mc against the predicted phase sigma.
+     - done. Predicted phase sigma 0.112 to 0.115 deg, mostly the third
+       stage's resistors; 200 samples give 0.107 deg at tt and 0.110 deg at
+       ss_cold at 1 GHz. quad_phase_mc worst 2.144 deg.
+   * - M-7
+     - One sigma for a kit scaled by 1/sqrt(area) is off by up to 30%.
+     - low
+     - Each kit's own formula, read from its model files: the SKY130 delvto
+       expressions with the nfet geometry factor, the res_high_po head and body
+       terms and the MIM area term; on SG13G2 a single-device Monte Carlo for
+       the transistors, whose length draw is not a closed formula, and the
+       rppd and cap_cmim terms.
+     - test_mismatch_formula.py against kit Monte Carlo runs of single
+       devices at the design's geometries.
+     - done. Within 12% for every geometry; the plain area law misses the
+       5 x 0.18 um nfet by 36%.
+
+The finger count itself is covered by test_fingers.py: 100 one-finger and 100
+four-finger devices through the kit modules' writer under each kit's mismatch,
+with seed 7, give a spread ratio of 0.45 on SKY130 and 0.52 on SG13G2, and the planted
+mult_missing patch raises the SKY130 ratio to 0.89, which the test must see
+fail. The same patch is the signoff fault mult_missing against
+spec:quad_amplitude_mc.

@@ -15,7 +15,7 @@ from pegsize.device import DeviceError
 def _size(arguments):
     kit = kits.load(arguments.kit)
     request = design.read(arguments.design)
-    params_path, sizing_path, record = sizing.size(kit, request, Path(arguments.build))
+    params_path, sizing_path, record = sizing.size(kit, request, Path(arguments.build), jobs=arguments.jobs)
     print(f"wrote {params_path}/*.spice and {sizing_path}")
     for line in report.sizing(record):
         print(line)
@@ -137,6 +137,9 @@ def main(argv=None):
             command.add_argument("--design", default="designs/vecmul.toml")
         if name == "parasitics":
             command.add_argument("--extracted", default="build/extracted/ppf3.spice")
+        if name == "size":
+            command.add_argument("--jobs", type=int, default=2,
+                                 help="ngspice processes of the matching run at once (default: 2)")
         if name == "tables":
             command.add_argument("--corner", action="append",
                                  help="corner to sweep (default: every corner of the kit)")

@@ -71,6 +71,7 @@ def test_swapped_pair_reads_the_sense(tmp_path):
     i, q = gains()
     figures = measured(tmp_path, outputs(q, i))
     assert figures["phase_err_deg"] == pytest.approx(180.0, abs=1e-4)
+    assert abs(figures["phase_1ghz_deg"]) == pytest.approx(180.0, abs=1e-4)
     assert figures["amp_imb_db"] == pytest.approx(0.0, abs=1e-4)
 
 
@@ -111,6 +112,7 @@ def test_hand_calculation(tmp_path):
     assert figures["phase_err_deg"] == pytest.approx(abs(angle_q - angle_i - 90.0), abs=1e-4)
     assert figures["amp_imb_db"] == pytest.approx(ratio, abs=1e-4)
     assert figures["ratio_1ghz_db"] == pytest.approx(ratio, abs=1e-4)
+    assert figures["phase_1ghz_deg"] == pytest.approx(-1.125, abs=1e-3)
     assert ratio == pytest.approx(0.381, abs=1e-3)
 
 
@@ -278,7 +280,7 @@ def test_missing_signoff_dir_fails():
 def test_sample_through_signoff_dir(tmp_path):
     (tmp_path / quad.DATA_FILE).write_bytes(SAMPLE.read_bytes())
     figures = post_script.printed(run_post(directory=tmp_path))
-    assert set(figures) == {"phase_err_deg", "amp_imb_db", "ratio_1ghz_db"}
+    assert set(figures) == {"phase_err_deg", "amp_imb_db", "ratio_1ghz_db", "phase_1ghz_deg"}
     assert 1.0 < figures["phase_err_deg"] < PHASE_LIMIT_DEG
     assert figures["amp_imb_db"] < 0.01
     assert abs(figures["ratio_1ghz_db"]) < 0.001

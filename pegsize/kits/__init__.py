@@ -63,6 +63,15 @@ def limit(kit, row, bound, project=Path(".")):
     raise KitError(f"{path} has no row {row} with a {bound}")
 
 
+def drawn(kit_name, device, width, length, fingers):
+    """The whole finger count of a device, after checking that it has an area."""
+    if fingers < 1 or fingers != int(fingers):
+        raise KitError(f"{kit_name}: {fingers} is no finger count")
+    if width <= 0 or length <= 0:
+        raise KitError(f"{kit_name}: {device} of {width} by {length} um has no area")
+    return int(fingers)
+
+
 # ------------------------------------------------------------------------------
 # Model files
 # ------------------------------------------------------------------------------

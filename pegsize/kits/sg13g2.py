@@ -8,7 +8,7 @@ import tempfile
 from pathlib import Path
 
 from pegsize import spice
-from pegsize.kits import (Expressions, KitError, element, model_card, parameters, pdk_root, section,
+from pegsize.kits import (Expressions, KitError, drawn, element, model_card, parameters, pdk_root, section,
                           spread, statements, subcircuit)
 
 NAME   = "sg13g2"
@@ -228,14 +228,11 @@ def mismatch_sigma(device, width, length, fingers=1):
     and length draws, contacts undrawn), and cap_cmim the area scale of its
     subcircuit, where several fingers count as as many separate plates. Values
     are those of the typical corner libraries."""
-    if fingers < 1 or fingers != int(fingers):
-        raise KitError(f"sg13g2: {fingers} is no finger count")
-    if width <= 0 or length <= 0:
-        raise KitError(f"sg13g2: {device} of {width} by {length} um has no area")
+    fingers = drawn(NAME, device, width, length, fingers)
     if device in (NFET, PFET):
-        return _threshold(device, width, length, int(fingers))
+        return _threshold(device, width, length, fingers)
     if device == RESISTOR:
-        return _resistor(width, length, int(fingers))
+        return _resistor(width, length, fingers)
     if device == CAPACITOR:
-        return _capacitor(width, length, int(fingers))
+        return _capacitor(width, length, fingers)
     raise KitError(f"sg13g2: no mismatch formula for {device}")

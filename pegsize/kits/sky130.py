@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 import functools
 
-from pegsize.kits import (Expressions, KitError, element, model_card, parameters, pdk_root, spread,
+from pegsize.kits import (Expressions, KitError, drawn, element, model_card, parameters, pdk_root, spread,
                           statements, subcircuit)
 
 NAME   = "sky130"
@@ -218,19 +218,16 @@ def mismatch_sigma(device, width, length, fingers=1):
     sheet resistances of the head and the body of res_high_po added by their
     shares of one strip, and the area term of cap_mim_m3_1. Values are those
     of the tt and nominal parameter files."""
-    if fingers < 1 or fingers != int(fingers):
-        raise KitError(f"sky130: {fingers} is no finger count")
-    if width <= 0 or length <= 0:
-        raise KitError(f"sky130: {device} of {width} by {length} um has no area")
+    fingers = drawn(NAME, device, width, length, fingers)
     if device in (NFET, PFET):
-        return _threshold(device, width, length, int(fingers))
+        return _threshold(device, width, length, fingers)
     if device in RESISTOR_MODELS.values():
         strip = _strip_width(device)
         if abs(strip - width) > 0.005:
             raise KitError(f"sky130: {device} is {strip:g} um wide, not {width:g}")
         return _resistor(strip, length, int(fingers))
     if device == RESISTOR:
-        return _resistor(width, length, int(fingers))
+        return _resistor(width, length, fingers)
     if device == CAPACITOR:
-        return _capacitor(width, length, int(fingers))
+        return _capacitor(width, length, fingers)
     raise KitError(f"sky130: no mismatch formula for {device}")

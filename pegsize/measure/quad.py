@@ -103,6 +103,13 @@ def ratio_db(freq, i, q, at_hz=RATIO_HZ):
     return float(np.interp(at_hz, freq, 20.0 * np.log10(np.abs(i) / np.abs(q))))
 
 
+def phase_at(freq, i, q, sense_deg, at_hz=RATIO_HZ):
+    """Signed angle(Q/I) less `sense_deg` at one frequency of the band, interpolated."""
+    freq, i, q = in_band(freq, i, q)
+    angle = np.degrees(np.unwrap(np.angle(q / i)))
+    return float(wrap_deg(np.interp(at_hz, freq, angle) - sense_deg))
+
+
 # ------------------------------------------------------------------------------
 # Bench reading
 # ------------------------------------------------------------------------------
@@ -176,7 +183,8 @@ def figures(path):
     try:
         return {"phase_err_deg": phase_error_deg(freq, i, q, TOP_QUADRATURE_DEG),
                 "amp_imb_db":    amplitude_imbalance_db(freq, i, q),
-                "ratio_1ghz_db": ratio_db(freq, i, q)}
+                "ratio_1ghz_db": ratio_db(freq, i, q),
+                "phase_1ghz_deg": phase_at(freq, i, q, TOP_QUADRATURE_DEG)}
     except QuadError as error:
         raise BenchError(f"{path}: {error}") from None
 

@@ -167,13 +167,14 @@ def _levels(solution, vdd):
     return {"v_rf": network["v_rf"], "v_sq": network["v_sq"], "vsg_tail": network["vsg_tail"], "vdd": vdd}
 
 
-def _ratio(table, design, solution, count, vth_sigma):
+def _ratio(table, design, solution, count, vth_sigma, tail_count=None):
     """Table prediction of the I/Q ratio sigma at one corner for a PMOS tail of
-    `count` fingers."""
+    `count` fingers, whose threshold sigma is taken at `tail_count` fingers where
+    given, to spare a search the kit's sigma at every count."""
     cell = dict(design["gilbert"], tail_nf=count)
     return gilbert.ratio_sigma(table, cell, _levels(solution, design["vdd"]), solution["control"],
                                solution["gilbert"]["v_out"], vth_sigma("nfet", cell["sq_l"], cell["sq_nf"]),
-                               vth_sigma("pfet", cell["tail_l"], count))
+                               vth_sigma("pfet", cell["tail_l"], tail_count or count))
 
 
 def _matched_fingers(tables, design, solutions, vth_sigma):
@@ -190,7 +191,7 @@ def _matched_fingers(tables, design, solutions, vth_sigma):
 
     def worst(count):
         try:
-            return max(_ratio(table, design, solutions[corner, "max"], count, vth_sigma)["ratio_db"]
+            return max(_ratio(table, design, solutions[corner, "max"], count, vth_sigma, equal)["ratio_db"]
                        for corner, table in tables.items())
         except SizingError:
             return math.inf
@@ -582,7 +583,7 @@ def _plain(value):
 # ------------------------------------------------------------------------------
 # Whole block
 # ------------------------------------------------------------------------------
-def size(kit, request, build=Path("build"), project=Path(".")):
+def size(kit, request, build=Path("build"), project=Path("."), jobs=matching.JOBS):
     build, project = Path(build), Path(project)
     corners = kit_corners(kit, project)
     if "tt" not in [corner["name"] for corner in corners]:
@@ -659,7 +660,7 @@ def size(kit, request, build=Path("build"), project=Path(".")):
     try:
         drawn, = xschem.write(kit.NAME, [matching.TOP], xschem.includes(kit.NAME, build),
                               build / "runs" / "sizing" / kit.NAME / "matching")
-        budget = matching.run(kit, build, project, netlist_path=drawn)
+        budget = matching.run(kit, build, project, jobs, netlist_path=drawn)
     except (xschem.SchematicError, matching.MatchingError, spice.SpiceError) as error:
         raise SizingError(f"matching budget of {kit.NAME}: {error}") from error
     over = check_matching(budget["corners"], request["matching"]["ratio_sigma_db"])

@@ -206,13 +206,68 @@ becomes gm2,sq = gm2 - gm3 gm1 / (2 gm2), which gives equal square-law
 coefficients for square-law devices, as 4.4 does. Equation 3.16 writes V2 for
 the overdrive V2 - vth.
 
-Equation 4.11 leaves out the idle RF pair, which at +FS still steers the
-squaring pair's signal current. On SKY130 it asks for a squaring gm2 of
-14.7 mA/V2, where the chosen squaring device gives 1.3 mA/V2 as its gates see
-the coupled signal. Larger squaring devices come nearer to that figure and
-lose to the idle pair: the whole-cell sweep reads -39.6 dBc with four fingers
-at L = 0.15 um against -47.3 dBc with two at 0.18 um, so the squaring devices
-are chosen on the whole cell.
+Equation 4.11 leaves out the idle RF pair. While that pair conducted at +FS it
+steered the squaring pair's signal current by the sign of the input, and the
+whole-cell sweep read -39.6 dBc with four squaring fingers at L = 0.15 um
+against -47.3 dBc with two at 0.18 um (the sizer of 4a15b95). With the idle
+pair cut off (below) the sweep is nearly flat over the options, from -41.7 to
+-43.4 dBc at tt, and the chosen device of two fingers at 0.22 um gives
+-43.4 dBc, against -46.9 dBc for the design of 4a15b95. On SKY130 4.11 asks for
+a squaring gm2 of 14.6 mA/V2, where the chosen device gives 1.25 mA/V2 as its
+gates see the coupled signal. The squaring devices are still chosen on the
+whole cell.
+
+At full scale the control pair folds its whole PMOS tail into one tail node.
+The I and Q gains are then set by the current left in each RF pair, and when
+the folded current equals a squaring tail, the idle pair keeps the small
+difference of two large currents (59 uA at tt in the design of 4a15b95) and
+the I/Q gain ratio follows every error of either. The PMOS tail therefore folds
+more than a squaring tail, so that the idle pair turns off. Too much folded
+current is no better, because the excess leaks through the off control device
+into the active tail, where the errors of both tails' squaring devices reach
+the active pair. The sizer takes the finger count of least ratio sigma at the
+worst corner from the tables' model of one cell at full scale, in which each
+side's squaring gate and the PMOS tail's gate are moved by 1 mV and weighted
+by the kit's threshold sigma of those devices. It then writes the netlist of
+vm_top and predicts the sigma of the ratio, of the phase and of the
+feedthrough at 1 GHz at every corner from ngspice: every transistor's gate is
+moved by 1 mV and every resistor and capacitor by 1% of its value, one at a
+time, in one ngspice process a corner, and each device's sigma comes from the
+kit's own mismatch formula for its type and geometry, read from the kit's
+model files. The sizer fails when the ratio's predicted sigma is over 0.10 dB
+at its worst corner. The figures below were printed by `python3 -m pegsize
+size` in the `make check` run of this commit.
+
+| Corner | PMOS tail | squaring tail | idle pair at +FS | leak into the active tail | ratio sigma, tables | ratio sigma, ngspice | phase sigma | feedthrough rms |
+|---|---|---|---|---|---|---|---|---|
+| SKY130 tt | 1.118 mA | 1.025 mA | 0.35 uA | 4.2 uA | 0.035 dB | 0.037 dB | 0.112 deg | -35.9 dBc |
+| SKY130 ss_hot | 1.170 mA | 1.051 mA | 0.37 uA | 16.6 uA | 0.033 dB | 0.034 dB | 0.115 deg | -37.1 dBc |
+| SKY130 ss_cold | 1.046 mA | 0.967 mA | 0.01 uA | 0.7 uA | 0.047 dB | 0.048 dB | 0.114 deg | -34.8 dBc |
+| SKY130 ff_cold | 1.075 mA | 0.989 mA | 0.10 uA | 1.1 uA | 0.058 dB | 0.061 dB | 0.114 deg | -34.0 dBc |
+| SKY130 ff_hot | 1.205 mA | 1.123 mA | 17.0 uA | 22.5 uA | 0.055 dB | 0.059 dB | 0.113 deg | -37.4 dBc |
+| SG13G2 tt | 1.096 mA | 0.996 mA | 11.0 uA | 5.1 uA | 0.031 dB | 0.027 dB | 0.098 deg | -31.4 dBc |
+| SG13G2 ss_hot | 1.075 mA | 0.981 mA | 21.6 uA | 15.0 uA | 0.063 dB | 0.060 dB | 0.099 deg | -32.0 dBc |
+| SG13G2 ff_cold | 1.144 mA | 1.033 mA | 3.7 uA | 2.1 uA | 0.034 dB | 0.053 dB | 0.097 deg | -30.9 dBc |
+
+The same ngspice run on the netlists of 4a15b95, with mult added, predicts
+0.170, 0.130, 0.221, 0.186 and 0.131 dB at tt, ss_hot, ss_cold, ff_cold and
+ff_hot. The PMOS tail of SKY130 has 192 fingers, where 175 would fold one
+squaring tail, and the tables give 0.058 dB at the worst corner against 0.077
+and 0.063 dB with four fingers fewer and more. A first attempt held the idle
+pair off by three sigma of its excess at every corner: it took 300 fingers and
+8.66 mA at ff_hot with IBIAS 20% high. On the netlists of 4a15b95 with mult
+added, `signoff sim signoff/vecmul.toml quad --schematic --samples 30 --seed 1`
+measured a ratio sigma at ff_hot of 0.104 dB with the tail at 186 fingers,
+0.034 dB at 215 and 0.087 dB at 240, so the excess is sized for the ratio and
+not for a margin. The squaring tails were cut from 1.1 to 1.02 mA to give back
+the current that the raised idle tail node draws through the squaring devices'
+output conductance, and full scale is taken at the corner that needs the most.
+
+Every SKY130 transistor drawn with m fingers also carries mult = m, because the
+kit's model scales its threshold draw by mult and not by m, so that without it
+all the fingers of a device share one draw. On SG13G2 the model scales its
+threshold and current-factor draws by m itself, but its width and length draws
+are not scaled, so the fingers of one device still share those.
 
 The sizer works at tt and then solves the whole block at every corner and at
 two control settings, zero and full scale, from the tables alone. The steps
@@ -225,30 +280,33 @@ are given below.
 | RF pairs | half a tail at full scale at gm/ID 8 (SKY130) or 12 (SG13G2), at L minimum |
 | squaring pairs | fingers and L from a static ngspice sweep of the whole cell at +FS, idle pair included, at 0.2 Vpp: of the options within 1 dB of the best IMD3, the one with the least gate load |
 | replica stack | RS sets the replica tail node so that the squaring devices keep VDSAT + 0.1 V at the worst corner |
-| PMOS tail, stack feed | finger counts trimmed at tt so that the PMOS tail equals one squaring tail at its own VSD |
+| stack feed | finger count trimmed at tt so that the replica carries one squaring finger's current |
+| PMOS tail | first trimmed to fold one squaring tail; once the rest has settled, the finger count of least I/Q ratio sigma at the worst corner by the tables' model of a cell at full scale (below) |
+| full scale | the differential control at which the off control device keeps 1% of the PMOS tail, at the corner that needs the most |
 | VCM_BB | centred between the lowest control pin at 0.2 V and the PMOS tail's 0.25 V at the worst corner |
 | coupling | every corner a tenth of the band's bottom, squaring capacitors ten times their gates |
 | ppf3 | sized for the balun's own source (its load resistors at each corner's value, its drains and the input coupling) and for the predicted load of its outputs (RF gates, squaring path, capacitor bottom plate) plus the wiring allowance (section 7) |
 
 The sizer fails with a message when a request cannot be met: a balun current
 below what 50 ohm needs, a node without headroom at any corner, a supply
-current over the specification's 8 mA with IBIAS 20% high, or a finished
-design whose balun branch is more than 5% or whose input resistance is more
-than 10% from the request, or whose PMOS tail is more than 5% from a squaring
-tail, at tt. The figures below were printed by `python3 -m pegsize size` in the
+current over the specification's 8 mA with IBIAS 20% high, a finished design
+whose balun branch is more than 5% or whose input resistance is more than 10%
+from the request at tt, or a predicted I/Q ratio sigma over 0.10 dB at its
+worst corner. The figures below were printed by `python3 -m pegsize size` in the
 `make check` run of this commit.
 
 | Figure | SKY130 | SG13G2 |
 |---|---|---|
-| supply current at tt, worst control setting | 5.92 mA | 5.79 mA |
-| supply current with IBIAS at 60 uA, worst corner | 7.76 mA (ff_hot) | 6.92 mA (ff_cold) |
-| supply current with IBIAS at 60 uA, ff_cold | 7.01 mA | 6.92 mA |
-| VRF, VSQ at tt | 1.214 V, 0.984 V | 0.824 V, 0.470 V |
-| VCM_BB, full-scale control | 0.46 V, 0.37 V | 0.35 V, 0.24 V |
+| supply current at tt, worst control setting | 5.75 mA | 5.47 mA |
+| supply current with IBIAS at 60 uA, worst corner | 7.56 mA (ff_hot) | 6.55 mA (ff_cold) |
+| supply current with IBIAS at 60 uA, ff_cold | 6.89 mA | 6.55 mA |
+| VRF, VSQ at tt | 1.236 V, 0.989 V | 0.819 V, 0.551 V |
+| VCM_BB, full-scale control | 0.49 V, 0.48 V | 0.36 V, 0.29 V |
 | gate of M1 at tt | 1.376 V | 0.898 V |
-| load of each filter output | 64.7 fF | 362.3 fF |
-| Gilbert cell IMD3 at +FS, 0.2 Vpp, idle pair included | -46.9 dBc | -34.6 dBc |
-| least headroom margin, node and corner | 5 mV, tail nodes, ss_hot | 3 mV, tail nodes, ff_cold |
+| squaring devices, PMOS tail | 2 fingers at 0.22 um, 192 fingers | 8 fingers at 0.13 um, 116 fingers |
+| load of each filter output | 69.2 fF | 251.1 fF |
+| Gilbert cell IMD3 at +FS, 0.2 Vpp, idle pair included | -43.4 dBc | -35.0 dBc |
+| least headroom margin, node and corner | 10 mV, tail nodes, ss_hot | 3 mV, tail nodes, ff_cold |
 | worst on-resistance of a control multiplexer | 442 ohm | 499 ohm |
 
 The multiplexer's on-resistance is read with the body bias of each device held
@@ -263,26 +321,29 @@ that margin falls.
 
 | Node | Level at tt | Margin at tt | Level at ss_hot | Margin at ss_hot | Condition |
 |---|---|---|---|---|---|
-| OUTP, OUTN | 1.602 V | 953 mV | 1.558 V | 831 mV | RF devices VDS >= VDSAT + 0.1 V |
-| RF pair gates (VRF) | 1.214 V | 350 mV | 1.290 V | 249 mV | stack feed VSD >= VDSAT + 0.1 V |
-| tail nodes | 0.325 V | 43 mV | 0.359 V | 5 mV | squaring devices VDS >= VDSAT + 0.1 V |
-| squaring gates (VSQ) | 0.984 V | 570 mV | 1.012 V | 510 mV | replica RF device VDS >= VDSAT |
-| PMOS pair sources | 1.294 V | 256 mV | 1.199 V | 340 mV | PMOS tail VSD >= 0.25 V and >= VDSAT + 0.1 V |
-| control common mode (VCM_BB) | 0.460 V | 75 mV | 0.460 V | 75 mV | control pair VSD >= VDSAT + 0.1 V, pins >= 0.2 V |
+| OUTP, OUTN | 1.632 V | 1037 mV | 1.600 V | 914 mV | RF devices VDS >= VDSAT + 0.1 V |
+| RF pair gates (VRF) | 1.236 V | 329 mV | 1.316 V | 223 mV | stack feed VSD >= VDSAT + 0.1 V |
+| tail nodes | 0.349 V | 45 mV | 0.387 V | 10 mV | squaring devices VDS >= VDSAT + 0.1 V |
+| squaring gates (VSQ) | 0.989 V | 553 mV | 1.018 V | 489 mV | replica RF device VDS >= VDSAT |
+| PMOS pair sources | 1.331 V | 219 mV | 1.238 V | 301 mV | PMOS tail VSD >= 0.25 V, and >= VDSAT + 0.1 V with both RF pairs on |
+| control common mode (VCM_BB) | 0.490 V | 50 mV | 0.490 V | 50 mV | control pair VSD >= VDSAT + 0.1 V, pins >= 0.2 V |
 | RFIN | 0.694 V | 694 mV | 0.681 V | 681 mV | inside both rails |
 | balun gate (M1) | 1.376 V | 174 mV | 1.352 V | 188 mV | at least 0.25 V below VDD, feed VSD >= VDSAT + 0.1 V |
 | balun outputs | 1.737 V | 894 mV | 1.735 V | 876 mV | M1 and M3 VDS >= VDSAT + 0.1 V |
 
 The replica carries no signal, so it is held only to saturation. The RFIN row
 shows the level that M2 sets, and its margin to the nearer rail cannot fall
-below zero.
+below zero. At full scale the idle tail node rises until the control device
+that feeds it leaves saturation, which is what cuts the idle RF pair off, so
+the control pair and the PMOS tail are held to saturation only at the settings
+where both RF pairs conduct.
 
 At 1.2 V the SG13G2 RF devices run at gm/ID 12, because VRF, one RF VGS above
 a tail node that keeps the squaring devices saturated, must leave the stack
 feed its own VDSAT below VDD. A trial at gm/ID 10 left the stack feed 45 mV
 short at ss_hot. The squaring devices then sit near weak inversion, where they
-square poorly, so the SG13G2 cell reaches only -34.6 dBc and loads each filter
-output with 362 fF. Its imd3 and bandwidth rows are stretch rows.
+square poorly, so the SG13G2 cell reaches only -35.0 dBc and loads each filter
+output with 251 fF. Its imd3 and bandwidth rows are stretch rows.
 
 ## 5 Schematics
 
@@ -495,16 +556,17 @@ one deck serves both kits. The conditions are given below.
 | controls | VCM_BB plus and minus half of the setting, from 50 ohm into each pin, through bb_mux with TEST low and the test pins at VCM_BB |
 | maximum gain | VCI = VCQ = +FS |
 
-The benches and their figures are listed below. The ac and gainctl figures are
-read by post scripts in pegsize.measure from the data that ngspice writes, and a
-script fails on a missing or garbled file or on a response that never leaves
-its 3 dB window inside the sweep.
+The benches and their figures are listed below. The ac, gainctl and quad
+figures are read by post scripts in pegsize.measure from the data that ngspice
+writes, and a script fails on a missing or garbled file, a missing or repeated
+setting, or a response that never leaves its 3 dB window inside the sweep.
 
 | Bench | Stimulus | Figures |
 |---|---|---|
 | op | DC at (+FS, +FS) and (0, 0) | op.idd_ma, the larger supply current of the two settings (with idd_max_ma, idd_zero_ma and the PMOS tail VSD of each) |
 | ac | AC at maximum gain, 40 points a decade from 0.1 to 5 GHz | ac.gain_db, from the source EMF to the differential output at 1 GHz; ac.bw_ghz, the highest f with the gain within 3 dB of the 1 GHz gain from 0.7 GHz up to f, found in log frequency |
 | gainctl | AC at 1 GHz on the 5 x 5 grid of VCI and VCQ in {-FS, -FS/2, 0, FS/2, FS} | gainctl.range_db, largest minus smallest gain; gainctl.feedthrough_dbc, gain at (0, 0) against the largest; gainctl.gain_max_db |
+| quad | AC at 14 points from 0.7 to 2 GHz at (+FS, 0), (-FS, 0), (0, +FS) and (0, -FS) | quad.phase_err_deg and quad.amp_imb_db, the worst over the band of HI = (H(+FS,0) - H(-FS,0))/2 against HQ likewise, which leaves the feedthrough out, with HQ leading HI by 90 deg as drawn; quad.ratio_1ghz_db and quad.phase_1ghz_deg, both signed at 1 GHz |
 | ppfq | AC from 0.7 to 2 GHz on ppf3 with the balun's source and the sized load | ppfq.phase_err_deg, ppfq.amp_imb_db, ppfq.droop_db |
 
 vm_top has no layout yet, so signoff judges its rows on the schematic (items
@@ -512,24 +574,45 @@ ROW/schematic) and keeps each row's extracted item open on signoff/pending.
 The figures below come from the CI run of `make check` on this commit
 (build/signoff/vecmul/spec/values.csv and its SG13G2 counterpart).
 
-| Corner | op.idd_ma | ac.gain_db | ac.bw_ghz | gainctl.range_db | gainctl.feedthrough_dbc |
-|---|---|---|---|---|---|
-| SKY130 tt | 5.918 | -11.71 | 3.414 | 267.1 | -267.1 |
-| SKY130 ss_hot | 5.976 | -12.39 | 2.854 | 262.8 | -262.8 |
-| SKY130 ss_cold | 5.529 | -9.95 | 3.036 | 264.7 | -264.7 |
-| SKY130 ff_cold | 5.951 | -8.73 | 3.896 | 271.7 | -271.7 |
-| SKY130 ff_hot | 6.659 | -14.45 | 3.739 | 267.3 | -267.3 |
-| SG13G2 tt | 5.795 | -23.34 | 2.378 | 249.0 | -249.0 |
-| SG13G2 ss_hot | 5.671 | -24.22 | 2.312 | 231.1 | -231.1 |
-| SG13G2 ff_cold | 6.047 | -22.90 | 2.362 | 238.3 | -238.3 |
+| Corner | op.idd_ma | ac.gain_db | ac.bw_ghz | gainctl.range_db | quad.phase_err_deg | quad.amp_imb_db |
+|---|---|---|---|---|---|---|
+| SKY130 tt | 5.753 | -10.80 | 3.459 | 264.7 | 1.898 | 0.009 |
+| SKY130 ss_hot | 5.772 | -11.14 | 2.877 | 272.5 | 1.886 | 0.010 |
+| SKY130 ss_cold | 5.356 | -8.94 | 3.073 | 273.1 | 1.871 | 0.014 |
+| SKY130 ff_cold | 5.829 | -8.35 | 3.979 | 271.3 | 2.871 | 0.006 |
+| SKY130 ff_hot | 6.482 | -13.05 | 3.786 | 264.7 | 1.838 | 0.003 |
+| SG13G2 tt | 5.471 | -13.82 | 2.675 | 247.5 | not run | not run |
+| SG13G2 ss_hot | 5.379 | -14.19 | 2.525 | 244.7 | not run | not run |
+| SG13G2 ff_cold | 5.688 | -13.75 | 2.724 | 293.3 | not run | not run |
 
-The specification asks for at most 8 mA, at least 2 GHz and at least 20 dB,
-and on SKY130 each is met at all five corners. The schematic is exactly
-symmetric, so the gain at zero control is the numerical floor of ngspice, and
-the range and feedthrough figures say only that nothing in the drawing breaks
-the symmetry. A real feedthrough figure needs mismatch or the layout. With
-IBIAS at 60 uA at ff_cold, `signoff sim signoff/vecmul.toml op --schematic
---corner ff_cold --at ibias=60e-6` gives 7.017 mA.
+The specification asks for at most 8 mA, at least 2 GHz, at least 20 dB, at
+most 3 deg and at most 0.5 dB, and on SKY130 each is met at all five corners.
+The quadrature phase error is worst at ff_cold, at the bottom of the band,
+because the filter's poles are placed for its layout, whose wiring the
+schematic lacks (ppf3 alone reads 1.89 deg there after extraction). The
+schematic is exactly symmetric, so the gain at zero control is the numerical
+floor of ngspice, and the range and feedthrough figures say only that nothing
+in the drawing breaks the symmetry. With IBIAS at 60 uA, `signoff sim
+signoff/vecmul.toml op --schematic --corner ff_hot,ff_cold --at
+ibias=60e-6` gives 7.555 mA at ff_hot and 6.890 mA at ff_cold.
+
+The mismatch rows run 30 samples of signoff's own draws on the schematic. Their
+figures in the same CI run are given below.
+
+| Row | Corner | Worst sample | Mean | Spread (sigma) | Limit |
+|---|---|---|---|---|---|
+| quad_phase_mc | tt | 2.144 deg | 1.935 deg | 0.083 deg | at most 3 deg |
+| quad_amplitude_mc | tt | 0.160 dB | 0.043 dB | 0.035 dB | at most 0.5 dB |
+| quad_amplitude_mc_cold | ss_cold | 0.217 dB | 0.054 dB | 0.044 dB | at most 0.5 dB |
+| gain_range_mc | tt | 29.81 dB | 39.15 dB | 6.62 dB | at least 20 dB |
+| gain_range_mc_cold | ff_cold | 27.48 dB | 36.88 dB | 6.39 dB | at least 20 dB |
+| feedthrough_mc (stretch) | tt | -29.81 dBc | -39.15 dBc | 6.62 dB | at most -40 dBc |
+
+The signed I/Q ratio at 1 GHz of the same samples has a sigma of 0.053 dB at tt
+and 0.066 dB at ss_cold, against 0.037 and 0.048 dB predicted by the sizer.
+Two hundred samples (`signoff sim signoff/vecmul.toml quad --schematic
+--corner tt,ss_cold --samples 200`) give 0.045 and 0.054 dB, and a phase sigma
+at 1 GHz of 0.107 and 0.110 deg against 0.112 and 0.114 deg predicted.
 
 `python3 -m pegsize budget` splits the fall of the gain from 1 to 2 GHz at maximum gain
 into the input, the balun and filter, the Gilbert cells' internal nodes and the
@@ -558,16 +641,17 @@ The state of every row, cell and fault is kept in signoff/pending, which
 | ppf_phase, ppf_amplitude and the project's ppf_droop at five corners after extraction | pass |
 | core_current, rf_bandwidth, gain_range of SKY130 on the schematic at five corners | pass; the extracted items wait for the vm_top layout |
 | core_current of SG13G2 on the schematic at three corners | pass; the extracted item waits for the SG13G2 layout |
-| gain_range_mc of SKY130 on the schematic, 30 samples at tt | pass, worst sample 20.92 dB; the extracted item waits for the vm_top layout |
-| gain_range_mc_cold of SKY130 on the schematic, 30 samples at ff_cold | missed, 18.63 dB in sample 3 and one more sample under 20 dB |
-| feedthrough_mc of SKY130 (stretch), 30 samples at tt | missed, worst sample -20.92 dBc against -40 dBc |
-| fault ppf_cap_doubled against ppf_phase | caught |
+| quad_phase, quad_amplitude of SKY130 on the schematic at five corners | pass; the extracted items wait for the vm_top layout |
+| quad_phase_mc, quad_amplitude_mc, gain_range_mc of SKY130 on the schematic, 30 samples at tt | pass in every sample; the extracted items wait for the vm_top layout |
+| quad_amplitude_mc_cold (ss_cold) and gain_range_mc_cold (ff_cold) of SKY130 on the schematic, 30 samples | pass in every sample; the extracted items wait for the vm_top layout |
+| feedthrough_mc of SKY130 (stretch), 30 samples at tt | missed, worst sample -29.81 dBc against -40 dBc |
+| matching budget of the sizer on both kits | predicted I/Q ratio sigma at most 0.061 dB (SKY130, ff_cold) and 0.060 dB (SG13G2, ss_hot) against 0.10 dB |
+| fault ppf_cap_doubled against ppf_phase, and ppf_cap_doubled_quad against quad_phase | caught |
+| fault mult_missing against quad_amplitude_mc | caught |
 | fault tail_ratio_doubled against core_current, both kits | caught on the schematic item |
 | fault metal_spacing_cut against drc, and metal_spacing_cut_magic against the layout build's Magic count | caught |
 
 The mismatch figures come from the CI run of `make check` on this commit
-(build/signoff/vecmul/spec/values.csv). The netlists give every finger of a
-device its instance multiplier but not the kit's mismatch multiplier, so the
-fingers of one SKY130 device share one threshold draw and the spread is wider
-than the silicon's. doc/design_review.rst holds the findings of the plan
-reviews and the test or run that covers each one.
+(build/signoff/vecmul/spec/values.csv). Every SKY130 transistor passes its
+finger count to the kit's mismatch model as mult. doc/design_review.rst holds
+the findings of the plan reviews and the test or run that covers each one.
