@@ -44,7 +44,8 @@ be rerun alone.
 |---|---|---|
 | tables | `python3 -m pegsize tables --kit sky130` | build/tables/sky130/CORNER.npz, one for each corner |
 | charts | `python3 -m pegsize charts --kit sky130` | build/charts/sky130_tt.png |
-| size | `python3 -m pegsize size --kit sky130` | build/params/sky130/CELL.spice (.param lines) for every cell, build/sizing/sky130.json (every prediction) |
+| size | `python3 -m pegsize size --kit sky130` | build/params/sky130/CELL.spice (.param lines) for every cell, build/sizing/sky130.json (every prediction, the matching budget among them) |
+| matching | `python3 -m pegsize.sizing.matching --kit sky130` | the matching budget of build/netlist/sky130/vm_top.spice alone, in build/sizing/sky130_matching.json |
 | netlists | `python3 -m pegsize netlists --kit sky130` | build/netlist/sky130/CELL.spice for ppf3, balun, gilbert, bias, bb_mux, vm_core and vm_top, written by xschem from xschem/CELL.sch |
 | figures | `python3 -m pegsize figures --kit sky130` | build/figures/sky130/CELL.svg, each schematic with the kit's sizes |
 | layout | `python3 -m pegsize.layout --kit sky130` | build/mag/sky130, build/gds/sky130/ppf3.gds |
@@ -55,8 +56,9 @@ be rerun alone.
 
 The design request is designs/vecmul.toml. It holds the band, the supplies, the
 filter's phase share, droop target and drawn wiring, the currents, loads and gm/ID
-targets of the balun and the Gilbert cells, and the rules that the bias network
-and the coupling are sized by. The SG13G2 netlists are written from the same
+targets of the balun and the Gilbert cells, the rules that the bias network
+and the coupling are sized by, and the I/Q ratio's sigma that the matching
+budget allows. The SG13G2 netlists are written from the same
 drawings with sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim. The specification is locked in
 signoff/vecmul.limits.toml and signoff/vecmul_sg13g2.limits.toml, and
 signoff/pending lists every row, cell and fault that is not met or not built.
