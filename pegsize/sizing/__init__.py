@@ -162,17 +162,12 @@ def _threshold_sigma(kit):
     return sigma
 
 
-def _levels(solution, vdd):
-    network = solution["bias"]
-    return {"v_rf": network["v_rf"], "v_sq": network["v_sq"], "vsg_tail": network["vsg_tail"], "vdd": vdd}
-
-
 def _ratio(table, design, solution, count, vth_sigma, tail_count=None):
     """Table prediction of the I/Q ratio sigma at one corner for a PMOS tail of
     `count` fingers, whose threshold sigma is taken at `tail_count` fingers where
     given, to spare a search the kit's sigma at every count."""
     cell = dict(design["gilbert"], tail_nf=count)
-    return gilbert.ratio_sigma(table, cell, _levels(solution, design["vdd"]), solution["control"],
+    return gilbert.ratio_sigma(table, cell, gilbert.levels_of(solution["bias"], design["vdd"]), solution["control"],
                                solution["gilbert"]["v_out"], vth_sigma("nfet", cell["sq_l"], cell["sq_nf"]),
                                vth_sigma("pfet", cell["tail_l"], tail_count or count))
 
@@ -215,7 +210,7 @@ def fold(table, design, solutions, corner, vth_sigma):
     zero, full = solutions[corner, "zero"], solutions[corner, "max"]
     cell = design["gilbert"]
     points = zero["gilbert"]["points"]
-    levels = _levels(full, design["vdd"])
+    levels = gilbert.levels_of(full["bias"], design["vdd"])
     record = gilbert.full_scale_point(table, cell, levels, full["control"], full["gilbert"]["v_out"])
     shift = gilbert.replica_sigma(vth_sigma, design["bias"], points)
     for name, current in (("replica_high", -shift), ("replica_low", shift)):
@@ -436,12 +431,6 @@ def _core_devices(solution, prefix=""):
     return devices
 
 
-def _cell_gm(points):
-    """Differential transconductance of a cell: the two RF pairs drive the
-    outputs in opposite senses, so the nearly idle pair takes its gm away."""
-    return abs(points["MRA1"]["gm"] - points["MRB1"]["gm"])
-
-
 def _core_gain(design, solution, ppf_record):
     """Gain at 1 GHz from the differential source through the input coupling and the
     filter to the loaded output, both cells at maximum gain, for the schematic as
@@ -466,7 +455,7 @@ def _core_gain(design, solution, ppf_record):
     drains = [points["MRA2"], points["MRB1"]] * 2
     admittance = (1 / solution["r_load"] + sum(point["gds"] for point in drains)
                   + 1j * omega * (CORE_LOAD_F + sum(point["cdd"] for point in drains)))
-    return 20 * math.log10(abs(_cell_gm(points) * (vi[0] + vq[0]) / admittance))
+    return 20 * math.log10(abs(gilbert.differential_gm(points) * (vi[0] + vq[0]) / admittance))
 
 
 def _cancellation(table, design, solution):
@@ -515,7 +504,7 @@ def _proof(design, solutions, raised, ppf_record):
                   "figures": {"rin_ohm": front["rin_ohm"], "gain_cg_db": front["gain_cg_db"],
                               "gain_cs_db": front["gain_cs_db"]}},
         "gilbert": {"devices": {name: _device(point) for name, point in zero["gilbert"]["points"].items()},
-                    "figures": {"gm_fs_s": _cell_gm(full_points)}},
+                    "figures": {"gm_fs_s": gilbert.differential_gm(full_points)}},
         "vm_core": {"devices": _core_devices(zero), "figures": {"gain_fs_db": _core_gain(design, full, ppf_record)}},
         "vm_top": _top(zero),
     }, **corners)

@@ -44,6 +44,17 @@ def first_cut(table, request, vdd, tail_guess):
 # ------------------------------------------------------------------------------
 # Operating point
 # ------------------------------------------------------------------------------
+def levels_of(network, vdd):
+    """The levels that a cell takes from the bias network's solution."""
+    return {"v_rf": network["v_rf"], "v_sq": network["v_sq"], "vsg_tail": network["vsg_tail"], "vdd": vdd}
+
+
+def differential_gm(points):
+    """Differential transconductance of a cell: the two RF pairs drive the
+    outputs in opposite senses, so the nearly idle pair takes its gm away."""
+    return abs(points["MRA1"]["gm"] - points["MRB1"]["gm"])
+
+
 def _squaring_gate(levels, side):
     """VSQ of one side; a side may be offset to find its squaring pair's share."""
     return levels["v_sq"] + levels.get("v_sq_offset", {}).get(side, 0.0)
@@ -156,7 +167,7 @@ def full_scale_point(table, cell, levels, control, v_out):
     points = core["points"]
     idle = idle_side(points)
     leak = points["MC2" if idle == "A" else "MC1"]["id"]
-    return {"gm_fs": abs(points["MRA1"]["gm"] - points["MRB1"]["gm"]), "idle_a": idle_current(points),
+    return {"gm_fs": differential_gm(points), "idle_a": idle_current(points),
             "leak_a": leak, "idle_node_v": core["ta"] if idle == "A" else core["tb"],
             "tail_vsd_v": points["MT"]["vds"]}
 
@@ -164,8 +175,7 @@ def full_scale_point(table, cell, levels, control, v_out):
 def replica_sigma(vth_sigma, network, zero):
     """Sigma of every squaring tail's current from the threshold of the one-finger
     replica that sets VSQ. It moves both cells together."""
-    squaring = zero["MSA1"]
-    return 2 * abs(squaring["id"]) * squaring["gm"] / abs(squaring["id"]) * vth_sigma("nfet", network["sq_l"], 1)
+    return 2 * zero["MSA1"]["gm"] * vth_sigma("nfet", network["sq_l"], 1)
 
 
 def shifted(levels, tail_point, current):
@@ -175,7 +185,7 @@ def shifted(levels, tail_point, current):
 
 def gain_db(points):
     """Full-scale gain of a cell in dB of its differential gm."""
-    return 20 * math.log10(abs(points["MRA1"]["gm"] - points["MRB1"]["gm"]))
+    return 20 * math.log10(differential_gm(points))
 
 
 def ratio_sigma(table, cell, levels, control, v_out, sigma_squaring, sigma_tail, step=1e-3):

@@ -24,7 +24,7 @@ def solve(table, design, corner, ibias, control):
         return balun.gate(table, balun_design, feed)[0]
 
     network = bias.solve(table, design["bias"], ibias, vdd, stack_r, balun_gate)
-    levels = {"v_rf": network["v_rf"], "v_sq": network["v_sq"], "vsg_tail": network["vsg_tail"], "vdd": vdd}
+    levels = gilbert.levels_of(network, vdd)
     r_load = design["core"]["r_load"].at(corner)
     v_out = vdd - r_load * design["tail_current"]
     for _ in range(ROUNDS):
