@@ -3,10 +3,14 @@
 * ------------------------------------------------------------------------------
 * The kit's vm_top include (vm_vcm, vm_fs, vm_ibias) comes from the sign-off
 * configuration. ki and kq set VCI and VCQ as fractions of full scale, and the
-* benches step them with alterparam.
-.param ibias = {vm_ibias}
-.param ki = 1
-.param kq = 1
+* benches step them with alterparam. The carrier and the baseband tones are
+* zero unless a transient bench sets carrier_v (V) and tone_fs (of full scale).
+.param ibias     = {vm_ibias}
+.param ki        = 1
+.param kq        = 1
+.param carrier_v = 0
+.param tone_fs   = 0
+.param dc_block  = 1
 
 * ------------------------------------------------------------------------------
 * Supply and reference
@@ -17,15 +21,15 @@ iref   vdd     ibias   {ibias}
 * ------------------------------------------------------------------------------
 * RF source, 50 ohm behind an ideal DC block
 * ------------------------------------------------------------------------------
-vrf    rf_emf  0       dc 0  ac 1
+vrf    rf_emf  0       dc 0  ac 1  sin(0 {carrier_v} 1e9)
 rrf    rf_emf  rf_src  50
-crf    rf_src  rfin    1
+crf    rf_src  rfin    {dc_block}
 
 * ------------------------------------------------------------------------------
 * Controls from 50 ohm, through bb_mux in functional mode
 * ------------------------------------------------------------------------------
-vcip   cip_emf 0       {vm_vcm + ki * vm_fs / 2}
-vcin   cin_emf 0       {vm_vcm - ki * vm_fs / 2}
+vcip   cip_emf cip_bb  {vm_vcm + ki * vm_fs / 2}
+vcin   cin_emf cin_bb  {vm_vcm - ki * vm_fs / 2}
 vcqp   cqp_emf 0       {vm_vcm + kq * vm_fs / 2}
 vcqn   cqn_emf 0       {vm_vcm - kq * vm_fs / 2}
 rcip   cip_emf vcip    50
@@ -34,6 +38,16 @@ rcqp   cqp_emf vcqp    50
 rcqn   cqn_emf vcqn    50
 vtest  test    0       0
 vtvc   tvc     0       {vm_vcm}
+
+* ------------------------------------------------------------------------------
+* Baseband tones on VCI
+* ------------------------------------------------------------------------------
+* Five tones of tone_fs times full scale each, split in antiphase over the two
+* lines, on the 10 MHz grid of the bbbw bench's 100 ns window.
+btip   cip_bb  0       v = {tone_fs * vm_fs / 2} * bbtones(time)
+btin   cin_bb  0       v = {-tone_fs * vm_fs / 2} * bbtones(time)
+.func bbtones(t) {sin(2 * pi * 10e6 * t) + sin(2 * pi * 50e6 * t) + sin(2 * pi * 100e6 * t)
++ + sin(2 * pi * 200e6 * t) + sin(2 * pi * 400e6 * t)}
 
 * ------------------------------------------------------------------------------
 * Block and load

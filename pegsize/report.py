@@ -90,9 +90,14 @@ def sizing(record):
                  + f" against equal capacitors, which leave {max(entry['droop_db'] for entry in untapered.values()):.2f} dB"
                  + f" of droop and {filter_record['untapered_gain_db']:.2f} dB of gain to I at tt")
     mux = record["bb_mux"]
-    lines.append(f"bb_mux: {mux['n_nf']} fingers a device, worst on-resistance {mux['ron_ohm']:.0f} ohm from "
-                 f"{mux['pass_range_v'][0]:.2f} to {mux['pass_range_v'][1]:.2f} V ({mux['points_past_body_grid']} "
-                 f"of {mux['points']} points with a body bias held at the table's edge)")
+    worst = mux["corners"][mux["worst_corner"]]
+    lines.append(f"bb_mux: {mux['n_nf']} fingers a device, worst on-resistance {mux['ron_ohm']:.0f} ohm at "
+                 f"{worst['at_v']:.2f} V and {mux['worst_corner']}, passing {mux['pass_range_v'][0]:.2f} to "
+                 f"{mux['pass_range_v'][1]:.2f} V ({worst['points_past_body_grid']} of {mux['points']} levels "
+                 f"there with a body bias held at the table's edge)")
+    lines.append("  corner    ron ohm   at V")
+    for corner, figures in mux["corners"].items():
+        lines.append(f"  {corner:<8} {figures['ron_ohm']:>8.0f} {figures['at_v']:>6.2f}")
     lines += matching.report(record["matching"])
     filtered = record["filter_cancellation"]
     lines.append(f"the filter's worst error ({filtered['phase_err_deg']:.2f} deg, {filtered['amp_imb_db']:.3f} dB) "

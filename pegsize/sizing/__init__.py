@@ -638,7 +638,7 @@ def size(kit, request, build=Path("build"), project=Path("."), jobs=matching.JOB
                            "cancellation_db": equations.cancellation_db(worst_filter["amp_imb_db"],
                                                                         worst_filter["phase_err_deg"])}
 
-    mux = bb_mux.size(tables["tt"], request, vdd)
+    mux = bb_mux.size(tables, request, vdd)
     includes = _includes(kit, design, mux)
     includes["ppf3"] = ppf_values
     for cell, values in includes.items():

@@ -309,13 +309,18 @@ worst corner. The figures below were printed by `python3 -m pegsize size` in the
 | load of each filter output | 69.2 fF | 251.1 fF |
 | Gilbert cell IMD3 at +FS, 0.2 Vpp, idle pair included | -43.4 dBc | -35.0 dBc |
 | least headroom margin, node and corner | 10 mV, tail nodes, ss_hot | 3 mV, tail nodes, ff_cold |
-| worst on-resistance of a control multiplexer | 442 ohm | 499 ohm |
+| control multiplexer, fingers a device and worst on-resistance over the corners | 55 fingers, 789 ohm (ss_cold, 1.02 V) | 3 fingers, 583 ohm (ss_hot, 0.68 V) |
 
-The multiplexer's on-resistance is read with the body bias of each device held
-at the edge of the table's grid (0.8 V on SKY130, 0.6 V on SG13G2) wherever it
-lies beyond, which it does at some point of every sweep. A device whose
-threshold would rise further is then read too strong, so the figure is an
-estimate until the mux bench measures it.
+The multiplexer is sized at every corner for at most 800 ohm over its passed
+range, 20% under the specification's 1000 ohm. The worst point is the dead zone
+near 1.0 V on SKY130, where both devices are near threshold, and it is widest at
+ss_cold (66 ohm at tt against 789 ohm there with 55 fingers). Sized at tt alone,
+as it was before the mux bench, 8 fingers read 5.2 kohm at ss_cold in
+`signoff sim signoff/vecmul.toml mux --schematic --corner ss_cold`. The
+on-resistance is read with the body bias of each device held at the edge of
+the table's grid (0.8 V on SKY130, 0.6 V on SG13G2) wherever it lies beyond,
+which it does at some point of every sweep, so the figure is an estimate that
+the mux bench checks.
 
 The headroom table of SKY130 at tt and at its worst corner is given below. Each
 margin is the least over both control settings, and the level is taken where
@@ -552,13 +557,13 @@ one deck serves both kits. The conditions are given below.
 | Condition | Value |
 |---|---|
 | supply | 1.8 V (SKY130), 1.2 V (SG13G2), from the corner |
-| RF source | 1 V AC behind 50 ohm and an ideal DC block |
+| RF source | 1 V AC behind 50 ohm and an ideal DC block of 1 F, or 1 nF in the bbbw transient, where 1 F stalls the time step |
 | output load | 50 fF from each output to VSS |
 | bias reference | 50 uA into IBIAS from the bench VDD (the parameter ibias) |
 | controls | VCM_BB plus and minus half of the setting, from 50 ohm into each pin, through bb_mux with TEST low and the test pins at VCM_BB |
 | maximum gain | VCI = VCQ = +FS |
 
-The benches and their figures are listed below. The ac, gainctl and quad
+The benches and their figures are listed below. The ac, gainctl, quad and bbbw
 figures are read by post scripts in pegsize.measure from the data that ngspice
 writes, and a script fails on a missing or garbled file, a missing or repeated
 setting, or a response that never leaves its 3 dB window inside the sweep.
@@ -569,7 +574,20 @@ setting, or a response that never leaves its 3 dB window inside the sweep.
 | ac | AC at maximum gain, 40 points a decade from 0.1 to 5 GHz | ac.gain_db, from the source EMF to the differential output at 1 GHz; ac.bw_ghz, the highest f with the gain within 3 dB of the 1 GHz gain from 0.7 GHz up to f, found in log frequency |
 | gainctl | AC at 1 GHz on the 5 x 5 grid of VCI and VCQ in {-FS, -FS/2, 0, FS/2, FS} | gainctl.range_db, largest minus smallest gain; gainctl.feedthrough_dbc, gain at (0, 0) against the largest; gainctl.gain_max_db |
 | quad | AC at 14 points from 0.7 to 2 GHz at (+FS, 0), (-FS, 0), (0, +FS) and (0, -FS) | quad.phase_err_deg and quad.amp_imb_db, the worst over the band of HI = (H(+FS,0) - H(-FS,0))/2 against HQ likewise, which leaves the feedthrough out, with HQ leading HI by 90 deg as drawn; quad.ratio_1ghz_db and quad.phase_1ghz_deg, both signed at 1 GHz |
+| bbbw | VCI at FS/2 and VCQ at zero, a 1 GHz carrier of 10 mV at the source EMF, and five baseband tones of FS/100 each at 10, 50, 100, 200 and 400 MHz on VCI ahead of the 50 ohm sources; 150 ns transient at a 10 ps step, the last 100 ns kept | bbbw.bw_mhz, the -3 dB point of the upper sidebands against the 10 MHz one, each divided by the RF gain at its own frequency and by its tone, or 400 MHz as a stated lower bound (bbbw.bw_bound = 1) where none falls 3 dB; bbbw.sb50_db to sb400_db, the levels so found; bbbw.usb10_dbc; bbbw.slope_err_db |
+| mux | DC sweep of the passed voltage from 0.2 to 1.4 V in 10 mV steps through the eight gates of bb_mux, functional gates with TEST low and test gates with TEST high, 10 mV across each | mux.ron_ohm, the worst on-resistance of the eight (with each gate's worst, and ron_0v8_ohm of the functional CIP gate at 0.8 V) |
 | ppfq | AC from 0.7 to 2 GHz on ppf3 with the balun's source and the sized load | ppfq.phase_err_deg, ppfq.amp_imb_db, ppfq.droop_db |
+
+The bbbw script takes a coherent FFT of the last 100 ns, whose 10 MHz bins
+hold the carrier, the tones and every sideband. It fails when the window is not
+a whole number of cycles of each, when any other bin of the control or RF
+record stands within 60 dB of its weakest line (a line off its bin), or when
+the 10 MHz sideband is more than 1 dB from the carrier times the AC slope of
+the gain with VCI, taken from the gain at 0.45 and 0.55 of full scale. That
+second method catches a lost factor of 2 in the FFT's scale. Between the two
+tones that bracket the -3 dB point, the linear magnitude is interpolated against
+log frequency, so a single pole at 30 MHz reads 27.9 MHz, because the 10 MHz
+reference is itself 0.46 dB down.
 
 vm_top has no layout yet, so signoff judges its rows on the schematic (items
 ROW/schematic) and keeps each row's extracted item open on signoff/pending.
