@@ -91,9 +91,12 @@ row of ``signoff/pending`` that holds it.
      - medium
      - Each sideband is divided by the RF gain at its own frequency, and the
        top tone is a stated lower bound.
-     - Script tests with a 30 MHz pole, a flat response and a pole below
-       50 MHz.
-     - open (vecmul:spec:control_bandwidth)
+     - Script tests with a 30 MHz pole (27.9 MHz read), a flat response and
+       a pole below 50 MHz; every bbbw run checks the 10 MHz sideband against
+       the AC slope of the gain with VCI within 1 dB.
+     - met on the schematic at five corners, no sideband falling 3 dB, so
+       400 MHz stands as a lower bound. The extracted item waits for the
+       vm_top layout (vecmul:spec:control_bandwidth).
    * - R1-4, R2-3
      - A doubled first-stage Q capacitor leaves the phase error at 1.7 to
        2.3 deg and passes both phase rows.

@@ -601,12 +601,14 @@ The figures below come from the CI run of `make check` on this commit
 | SKY130 ss_cold | 5.356 | -8.94 | 3.073 | 273.1 | 1.871 | 0.014 |
 | SKY130 ff_cold | 5.829 | -8.35 | 3.979 | 271.3 | 2.871 | 0.006 |
 | SKY130 ff_hot | 6.482 | -13.05 | 3.786 | 264.7 | 1.838 | 0.003 |
-| SG13G2 tt | 5.471 | -13.82 | 2.675 | 247.5 | not run | not run |
-| SG13G2 ss_hot | 5.379 | -14.19 | 2.525 | 244.7 | not run | not run |
-| SG13G2 ff_cold | 5.688 | -13.75 | 2.724 | 293.3 | not run | not run |
+| SG13G2 tt | 5.471 | -13.82 | 2.675 | 247.5 | 1.515 | 0.003 |
+| SG13G2 ss_hot | 5.379 | -14.19 | 2.525 | 244.7 | 1.456 | 0.002 |
+| SG13G2 ff_cold | 5.688 | -13.75 | 2.724 | 293.3 | 2.681 | 0.004 |
 
 The specification asks for at most 8 mA, at least 2 GHz, at least 20 dB, at
 most 3 deg and at most 0.5 dB, and on SKY130 each is met at all five corners.
+On SG13G2 only the current is binding, and the other rows, stretch there, are
+met at its three corners.
 The quadrature phase error is worst at ff_cold, at the bottom of the band,
 because the filter's poles are placed for its layout, whose wiring the
 schematic lacks (ppf3 alone reads 1.89 deg there after extraction). The
@@ -633,6 +635,51 @@ and 0.066 dB at ss_cold, against 0.037 and 0.048 dB predicted by the sizer.
 Two hundred samples (`signoff sim signoff/vecmul.toml quad --schematic
 --corner tt,ss_cold --samples 200`) give 0.045 and 0.054 dB, and a phase sigma
 at 1 GHz of 0.107 and 0.110 deg against 0.112 and 0.114 deg predicted.
+
+The control rows of the same CI run are given below. No upper sideband falls
+3 dB under the 10 MHz one at any corner, so bbbw.bw_mhz is the top tone, printed
+as a lower bound. At tt the sidebands rise by 0.89 dB up to 400 MHz, of which
+0.63 dB is the fall of the RF gain from 1.01 to 1.4 GHz that is divided out,
+although the sidebands are formed in the Gilbert cells behind the balun and
+filter (finding R1-3 of doc/design_review.rst). The worst on-resistance of
+bb_mux lies at the dead zone near 1.0 V.
+
+| Corner | bbbw.bw_mhz | 400 MHz sideband | 10 MHz sideband against the AC slope | mux.ron_ohm |
+|---|---|---|---|---|
+| SKY130 tt | 400, bound | +0.89 dB | +0.03 dB | 65.7 |
+| SKY130 ss_hot | 400, bound | +0.63 dB | +0.04 dB | 44.3 |
+| SKY130 ss_cold | 400, bound | +1.27 dB | -0.09 dB | 759.4 |
+| SKY130 ff_cold | 400, bound | +0.91 dB | -0.06 dB | 102.6 |
+| SKY130 ff_hot | 400, bound | +0.65 dB | +0.02 dB | 24.5 |
+| SG13G2 tt | 400, bound | +0.42 dB | +0.07 dB | not run |
+
+The specification asks for at least 50 MHz and at most 1000 ohm. With the tones
+halved, the 10 MHz sideband taken against its tone moves by -0.001 dB at tt,
++0.011 dB at ss_hot, -0.028 dB at ss_cold, -0.036 dB at ff_cold and -0.004 dB
+at ff_hot (bbbw deck with tone_fs at 0.01 and 0.005, run outside CI), and a
+slow test repeats the ff_cold pair in every `make check`. With a 50 mV carrier,
+as first drawn, it moved by up to 0.29 dB, because the carrier's amplitude still
+drifts through the window.
+
+The distortion cancellation that these quadrature errors allow, by the formula
+of the Linearization Techniques lecture notes (Accuracy Requirements of
+Cancelling Systems), is given below with the worst phase and amplitude errors
+taken together. The sizer's figure is for its filter alone at the worst
+corner, from the make check run of this commit.
+
+| Source | Phase error | Amplitude error | Cancellation |
+|---|---|---|---|
+| SKY130 sizer, filter's predicted worst | 1.90 deg | 0.000 dB | 29.6 dB |
+| SKY130 quad on the schematic, worst of five corners | 2.871 deg (ff_cold) | 0.014 dB (ss_cold) | 26.0 dB |
+| SKY130 quad_phase_mc and quad_amplitude_mc, worst samples at tt | 2.144 deg | 0.160 dB | 27.5 dB |
+| SKY130 the same with quad_amplitude_mc_cold | 2.144 deg | 0.217 dB | 26.8 dB |
+| SG13G2 sizer, filter's predicted worst | 1.55 deg | 0.000 dB | 31.3 dB |
+| SG13G2 quad on the schematic, worst of three corners | 2.681 deg (ff_cold) | 0.004 dB (ff_cold) | 26.6 dB |
+
+The measured figures fall short of the prediction because the phase error at
+ff_cold is the filter's on the schematic, whose poles are placed for the wiring
+of its layout (ppf3 alone reads 1.89 deg there after extraction), and the
+mismatch samples add amplitude error that the filter's prediction leaves out.
 
 `python3 -m pegsize budget` splits the fall of the gain from 1 to 2 GHz at maximum gain
 into the input, the balun and filter, the Gilbert cells' internal nodes and the
@@ -665,9 +712,13 @@ The state of every row, cell and fault is kept in signoff/pending, which
 | quad_phase_mc, quad_amplitude_mc, gain_range_mc of SKY130 on the schematic, 30 samples at tt | pass in every sample; the extracted items wait for the vm_top layout |
 | quad_amplitude_mc_cold (ss_cold) and gain_range_mc_cold (ff_cold) of SKY130 on the schematic, 30 samples | pass in every sample; the extracted items wait for the vm_top layout |
 | feedthrough_mc of SKY130 (stretch), 30 samples at tt | missed, worst sample -29.81 dBc against -40 dBc |
+| control_bandwidth of SKY130 on the schematic at five corners | pass, 400 MHz as a lower bound; the extracted item waits for the vm_top layout |
+| mux_ron of SKY130 on the schematic at five corners | pass, worst 759 ohm at ss_cold; the extracted item waits for the bb_mux layout |
+| quad_phase, quad_amplitude and control_bandwidth of SG13G2 (stretch) on the schematic | pass at three corners, and control_bandwidth at tt |
 | matching budget of the sizer on both kits | predicted I/Q ratio sigma at most 0.061 dB (SKY130, ff_cold) and 0.060 dB (SG13G2, ss_hot) against 0.10 dB |
 | fault ppf_cap_doubled against ppf_phase, and ppf_cap_doubled_quad against quad_phase | caught |
 | fault mult_missing against quad_amplitude_mc | caught |
+| fault mux_pgate_swapped against mux_ron | caught |
 | fault tail_ratio_doubled against core_current, both kits | caught on the schematic item |
 | fault metal_spacing_cut against drc, and metal_spacing_cut_magic against the layout build's Magic count | caught |
 
