@@ -8,14 +8,15 @@
 * Analysis
 * ------------------------------------------------------------------------------
 * VCI sits at FS/2 and VCQ at zero, so the output carries the I cell alone.
-* The carrier (10 mV) and the tones (FS/100 each) are small enough that halving
-* the tones moves the 10 MHz sideband, taken against its tone, by under 0.1 dB
-* at every corner. A 50 mV carrier drifts in amplitude through the window and
-* leaves a 1010 MHz line of its own.
-* bbbw_ac.dat holds the RF gain at 1 GHz for VCI at 0.45 and 0.55 of full scale,
+* The gain is nearly flat in VCI there, so the sidebands are small and the
+* carrier's own slow settling would leave a 1010 MHz line of its own. The
+* carrier is therefore 5 mV and the window opens after 150 ns, and the tones
+* (FS/200 each) are small enough that halving them moves the 10 MHz sideband,
+* taken against its tone, by under 0.1 dB at every corner.
+* bbbw_ac.dat holds the RF gain at 1 GHz for VCI at 0.49 and 0.51 of full scale,
 * for the slope that the 10 MHz sideband is checked against, and at 1 to
 * 1.4 GHz for VCI at FS/2, on the sidebands' 10 MHz grid. bbbw_tran.dat holds
-* the last 100 ns of the transient, on a 10 ps grid.
+* the last 100 ns of the 250 ns transient, on a 10 ps grid.
 .control
 set num_threads=1
 set wr_singlescale
@@ -23,7 +24,7 @@ set wr_vecnames
 set appendwrite
 alterparam kq = 0
 alterparam dc_block = 1n
-foreach setting 0.45 0.55 0.5
+foreach setting 0.49 0.51 0.5
   alterparam ki = $setting
   reset
   op
@@ -40,10 +41,10 @@ foreach setting 0.45 0.55 0.5
   wrdata bbbw_ac.dat ki vci vout
 end
 
-alterparam carrier_v = 0.01
-alterparam tone_fs = 0.01
+alterparam carrier_v = 0.005
+alterparam tone_fs = 0.005
 reset
-tran 10p 150n 50n 10p
+tran 10p 250n 150n 10p
 linearize v(outp) v(outn) v(cip_emf) v(cin_emf) v(rf_emf)
 let vout = v(outp) - v(outn)
 let vctl = v(cip_emf) - v(cin_emf)

@@ -3,12 +3,14 @@
 * ------------------------------------------------------------------------------
 * The kit's vm_top include (vm_vcm, vm_fs, vm_ibias) comes from the sign-off
 * configuration. ki and kq set VCI and VCQ as fractions of full scale, and the
-* benches step them with alterparam. The carrier and the baseband tones are
-* zero unless a transient bench sets carrier_v (V) and tone_fs (of full scale).
+* benches step them with alterparam. The carrier, the second RF tone and the
+* baseband tones are zero unless a transient bench sets carrier_v and second_v
+* (V at the source EMF) and tone_fs (of full scale).
 .param ibias     = {vm_ibias}
 .param ki        = 1
 .param kq        = 1
 .param carrier_v = 0
+.param second_v  = 0
 .param tone_fs   = 0
 .param dc_block  = 1
 
@@ -21,7 +23,8 @@ iref   vdd     ibias   {ibias}
 * ------------------------------------------------------------------------------
 * RF source, 50 ohm behind an ideal DC block
 * ------------------------------------------------------------------------------
-vrf    rf_emf  0       dc 0  ac 1  sin(0 {carrier_v} 1e9)
+vrf    rf_emf  rf_two  dc 0  ac 1  sin(0 {carrier_v} 1e9)
+vrf2   rf_two  0       dc 0        sin(0 {second_v} 1.005e9)
 rrf    rf_emf  rf_src  50
 crf    rf_src  rfin    {dc_block}
 

@@ -47,8 +47,11 @@ row of ``signoff/pending`` that holds it.
        generated netlist, both kits). Since the PMOS tail cuts the idle pair
        off at full scale (finding M-3), leaving it out moves the SKY130 sweep
        by under 1 dB, and the test asks for that there and for more than 1 dB
-       on SG13G2, whose idle pair still carries 11 uA at tt. imd3 bench open
-       (vecmul:spec:imd3).
+       on SG13G2, whose idle pair still carries 11 uA at tt. The imd3 bench
+       meets -40 dBc on the schematic at five corners, worst -45.1 dBc at
+       ff_cold, after the RF devices moved to gm/ID 6 and 0.2 um (gm/ID 8 at
+       the least length read -37.9 dBc there). The extracted item waits for
+       the vm_core layout (vecmul:spec:imd3).
    * - R3-1
      - The balun of the plan gives -38 dBc IM3 at full drive, so the whole
        path misses -40 dBc.
@@ -57,7 +60,10 @@ row of ``signoff/pending`` that holds it.
        path through the balun is the stretch row imd3_path.
      - imd3 on vm_core; imd3path at tt and ff_cold; two-tone bench of the
        balun.
-     - open (vecmul:spec:imd3, pegsize:stretch:imd3_path)
+     - imd3 met on the schematic at five corners. imd3path misses -40 dBc at
+       tt (-35.5 dBc) and ff_cold (-32.6 dBc); the balun alone reads -40.0
+       and -49.0 dBc with 50 fF loads, and the balun's 5 MHz difference
+       product reaches the Gilbert inputs (pegsize:stretch:imd3_path).
    * - R3-3
      - At gm/ID 13 the gate of M1 needs 1.80 V at ss_cold, M3 carries 1.22 mA
        at its own VDS, and the total reaches 8.81 mA at ff_cold.
@@ -122,8 +128,10 @@ row of ``signoff/pending`` that holds it.
      - 200 ns imd3 window, 100 ns bbbw window, fewer corners for transient
        stretch rows, CI prints its time.
      - make check prints its time and core count.
-     - The time of each CI run is printed with its core count. The op, ac,
-       gainctl and ppfq benches run today, and no transient bench yet.
+     - The time of each CI run is printed with its core count. The bbbw
+       (250 ns), imd3 (300 ns) and imd3path (300 ns) transients run at a
+       10 ps step, imd3path at tt and ff_cold and the SG13G2 transients at tt
+       only, one ngspice thread a run.
    * - R1-5
      - Grounded Q inputs of the first stage give 0.30 dB of amplitude error.
      - low
@@ -350,10 +358,11 @@ the 200-sample runs from ``signoff sim signoff/vecmul.toml quad --schematic
        quad_amplitude_mc_cold (ss_cold) and gain_range_mc_cold (ff_cold) run
        30 samples at the worst corners.
      - The sizing report's matching table; the two cold rows in signoff.
-     - done. Predicted ratio sigma on SKY130 0.037, 0.034, 0.048, 0.061
-       and 0.059 dB at tt, ss_hot, ss_cold, ff_cold and ff_hot.
-       quad_amplitude_mc_cold worst 0.217 dB and gain_range_mc_cold worst
-       27.48 dB, both met in every sample.
+     - done. Predicted ratio sigma on SKY130 0.056, 0.098, 0.068, 0.087
+       and 0.011 dB at tt, ss_hot, ss_cold, ff_cold and ff_hot with the RF
+       devices of the imd3 change (two fingers at 0.2 um; 0.037 to 0.061 dB
+       with three at 0.15 um). quad_amplitude_mc_cold worst 0.150 dB and
+       gain_range_mc_cold worst 26.45 dB, both met in every sample.
    * - M-2
      - The worst of 30 samples passes 2.5 sigma in about a third of seeds, so
        a design at 0.12 dB has no margin.
@@ -362,10 +371,10 @@ the 200-sample runs from ``signoff sim signoff/vecmul.toml quad --schematic
        over 0.10 dB (the request's [matching] ratio_sigma_db).
      - test_matching_budget_just_past_the_limit_in_either_order;
        quad_amplitude_mc and quad_amplitude_mc_cold in every sample.
-     - done. Worst predicted 0.061 dB (ff_cold). The 30 samples give a
-       ratio sigma at 1 GHz of 0.053 dB at tt and 0.066 dB at ss_cold, 30%
-       and 27% above the prediction, outside the 25% asked; 200 samples give
-       0.045 and 0.054 dB (17% and 11%).
+     - done. Worst predicted 0.098 dB (ss_hot), 2% under the limit. The 30
+       samples give a ratio sigma at 1 GHz of 0.053 dB at tt and 0.068 dB at
+       ss_cold, within 5% of the predicted 0.056 and 0.068 dB; 200 samples
+       give 0.054 and 0.067 dB.
    * - M-3
      - At +FS the idle RF pair keeps 59 uA, the difference of two large
        currents, so the ratio follows every error of either.
@@ -382,12 +391,12 @@ the 200-sample runs from ``signoff sim signoff/vecmul.toml quad --schematic
        at each corner); test_tail_count_is_the_least_ratio_sigma_of_its_neighbours;
        test_table_ratio_sigma_agrees_with_the_sensitivity_run; core_current
        at five corners; op at ff_hot with IBIAS at 60 uA.
-     - done. The idle pair carries 0.01 to 0.37 uA at +FS at tt, ss_hot,
-       ss_cold and ff_cold and 17 uA at ff_hot, against 59 uA at tt before.
-       core_current 5.36 to 6.48 mA (5.53 to 6.66 before); 7.555 mA at ff_hot
-       with IBIAS at 60 uA; maximum gain 0.4 to 1.4 dB higher. The sizer's
-       IMD3 at +FS is -43.4 dBc against -46.9 dBc before, and the imd3 bench
-       is open (vecmul:spec:imd3).
+     - done. The idle pair carries under 0.01 uA at +FS at tt, ss_hot and
+       ss_cold, 9.7 uA at ff_cold and 5.1 uA at ff_hot, against 59 uA at tt
+       before. core_current 5.65 to 6.67 mA; 7.812 mA at ff_hot with IBIAS
+       at 60 uA. The PMOS tail has 229 fingers against 174 that fold one
+       squaring tail. The imd3 bench meets -40 dBc at five corners (finding
+       R2-1).
    * - M-4
      - Squaring area alone would need about 18 times today's to close the
        budget and runs into the droop row.
@@ -395,8 +404,8 @@ the 200-sample runs from ``signoff sim signoff/vecmul.toml quad --schematic
      - Area is left to the squaring choice, and the ratio is closed by the
        folded current.
      - ppf_droop at five corners after extraction.
-     - done. Two squaring fingers at 0.22 um load each filter output with
-       69.2 fF (64.7 fF before), and ppf_droop after extraction is 1.52 to
+     - done. Three squaring fingers at 0.15 um and the RF devices load each
+       filter output with 67.1 fF, and ppf_droop after extraction is 1.50 to
        1.81 dB, worst at ss_hot.
    * - M-5
      - The control pair's offset and the RF pairs set a feedthrough floor near
@@ -406,8 +415,8 @@ the 200-sample runs from ``signoff sim signoff/vecmul.toml quad --schematic
        figure, since no trim is drawn.
      - feedthrough_mc with its worst sample; the predicted rms feedthrough at
        every corner.
-     - open (pegsize:stretch:feedthrough_mc). Worst sample -29.81 dBc at
-       tt; predicted rms -34.0 to -37.4 dBc over the corners.
+     - open (pegsize:stretch:feedthrough_mc). Worst sample -26.29 dBc at
+       tt; predicted rms -31.1 to -34.5 dBc over the corners.
    * - M-6
      - The phase spread comes mostly from the filter's resistors and
        capacitors, which a transistor-only method cannot predict.
@@ -415,9 +424,9 @@ the 200-sample runs from ``signoff sim signoff/vecmul.toml quad --schematic
      - Every resistor and capacitor of vm_top is in the sensitivity set, each
        stepped by 1% of its value as measured in the same ngspice run.
      - quad_phase_mc against the predicted phase sigma.
-     - done. Predicted phase sigma 0.112 to 0.115 deg, mostly the third
-       stage's resistors; 200 samples give 0.107 deg at tt and 0.110 deg at
-       ss_cold at 1 GHz. quad_phase_mc worst 2.144 deg.
+     - done. Predicted phase sigma 0.107 to 0.127 deg; 200 samples give 0.106 deg at
+       tt and 0.108 deg at ss_cold at 1 GHz against 0.109 and 0.111 deg.
+       quad_phase_mc worst 2.138 deg.
    * - M-7
      - One sigma for a kit scaled by 1/sqrt(area) is off by up to 30%.
      - low

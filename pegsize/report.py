@@ -73,7 +73,9 @@ def sizing(record):
                  f"{load['squaring_path_f'] * 1e15:.1f} fF, plate {load['bottom_plate_f'] * 1e15:.1f} fF, "
                  f"total {load['total_f'] * 1e15:.1f} fF")
     lines.append(f"gilbert IMD3 at +FS, {record['imd3']['drive_vpp']:g} Vpp, idle pair included: "
-                 f"{record['imd3']['imd3_dbc']:.1f} dBc")
+                 f"{record['imd3']['imd3_dbc']:.1f} dBc at tt, "
+                 + ", ".join(f"{value:.1f} at {corner}" for corner, value in record["imd3"]["corners"].items()
+                             if corner != "tt"))
     cancel = record["cancellation"]
     lines.append(f"thesis 4.11 at +FS, idle pair left out: squaring gm2 {cancel['gm2_squaring'] * 1e3:.2f} mA/V2 "
                  f"against {cancel['gm2_needed'] * 1e3:.2f} mA/V2 for no cubic term; cubic term of an RF device "

@@ -11,7 +11,7 @@ from pegsize.measure import bbbw
 
 ROOT  = Path(__file__).resolve().parent.parent
 BENCH = Path("benches") / "bbbw.sp"
-TONE  = "alterparam tone_fs = 0.01"
+TONE  = "alterparam tone_fs = 0.005"
 
 # The tones are small enough when halving them moves the 10 MHz sideband, taken
 # against the tone, by less than this.
@@ -30,12 +30,12 @@ def run_bench(tmp_path, kit_name, corner_name, tone_fs, name):
     return bbbw.figures(tmp_path / name / bbbw.TRAN_FILE)
 
 
-# ff_cold is the corner where halving moves the sideband most.
+# tt is the corner where halving moves the sideband most.
 @pytest.mark.slow
 def test_halved_tones_leave_the_sideband(built_design, tmp_path):
     built_design("sky130")
-    full = run_bench(tmp_path, "sky130", "ff_cold", 0.01, "full")
-    half = run_bench(tmp_path, "sky130", "ff_cold", 0.005, "half")
+    full = run_bench(tmp_path, "sky130", "tt", 0.005, "full")
+    half = run_bench(tmp_path, "sky130", "tt", 0.0025, "half")
     moved = half["usb10_dbc"] - full["usb10_dbc"] + 6.0206
     assert abs(moved) < HALVING_DB, f"10 MHz sideband moves {moved:+.3f} dB when the tones are halved"
     assert abs(full["slope_err_db"]) < bbbw.SLOPE_TOLERANCE_DB

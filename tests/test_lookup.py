@@ -95,7 +95,7 @@ def test_small_signal_scales_with_width(tmp_path):
     one = table.small_signal("nfet", 1.0, 0.15, 0.5, 0.6)
     ten = table.small_signal("nfet", 10.0, 0.15, 0.5, 0.6)
     assert ten["id"] == pytest.approx(10 * one["id"])
-    assert ten["cgg"] == pytest.approx(10 * one["cgg"])
+    assert ten["cgg"] == pytest.approx(10 * one["cgg"], rel=1e-9)
     assert ten["gm_id"] == pytest.approx(one["gm_id"])
 
 

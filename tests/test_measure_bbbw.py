@@ -14,11 +14,11 @@ CARRIER  = bbbw.CARRIER_HZ
 TONES    = bbbw.TONES_HZ
 STEP     = 10e-12
 WINDOW   = 100e-9
-START    = 50e-9
+START    = 150e-9
 VCI      = 0.24
-VCI_STEP = 0.024
+VCI_STEP = 0.0048
 TONE     = 0.0096
-CARRIER_AMPLITUDE = 0.05
+CARRIER_AMPLITUDE = 0.005
 SLOPE    = 0.42
 LIMIT_MHZ = 50.0
 
@@ -39,13 +39,13 @@ def flat(tone):
     return 1.0
 
 
-def write_ac(path, gain=rf_gain, slope=SLOPE, skip=(), settings=(0.45, 0.55, 0.5)):
+def write_ac(path, gain=rf_gain, slope=SLOPE, skip=(), settings=(0.49, 0.51, 0.5)):
     """The three blocks of bbbw_ac.dat, the sweep on the sidebands' 10 MHz grid."""
     header = " frequency         ki                vci               vout              vout             "
     direction = gain(CARRIER) / abs(gain(CARRIER))
     lines = []
     for ki in settings:
-        vci = VCI + (ki - 0.5) / 0.05 * VCI_STEP
+        vci = VCI + (ki - 0.5) / 0.01 * VCI_STEP
         frequencies = np.linspace(1.0e9, 1.4e9, 41) if ki == 0.5 else [CARRIER]
         lines.append(header)
         for frequency in frequencies:
@@ -275,7 +275,7 @@ def garble(path, line, edit):
     (bbbw.TRAN_FILE, 200, lambda text: text.rsplit(None, 1)[0], ":201: 3 columns, expected 4"),
     (bbbw.TRAN_FILE, 0, lambda text: text.replace("vctl", "vcq"), ":1: header"),
     (bbbw.AC_FILE, 1, lambda text: text.replace("e", "q", 1), ":2: not a number"),
-    (bbbw.AC_FILE, 1, lambda text: text.replace(" 4.5000000000e-01", " 4.0000000000e-01", 1),
+    (bbbw.AC_FILE, 1, lambda text: text.replace(" 4.9000000000e-01", " 4.0000000000e-01", 1),
      ":2: ki 0.4 is none of"),
 ])
 def test_garbled_input_fails(tmp_path, name, line, edit, message):
@@ -286,8 +286,8 @@ def test_garbled_input_fails(tmp_path, name, line, edit, message):
 
 
 def test_missing_slope_point_fails(tmp_path):
-    result = run_post(bench(tmp_path, ac={"settings": (0.45, 0.5)}))
-    assert result.returncode == 1 and "no AC point at ki 0.55" in result.stderr
+    result = run_post(bench(tmp_path, ac={"settings": (0.49, 0.5)}))
+    assert result.returncode == 1 and "no AC point at ki 0.51" in result.stderr
 
 
 def test_missing_sideband_gain_fails(tmp_path):

@@ -32,5 +32,5 @@ def test_missing_include_fails(tmp_path):
 
 
 def test_suffixes():
-    assert params.number("70f") == pytest.approx(70e-15)
+    assert params.number("70f") == pytest.approx(70e-15, rel=1e-9)
     assert params.number("2.5meg") == pytest.approx(2.5e6)

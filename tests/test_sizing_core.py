@@ -211,15 +211,18 @@ def test_filter_load_feeds_ppf3(built_design):
 
 
 def test_rf_pair_hand_check(built_design, tt):
-    # hand check: an RF device at +FS carries half a tail at gm/ID near 8
+    # hand check: an RF device at +FS carries half a tail near the request's
+    # gm/ID (6 on SKY130), at the request's length, in whole fingers
     record = _record(built_design, "sky130")
     cell = record["design"]["gilbert"]
+    target = passive.kit_value(REQUEST["gilbert"]["rf_gm_id"], "sky130")
+    assert cell["rf_l"] == passive.kit_value(REQUEST["gilbert"]["rf_l_um"], "sky130")
     finger = Transistor(tt, "nfet", cell["rf_l"], 1)
     half = REQUEST["gilbert"]["tail_ma"] * 1e-3 / 2
     per_finger = half / cell["rf_nf"]
     vgs = finger.vgs_for(per_finger, 1.25, 0.33)
     point = finger.point(vgs, 1.25, 0.33)
-    assert 7.0 < point["gm"] / point["id"] < 10.5
+    assert 0.875 * target < point["gm"] / point["id"] < 1.3125 * target
 
 
 # ------------------------------------------------------------------------------

@@ -4,9 +4,8 @@
 import math
 import sys
 
-import numpy as np
-
 from pegsize.measure import command_line, wrdata
+from pegsize.measure.fft import bin_of, check_clean, spectrum
 from pegsize.measure.wrdata import BenchError
 
 CARRIER_HZ = 1.0e9
@@ -18,79 +17,18 @@ AC_FILE      = "bbbw_ac.dat"
 TRAN_VECTORS = ["time", "vout", "vctl", "vrf"]
 AC_VECTORS   = ["frequency", "ki", "vci", "vout"]
 SWEEP_KI     = 0.5
-SLOPE_KI     = (0.45, 0.55)
+SLOPE_KI     = (0.49, 0.51)
 
-# Every bin of the control and RF records other than DC and their own lines
-# must lie this far under the weakest line, or the record is not coherent. A
-# line or a sideband this far under the strongest of its kind is taken as none.
-LEAKAGE_DB = 60.0
+# A sideband this far under the 10 MHz one is taken as none.
+FLOOR_DB = 60.0
 
 # The 10 MHz sideband against the carrier times the AC slope of the gain with
 # VCI. The control path is flat at 10 MHz wherever the row can pass, so a
 # larger gap is an error of the FFT's scale or of the record.
 SLOPE_TOLERANCE_DB = 1.0
 
-TIME_TOLERANCE  = 1e-6
-CYCLE_TOLERANCE = 1e-6
 FREQ_TOLERANCE  = 1e-6
 KI_TOLERANCE    = 1e-6
-
-
-# ------------------------------------------------------------------------------
-# Coherent spectrum
-# ------------------------------------------------------------------------------
-def spectrum(time, signals, lines_hz):
-    """One-sided complex amplitudes of each signal over the record, and the bin
-    width. The last sample closes the window and is left out, and every
-    frequency of `lines_hz` must fall on a bin."""
-    time = np.asarray(time, dtype=float)
-    if time.ndim != 1 or time.size < 3:
-        raise BenchError(f"record holds {time.size} samples, too few for a spectrum")
-    steps = np.diff(time)
-    step = steps.mean()
-    if not step > 0 or np.any(np.abs(steps - step) > TIME_TOLERANCE * step):
-        raise BenchError("time steps are not uniform; linearize the record first")
-
-    count = time.size - 1
-    window = time[-1] - time[0]
-    for frequency in lines_hz:
-        cycles = frequency * window
-        if abs(cycles - round(cycles)) > CYCLE_TOLERANCE * max(1.0, cycles):
-            raise BenchError(f"window of {window * 1e9:.4g} ns holds {cycles:.4f} cycles of "
-                             f"{frequency / 1e6:.6g} MHz, not a whole number")
-        if frequency >= 0.5 / step:
-            raise BenchError(f"{frequency / 1e6:.6g} MHz is above the Nyquist frequency of the "
-                             f"{step * 1e12:.4g} ps step")
-
-    amplitudes = {}
-    for name, signal in signals.items():
-        signal = np.asarray(signal, dtype=float)
-        if signal.shape != time.shape:
-            raise BenchError(f"{name} holds {signal.size} samples, the time {time.size}")
-        amplitudes[name] = np.fft.rfft(signal[:count]) * 2 / count
-    return amplitudes, 1.0 / window
-
-
-def bin_of(frequency, width):
-    return int(round(frequency / width))
-
-
-def check_clean(name, amplitude, width, lines_hz):
-    """Every bin but DC and the lines at least LEAKAGE_DB under the weakest line."""
-    line_bins = [bin_of(frequency, width) for frequency in lines_hz]
-    strongest = max(abs(amplitude[line]) for line in line_bins)
-    for frequency, line in zip(lines_hz, line_bins):
-        if not abs(amplitude[line]) > strongest * 10 ** (-LEAKAGE_DB / 20):
-            raise BenchError(f"{name} holds no line at {frequency / 1e6:.6g} MHz")
-    weakest = min(abs(amplitude[line]) for line in line_bins)
-    others = np.ones(amplitude.size, dtype=bool)
-    others[0] = False
-    others[line_bins] = False
-    worst = int(np.argmax(np.where(others, np.abs(amplitude), 0.0)))
-    level = 20 * math.log10(max(abs(amplitude[worst]), 1e-300) / weakest)
-    if level > -LEAKAGE_DB:
-        raise BenchError(f"{name} holds {level:.1f} dB at {worst * width / 1e6:.6g} MHz against its "
-                         f"weakest line, more than -{LEAKAGE_DB:g} dB; a line is off its bin")
 
 
 # ------------------------------------------------------------------------------
@@ -182,7 +120,7 @@ def figures(path, notes=None):
         levels.append(20 * math.log10(max(sideband / abs(gains[CARRIER_HZ + tone]) / tone_level, 1e-300)))
     levels = [level - levels[0] for level in levels]
     for tone, level in zip(TONES_HZ, levels):
-        if level < -LEAKAGE_DB:
+        if level < -FLOOR_DB:
             raise BenchError(f"{path}: no sideband at {(CARRIER_HZ + tone) / 1e6:.6g} MHz "
                              f"({level:.1f} dB against the first)")
     bw_hz, bound = bandwidth(TONES_HZ, levels)

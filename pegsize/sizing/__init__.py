@@ -337,10 +337,16 @@ def _squaring_options(table, cell):
     return [(count, usable[index]) for count in counts for index in picks]
 
 
-def _imd3(kit, corners, design, solution, request, folder):
-    tt = next(corner for corner in corners if corner["name"] == "tt")
-    candidate = (_cell_values(design["gilbert"], kit.TABLE_WIDTH), _sweep_levels(design, solution))
-    return vm_core.static_imd3(kit, tt, [candidate], request["gilbert"]["drive_vpp"], folder)[0]
+def _imd3(kit, corners, design, solutions, request, folder):
+    """Static IMD3 of the whole cell at +FS at every corner, each at its own
+    levels; the record's own figure is that of tt."""
+    values = _cell_values(design["gilbert"], kit.TABLE_WIDTH)
+    found = {corner["name"]: vm_core.static_imd3(kit, corner, [(values, _sweep_levels(design, solutions[corner["name"], "max"]))],
+                                                 request["gilbert"]["drive_vpp"], Path(folder) / corner["name"])[0]
+             for corner in corners}
+    record = dict(found["tt"])
+    record["corners"] = {name: result["imd3_dbc"] for name, result in found.items()}
+    return record
 
 
 def pick_squaring(trials, spread):
@@ -594,8 +600,7 @@ def size(kit, request, build=Path("build"), project=Path("."), jobs=matching.JOB
     design, solutions = _design_core(kit, tables, fits, request, vdd, squaring, front)
     gate_load = 2 * solutions["tt", "zero"]["gilbert"]["points"]["MSA1"]["cgg"]
     design["core"] = vm_core.passives(fits, request, gate_load, kit, design["core"]["r_load"])
-    imd3 = _imd3(kit, corners, design, solutions["tt", "max"], request,
-                 build / "runs" / "sizing" / kit.NAME / "imd3")
+    imd3 = _imd3(kit, corners, design, solutions, request, build / "runs" / "sizing" / kit.NAME / "imd3")
     imd3["drive_vpp"] = request["gilbert"]["drive_vpp"]
 
     # headroom at every corner and the supply current, also with IBIAS raised

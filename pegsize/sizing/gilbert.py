@@ -25,7 +25,10 @@ def first_cut(table, request, vdd, tail_guess):
     """RF, squaring and control devices at tt from the gm/ID targets."""
     wanted = request["gilbert"]
     lengths = table.axes["l"]
-    rf_l = float(lengths[0])
+    rf_l = float(kit_value(wanted["rf_l_um"], table.kit))
+    if not lengths[0] <= rf_l <= lengths[-1]:
+        raise SizingError(f"RF device length {rf_l:g} um lies outside the tables' {lengths[0]:g} to "
+                          f"{lengths[-1]:g} um")
     half = wanted["tail_ma"] * 1e-3 / 2
     v_out = vdd - wanted["load_ohm"] * wanted["tail_ma"] * 1e-3
     finger = float(table.meta["width_um"])
@@ -35,9 +38,10 @@ def first_cut(table, request, vdd, tail_guess):
     rf_nf = max(1, math.ceil(half / (density * finger) - 0.1))
 
     # each control device carries half the PMOS tail at zero control
-    density = table.id_w("pfet", kit_value(wanted["ctl_gm_id"], table.kit), rf_l, vdd / 2, 0.0)
+    ctl_l = float(lengths[0])
+    density = table.id_w("pfet", kit_value(wanted["ctl_gm_id"], table.kit), ctl_l, vdd / 2, 0.0)
     ctl_nf = max(1, round(half / (density * finger)))
-    return {"rf_l": rf_l, "rf_nf": rf_nf, "sq_nf": rf_nf, "sq_l": rf_l, "ctl_l": rf_l, "ctl_nf": ctl_nf,
+    return {"rf_l": rf_l, "rf_nf": rf_nf, "sq_nf": rf_nf, "sq_l": ctl_l, "ctl_l": ctl_l, "ctl_nf": ctl_nf,
             "finger_current": half / rf_nf}
 
 

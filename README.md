@@ -212,12 +212,16 @@ Equation 4.11 leaves out the idle RF pair. While that pair conducted at +FS it
 steered the squaring pair's signal current by the sign of the input, and the
 whole-cell sweep read -39.6 dBc with four squaring fingers at L = 0.15 um
 against -47.3 dBc with two at 0.18 um (the sizer of 4a15b95). With the idle
-pair cut off (below) the sweep is nearly flat over the options, from -41.7 to
--43.4 dBc at tt, and the chosen device of two fingers at 0.22 um gives
--43.4 dBc, against -46.9 dBc for the design of 4a15b95. On SKY130 4.11 asks for
-a squaring gm2 of 14.6 mA/V2, where the chosen device gives 1.25 mA/V2 as its
-gates see the coupled signal. The squaring devices are still chosen on the
-whole cell.
+pair cut off (below) the squaring devices are still chosen on the whole cell.
+At gm/ID 8 and the least length the RF devices left 4.11 far from met (a
+squaring gm2 of 1.25 mA/V2 against 14.6 mA/V2), and the imd3 bench read
+-37.9 dBc at ff_cold, where the cold fast devices sit nearest weak inversion.
+At gm/ID 6 and 0.2 um the RF device's own cubic term falls from -68.7 to
+-13.9 mA/V3, 4.11 asks for 6.91 mA/V2 where the chosen squaring device of three
+fingers at 0.15 um gives 6.10 mA/V2, and the static sweep reads -72.9 dBc at tt
+and -45.4 dBc at ff_cold. The tt figure sits near the null of 4.11, so it moves
+by many dB for a small change of the cell, while ff_cold, off the null, sets
+the margin. The stronger inversion costs about 3 dB of gain.
 
 At full scale the control pair folds its whole PMOS tail into one tail node.
 The I and Q gains are then set by the current left in each RF pair, and when
@@ -242,20 +246,22 @@ size` in the `make check` run of this commit.
 
 | Corner | PMOS tail | squaring tail | idle pair at +FS | leak into the active tail | ratio sigma, tables | ratio sigma, ngspice | phase sigma | feedthrough rms |
 |---|---|---|---|---|---|---|---|---|
-| SKY130 tt | 1.118 mA | 1.025 mA | 0.35 uA | 4.2 uA | 0.035 dB | 0.037 dB | 0.112 deg | -35.9 dBc |
-| SKY130 ss_hot | 1.170 mA | 1.051 mA | 0.37 uA | 16.6 uA | 0.033 dB | 0.034 dB | 0.115 deg | -37.1 dBc |
-| SKY130 ss_cold | 1.046 mA | 0.967 mA | 0.01 uA | 0.7 uA | 0.047 dB | 0.048 dB | 0.114 deg | -34.8 dBc |
-| SKY130 ff_cold | 1.075 mA | 0.989 mA | 0.10 uA | 1.1 uA | 0.058 dB | 0.061 dB | 0.114 deg | -34.0 dBc |
-| SKY130 ff_hot | 1.205 mA | 1.123 mA | 17.0 uA | 22.5 uA | 0.055 dB | 0.059 dB | 0.113 deg | -37.4 dBc |
+| SKY130 tt | 1.330 mA | 1.035 mA | 0.00 uA | 9.4 uA | 0.054 dB | 0.056 dB | 0.109 deg | -32.1 dBc |
+| SKY130 ss_hot | 1.391 mA | 1.044 mA | 0.00 uA | 121.3 uA | 0.087 dB | 0.098 dB | 0.116 deg | -31.9 dBc |
+| SKY130 ss_cold | 1.243 mA | 0.976 mA | 0.00 uA | 1.8 uA | 0.059 dB | 0.068 dB | 0.111 deg | -31.1 dBc |
+| SKY130 ff_cold | 1.281 mA | 1.058 mA | 9.67 uA | 1.3 uA | 0.086 dB | 0.087 dB | 0.127 deg | -32.6 dBc |
+| SKY130 ff_hot | 1.435 mA | 1.125 mA | 5.11 uA | 37.5 uA | 0.008 dB | 0.011 dB | 0.107 deg | -34.5 dBc |
 | SG13G2 tt | 1.096 mA | 0.996 mA | 11.0 uA | 5.1 uA | 0.031 dB | 0.027 dB | 0.098 deg | -31.4 dBc |
 | SG13G2 ss_hot | 1.075 mA | 0.981 mA | 21.6 uA | 15.0 uA | 0.063 dB | 0.060 dB | 0.099 deg | -32.0 dBc |
 | SG13G2 ff_cold | 1.144 mA | 1.033 mA | 3.7 uA | 2.1 uA | 0.034 dB | 0.053 dB | 0.097 deg | -30.9 dBc |
 
 The same ngspice run on the netlists of 4a15b95, with mult added, predicts
 0.170, 0.130, 0.221, 0.186 and 0.131 dB at tt, ss_hot, ss_cold, ff_cold and
-ff_hot. The PMOS tail of SKY130 has 192 fingers, where 175 would fold one
-squaring tail, and the tables give 0.058 dB at the worst corner against 0.077
-and 0.063 dB with four fingers fewer and more. A first attempt held the idle
+ff_hot. The PMOS tail of SKY130 has 229 fingers, where 174 would fold one
+squaring tail, and the tables give 0.087 dB at the worst corner against 0.110
+and 0.097 dB with three fingers fewer and more. The RF devices of two fingers
+leave the worst corner, ss_hot, at 0.098 dB of the sizer's 0.10 dB, against
+0.061 dB with the three fingers at 0.15 um of 42133bd. A first attempt held the idle
 pair off by three sigma of its excess at every corner: it took 300 fingers and
 8.66 mA at ff_hot with IBIAS 20% high. On the netlists of 4a15b95 with mult
 added, `signoff sim signoff/vecmul.toml quad --schematic --samples 30 --seed 1`
@@ -279,7 +285,7 @@ are given below.
 |---|---|
 | balun | M1 and M2 give 50 ohm with every gds counted, at branch_ma, for a feed current taken as ideal. M3 is sized at its own VDS to carry the same current, and RCS gives the common-source output the common-gate output's gain. |
 | balun feed | drawn in whole PMOS fingers, never above the ideal feed, so that the replica's density and the gate of M1 stay low; the branch current is then trimmed by the fingers of M1, M2 and M3 |
-| RF pairs | half a tail at full scale at gm/ID 8 (SKY130) or 12 (SG13G2), at L minimum |
+| RF pairs | half a tail at full scale at gm/ID 6 and L 0.2 um (SKY130), or gm/ID 12 at L minimum (SG13G2) |
 | squaring pairs | fingers and L from a static ngspice sweep of the whole cell at +FS, idle pair included, at 0.2 Vpp: of the options within 1 dB of the best IMD3, the one with the least gate load |
 | replica stack | RS sets the replica tail node so that the squaring devices keep VDSAT + 0.1 V at the worst corner |
 | stack feed | finger count trimmed at tt so that the replica carries one squaring finger's current |
@@ -299,16 +305,16 @@ worst corner. The figures below were printed by `python3 -m pegsize size` in the
 
 | Figure | SKY130 | SG13G2 |
 |---|---|---|
-| supply current at tt, worst control setting | 5.75 mA | 5.47 mA |
-| supply current with IBIAS at 60 uA, worst corner | 7.56 mA (ff_hot) | 6.55 mA (ff_cold) |
-| supply current with IBIAS at 60 uA, ff_cold | 6.89 mA | 6.55 mA |
-| VRF, VSQ at tt | 1.236 V, 0.989 V | 0.819 V, 0.551 V |
+| supply current at tt, worst control setting | 6.04 mA | 5.47 mA |
+| supply current with IBIAS at 60 uA, worst corner | 7.81 mA (ff_hot) | 6.55 mA (ff_cold) |
+| supply current with IBIAS at 60 uA, ff_cold | 7.26 mA | 6.55 mA |
+| VRF, VSQ at tt | 1.295 V, 0.895 V | 0.819 V, 0.551 V |
 | VCM_BB, full-scale control | 0.49 V, 0.48 V | 0.36 V, 0.29 V |
 | gate of M1 at tt | 1.376 V | 0.898 V |
-| squaring devices, PMOS tail | 2 fingers at 0.22 um, 192 fingers | 8 fingers at 0.13 um, 116 fingers |
-| load of each filter output | 69.2 fF | 251.1 fF |
-| Gilbert cell IMD3 at +FS, 0.2 Vpp, idle pair included | -43.4 dBc | -35.0 dBc |
-| least headroom margin, node and corner | 10 mV, tail nodes, ss_hot | 3 mV, tail nodes, ff_cold |
+| RF devices, squaring devices, PMOS tail | 2 fingers at 0.2 um, 3 fingers at 0.15 um, 229 fingers | 9 fingers at 0.13 um, 8 fingers at 0.13 um, 116 fingers |
+| load of each filter output | 67.1 fF | 251.1 fF |
+| Gilbert cell IMD3 at +FS, 0.2 Vpp, idle pair included, static sweep | -72.9 dBc at tt, -45.4 dBc at ff_cold | -35.0 dBc at tt, -34.3 dBc at ff_cold |
+| least headroom margin, node and corner | 7 mV, tail nodes, ff_hot | 3 mV, tail nodes, ff_cold |
 | control multiplexer, fingers a device and worst on-resistance over the corners | 55 fingers, 789 ohm (ss_cold, 1.02 V) | 3 fingers, 583 ohm (ss_hot, 0.68 V) |
 
 The multiplexer is sized at every corner for at most 800 ohm over its passed
@@ -326,17 +332,17 @@ The headroom table of SKY130 at tt and at its worst corner is given below. Each
 margin is the least over both control settings, and the level is taken where
 that margin falls.
 
-| Node | Level at tt | Margin at tt | Level at ss_hot | Margin at ss_hot | Condition |
+| Node | Level at tt | Margin at tt | Level at ff_hot | Margin at ff_hot | Condition |
 |---|---|---|---|---|---|
-| OUTP, OUTN | 1.632 V | 1037 mV | 1.600 V | 914 mV | RF devices VDS >= VDSAT + 0.1 V |
-| RF pair gates (VRF) | 1.236 V | 329 mV | 1.316 V | 223 mV | stack feed VSD >= VDSAT + 0.1 V |
-| tail nodes | 0.349 V | 45 mV | 0.387 V | 10 mV | squaring devices VDS >= VDSAT + 0.1 V |
-| squaring gates (VSQ) | 0.989 V | 553 mV | 1.018 V | 489 mV | replica RF device VDS >= VDSAT |
-| PMOS pair sources | 1.331 V | 219 mV | 1.238 V | 301 mV | PMOS tail VSD >= 0.25 V, and >= VDSAT + 0.1 V with both RF pairs on |
+| OUTP, OUTN | 1.667 V | 1032 mV | 1.668 V | 996 mV | RF devices VDS >= VDSAT + 0.1 V |
+| RF pair gates (VRF) | 1.295 V | 270 mV | 1.256 V | 287 mV | stack feed VSD >= VDSAT + 0.1 V |
+| tail nodes | 0.314 V | 68 mV | 0.310 V | 7 mV | squaring devices VDS >= VDSAT + 0.1 V |
+| squaring gates (VSQ) | 0.895 V | 399 mV | 0.873 V | 335 mV | replica RF device VDS >= VDSAT |
+| PMOS pair sources | 1.348 V | 202 mV | 1.094 V | 449 mV | PMOS tail VSD >= 0.25 V, and >= VDSAT + 0.1 V with both RF pairs on |
 | control common mode (VCM_BB) | 0.490 V | 50 mV | 0.490 V | 50 mV | control pair VSD >= VDSAT + 0.1 V, pins >= 0.2 V |
-| RFIN | 0.694 V | 694 mV | 0.681 V | 681 mV | inside both rails |
-| balun gate (M1) | 1.376 V | 174 mV | 1.352 V | 188 mV | at least 0.25 V below VDD, feed VSD >= VDSAT + 0.1 V |
-| balun outputs | 1.737 V | 894 mV | 1.735 V | 876 mV | M1 and M3 VDS >= VDSAT + 0.1 V |
+| RFIN | 0.694 V | 694 mV | 0.615 V | 615 mV | inside both rails |
+| balun gate (M1) | 1.376 V | 174 mV | 1.199 V | 344 mV | at least 0.25 V below VDD, feed VSD >= VDSAT + 0.1 V |
+| balun outputs | 1.737 V | 894 mV | 1.717 V | 954 mV | M1 and M3 VDS >= VDSAT + 0.1 V |
 
 The replica carries no signal, so it is held only to saturation. The RFIN row
 shows the level that M2 sets, and its margin to the nearer rail cannot fall
@@ -488,20 +494,20 @@ each input line drives two adjacent nodes.
 
 The sizes below were written by `python3 -m pegsize size --kit sky130` from
 designs/vecmul.toml in the `make check` run of this commit. Against the equal
-capacitors of the phase-only placement (420 fF), the stages are tapered by
-2.52, 1.48 and 0.94 in impedance. The phase-only placement leaves 2.79 dB of
-droop at ss_hot with this source, and the taper costs 0.46 dB of gain to the I
-outputs at 1 GHz and tt (-12.11 dB against -11.65 dB).
+capacitors of the phase-only placement (428 fF), the stages are tapered by
+2.49, 1.72 and 0.94 in impedance. The phase-only placement leaves 2.80 dB of
+droop at ss_hot with this source, and the taper costs 0.38 dB of gain to the I
+outputs at 1 GHz and tt (-12.12 dB against -11.74 dB).
 
 | Device | Size | Value at tt |
 |---|---|---|
-| R1, each branch | res_high_po of 5.73 x 5.18 um | 366 ohm |
-| R2, each branch | res_high_po of 5.73 x 6.59 um | 446 ohm |
-| R3, each branch | res_high_po of 5.73 x 8.95 um | 580 ohm |
-| C1, each branch | cap_mim_m3_1 of 8.98 x 8.98 um | 167 fF |
-| C2, each branch | cap_mim_m3_1 of 11.75 x 11.75 um | 283 fF |
-| C3, each branch | cap_mim_m3_1 of 14.83 x 14.83 um | 449 fF |
-| load, each output | 64.7 fF of gates and coupling capacitor predicted by the sizer, and 30 fF of wiring | 94.7 fF |
+| R1, each branch | res_high_po of 5.73 x 4.97 um | 354 ohm |
+| R2, each branch | res_high_po of 5.73 x 7.68 um | 508 ohm |
+| R3, each branch | res_high_po of 5.73 x 8.84 um | 573 ohm |
+| C1, each branch | cap_mim_m3_1 of 9.13 x 9.13 um | 172 fF |
+| C2, each branch | cap_mim_m3_1 of 11.01 x 11.01 um | 249 fF |
+| C3, each branch | cap_mim_m3_1 of 14.92 x 14.92 um | 454 fF |
+| load, each output | 67.1 fF of gates and coupling capacitor predicted by the sizer, and 30 fF of wiring | 97.1 fF |
 
 The RC product that the sizer read from the kit moves from 0.738 (ff_cold) to
 1.342 (ss_hot) of its typical value, so the poles are spread over 0.52 to
@@ -518,19 +524,19 @@ build/signoff/vecmul/spec/values.csv).
 
 | Corner | Phase error, predicted | Phase error, extracted | Amplitude, extracted | Droop 1 to 2 GHz, predicted | Droop, extracted |
 |---|---|---|---|---|---|
-| tt | 1.857 deg | 1.855 deg | 0.0093 dB | 1.53 dB | 1.54 dB |
-| ss_hot | 1.842 deg | 1.841 deg | 0.0100 dB | 1.81 dB | 1.81 dB |
-| ss_cold | 1.825 deg | 1.824 deg | 0.0096 dB | 1.69 dB | 1.69 dB |
-| ff_cold | 1.891 deg | 1.884 deg | 0.0084 dB | 1.62 dB | 1.63 dB |
-| ff_hot | 1.871 deg | 1.876 deg | 0.0089 dB | 1.58 dB | 1.58 dB |
+| tt | 1.869 deg | 1.868 deg | 0.0098 dB | 1.50 dB | 1.50 dB |
+| ss_hot | 1.867 deg | 1.867 deg | 0.0106 dB | 1.80 dB | 1.81 dB |
+| ss_cold | 1.841 deg | 1.841 deg | 0.0101 dB | 1.67 dB | 1.68 dB |
+| ff_cold | 1.872 deg | 1.866 deg | 0.0087 dB | 1.57 dB | 1.57 dB |
+| ff_hot | 1.873 deg | 1.878 deg | 0.0093 dB | 1.53 dB | 1.53 dB |
 
 The specification allows 2.5 deg and 0.3 dB. The project's row ppf_droop holds
 the droop at 2.0 dB, the filter's share of the bandwidth budget, and is met at
 every corner. `python3 -m pegsize crosscheck` runs the ppfq bench on the schematic
 netlist in ngspice at tt and compares its band figures, and the gain and angle
 of I at 1 GHz, with the nodal model fed the kit's values of the same devices.
-The residuals were below 0.00001 in every figure (phase error 1.868 deg, droop
-1.336 dB, gain -11.654 dB).
+The residuals were below 0.00001 in every figure (phase error 1.878 deg, droop
+1.288 dB, gain -11.665 dB).
 
 The layout holds one row per stage. Each row has a resistor bank of nine
 slots in its middle, with a dummy resistor at both ends and between branches,
@@ -563,8 +569,8 @@ one deck serves both kits. The conditions are given below.
 | controls | VCM_BB plus and minus half of the setting, from 50 ohm into each pin, through bb_mux with TEST low and the test pins at VCM_BB |
 | maximum gain | VCI = VCQ = +FS |
 
-The benches and their figures are listed below. The ac, gainctl, quad and bbbw
-figures are read by post scripts in pegsize.measure from the data that ngspice
+The benches and their figures are listed below. The ac, gainctl, quad, bbbw,
+imd3 and imd3path figures are read by post scripts in pegsize.measure from the data that ngspice
 writes, and a script fails on a missing or garbled file, a missing or repeated
 setting, or a response that never leaves its 3 dB window inside the sweep.
 
@@ -574,7 +580,10 @@ setting, or a response that never leaves its 3 dB window inside the sweep.
 | ac | AC at maximum gain, 40 points a decade from 0.1 to 5 GHz | ac.gain_db, from the source EMF to the differential output at 1 GHz; ac.bw_ghz, the highest f with the gain within 3 dB of the 1 GHz gain from 0.7 GHz up to f, found in log frequency |
 | gainctl | AC at 1 GHz on the 5 x 5 grid of VCI and VCQ in {-FS, -FS/2, 0, FS/2, FS} | gainctl.range_db, largest minus smallest gain; gainctl.feedthrough_dbc, gain at (0, 0) against the largest; gainctl.gain_max_db |
 | quad | AC at 14 points from 0.7 to 2 GHz at (+FS, 0), (-FS, 0), (0, +FS) and (0, -FS) | quad.phase_err_deg and quad.amp_imb_db, the worst over the band of HI = (H(+FS,0) - H(-FS,0))/2 against HQ likewise, which leaves the feedthrough out, with HQ leading HI by 90 deg as drawn; quad.ratio_1ghz_db and quad.phase_1ghz_deg, both signed at 1 GHz |
-| bbbw | VCI at FS/2 and VCQ at zero, a 1 GHz carrier of 10 mV at the source EMF, and five baseband tones of FS/100 each at 10, 50, 100, 200 and 400 MHz on VCI ahead of the 50 ohm sources; 150 ns transient at a 10 ps step, the last 100 ns kept | bbbw.bw_mhz, the -3 dB point of the upper sidebands against the 10 MHz one, each divided by the RF gain at its own frequency and by its tone, or 400 MHz as a stated lower bound (bbbw.bw_bound = 1) where none falls 3 dB; bbbw.sb50_db to sb400_db, the levels so found; bbbw.usb10_dbc; bbbw.slope_err_db |
+| bbbw | VCI at FS/2 and VCQ at zero, a 1 GHz carrier of 5 mV at the source EMF, and five baseband tones of FS/200 each at 10, 50, 100, 200 and 400 MHz on VCI ahead of the 50 ohm sources; 250 ns transient at a 10 ps step, the last 100 ns kept | bbbw.bw_mhz, the -3 dB point of the upper sidebands against the 10 MHz one, each divided by the RF gain at its own frequency and by its tone, or 400 MHz as a stated lower bound (bbbw.bw_bound = 1) where none falls 3 dB; bbbw.sb50_db to sb400_db, the levels so found; bbbw.usb10_dbc; bbbw.slope_err_db |
+| imd3 | vm_core at +FS from ideal control sources, with two tones at 1000 and 1005 MHz from an ideal differential source at its input, each set from the AC gain so that together they swing 0.204 Vpp at the weaker Gilbert input; 300 ns at a 10 ps step, the last 200 ns kept | imd3.imd3_dbc, the worse of the two IM3 products (995 and 1010 MHz) at the output against the weaker tone; imd3.drive_vpp, the lesser peak-to-peak of the two Gilbert inputs over the window (with each product, each cell's drive and the output tone in dBV) |
+| imd3path | vm_top with both tones from the 50 ohm source at RFIN, set alike for 0.204 Vpp at the weaker Gilbert input, and a second balun with its own bias network driven by the same tones and loaded by 50 fF a side | imd3path.imd3_dbc and imd3path.drive_vpp as for imd3; the same IM3 figure at the balun outputs (balun_dbc), at the I cell's Gilbert input (gilbert_in_dbc) and at the lone balun's outputs (balun_alone_dbc) |
+| noise | .noise at maximum gain at 1 GHz against the RF source, and an AC point with 1 A into OUTP | noise.out_nv, the differential output noise density; noise.zout_ohm, the differential output impedance |
 | mux | DC sweep of the passed voltage from 0.2 to 1.4 V in 10 mV steps through the eight gates of bb_mux, functional gates with TEST low and test gates with TEST high, 10 mV across each | mux.ron_ohm, the worst on-resistance of the eight (with each gate's worst, and ron_0v8_ohm of the functional CIP gate at 0.8 V) |
 | ppfq | AC from 0.7 to 2 GHz on ppf3 with the balun's source and the sized load | ppfq.phase_err_deg, ppfq.amp_imb_db, ppfq.droop_db |
 
@@ -583,11 +592,17 @@ hold the carrier, the tones and every sideband. It fails when the window is not
 a whole number of cycles of each, when any other bin of the control or RF
 record stands within 60 dB of its weakest line (a line off its bin), or when
 the 10 MHz sideband is more than 1 dB from the carrier times the AC slope of
-the gain with VCI, taken from the gain at 0.45 and 0.55 of full scale. That
+the gain with VCI, taken from the gain at 0.49 and 0.51 of full scale. That
 second method catches a lost factor of 2 in the FFT's scale. Between the two
 tones that bracket the -3 dB point, the linear magnitude is interpolated against
 log frequency, so a single pole at 30 MHz reads 27.9 MHz, because the 10 MHz
 reference is itself 0.46 dB down.
+
+The imd3 script takes a coherent FFT of the last 200 ns, whose 5 MHz bins hold
+both tones and both third-order products, and fails on a record that is not
+200 ns long, a step that is not uniform, or an input record with any other bin
+within 60 dB of its weaker tone. imd3path reads the same figure at each stage
+of one run.
 
 vm_top has no layout yet, so signoff judges its rows on the schematic (items
 ROW/schematic) and keeps each row's extracted item open on signoff/pending.
@@ -596,14 +611,14 @@ The figures below come from the CI run of `make check` on this commit
 
 | Corner | op.idd_ma | ac.gain_db | ac.bw_ghz | gainctl.range_db | quad.phase_err_deg | quad.amp_imb_db |
 |---|---|---|---|---|---|---|
-| SKY130 tt | 5.753 | -10.80 | 3.459 | 264.7 | 1.898 | 0.009 |
-| SKY130 ss_hot | 5.772 | -11.14 | 2.877 | 272.5 | 1.886 | 0.010 |
-| SKY130 ss_cold | 5.356 | -8.94 | 3.073 | 273.1 | 1.871 | 0.014 |
-| SKY130 ff_cold | 5.829 | -8.35 | 3.979 | 271.3 | 2.871 | 0.006 |
-| SKY130 ff_hot | 6.482 | -13.05 | 3.786 | 264.7 | 1.838 | 0.003 |
-| SG13G2 tt | 5.471 | -13.82 | 2.675 | 247.5 | 1.515 | 0.003 |
-| SG13G2 ss_hot | 5.379 | -14.19 | 2.525 | 244.7 | 1.456 | 0.002 |
-| SG13G2 ff_cold | 5.688 | -13.75 | 2.724 | 293.3 | 2.681 | 0.004 |
+| SKY130 tt | 6.041 | -14.01 | 3.563 | 268.2 | 1.909 | 0.013 |
+| SKY130 ss_hot | 5.858 | -14.90 | 2.962 | 263.2 | 1.904 | 0.016 |
+| SKY130 ss_cold | 5.651 | -11.94 | 3.156 | 266.1 | 1.882 | 0.017 |
+| SKY130 ff_cold | 6.152 | -13.13 | 4.047 | 274.7 | 2.833 | 0.002 |
+| SKY130 ff_hot | 6.670 | -15.78 | 3.881 | 272.6 | 1.843 | 0.003 |
+| SG13G2 tt | 5.471 | -13.82 | 2.675 | 233.8 | 1.515 | 0.003 |
+| SG13G2 ss_hot | 5.379 | -14.19 | 2.525 | 238.8 | 1.456 | 0.002 |
+| SG13G2 ff_cold | 5.688 | -13.75 | 2.724 | 245.5 | 2.681 | 0.004 |
 
 The specification asks for at most 8 mA, at least 2 GHz, at least 20 dB, at
 most 3 deg and at most 0.5 dB, and on SKY130 each is met at all five corners.
@@ -611,55 +626,106 @@ On SG13G2 only the current is binding, and the other rows, stretch there, are
 met at its three corners.
 The quadrature phase error is worst at ff_cold, at the bottom of the band,
 because the filter's poles are placed for its layout, whose wiring the
-schematic lacks (ppf3 alone reads 1.89 deg there after extraction). The
+schematic lacks (ppf3 alone reads 1.87 deg there after extraction). The
 schematic is exactly symmetric, so the gain at zero control is the numerical
 floor of ngspice, and the range and feedthrough figures say only that nothing
 in the drawing breaks the symmetry. With IBIAS at 60 uA, `signoff sim
 signoff/vecmul.toml op --schematic --corner ff_hot,ff_cold --at
-ibias=60e-6` gives 7.555 mA at ff_hot and 6.890 mA at ff_cold.
+ibias=60e-6` gives 7.812 mA at ff_hot and 7.267 mA at ff_cold.
 
 The mismatch rows run 30 samples of signoff's own draws on the schematic. Their
 figures in the same CI run are given below.
 
 | Row | Corner | Worst sample | Mean | Spread (sigma) | Limit |
 |---|---|---|---|---|---|
-| quad_phase_mc | tt | 2.144 deg | 1.935 deg | 0.083 deg | at most 3 deg |
-| quad_amplitude_mc | tt | 0.160 dB | 0.043 dB | 0.035 dB | at most 0.5 dB |
-| quad_amplitude_mc_cold | ss_cold | 0.217 dB | 0.054 dB | 0.044 dB | at most 0.5 dB |
-| gain_range_mc | tt | 29.81 dB | 39.15 dB | 6.62 dB | at least 20 dB |
-| gain_range_mc_cold | ff_cold | 27.48 dB | 36.88 dB | 6.39 dB | at least 20 dB |
-| feedthrough_mc (stretch) | tt | -29.81 dBc | -39.15 dBc | 6.62 dB | at most -40 dBc |
+| quad_phase_mc | tt | 2.138 deg | 1.941 deg | 0.079 deg | at most 3 deg |
+| quad_amplitude_mc | tt | 0.124 dB | 0.051 dB | 0.029 dB | at most 0.5 dB |
+| quad_amplitude_mc_cold | ss_cold | 0.150 dB | 0.065 dB | 0.036 dB | at most 0.5 dB |
+| gain_range_mc | tt | 26.29 dB | 34.63 dB | 5.09 dB | at least 20 dB |
+| gain_range_mc_cold | ff_cold | 26.45 dB | 35.38 dB | 6.04 dB | at least 20 dB |
+| feedthrough_mc (stretch) | tt | -26.29 dBc | -34.63 dBc | 5.09 dB | at most -40 dBc |
 
 The signed I/Q ratio at 1 GHz of the same samples has a sigma of 0.053 dB at tt
-and 0.066 dB at ss_cold, against 0.037 and 0.048 dB predicted by the sizer.
+and 0.068 dB at ss_cold, against 0.056 and 0.068 dB predicted by the sizer.
 Two hundred samples (`signoff sim signoff/vecmul.toml quad --schematic
---corner tt,ss_cold --samples 200`) give 0.045 and 0.054 dB, and a phase sigma
-at 1 GHz of 0.107 and 0.110 deg against 0.112 and 0.114 deg predicted.
+--corner tt,ss_cold --samples 200`) give 0.054 and 0.067 dB, and a phase sigma
+at 1 GHz of 0.106 and 0.108 deg against 0.109 and 0.111 deg predicted.
 
 The control rows of the same CI run are given below. No upper sideband falls
 3 dB under the 10 MHz one at any corner, so bbbw.bw_mhz is the top tone, printed
-as a lower bound. At tt the sidebands rise by 0.89 dB up to 400 MHz, of which
-0.63 dB is the fall of the RF gain from 1.01 to 1.4 GHz that is divided out,
+as a lower bound. At tt the sidebands rise by 0.76 dB up to 400 MHz, of which
+0.60 dB is the fall of the RF gain from 1.01 to 1.4 GHz that is divided out,
 although the sidebands are formed in the Gilbert cells behind the balun and
 filter (finding R1-3 of doc/design_review.rst). The worst on-resistance of
 bb_mux lies at the dead zone near 1.0 V.
 
 | Corner | bbbw.bw_mhz | 400 MHz sideband | 10 MHz sideband against the AC slope | mux.ron_ohm |
 |---|---|---|---|---|
-| SKY130 tt | 400, bound | +0.89 dB | +0.03 dB | 65.7 |
-| SKY130 ss_hot | 400, bound | +0.63 dB | +0.04 dB | 44.3 |
-| SKY130 ss_cold | 400, bound | +1.27 dB | -0.09 dB | 759.4 |
-| SKY130 ff_cold | 400, bound | +0.91 dB | -0.06 dB | 102.6 |
-| SKY130 ff_hot | 400, bound | +0.65 dB | +0.02 dB | 24.5 |
-| SG13G2 tt | 400, bound | +0.42 dB | +0.07 dB | not run |
+| SKY130 tt | 400, bound | +0.76 dB | +0.06 dB | 65.7 |
+| SKY130 ss_hot | 400, bound | +1.76 dB | +0.09 dB | 44.3 |
+| SKY130 ss_cold | 400, bound | +1.85 dB | +0.22 dB | 759.4 |
+| SKY130 ff_cold | 400, bound | +0.94 dB | +0.05 dB | 102.6 |
+| SKY130 ff_hot | 400, bound | +0.46 dB | +0.01 dB | 24.5 |
+| SG13G2 tt | 400, bound | +0.43 dB | +0.04 dB | not run |
 
-The specification asks for at least 50 MHz and at most 1000 ohm. With the tones
-halved, the 10 MHz sideband taken against its tone moves by -0.001 dB at tt,
-+0.011 dB at ss_hot, -0.028 dB at ss_cold, -0.036 dB at ff_cold and -0.004 dB
-at ff_hot (bbbw deck with tone_fs at 0.01 and 0.005, run outside CI), and a
-slow test repeats the ff_cold pair in every `make check`. With a 50 mV carrier,
-as first drawn, it moved by up to 0.29 dB, because the carrier's amplitude still
-drifts through the window.
+The specification asks for at least 50 MHz and at most 1000 ohm. At FS/2 the
+gain is within 0.5 dB of its full-scale value at tt and 0.25 dB at ss_cold, so
+the sidebands there are small, 60 to 66 dB under the carrier.
+With the tones halved, the 10 MHz sideband taken against its tone moves by
+-0.032 dB at tt, -0.016 dB at ss_hot, +0.030 dB at ss_cold, -0.007 dB at
+ff_cold and -0.001 dB at ff_hot (bbbw deck with tone_fs at 0.005 and 0.0025,
+run outside CI), and a slow test repeats the tt pair in every `make check`. A
+window opening after 50 ns with a 10 mV carrier moved it by up to 0.19 dB at
+ss_cold, because the carrier's amplitude still settles through the window, and
+tones of FS/100 moved it by 0.13 dB at tt through the curvature of the gain in
+VCI.
+
+The linearity and noise rows of the same CI run are given below. The imd3
+bench drives vm_core for 0.204 Vpp at the weaker Gilbert input, and reads
+0.204 Vpp there at every corner. The sizer's static sweep is set beside it.
+
+| Corner | imd3.imd3_dbc | static sweep | imd3.drive_vpp | output tone | noise.out_nv |
+|---|---|---|---|---|---|
+| SKY130 tt | -68.6 | -72.9 | 0.204 V | -28.4 dBV | 4.61 |
+| SKY130 ss_hot | -66.9 | -60.4 | 0.204 V | -28.5 dBV | 5.73 |
+| SKY130 ss_cold | -70.9 | -70.9 | 0.204 V | -26.9 dBV | 4.57 |
+| SKY130 ff_cold | -45.1 | -45.4 | 0.204 V | -29.0 dBV | 3.74 |
+| SKY130 ff_hot | -53.2 | -53.8 | 0.204 V | -30.1 dBV | 4.74 |
+| SG13G2 tt | -36.6 | -35.0 | 0.204 V | -24.3 dBV | 4.31 |
+
+The specification asks for at most -40 dBc at 0.2 Vpp or more, and the stretch
+noise row for at most 10 nV/rtHz. The bench agrees with the static sweep within
+0.6 dB at ss_cold, ff_cold and ff_hot, and ff_cold, the worst corner, sets the
+margin (5.1 dB). At tt and ss_hot the two differ by 4.3 and 6.5 dB. There the
+cell sits near the null of thesis equation 4.11 (-60 to -73 dBc), where the
+residue turns on terms that a static sweep of one cell leaves out, such as the
+filter's phase between the I and Q cells, whose products add at the common
+load, and the capacitances at 1 GHz. Both stay more than 20 dB inside the
+limit. At tt 6 dB less drive
+(0.102 Vpp) lowers IMD3 by 11.9 dB (a slow test in every `make check` allows
+12 dB within 1.5 dB). On SG13G2 the stretch row is missed at -36.6 dBc, as the
+sizer predicted (section 4).
+
+The whole path from RFIN, with the drive set for the same 0.204 Vpp at the
+Gilbert inputs, is given below for the two corners of the stretch row
+imd3_path. Each figure is the worse IM3 product against the weaker tone at that
+point of one run.
+
+| Corner | output | I Gilbert input | balun outputs | balun alone, 50 fF loads | drive |
+|---|---|---|---|---|---|
+| SKY130 tt | -35.5 dBc | -38.5 dBc | -38.8 dBc | -40.0 dBc | 0.213 Vpp |
+| SKY130 ff_cold | -32.6 dBc | -48.7 dBc | -49.7 dBc | -49.0 dBc | 0.202 Vpp |
+
+The stretch row (-40 dBc) is missed at both corners, and its best figure is
+-35.5 dBc at tt, near the -34 dBc that the architecture's linearity budget
+expected. At tt the balun's own products stand at -38.8 dBc at its outputs and
+pass the filter unchanged. At both corners the balun's difference product at
+5 MHz also reaches the Gilbert inputs, at -17 dBc against a tone at tt and
+-31 dBc at ff_cold, through the input coupling, and the squaring pairs can mix
+it with the tones onto the IM3 frequencies. That is the likely reason why the
+output reads 3 dB (tt) and 16 dB (ff_cold) worse than the Gilbert inputs,
+although the core alone reads -68.6 and -45.1 dBc at that drive. The split has
+not been confirmed by a run with that product removed.
 
 The distortion cancellation that these quadrature errors allow, by the formula
 of the Linearization Techniques lecture notes (Accuracy Requirements of
@@ -669,16 +735,16 @@ corner, from the make check run of this commit.
 
 | Source | Phase error | Amplitude error | Cancellation |
 |---|---|---|---|
-| SKY130 sizer, filter's predicted worst | 1.90 deg | 0.000 dB | 29.6 dB |
-| SKY130 quad on the schematic, worst of five corners | 2.871 deg (ff_cold) | 0.014 dB (ss_cold) | 26.0 dB |
-| SKY130 quad_phase_mc and quad_amplitude_mc, worst samples at tt | 2.144 deg | 0.160 dB | 27.5 dB |
-| SKY130 the same with quad_amplitude_mc_cold | 2.144 deg | 0.217 dB | 26.8 dB |
+| SKY130 sizer, filter's predicted worst | 1.87 deg | 0.000 dB | 29.7 dB |
+| SKY130 quad on the schematic, worst of five corners | 2.833 deg (ff_cold) | 0.017 dB (ss_cold) | 26.1 dB |
+| SKY130 quad_phase_mc and quad_amplitude_mc, worst samples at tt | 2.138 deg | 0.124 dB | 27.9 dB |
+| SKY130 the same with quad_amplitude_mc_cold | 2.138 deg | 0.150 dB | 27.7 dB |
 | SG13G2 sizer, filter's predicted worst | 1.55 deg | 0.000 dB | 31.3 dB |
 | SG13G2 quad on the schematic, worst of three corners | 2.681 deg (ff_cold) | 0.004 dB (ff_cold) | 26.6 dB |
 
 The measured figures fall short of the prediction because the phase error at
 ff_cold is the filter's on the schematic, whose poles are placed for the wiring
-of its layout (ppf3 alone reads 1.89 deg there after extraction), and the
+of its layout (ppf3 alone reads 1.87 deg there after extraction), and the
 mismatch samples add amplitude error that the filter's prediction leaves out.
 
 `python3 -m pegsize budget` splits the fall of the gain from 1 to 2 GHz at maximum gain
@@ -711,11 +777,15 @@ The state of every row, cell and fault is kept in signoff/pending, which
 | quad_phase, quad_amplitude of SKY130 on the schematic at five corners | pass; the extracted items wait for the vm_top layout |
 | quad_phase_mc, quad_amplitude_mc, gain_range_mc of SKY130 on the schematic, 30 samples at tt | pass in every sample; the extracted items wait for the vm_top layout |
 | quad_amplitude_mc_cold (ss_cold) and gain_range_mc_cold (ff_cold) of SKY130 on the schematic, 30 samples | pass in every sample; the extracted items wait for the vm_top layout |
-| feedthrough_mc of SKY130 (stretch), 30 samples at tt | missed, worst sample -29.81 dBc against -40 dBc |
+| feedthrough_mc of SKY130 (stretch), 30 samples at tt | missed, worst sample -26.29 dBc against -40 dBc |
+| imd3 and imd3_drive of SKY130 on the schematic at five corners | pass, worst -45.1 dBc at ff_cold with 0.204 Vpp; the extracted items wait for the vm_core layout |
+| output_noise of both kits (stretch) on the schematic | pass, worst 5.73 nV/rtHz (SKY130, ss_hot) |
+| imd3_path of SKY130 (stretch) at tt and ff_cold | missed, -35.5 and -32.6 dBc against -40 dBc |
+| imd3 of SG13G2 (stretch) at tt | missed, -36.6 dBc against -40 dBc |
 | control_bandwidth of SKY130 on the schematic at five corners | pass, 400 MHz as a lower bound; the extracted item waits for the vm_top layout |
 | mux_ron of SKY130 on the schematic at five corners | pass, worst 759 ohm at ss_cold; the extracted item waits for the bb_mux layout |
 | quad_phase, quad_amplitude and control_bandwidth of SG13G2 (stretch) on the schematic | pass at three corners, and control_bandwidth at tt |
-| matching budget of the sizer on both kits | predicted I/Q ratio sigma at most 0.061 dB (SKY130, ff_cold) and 0.060 dB (SG13G2, ss_hot) against 0.10 dB |
+| matching budget of the sizer on both kits | predicted I/Q ratio sigma at most 0.098 dB (SKY130, ss_hot) and 0.060 dB (SG13G2, ss_hot) against 0.10 dB |
 | fault ppf_cap_doubled against ppf_phase, and ppf_cap_doubled_quad against quad_phase | caught |
 | fault mult_missing against quad_amplitude_mc | caught |
 | fault mux_pgate_swapped against mux_ron | caught |
