@@ -8,10 +8,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import bench_run
 import post_script
 
-from pegsize import kits, spice
-from pegsize.kits import corners
 from pegsize.measure import quad
 
 ROOT   = Path(__file__).resolve().parent.parent
@@ -291,13 +290,8 @@ def test_sample_through_signoff_dir(tmp_path):
 # ------------------------------------------------------------------------------
 @pytest.mark.slow
 def test_sense_of_vm_top_at_tt(built_design, tmp_path):
-    found = built_design("sky130")
-    kit = kits.load("sky130")
-    corner = next(corner for corner in corners(kit, ROOT) if corner["name"] == "tt")
-    before = [f".param vdd={corner['vdd']}", f".include {found['params'] / 'vm_top.spice'}",
-              f".include {found['netlists'] / 'vm_top.spice'}"]
-    deck = spice.bench_deck(kit, corner, Path("benches") / "quad.sp", ROOT, before)
-    spice.run(deck, tmp_path / "quad", kit)
+    built_design("sky130")
+    bench_run.run_bench("sky130", "tt", "quad", tmp_path / "quad")
 
     freq, responses = quad.read_bench(tmp_path / "quad" / quad.DATA_FILE)
     i, q = quad.gain_vectors(responses)

@@ -7,12 +7,12 @@ from pathlib import Path
 
 import pytest
 
-from pegsize import kits, lookup, spice
+import bench_run
+
+from pegsize import lookup
 from pegsize.device import Transistor
-from pegsize.kits import corners
 
 ROOT  = Path(__file__).resolve().parent.parent
-BENCH = Path("benches") / "mux.sp"
 GATES = ("fcip", "fcin", "fcqp", "fcqn", "tcip", "tcin", "tcqp", "tcqn")
 
 # A lost factor of 2 in either the bench or the table reading is outside this.
@@ -23,12 +23,8 @@ TABLE_TOLERANCE = 0.2
 # Helpers
 # ------------------------------------------------------------------------------
 def run_bench(found, tmp_path, netlist=None, name="mux"):
-    kit = kits.load(found["kit"])
-    corner = next(corner for corner in corners(kit, ROOT) if corner["name"] == "tt")
     netlist = netlist or found["netlists"] / "bb_mux.spice"
-    before = [f".param vdd={corner['vdd']}", f".include {found['params'] / 'vm_top.spice'}",
-              f".include {netlist}"]
-    return spice.run(spice.bench_deck(kit, corner, BENCH, ROOT, before), tmp_path / name, kit)
+    return bench_run.run_bench(found["kit"], "tt", "mux", tmp_path / name, netlist=netlist)[1]
 
 
 def table_resistance(found, level):

@@ -6,12 +6,12 @@ from pathlib import Path
 
 import pytest
 
-from pegsize import kits, lookup, spice
+import bench_run
+
+from pegsize import lookup
 from pegsize.device import Transistor
-from pegsize.kits import corners
 
 ROOT      = Path(__file__).resolve().parent.parent
-BENCH     = Path("benches") / "noise.sp"
 BOLTZMANN = 1.380649e-23
 KELVIN    = 273.15
 
@@ -35,15 +35,6 @@ IDLE_SHARE     = 0.01
 # ------------------------------------------------------------------------------
 # Helpers
 # ------------------------------------------------------------------------------
-def run_bench(found, kit_name, corner_name, folder, after=()):
-    kit = kits.load(kit_name)
-    corner = next(corner for corner in corners(kit, ROOT) if corner["name"] == corner_name)
-    before = [f".param vdd={corner['vdd']}", f".include {found['params'] / 'vm_top.spice'}",
-              f".include {found['netlists'] / 'vm_top.spice'}"]
-    deck = spice.bench_deck(kit, corner, BENCH, ROOT, before, after)
-    return corner, spice.run(deck, folder, kit)
-
-
 def gamma(record):
     """Holistic channel noise factor of a conducting RF device at +FS, tt."""
     levels = record["operating_points"]["tt/max"]
@@ -87,7 +78,7 @@ def power(values, name):
 def test_load_and_pair_noise_by_hand(built_design, tmp_path):
     found = built_design("sky130")
     record = json.loads(found["sizing"].read_text())
-    corner, values = run_bench(found, "sky130", "tt", tmp_path / "noise", SUMMARY)
+    corner, values = bench_run.run_bench("sky130", "tt", "noise", tmp_path / "noise", after=SUMMARY)
     load = record["design"]["core"]["r_load"]
     strip = load["units"] * load["ohm"]["tt"]
     gm = record["fold"]["tt"]["gm_fs"]
