@@ -221,7 +221,8 @@ At gm/ID 6 and 0.2 um the RF device's own cubic term falls from -68.7 to
 fingers at 0.15 um gives 6.10 mA/V2, and the static sweep reads -72.9 dBc at tt
 and -45.4 dBc at ff_cold. The tt figure sits near the null of 4.11, so it moves
 by many dB for a small change of the cell, while ff_cold, off the null, sets
-the margin. The stronger inversion costs about 3 dB of gain.
+the margin. The stronger inversion costs 2.7 to 4.8 dB of gain over the
+corners (3.2 dB at tt, 4.8 dB at ff_cold).
 
 At full scale the control pair folds its whole PMOS tail into one tail node.
 The I and Q gains are then set by the current left in each RF pair, and when
