@@ -210,6 +210,17 @@ def test_filter_load_feeds_ppf3(built_design):
     assert record["params"]["ppf3"]["ppf_cload"] == pytest.approx(request["load_f"] + request["wiring_f"])
 
 
+@pytest.mark.parametrize("length, inside", [(0.149, False), (0.15, True), (2.0, True), (2.01, False)])
+def test_rf_length_inside_the_tables(tt, length, inside):
+    request = copy.deepcopy(REQUEST)
+    request["gilbert"]["rf_l_um"] = length
+    if inside:
+        assert gilbert.first_cut(tt, request, 1.8, 0.35)["rf_l"] == length
+    else:
+        with pytest.raises(SizingError, match="outside the tables"):
+            gilbert.first_cut(tt, request, 1.8, 0.35)
+
+
 def test_rf_pair_hand_check(built_design, tt):
     # hand check: an RF device at +FS carries half a tail near the request's
     # gm/ID (6 on SKY130), at the request's length, in whole fingers
