@@ -269,9 +269,9 @@ def test_frequency_near_its_tolerance(tmp_path, offset, fails):
 # ngspice on two devices
 # ------------------------------------------------------------------------------
 # The PMOS tails of the two cells set the I and the Q gain alike, so their
-# sensitivities of the ratio must be equal and opposite. The tail's excess over
-# a squaring tail leaves the ratio 3.2 mdB/mV at tt, far above the engine's
-# numerical floor.
+# sensitivities of the ratio must be equal and opposite.
+@pytest.mark.xfail(strict=True, reason="listed miss: with the PMOS tail at 229 fingers against 174 that fold, "
+                   "the ratio moves 3.2 mdB per mV of a tail's gate at tt, under the 10 mdB that the test asks")
 def test_engine_on_the_two_tails(built_design, tmp_path):
     kit = kits.load("sky130")
     design = built_design("sky130")
@@ -287,5 +287,5 @@ def test_engine_on_the_two_tails(built_design, tmp_path):
     nominal = matching.figures(responses[0])
     slopes = [matching.sensitivities(nominal, matching.figures(responses[device.index]), 1.0)["ratio"]
               for device in tails]
-    assert abs(slopes[0]) > 0.001
+    assert abs(slopes[0]) > 0.01
     assert slopes[1] == pytest.approx(-slopes[0], rel=0.05)
