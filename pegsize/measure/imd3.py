@@ -27,15 +27,15 @@ def products_hz(tones_hz=TONES_HZ):
 
 
 def intermodulation(amplitude, width, tones_hz=TONES_HZ):
-    """Worst IM3 product against the weaker tone in dB, with each product's own
-    level against the weaker tone."""
+    """Worst IM3 product against the weaker tone in dB, each product's own level
+    against the weaker tone, and the weaker tone's amplitude."""
     tones = [abs(amplitude[bin_of(tone, width)]) for tone in tones_hz]
     weaker = min(tones)
     if not weaker > 0:
         raise BenchError("output holds no tone")
     products = [abs(amplitude[bin_of(product, width)]) for product in products_hz(tones_hz)]
     levels = [20 * math.log10(max(product, 1e-300) / weaker) for product in products]
-    return max(levels), levels
+    return max(levels), levels, weaker
 
 
 def drive_vpp(signals):
@@ -52,9 +52,8 @@ def figures(path):
                                  lines, WINDOW_S)
     check_clean("input record", amplitudes["vin"], width, TONES_HZ)
 
-    worst, (low, high) = intermodulation(amplitudes["vout"], width)
+    worst, (low, high), weaker = intermodulation(amplitudes["vout"], width)
     least, swings = drive_vpp({name: vectors[name] for name in DRIVES})
-    weaker = min(abs(amplitudes["vout"][bin_of(tone, width)]) for tone in TONES_HZ)
     return {"imd3_dbc": worst, "drive_vpp": least, "im3_low_dbc": low, "im3_high_dbc": high,
             "drive_i_vpp": swings["vgi"], "drive_q_vpp": swings["vgq"],
             "tone_out_dbv": 20 * math.log10(weaker)}
