@@ -446,3 +446,81 @@ with seed 7, give a spread ratio of 0.45 on SKY130 and 0.52 on SG13G2, and the p
 mult_missing patch raises the SKY130 ratio to 0.89, which the test must see
 fail. The same patch is the signoff fault mult_missing against
 spec:quad_amplitude_mc.
+
+6 Review of the layout plan
+===========================
+
+The layout plan was reviewed once, by a reviewer with the requirements, the
+plan and the built checkout of 8ef7575 (netlists, sizing record, benches, the
+ppf3 generator and signoff's help). Nothing new was drawn, so its figures are
+hand and table calculations. Each finding is listed below with its state on
+this commit. L-1 is closed by the sizer, and the others wait for the landing
+that draws their cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 7 25 18 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - State
+   * - L-1
+     - Rounding the squaring quad from 3 to 4 fingers after sizing makes
+       each tail copy 4/3 of the one-finger replica, which brings the idle
+       pair back (51 uA at tt, 129 uA at ff_cold) and takes the supply at
+       ff_hot to 8.17 mA.
+     - high
+     - Every device of a matched group (RF quad, squaring quad, control
+       pair, balun M2 and M3) takes an even count inside the sizer's search,
+       each replica is drawn at the finger width of the devices that copy it
+       and carries a squaring finger's current in each of its fingers, and
+       every budget is closed on the drawn counts. The sizer refuses an odd
+       count of a matched device.
+     - test_odd_or_too_few_matched_fingers_are_refused,
+       test_every_odd_matched_device_is_named,
+       test_every_matched_count_is_even; op at five corners and IBIAS at
+       60 uA on the new sizes, with the idle pair at +FS in the sizing
+       report at every corner.
+     - done. SKY130: RF 2, squaring 2 (0.18 um), control pair 20, M2 34,
+       M3 18. SG13G2: RF 10, squaring 10 (0.26 um), control pair 36, M2 32,
+       M3 18. The PMOS tail, which shares no rows with another device, keeps
+       the count of its search.
+   * - L-2
+     - M1 and M1R have their bodies on their sources, which the common
+       substrate cannot give.
+     - high
+     - Each in an isolated p-well in a deep n-well, with its well junction
+       counted on RFIN.
+     - LVS of balun and vm_top with body terminals; the kit's DRC with its
+       deep n-well rules; op at ss_cold on the extraction; padcap and s11.
+     - open (pegsize:layout:balun).
+   * - L-3
+     - Under a planted layout fault the op bench's probe of the PMOS pair
+       source inside the cell is lost, and a void run is no catch.
+     - medium
+     - Every net that a fault's target bench probes is labelled in the top
+       cell of the bench's own cell as well.
+     - signoff's faults check with tail_ratio_doubled on the drawn layout; a
+       generator test of vm_top's labels.
+     - open (pegsize:layout:vm_core).
+   * - L-4
+     - bb_mux drawn with 20 um fingers cannot hold 55 fingers of 5 um within
+       the 1% that LVS allows.
+     - medium
+     - The mux finger count becomes a multiple of four, and the placement
+       check compares each device's drawn width with the netlist's.
+     - LVS of bb_mux; a placement-check case with 55 fingers; mux_ron on the
+       extraction at ss_cold.
+     - open (pegsize:layout:bb_mux). The sizer still draws 55 fingers.
+   * - L-5
+     - The Verilog-A check within 0.5 dB and 3 deg cannot hold at zero
+       control, where the model gives no output.
+     - medium
+     - At zero control the difference is an error vector against maximum
+       gain, at most 5.9% of it, and the feedthrough is printed.
+     - A synthetic grid with (0, 0) at -263 dBc on one side and zero on the
+       other; a case with 0.6 dB of error at maximum gain must fail.
+     - open (pegsize:view:verilog_a).

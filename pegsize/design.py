@@ -14,13 +14,14 @@ REQUIRED = {"band": ("f_min_ghz", "f_max_ghz"),
             "ppf3": ("kind", "source_ohm", "load_ff", "wiring_ff", "resistor_width_um",
                      "resistor_min_l_um", "resistor_units", "band_points"),
             "balun": ("rin_ohm", "branch_ma", "load_ohm", "replica_ratio"),
-            "gilbert": ("tail_ma", "rf_gm_id", "rf_l_um", "ctl_gm_id", "load_ohm", "drive_vpp"),
+            "gilbert": ("tail_ma", "rf_gm_id", "rf_l_um", "ctl_gm_id", "load_ohm", "drive_vpp", "imd3_target_dbc"),
             "bias": ("ibias_ua", "ibias_high", "mirror_gm_id", "mirror_l_um", "saturation_margin_v",
-                     "tail_headroom_v", "gate_headroom_v", "control_floor_v", "decouple_pf"),
+                     "tail_headroom_v", "gate_headroom_v", "control_floor_v", "decouple_pf",
+                     "replica_fingers"),
             "core": ("high_pass_ratio", "coupling_ratio", "input_bias_ratio", "gate_coupling_ratio",
                      "bias_resistor_width_um", "load_resistor_width_um", "resistor_min_l_um"),
             "bb_mux": ("ron_target_ohm", "pass_low_v", "pass_headroom_v"),
-            "matching": ("ratio_sigma_db",)}
+            "matching": ("ratio_sigma_db", "idle_bound_ua", "cutoff_sigmas")}
 
 
 def read(path):

@@ -1,7 +1,28 @@
 # ------------------------------------------------------------------------------
 # report.py  printed tables of a sizing record
 # ------------------------------------------------------------------------------
-from pegsize.sizing import matching
+import math
+
+from pegsize.sizing import SizingError, matching
+
+CUTOFF_FIGURES = ("tail_a", "squaring_tail_a", "idle_a", "idle_drawn_a", "leak_a", "replica_sigma_a", "idle_node_v",
+                  "idle_node_drawn_v", "tail_vsd_v", "ratio_sigma_db", "cutoff_sigmas", "idle_bound_a")
+
+
+def cutoff_rows(record):
+    """The fold record of every corner, each figure a finite number, or an error
+    that names the first one missing or garbled."""
+    fold = record.get("fold") if isinstance(record, dict) else None
+    if not isinstance(fold, dict) or not fold:
+        raise SizingError("the sizing record has no fold entry by corner")
+    for corner, value in fold.items():
+        if not isinstance(value, dict):
+            raise SizingError(f"fold entry of {corner} is no table of figures")
+        for name in CUTOFF_FIGURES:
+            figure = value.get(name)
+            if isinstance(figure, bool) or not isinstance(figure, (int, float)) or not math.isfinite(figure):
+                raise SizingError(f"fold entry of {corner}: {name} is {figure!r}, not a finite number")
+    return fold
 
 
 def worst_corner(headroom):
@@ -54,20 +75,33 @@ def sizing(record):
     for corner, value in record["supply"].items():
         lines.append(f"  {corner:<8} {value['nominal_a'] * 1e3:>9.2f} {value['ibias_high_a'] * 1e3:>14.2f}")
     lines.append(f"  specification {record['supply_limit_a'] * 1e3:.1f} mA")
+    fold = cutoff_rows(record)
+    first = next(iter(fold.values()))
     lines += ["PMOS tail against the squaring tails, and the cell at full scale",
-              f"  {'corner':<8} {'tail mA':>8} {'squaring mA':>12} {'idle uA':>9} {'leak uA':>8} "
-              f"{'replica uA':>11} {'idle -1s uA':>12} {'idle +1s uA':>12} {'idle tail V':>12} "
-              f"{'tail VSD V':>11} {'ratio sigma dB':>15}"]
-    for corner, value in record["fold"].items():
+              f"  {'corner':<8} {'tail mA':>8} {'squaring mA':>12} {'idle uA':>9} {'drawn uA':>9} {'leak uA':>8} "
+              f"{'replica uA':>11} {'idle tail V':>12} {'drawn V':>8} {'tail VSD V':>11} {'ratio sigma dB':>15}"]
+    for corner, value in fold.items():
         lines.append(f"  {corner:<8} {value['tail_a'] * 1e3:>8.3f} {value['squaring_tail_a'] * 1e3:>12.3f} "
-                     f"{value['idle_a'] * 1e6:>9.2f} {value['leak_a'] * 1e6:>8.1f} "
-                     f"{value['replica_sigma_a'] * 1e6:>11.1f} {value['idle_replica_low_a'] * 1e6:>12.2f} "
-                     f"{value['idle_replica_high_a'] * 1e6:>12.2f} {value['idle_node_v']:>12.3f} "
-                     f"{value['tail_vsd_v']:>11.3f} {value['ratio_sigma_db']:>15.3f}")
+                     f"{value['idle_a'] * 1e6:>9.2f} {value['idle_drawn_a'] * 1e6:>9.2f} {value['leak_a'] * 1e6:>8.1f} "
+                     f"{value['replica_sigma_a'] * 1e6:>11.1f} {value['idle_node_v']:>12.3f} "
+                     f"{value['idle_node_drawn_v']:>8.3f} {value['tail_vsd_v']:>11.3f} {value['ratio_sigma_db']:>15.3f}")
+    lines.append(f"  drawn: the squaring replica, the idle tail's squaring and RF devices, the PMOS tail and the "
+                 f"control pair each {first['cutoff_sigmas']:g} sigma against the cut-off, held under "
+                 f"{first['idle_bound_a'] * 1e6:.2f} uA")
     search = design["tail_search"]
     lines.append(f"  PMOS tail of {search['fingers']} fingers ({search['equal_fingers']} fold one squaring tail): "
                  f"worst-corner ratio sigma {search['worst_db']:.3f} dB by the tables, {search['fewer_db']:.3f} dB "
-                 f"with {search['step']} fewer and {search['more_db']:.3f} dB with {search['step']} more")
+                 f"with {search['step']} fewer and {search['more_db']:.3f} dB with {search['step']} more "
+                 f"(inf where the cut-off fails)")
+    lines += ["squaring options, static IMD3 at +FS of the cell sized at tt",
+              f"  {'fingers':>7} {'L um':>6} {'gate fF':>8} {'tt dBc':>7} {'worst dBc':>10}  state"]
+    for trial in record["squaring_trials"]:
+        if trial.get("error"):
+            lines.append(f"  {trial['sq_nf']:>7} {trial['sq_l_um']:>6.3g} {'':>8} {'':>7} {'':>10}  {trial['error']}")
+            continue
+        state = "chosen" if trial["chosen"] else (trial.get("refused") or "")
+        lines.append(f"  {trial['sq_nf']:>7} {trial['sq_l_um']:>6.3g} {trial['gate_f'] * 1e15:>8.1f} "
+                     f"{trial['imd3_dbc']:>7.1f} {trial['worst_dbc']:>10.1f}  {state}")
     load = record["filter_load"]
     lines.append(f"filter output load: RF gates {load['rf_gates_f'] * 1e15:.1f} fF, squaring path "
                  f"{load['squaring_path_f'] * 1e15:.1f} fF, plate {load['bottom_plate_f'] * 1e15:.1f} fF, "

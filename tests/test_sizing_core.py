@@ -3,14 +3,15 @@
 # ------------------------------------------------------------------------------
 import copy
 import json
+import math
 import re
 
 import pytest
 
 from pegsize import design, lookup, report
 from pegsize.device import DeviceError, Transistor
-from pegsize.sizing import (SizingError, balun, check_headroom, check_matching, check_supply, check_targets,
-                            gilbert, passive, pick_squaring, vm_top)
+from pegsize.sizing import (SizingError, balun, check_even, check_headroom, check_matching, check_supply,
+                            check_targets, gilbert, order_squaring, passive, vm_top)
 
 REQUEST = design.read("designs/vecmul.toml")
 
@@ -157,13 +158,101 @@ def test_idle_side_is_the_pair_of_less_current_in_either_order():
         assert gilbert.idle_current(points) == pytest.approx(2 * low)
 
 
-def test_squaring_pick_takes_the_least_load_near_the_best():
-    trials = [{"imd3_dbc": -47.8, "gate_f": 17e-15}, {"imd3_dbc": -47.3, "gate_f": 15e-15},
-              {"imd3_dbc": -45.0, "gate_f": 10e-15}]
+# IMD3 target of the request on SKY130
+TARGET = -46.0
+
+
+def _trials(*pairs):
+    return [{"worst_dbc": worst, "gate_f": gate} for worst, gate in pairs]
+
+
+def test_squaring_order_takes_the_least_load_that_meets_the_target():
+    trials = _trials((-46.01, 20e-15), (-45.99, 10e-15), (-50.0, 15e-15), (-46.0, 25e-15))
     for order in (trials, trials[::-1]):
-        assert pick_squaring(order, 1.0)["gate_f"] == 15e-15
-    with pytest.raises(SizingError):
-        pick_squaring([], 1.0)
+        kept = order_squaring(order, TARGET)
+        assert [trial["gate_f"] for trial in kept] == [15e-15, 20e-15, 25e-15]
+
+
+@pytest.mark.parametrize("worst, kept", [(-46.01, 1), (-46.0, 1), (-45.99, 0)])
+def test_squaring_target_just_either_side(worst, kept):
+    assert len(order_squaring(_trials((worst, 10e-15)), TARGET)) == kept
+
+
+def test_squaring_order_of_unequal_loads_in_either_order():
+    light, heavy = _trials((-47.0, 12e-15), (-60.0, 30e-15))
+    for order in ([light, heavy], [heavy, light]):
+        assert order_squaring(order, TARGET) == [light, heavy]
+
+
+def test_squaring_trial_of_no_figure_is_never_taken():
+    trials = _trials((float("nan"), 5e-15), (-50.0, 15e-15))
+    assert [trial["gate_f"] for trial in order_squaring(trials, TARGET)] == [15e-15]
+
+
+def test_squaring_trial_without_its_worst_corner_fails():
+    with pytest.raises(KeyError):
+        order_squaring([{"gate_f": 10e-15}], TARGET)
+
+
+def test_squaring_order_of_no_trials_fails():
+    with pytest.raises(SizingError, match="no squaring trial"):
+        order_squaring([], TARGET)
+
+
+# ------------------------------------------------------------------------------
+# Even finger counts of matched devices
+# ------------------------------------------------------------------------------
+MATCHED = {("gilbert", "rf_nf"): "gilbert RF devices", ("gilbert", "sq_nf"): "gilbert squaring devices",
+           ("gilbert", "ctl_nf"): "gilbert control pair", ("balun", "m2_nf"): "balun M2",
+           ("balun", "m3_nf"): "balun M3"}
+
+
+def _matched(*changes):
+    counts = {"gilbert": {"rf_nf": 2, "sq_nf": 4, "ctl_nf": 20, "tail_nf": 235},
+              "balun": {"m1_nf": 31, "m2_nf": 34, "m3_nf": 18}}
+    for (block, name), count in changes:
+        counts[block][name] = count
+    return counts
+
+
+def test_even_matched_counts_pass():
+    # the PMOS tail and M1 belong to no matched group and may be odd
+    check_even(_matched())
+
+
+@pytest.mark.parametrize("device", list(MATCHED), ids=lambda device: device[1])
+@pytest.mark.parametrize("count", [1, 3, 19, 0, -2, 2.5])
+def test_odd_or_too_few_matched_fingers_are_refused(device, count):
+    with pytest.raises(SizingError) as caught:
+        check_even(_matched((device, count)))
+    assert f"{MATCHED[device]} ({count})" in str(caught.value)
+    others = [name for key, name in MATCHED.items() if key != device]
+    assert not any(name in str(caught.value) for name in others)
+
+
+def test_every_odd_matched_device_is_named():
+    with pytest.raises(SizingError) as caught:
+        check_even(_matched((("gilbert", "rf_nf"), 3), (("balun", "m3_nf"), 17)))
+    assert "gilbert RF devices (3)" in str(caught.value) and "balun M3 (17)" in str(caught.value)
+
+
+def test_matched_count_missing_fails():
+    counts = _matched()
+    del counts["balun"]["m2_nf"]
+    with pytest.raises(KeyError):
+        check_even(counts)
+
+
+# Python rounds a half to the even integer, so 5 fingers give round(2.5) = 2 pairs
+@pytest.mark.parametrize("value, fingers", [(2.9, 2), (3.1, 4), (0.2, 2), (5, 4), (6, 6), (7, 8), (0, 2)])
+def test_even_fingers_nearest_even_count(value, fingers):
+    assert passive.even_fingers(value) == fingers
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf")])
+def test_even_fingers_of_no_number_fails(value):
+    with pytest.raises((ValueError, OverflowError)):
+        passive.even_fingers(value)
 
 
 # ------------------------------------------------------------------------------
@@ -239,9 +328,16 @@ def test_rf_pair_hand_check(built_design, tt):
 # ------------------------------------------------------------------------------
 # Idle pair at full scale
 # ------------------------------------------------------------------------------
-def test_tail_count_is_the_least_ratio_sigma_of_its_neighbours(built_design):
+def test_tail_count_is_the_least_ratio_sigma_of_its_neighbours_that_hold_the_cutoff(built_design):
+    # a neighbour that lets the idle pair on scores infinite, and so never wins
     search = _record(built_design, "sky130")["design"]["tail_search"]
-    assert search["worst_db"] <= search["fewer_db"] and search["worst_db"] <= search["more_db"]
+    assert search["idle_drawn_a"] <= search["bound_a"]
+    assert math.isfinite(search["worst_db"])
+    assert search["worst_db"] <= search["more_db"]
+    if search["fewer_idle_drawn_a"] <= search["bound_a"]:
+        assert search["worst_db"] <= search["fewer_db"]
+    else:
+        assert search["fewer_db"] == math.inf
     assert search["fingers"] > search["equal_fingers"]
 
 

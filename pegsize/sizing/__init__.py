@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 import json
 import math
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -12,7 +13,7 @@ from pegsize import equations, lookup, params, ppf, spice, xschem
 from pegsize.device import Transistor
 from pegsize.kits import KitError, corners as kit_corners, limit as kit_limit
 from pegsize.sizing import balun, bb_mux, bias, gilbert, matching, passive, vm_core, vm_top
-from pegsize.sizing.passive import Capacitor, Resistor, SizingError, kit_value
+from pegsize.sizing.passive import Capacitor, Resistor, SizingError, even_fingers, kit_value
 from pegsize.sizing.ppf3 import drive as ppf3_drive, request_for, size_ppf3
 
 FREQUENCY = 1e9
@@ -20,15 +21,20 @@ TAIL_GUESS = 0.3
 DESIGN_ROUNDS = 6
 SQUARING_LENGTHS = 6
 SQUARING_REACH = 3
-SQUARING_SPREAD = 1.0
 BALUN_ROUNDS = 6
 CORE_LOAD_F = 50e-15
 TAYLOR_STEP = 0.05
 
 # PMOS tail search, as fractions of the count that folds one squaring tail
-FOLD_RANGE = (1.0, 1.4)
+FOLD_RANGE = (1.0, 1.6)
 FOLD_STEP = 0.02
 
+
+# The tables' model of one cell counts the squaring devices and PMOS tails
+# only, and the ngspice sensitivity run of the whole block read up to 8% more
+# (SG13G2, ff_cold), so a squaring option is kept only under this share of the
+# ratio budget before that run judges it.
+TABLE_RATIO_SHARE = 0.9
 
 # targets that the finished design must meet at tt, as fractions
 BRANCH_TOLERANCE = 0.05
@@ -61,6 +67,34 @@ def check_matching(corners, allowed):
     if sigma > allowed:
         return f"predicted I/Q ratio sigma {sigma:.3f} dB at {worst} is over the budget of {allowed:.2f} dB"
     return None
+
+
+def check_cutoff(idle, bound):
+    """The idle pair's current at full scale with the draws against it, by corner,
+    against `bound` in A: the worst corner and a failure text, or None."""
+    if not idle:
+        raise SizingError("no corner to check the idle pair's cut-off at")
+    garbled = [corner for corner, value in idle.items()
+               if isinstance(value, bool) or not isinstance(value, (int, float)) or math.isnan(value)]
+    if garbled:
+        raise SizingError(f"the idle pair's current at {garbled[0]} is {idle[garbled[0]]!r}, not a number")
+    worst = max(idle, key=lambda corner: idle[corner])
+    if not idle[worst] <= bound:
+        return worst, (f"the idle RF pair carries {idle[worst] * 1e6:.2f} uA at {worst} with the draws against it, "
+                       f"over the bound of {bound * 1e6:.2f} uA")
+    return None
+
+
+def check_even(design):
+    """Refuse an odd finger count of a device of a matched group, which its
+    common-centroid rows cannot split evenly."""
+    cell, front = design["gilbert"], design["balun"]
+    counts = {"gilbert RF devices": cell["rf_nf"], "gilbert squaring devices": cell["sq_nf"],
+              "gilbert control pair": cell["ctl_nf"], "balun M2": front["m2_nf"], "balun M3": front["m3_nf"]}
+    odd = [f"{name} ({count})" for name, count in counts.items() if count % 2 or count < 2]
+    if odd:
+        raise SizingError("a matched device needs an even finger count of at least 2, and these have not: "
+                          + ", ".join(odd))
 
 
 def check_headroom(headroom):
@@ -125,9 +159,11 @@ def _first_cut(table, fits, request, vdd, squaring, front):
     tail = request["gilbert"]["tail_ma"] * 1e-3
     cell.update({"tail_l": mirror_l, "tail_nf": max(1, round(tail / per_finger.current(vsg, vdd / 4)))})
 
-    # one finger of each device in the stack, at the squaring finger's current
-    stack_current = tail / 2 / cell["sq_nf"]
+    # each device of the stack in `replica` fingers, each at a squaring finger's current
+    replica = kit_value(wanted["replica_fingers"], table.kit)
+    stack_current = replica * tail / 2 / cell["sq_nf"]
     network = {"n_l": mirror_l, "n0_nf": counts["nfet"], "n1_nf": counts["nfet"], "p_l": mirror_l,
+               "replica_nf": replica,
                "p0_nf": counts["pfet"], "ps_nf": max(1, round(stack_current / per_finger.current(vsg, 0.5))),
                "pb_nf": max(1, round(front["feed"] / per_finger.current(vsg, vdd - front["gate"]))),
                "rf_l": cell["rf_l"], "sq_l": cell["sq_l"],
@@ -172,8 +208,33 @@ def _ratio(table, design, solution, count, vth_sigma, tail_count=None):
                                vth_sigma("pfet", cell["tail_l"], tail_count or count))
 
 
+def cutoff_sigmas(design, vth_sigma, count=None):
+    """Threshold sigma of each device that sets the idle pair's current, in V."""
+    cell, network = design["gilbert"], design["bias"]
+    return {"replica": vth_sigma("nfet", network["sq_l"], network["replica_nf"]), "squaring": vth_sigma("nfet", cell["sq_l"], cell["sq_nf"]),
+            "rf": vth_sigma("nfet", cell["rf_l"], cell["rf_nf"]),
+            "tail": vth_sigma("pfet", cell["tail_l"], count or cell["tail_nf"]),
+            "control": vth_sigma("pfet", cell["ctl_l"], cell["ctl_nf"])}
+
+
+def cutoff(table, design, solution, sigma, count=None):
+    """The idle pair at full scale at one corner, nominal and with every device that
+    sets it moved by the request's count of sigmas against the cut-off, for a PMOS
+    tail of `count` fingers (the design's by default)."""
+    cell = dict(design["gilbert"], tail_nf=count or design["gilbert"]["tail_nf"])
+    levels = gilbert.levels_of(solution["bias"], design["vdd"])
+    v_out = solution["gilbert"]["v_out"]
+    nominal = gilbert.full_scale_point(table, cell, levels, solution["control"], v_out)
+    moved, control = gilbert.drawn_against(levels, solution["control"], nominal["idle_side"], sigma,
+                                           design["cutoff_sigmas"])
+    drawn = gilbert.full_scale_point(table, cell, moved, control, v_out)
+    return {"idle_a": nominal["idle_a"], "idle_drawn_a": drawn["idle_a"], "idle_node_v": nominal["idle_node_v"],
+            "idle_node_drawn_v": drawn["idle_node_v"]}
+
+
 def _matched_fingers(tables, design, solutions, vth_sigma):
-    """PMOS tail fingers that give the least I/Q ratio sigma at the worst corner.
+    """PMOS tail fingers that give the least I/Q ratio sigma at the worst corner of
+    those that keep the idle RF pair cut off against the draws at every corner.
 
     Too little folded current leaves the idle RF pair on, and the ratio then rests
     on the difference of the folded and squaring currents. Too much leaks through
@@ -183,8 +244,19 @@ def _matched_fingers(tables, design, solutions, vth_sigma):
     cell = design["gilbert"]
     zero = solutions["tt", "zero"]["gilbert"]["points"]
     equal = max(4, round(cell["tail_nf"] * 2 * zero["MSA1"]["id"] / zero["MT"]["id"]))
+    sigma = cutoff_sigmas(design, vth_sigma, equal)
+    bound = design["idle_bound"]
+
+    def drawn(count):
+        try:
+            return max(cutoff(table, design, solutions[corner, "max"], sigma, count)["idle_drawn_a"]
+                       for corner, table in tables.items())
+        except SizingError:
+            return math.inf
 
     def worst(count):
+        if not drawn(count) <= bound:
+            return math.inf
         try:
             return max(_ratio(table, design, solutions[corner, "max"], count, vth_sigma, equal)["ratio_db"]
                        for corner, table in tables.items())
@@ -196,11 +268,15 @@ def _matched_fingers(tables, design, solutions, vth_sigma):
     best = min(coarse, key=worst)
     found = min(range(max(2, best - step + 1), best + step), key=worst)
     if not math.isfinite(worst(found)):
-        raise SizingError(f"no PMOS tail from {coarse[0]} to {coarse[-1]} fingers gives a working cell at "
-                          "full scale at every corner")
+        least = min(coarse, key=drawn)
+        raise SizingError(f"no PMOS tail from {coarse[0]} to {coarse[-1]} fingers keeps the idle RF pair under "
+                          f"{bound * 1e6:.2f} uA with {design['cutoff_sigmas']:g} sigma of draws against it at every "
+                          f"corner and a working cell at full scale (least {drawn(least) * 1e6:.2f} uA at "
+                          f"{least} fingers)")
     design["tail_search"] = {"fingers": found, "equal_fingers": equal, "step": step,
                              "worst_db": worst(found), "fewer_db": worst(found - step),
-                             "more_db": worst(found + step)}
+                             "more_db": worst(found + step), "idle_drawn_a": drawn(found),
+                             "fewer_idle_drawn_a": drawn(found - step), "bound_a": bound}
     return found
 
 
@@ -218,6 +294,9 @@ def fold(table, design, solutions, corner, vth_sigma):
                                          full["control"], full["gilbert"]["v_out"])
         record[f"idle_{name}_a"] = moved["idle_a"]
     predicted = _ratio(table, design, full, cell["tail_nf"], vth_sigma)
+    held = cutoff(table, design, full, cutoff_sigmas(design, vth_sigma))
+    record.update({"idle_drawn_a": held["idle_drawn_a"], "idle_node_drawn_v": held["idle_node_drawn_v"],
+                   "cutoff_sigmas": design["cutoff_sigmas"], "idle_bound_a": design["idle_bound"]})
     record.update({"tail_a": points["MT"]["id"], "squaring_tail_a": 2 * points["MSA1"]["id"],
                    "replica_sigma_a": shift, "ratio_sigma_db": predicted["ratio_db"],
                    "squaring_mdb_per_mv": predicted["squaring_db_per_v"],
@@ -239,7 +318,9 @@ def _design_core(kit, tables, fits, request, vdd, squaring, front):
               "tail_current": request["gilbert"]["tail_ma"] * 1e-3,
               "saturation_margin": wanted["saturation_margin_v"],
               "tail_headroom": wanted["tail_headroom_v"], "gate_headroom": wanted["gate_headroom_v"],
-              "control_floor": wanted["control_floor_v"]}
+              "control_floor": wanted["control_floor_v"],
+              "idle_bound": request["matching"]["idle_bound_ua"] * 1e-6,
+              "cutoff_sigmas": kit_value(request["matching"]["cutoff_sigmas"], kit.NAME)}
     design["core"] = {"r_load": Resistor(fits, kit_value(core["load_resistor_width_um"], kit.NAME),
                                          request["gilbert"]["load_ohm"], design["minimum"])}
     design["full_scale"] = math.ceil(gilbert.full_scale(tt, cell, design["tail_current"], vdd) * 100) / 100
@@ -278,8 +359,9 @@ def _design_core(kit, tables, fits, request, vdd, squaring, front):
         branch = solutions["tt", "zero"]["balun"]["branch"]
         trim = request["balun"]["branch_ma"] * 1e-3 / branch
         if abs(trim - 1) > BRANCH_TOLERANCE / 4:
-            for name in ("m1_nf", "m2_nf", "m3_nf"):
-                front[name] = max(1, round(front[name] * trim))
+            front["m1_nf"] = max(1, round(front["m1_nf"] * trim))
+            for name in ("m2_nf", "m3_nf"):
+                front[name] = even_fingers(front[name] * trim)
 
         low = wanted["control_floor_v"] + design["full_scale"] / 2
         high = design["vcm"] + ptail
@@ -330,72 +412,125 @@ def _sweep_levels(design, solution):
 
 
 def _squaring_options(table, cell):
+    """Even finger counts about the RF devices' count, each at lengths from the
+    least to SQUARING_REACH times it."""
     lengths = table.axes["l"]
     usable = [float(value) for value in lengths if value <= SQUARING_REACH * lengths[0] + 1e-9]
     picks = np.unique(np.round(np.linspace(0, len(usable) - 1, SQUARING_LENGTHS)).astype(int))
-    counts = [count for count in (cell["rf_nf"] - 1, cell["rf_nf"], cell["rf_nf"] + 1) if count >= 1]
+    counts = [count for count in (cell["rf_nf"] - 2, cell["rf_nf"], cell["rf_nf"] + 2) if count >= 2]
     return [(count, usable[index]) for count in counts for index in picks]
 
 
-def _imd3(kit, corners, design, solutions, request, folder):
+def _corner_imd3(kit, corners, candidates, drive_vpp, folder, jobs):
+    """Static IMD3 of every candidate at every corner, one ngspice run a corner,
+    `jobs` corners at a time; by corner name, a list in the candidates' order."""
+    def one(corner):
+        levels = [(values, levels_by_corner[corner["name"]]) for values, levels_by_corner in candidates]
+        return vm_core.static_imd3(kit, corner, levels, drive_vpp, Path(folder) / corner["name"])
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        found = list(pool.map(one, corners))
+    return {corner["name"]: results for corner, results in zip(corners, found)}
+
+
+def _imd3(kit, corners, design, solutions, request, folder, jobs=1):
     """Static IMD3 of the whole cell at +FS at every corner, each at its own
     levels; the record's own figure is that of tt."""
     values = _cell_values(design["gilbert"], kit.TABLE_WIDTH)
-    found = {corner["name"]: vm_core.static_imd3(kit, corner, [(values, _sweep_levels(design, solutions[corner["name"], "max"]))],
-                                                 request["gilbert"]["drive_vpp"], Path(folder) / corner["name"])[0]
-             for corner in corners}
-    record = dict(found["tt"])
-    record["corners"] = {name: result["imd3_dbc"] for name, result in found.items()}
+    levels = {corner["name"]: _sweep_levels(design, solutions[corner["name"], "max"]) for corner in corners}
+    found = _corner_imd3(kit, corners, [(values, levels)], request["gilbert"]["drive_vpp"], folder, jobs)
+    record = dict(found["tt"][0])
+    record["corners"] = {name: results[0]["imd3_dbc"] for name, results in found.items()}
+    record["worst_dbc"] = max(record["corners"].values())
     return record
 
 
-def pick_squaring(trials, spread):
-    """Of the trials within `spread` dB of the best IMD3, the one with the least gate load."""
+def order_squaring(trials, target):
+    """The trials whose IMD3 at their worst corner meets `target`, the least gate
+    load first."""
     if not trials:
         raise SizingError("no squaring trial to pick from")
-    best = min(trial["imd3_dbc"] for trial in trials)
-    return min((trial for trial in trials if trial["imd3_dbc"] <= best + spread), key=lambda trial: trial["gate_f"])
+    return sorted((trial for trial in trials if trial["worst_dbc"] <= target), key=lambda trial: trial["gate_f"])
 
 
-def _choose_squaring(kit, corners, tables, fits, request, vdd, front, build):
-    """Squaring fingers and length from a static sweep of the whole cell at
-    maximum gain, idle pair included: of the options within SQUARING_SPREAD of
-    the best IMD3, the one that loads the filter least."""
-    tt_corner = next(corner for corner in corners if corner["name"] == "tt")
+def _choose_squaring(kit, corners, tables, fits, request, vdd, front, build, jobs=1):
+    """Squaring fingers and length, and the design built on them.
+
+    Each option is sized at tt and solved at every corner, and a static sweep of
+    the whole cell at maximum gain, idle pair included, gives its IMD3 at each.
+    Of the options whose worst corner meets the request's IMD3 target, the one
+    that loads the filter least is sized at every corner, and the next is taken
+    where that design fails (the idle pair's cut-off against the draws, the
+    matching budget or the headroom) or where its own IMD3 misses the target."""
     tt_only = {"tt": tables["tt"]}
     start = gilbert.first_cut(tables["tt"], request, vdd, TAIL_GUESS)
+    target = kit_value(request["gilbert"]["imd3_target_dbc"], kit.NAME)
+    drive = request["gilbert"]["drive_vpp"]
     trials = []
     for option in _squaring_options(tables["tt"], start):
         try:
             design, solutions = _design_core(kit, tt_only, fits, request, vdd, option, front)
+            short = [row["node"] for key, solution in solutions.items()
+                     for row in vm_top.headroom([solution], design) if row["margin_v"] < 0]
+            if short:
+                raise SizingError("no headroom at " + ", ".join(sorted(set(short))))
+            solutions = _place_tail(tables, design, design["tail_target"])
         except SizingError as error:
             trials.append({"sq_nf": option[0], "sq_l": option[1], "error": str(error)})
             continue
-        short = [row["node"] for key, solution in solutions.items()
-                 for row in vm_top.headroom([solution], design) if row["margin_v"] < 0]
-        if short:
-            trials.append({"sq_nf": option[0], "sq_l": option[1],
-                           "error": "no headroom at " + ", ".join(sorted(set(short)))})
-            continue
         gate = solutions["tt", "zero"]["gilbert"]["points"]["MSA1"]["cgg"]
         design["core"] = vm_core.passives(fits, request, 2 * gate, kit, design["core"]["r_load"])
-        trials.append({"sq_nf": option[0], "sq_l": option[1], "design": design,
-                       "solution": solutions["tt", "max"], "gate_f": gate})
-    usable = [trial for trial in trials if "design" in trial]
+        trials.append({"sq_nf": option[0], "sq_l": option[1], "gate_f": gate,
+                       "levels": {corner: _sweep_levels(design, solutions[corner, "max"]) for corner in tables},
+                       "values": _cell_values(design["gilbert"], kit.TABLE_WIDTH)})
+    usable = [trial for trial in trials if "error" not in trial]
     if not usable:
         raise SizingError("no squaring device gives a working cell: " + "; ".join(
             f"{trial['sq_nf']} x L {trial['sq_l']:g} um: {trial['error']}" for trial in trials))
-    candidates = [(_cell_values(trial["design"]["gilbert"], kit.TABLE_WIDTH),
-                   _sweep_levels(trial["design"], trial["solution"]))
-                  for trial in usable]
     folder = Path(build) / "runs" / "sizing" / kit.NAME / "squaring"
-    results = vm_core.static_imd3(kit, tt_corner, candidates, request["gilbert"]["drive_vpp"], folder)
-    for trial, result in zip(usable, results):
-        trial.update(result)
-    chosen = pick_squaring(usable, SQUARING_SPREAD)
+    found = _corner_imd3(kit, corners, [(trial["values"], trial["levels"]) for trial in usable], drive, folder, jobs)
+    for index, trial in enumerate(usable):
+        trial["corners"] = {corner: results[index]["imd3_dbc"] for corner, results in found.items()}
+        trial["imd3_dbc"] = trial["corners"]["tt"]
+        trial["worst_dbc"] = max(trial["corners"].values())
+
+    chosen = None
+    for trial in order_squaring(usable, target):
+        option = (trial["sq_nf"], trial["sq_l"])
+        try:
+            design, solutions = _design_core(kit, tables, fits, request, vdd, option, front)
+            gate = solutions["tt", "zero"]["gilbert"]["points"]["MSA1"]["cgg"]
+            design["core"] = vm_core.passives(fits, request, 2 * gate, kit, design["core"]["r_load"])
+            short = check_headroom({corner: vm_top.headroom([solutions[corner, setting] for setting in ("zero", "max")],
+                                                            design) for corner in tables})
+            if short:
+                raise SizingError("the design leaves no headroom at " + "; ".join(short))
+            predicted = design["tail_search"]["worst_db"]
+            if predicted > TABLE_RATIO_SHARE * request["matching"]["ratio_sigma_db"]:
+                raise SizingError(f"the tables predict an I/Q ratio sigma of {predicted:.3f} dB at the worst corner, "
+                                  f"over {TABLE_RATIO_SHARE:g} of the budget of "
+                                  f"{request['matching']['ratio_sigma_db']:.2f} dB")
+            imd3 = _imd3(kit, corners, design, solutions, request, Path(build) / "runs" / "sizing" / kit.NAME / "imd3",
+                         jobs)
+        except SizingError as error:
+            trial["refused"] = str(error)
+            continue
+        if imd3["worst_dbc"] > target:
+            trial["refused"] = (f"sized at every corner, its IMD3 reaches {imd3['worst_dbc']:.1f} dBc, over the "
+                                f"target of {target:g} dBc")
+            continue
+        chosen = trial
+        break
     record = [{"sq_nf": trial["sq_nf"], "sq_l_um": trial["sq_l"], "imd3_dbc": trial.get("imd3_dbc"),
-               "gate_f": trial.get("gate_f"), "error": trial.get("error")} for trial in trials]
-    return (chosen["sq_nf"], chosen["sq_l"]), record
+               "worst_dbc": trial.get("worst_dbc"), "corners": trial.get("corners"), "gate_f": trial.get("gate_f"),
+               "error": trial.get("error"), "refused": trial.get("refused"), "chosen": trial is chosen}
+              for trial in trials]
+    if chosen is None:
+        raise SizingError(f"no squaring device meets the IMD3 target of {target:g} dBc at every corner with a design "
+                          "that holds: " + "; ".join(f"{trial['sq_nf']} x L {trial['sq_l']:g} um: "
+                                                     f"{trial.get('refused') or trial.get('error') or 'worst IMD3 %.1f dBc' % trial['worst_dbc']}"
+                                                     for trial in trials))
+    return design, solutions, imd3, record
 
 
 # ------------------------------------------------------------------------------
@@ -545,7 +680,7 @@ def _includes(kit, design, mux):
     bias_values = {"bs_w": finger, "bs_n_l": network["n_l"], "bs_n0_nf": network["n0_nf"],
                    "bs_n1_nf": network["n1_nf"], "bs_p_l": network["p_l"], "bs_p0_nf": network["p0_nf"],
                    "bs_ps_nf": network["ps_nf"], "bs_pb_nf": network["pb_nf"], "bs_rf_l": network["rf_l"],
-                   "bs_rf_nf": 1, "bs_sq_l": network["sq_l"], "bs_sq_nf": 1,
+                   "bs_rf_nf": network["replica_nf"], "bs_sq_l": network["sq_l"], "bs_sq_nf": network["replica_nf"],
                    **strip("bs_rs", network["r_stack"]), "bs_cd_w": network["c_decouple"].side}
     core_values = {**strip("vc_rl", core["r_load"]), "vc_cin_w": core["c_in"].side,
                    **strip("vc_rin", core["r_in"]), "vc_csq_w": core["c_sq"].side, **strip("vc_rsq", core["r_sq"])}
@@ -596,12 +731,9 @@ def size(kit, request, build=Path("build"), project=Path("."), jobs=matching.JOB
 
     # squaring devices, then the whole design over the corners
     front = _design_balun(kit, tables["tt"], fits, request, vdd)
-    squaring, trials = _choose_squaring(kit, corners, tables, fits, request, vdd, front, build)
-    design, solutions = _design_core(kit, tables, fits, request, vdd, squaring, front)
-    gate_load = 2 * solutions["tt", "zero"]["gilbert"]["points"]["MSA1"]["cgg"]
-    design["core"] = vm_core.passives(fits, request, gate_load, kit, design["core"]["r_load"])
-    imd3 = _imd3(kit, corners, design, solutions, request, build / "runs" / "sizing" / kit.NAME / "imd3")
+    design, solutions, imd3, trials = _choose_squaring(kit, corners, tables, fits, request, vdd, front, build, jobs)
     imd3["drive_vpp"] = request["gilbert"]["drive_vpp"]
+    check_even(design)
 
     # headroom at every corner and the supply current, also with IBIAS raised
     headroom = {corner: vm_top.headroom([solutions[corner, setting] for setting in ("zero", "max")], design)

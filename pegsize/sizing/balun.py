@@ -8,7 +8,7 @@ from scipy.optimize import brentq
 from pegsize import equations
 from pegsize.device import Transistor
 from pegsize.lookup import LookupTableError
-from pegsize.sizing.passive import SizingError
+from pegsize.sizing.passive import SizingError, even_fingers
 
 REPLICA_FINGERS = range(1, 5)
 ROUNDS = 4
@@ -45,7 +45,7 @@ def first_cut(table, request, vdd, gm=None):
     vgs2 = 0.6
     for _ in range(ROUNDS):
         vgs2 = _vgs_for_ratio(table, "nfet", ratio, length, vgs2, 0.0)
-    m2_nf = max(1, round(current / (table.at("nfet", "id", length, vgs2, vgs2) * finger)))
+    m2_nf = even_fingers(current / (table.at("nfet", "id", length, vgs2, vgs2) * finger))
 
     # M1, in a well tied to its source, gives the same input conductance at its own VDS
     vds1 = vdd - current * wanted["load_ohm"] - vgs2
@@ -54,7 +54,7 @@ def first_cut(table, request, vdd, gm=None):
 
     # M3 mirrors M2 at its own VDS
     vds3 = vdd - current * wanted["load_ohm"]
-    m3_nf = max(1, round(current / (table.at("nfet", "id", length, vgs2, vds3) * finger)))
+    m3_nf = even_fingers(current / (table.at("nfet", "id", length, vgs2, vds3) * finger))
 
     # replica fingers in the ratio of M1 to M2, at least `replica_ratio` times
     # smaller; of equal errors the larger replica, whose feed is drawn more finely
@@ -87,7 +87,7 @@ def balance(table, balun, solution, vdd):
     r_cs = gain / (m3["gm"] - m3["gds"] * gain)
     vds3 = vdd - solution["branch"] * r_cs
     finger = float(table.meta["width_um"])
-    m3_nf = max(1, round(solution["branch"] / (table.at("nfet", "id", balun["l"], solution["v_in"], vds3) * finger)))
+    m3_nf = even_fingers(solution["branch"] / (table.at("nfet", "id", balun["l"], solution["v_in"], vds3) * finger))
     return r_cs, m3_nf
 
 

@@ -16,8 +16,8 @@ def devices(table, bias):
             "p0": Transistor(table, "pfet", bias["p_l"], bias["p0_nf"]),
             "ps": Transistor(table, "pfet", bias["p_l"], bias["ps_nf"]),
             "pb": Transistor(table, "pfet", bias["p_l"], bias["pb_nf"]),
-            "rf": Transistor(table, "nfet", bias["rf_l"], 1),
-            "sq": Transistor(table, "nfet", bias["sq_l"], 1)}
+            "rf": Transistor(table, "nfet", bias["rf_l"], bias["replica_nf"]),
+            "sq": Transistor(table, "nfet", bias["sq_l"], bias["replica_nf"])}
 
 
 def mirror_fingers(table, request, length, vdd):

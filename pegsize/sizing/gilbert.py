@@ -6,7 +6,7 @@ import math
 from scipy.optimize import brentq
 
 from pegsize.device import Transistor
-from pegsize.sizing.passive import SizingError, kit_value
+from pegsize.sizing.passive import SizingError, even_fingers, kit_value
 
 OFF_FRACTION = 0.01
 
@@ -33,14 +33,15 @@ def first_cut(table, request, vdd, tail_guess):
     v_out = vdd - wanted["load_ohm"] * wanted["tail_ma"] * 1e-3
     finger = float(table.meta["width_um"])
 
-    # every RF device carries half a tail at maximum gain
+    # every RF device carries half a tail at maximum gain, in the even count
+    # nearest its gm/ID that does not run it denser
     density = table.id_w("nfet", kit_value(wanted["rf_gm_id"], table.kit), rf_l, v_out - tail_guess, tail_guess)
-    rf_nf = max(1, math.ceil(half / (density * finger) - 0.1))
+    rf_nf = 2 * max(1, math.ceil(half / (density * finger) / 2 - 0.05))
 
     # each control device carries half the PMOS tail at zero control
     ctl_l = float(lengths[0])
     density = table.id_w("pfet", kit_value(wanted["ctl_gm_id"], table.kit), ctl_l, vdd / 2, 0.0)
-    ctl_nf = max(1, round(half / (density * finger)))
+    ctl_nf = even_fingers(half / (density * finger))
     return {"rf_l": rf_l, "rf_nf": rf_nf, "sq_nf": rf_nf, "sq_l": ctl_l, "ctl_l": ctl_l, "ctl_nf": ctl_nf,
             "finger_current": half / rf_nf}
 
@@ -64,14 +65,19 @@ def _squaring_gate(levels, side):
     return levels["v_sq"] + levels.get("v_sq_offset", {}).get(side, 0.0)
 
 
+def _rf_gate(levels, side):
+    """VRF of one side, offset as a threshold draw of that side's RF pair."""
+    return levels["v_rf"] + levels.get("v_rf_offset", {}).get(side, 0.0)
+
+
 def _tail_node(parts, v_ps, v_gate, levels, v_out, side):
     """Tail node where the squaring pair takes the RF pair's and control device's current."""
     rf, sq, ctl = parts["rf"], parts["sq"], parts["ctl"]
-    v_sq = _squaring_gate(levels, side)
+    v_sq, v_rf = _squaring_gate(levels, side), _rf_gate(levels, side)
 
     def excess(node):
         control = ctl.current(v_ps - v_gate, v_ps - node)
-        pair = 2 * rf.current(levels["v_rf"] - node, v_out - node, node)
+        pair = 2 * rf.current(v_rf - node, v_out - node, node)
         return control + pair - 2 * sq.current(v_sq, node)
 
     # Outside the bracket the node is pinned at its end, which the outer search
@@ -112,7 +118,7 @@ def solve(table, cell, levels, control, v_out):
 
     points = {}
     for side, node, gate in (("A", ta, vcp), ("B", tb, vcn)):
-        rf = parts["rf"].point(levels["v_rf"] - node, v_out - node, node)
+        rf = parts["rf"].point(_rf_gate(levels, side) - node, v_out - node, node)
         for index in (1, 2):
             points[f"MR{side}{index}"] = rf
             points[f"MS{side}{index}"] = parts["sq"].point(_squaring_gate(levels, side), node, 0.0)
@@ -171,15 +177,36 @@ def full_scale_point(table, cell, levels, control, v_out):
     points = core["points"]
     idle = idle_side(points)
     leak = points["MC2" if idle == "A" else "MC1"]["id"]
-    return {"gm_fs": differential_gm(points), "idle_a": idle_current(points),
+    return {"gm_fs": differential_gm(points), "idle_a": idle_current(points), "idle_side": idle,
             "leak_a": leak, "idle_node_v": core["ta"] if idle == "A" else core["tb"],
             "tail_vsd_v": points["MT"]["vds"]}
 
 
+def drawn_against(levels, control, idle, sigma, count):
+    """Levels and control of a cell at full scale with every device that sets the
+    idle pair's current moved by `count` of its own threshold sigma towards turning
+    that pair on.
+
+    sigma: threshold sigma in V of the squaring replica ("replica"), a squaring
+    device ("squaring"), an RF device ("rf"), the PMOS tail ("tail") and a control
+    device ("control"). The replica's draw lifts VSQ and, through RS, VRF alike.
+    The idle tail's squaring and RF devices lose threshold, the PMOS tail gains it,
+    and the control device that feeds the idle tail gains it while the other loses."""
+    if idle not in ("A", "B"):
+        raise SizingError(f"no side {idle!r} of a Gilbert cell; the idle side is A or B")
+    lift = count * sigma["replica"]
+    moved = dict(levels, v_sq=levels["v_sq"] + lift, v_rf=levels["v_rf"] + lift,
+                 vsg_tail=levels["vsg_tail"] - count * sigma["tail"],
+                 v_sq_offset={idle: count * sigma["squaring"]}, v_rf_offset={idle: count * sigma["rf"]})
+    shift = count * sigma["control"]
+    vcp, vcn = control
+    return moved, ((vcp - shift, vcn + shift) if idle == "B" else (vcp + shift, vcn - shift))
+
+
 def replica_sigma(vth_sigma, network, zero):
-    """Sigma of every squaring tail's current from the threshold of the one-finger
-    replica that sets VSQ. It moves both cells together."""
-    return 2 * zero["MSA1"]["gm"] * vth_sigma("nfet", network["sq_l"], 1)
+    """Sigma of every squaring tail's current from the threshold of the replica
+    that sets VSQ. It moves both cells together."""
+    return 2 * zero["MSA1"]["gm"] * vth_sigma("nfet", network["sq_l"], network["replica_nf"])
 
 
 def shifted(levels, tail_point, current):

@@ -29,6 +29,12 @@ def kit_value(value, kit_name):
     return value
 
 
+def even_fingers(value):
+    """The even finger count nearest `value`, at least two, so that a device of a
+    matched group splits evenly over the two rows of its common-centroid layout."""
+    return max(2, 2 * round(value / 2))
+
+
 def snap(value):
     return round(round(value / GRID_UM) * GRID_UM, 4)
 
