@@ -270,8 +270,6 @@ def test_frequency_near_its_tolerance(tmp_path, offset, fails):
 # ------------------------------------------------------------------------------
 # The PMOS tails of the two cells set the I and the Q gain alike, so their
 # sensitivities of the ratio must be equal and opposite.
-@pytest.mark.xfail(strict=True, reason="listed miss: with the PMOS tail at 229 fingers against 174 that fold, "
-                   "the ratio moves 3.2 mdB per mV of a tail's gate at tt, under the 10 mdB that the test asks")
 def test_engine_on_the_two_tails(built_design, tmp_path):
     kit = kits.load("sky130")
     design = built_design("sky130")

@@ -217,60 +217,124 @@ At gm/ID 8 and the least length the RF devices left 4.11 far from met (a
 squaring gm2 of 1.25 mA/V2 against 14.6 mA/V2), and the imd3 bench read
 -37.9 dBc at ff_cold, where the cold fast devices sit nearest weak inversion.
 At gm/ID 6 and 0.2 um the RF device's own cubic term falls from -68.7 to
--13.9 mA/V3, 4.11 asks for 6.91 mA/V2 where the chosen squaring device of three
-fingers at 0.15 um gives 6.10 mA/V2, and the static sweep reads -72.9 dBc at tt
-and -45.4 dBc at ff_cold. The tt figure sits near the null of 4.11, so it moves
-by many dB for a small change of the cell, while ff_cold, off the null, sets
-the margin. The stronger inversion costs 2.7 to 4.8 dB of gain over the
-corners (3.2 dB at tt, 4.8 dB at ff_cold).
+-14.8 mA/V3. The squaring devices are the least filter load whose static sweep
+meets -46 dBc, the Gilbert cell's share of the architecture's linearity
+budget, at every corner. Two fingers at 0.18 um read -57.8 dBc at tt and
+-54.8 dBc at ff_cold, the worst corner, where three fingers at 0.15 um, which
+the earlier rule took near the null of 4.11 at tt, read -72.9 and -45.4 dBc.
+Equation 4.11 asks for a squaring gm2 of 6.96 mA/V2 where these devices give
+1.56 mA/V2, so the cell now rests on the linearity of the RF devices more than
+on the cancellation. The stronger inversion costs 2.7 to 4.8 dB of gain over
+the corners (3.2 dB at tt, 4.8 dB at ff_cold).
 
 At full scale the control pair folds its whole PMOS tail into one tail node.
 The I and Q gains are then set by the current left in each RF pair, and when
 the folded current equals a squaring tail, the idle pair keeps the small
 difference of two large currents (59 uA at tt in the design of 4a15b95) and
 the I/Q gain ratio follows every error of either. The PMOS tail therefore folds
-more than a squaring tail, so that the idle pair turns off. Too much folded
-current is no better, because the excess leaks through the off control device
-into the active tail, where the errors of both tails' squaring devices reach
-the active pair. The sizer takes the finger count of least ratio sigma at the
-worst corner from the tables' model of one cell at full scale, in which each
-side's squaring gate and the PMOS tail's gate are moved by 1 mV and weighted
-by the kit's threshold sigma of those devices. It then writes the netlist of
-vm_top and predicts the sigma of the ratio, of the phase and of the
-feedthrough at 1 GHz at every corner from ngspice: every transistor's gate is
-moved by 1 mV and every resistor and capacitor by 1% of its value, one at a
-time, in one ngspice process a corner, and each device's sigma comes from the
-kit's own mismatch formula for its type and geometry, read from the kit's
-model files. The sizer fails when the ratio's predicted sigma is over 0.10 dB
-at its worst corner. The figures below were printed by `python3 -m pegsize
-size` in the `make check` run of this commit.
+more than a squaring tail. The excess can only leave through the output
+conductance of the idle tail's squaring devices, so the idle tail node rises
+by about the excess over twice their gds, and the idle pair turns off once
+that rise takes its VGS well below threshold. Too much folded current is no
+better, because the excess also leaks through the off control device into the
+active tail, where the errors of both tails' squaring devices reach the
+active pair.
 
-| Corner | PMOS tail | squaring tail | idle pair at +FS | leak into the active tail | ratio sigma, tables | ratio sigma, ngspice | phase sigma | feedthrough rms |
-|---|---|---|---|---|---|---|---|---|
-| SKY130 tt | 1.330 mA | 1.035 mA | 0.00 uA | 9.4 uA | 0.054 dB | 0.056 dB | 0.109 deg | -32.1 dBc |
-| SKY130 ss_hot | 1.391 mA | 1.044 mA | 0.00 uA | 121.3 uA | 0.087 dB | 0.098 dB | 0.116 deg | -31.9 dBc |
-| SKY130 ss_cold | 1.243 mA | 0.976 mA | 0.00 uA | 1.8 uA | 0.059 dB | 0.068 dB | 0.111 deg | -31.1 dBc |
-| SKY130 ff_cold | 1.281 mA | 1.058 mA | 9.67 uA | 1.3 uA | 0.086 dB | 0.087 dB | 0.127 deg | -32.6 dBc |
-| SKY130 ff_hot | 1.435 mA | 1.125 mA | 5.11 uA | 37.5 uA | 0.008 dB | 0.011 dB | 0.107 deg | -34.5 dBc |
-| SG13G2 tt | 1.096 mA | 0.996 mA | 11.0 uA | 5.1 uA | 0.031 dB | 0.027 dB | 0.098 deg | -31.4 dBc |
-| SG13G2 ss_hot | 1.075 mA | 0.981 mA | 21.6 uA | 15.0 uA | 0.063 dB | 0.060 dB | 0.099 deg | -32.0 dBc |
-| SG13G2 ff_cold | 1.144 mA | 1.033 mA | 3.7 uA | 2.1 uA | 0.034 dB | 0.053 dB | 0.097 deg | -30.9 dBc |
+The design of 8ef7575 held the idle pair off at the nominal point only.
+Under signoff's draws at ff_cold, sample 12 read an amplitude imbalance of
+0.578 dB (a ratio of 0.566 dB at 1 GHz) and sample 3 read 0.363 dB, against a
+predicted ratio sigma of 0.087 dB there. Each sample's deck was run again in
+ngspice with signoff's .spiceinit, every transistor's delvto set to its drawn
+value after each reset, and one group of draws returned to zero at a time,
+which reproduces the samples exactly. The one-finger squaring replica MBS sets
+VSQ for all 24 squaring fingers, and it drew +14.6 mV (2.4 sigma) in sample 12
+and +10.0 mV (1.7 sigma) in sample 3. That raises every squaring current and
+takes the folded excess of both cells at once. At ff_cold the squaring devices
+of 0.15 um had 2.8 times their gds at tt (835 against 296 uS), so the idle
+tail rose only 157 mV against 494 mV at tt, and the idle pair carried 4.8 uA
+even at the nominal point. MBS alone puts 53.5 uA into each idle pair of
+sample 12 and moves the ratio by nothing, because it moves both cells alike.
+Each cell's own squaring draws then set the sign. In sample 12 the Q cell's
+drew strong (MSB2 -8.4 mV, MSA1 -4.8 mV), and in sample 3 the idle-side pair
+of the I cell did (MSB1 -5.6 mV, MSB2 -4.8 mV). The RF devices, the control
+pairs, the bias mirrors, the balun, the mux and the passives each move the
+ratio by under 0.04 dB. The table below gives the idle pair currents (both
+devices, the I cell at (+FS, 0) and the Q cell at (0, +FS)) and the ratio at
+1 GHz at ff_cold. At ff_hot the same samples and groups lead at about half
+the size. The samples came from `signoff sim signoff/vecmul.toml quad gainctl
+--schematic --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 30` on
+8ef7575, and the decks that return the draws were run outside the project and
+are not kept.
+
+| Draws returned to zero | Sample 12: I idle, Q idle, ratio | Sample 3: I idle, Q idle, ratio |
+|---|---|---|
+| none (the sample) | 31.1 uA, 70.5 uA, +0.566 dB | 67.8 uA, 36.1 uA, -0.361 dB |
+| MBS | 3.3 uA, 16.2 uA, +0.141 dB | 28.0 uA, 10.2 uA, -0.195 dB |
+| the I cell's idle squaring pair | 42.4 uA, 70.4 uA, +0.444 dB | 44.1 uA, 36.1 uA, -0.112 dB |
+| the Q cell's idle squaring pair | 31.1 uA, 45.1 uA, +0.300 dB | 67.8 uA, 42.0 uA, -0.299 dB |
+| every draw | 9.6 uA, 9.6 uA, -0.001 dB | 9.6 uA, 9.6 uA, -0.001 dB |
+
+The sizer now holds the cut-off against the draws. At every corner the
+tables' model of a cell at full scale is solved again with the squaring
+replica, the idle tail's squaring and RF devices, the PMOS tail and the
+control pair each moved by three of its own threshold sigma towards turning
+the idle pair on, and the idle pair must stay under 2 uA there. Two microamps
+in weak inversion give the idle pair about 1% of the active pair's gm, or
+0.1 dB of the I/Q ratio. Every device at three sigma at once is far rarer than
+a three-sigma draw of their sum, and the stacked margin is kept because the
+cut-off fails steeply: at ff_cold the drawn idle pair carries 1.45 uA at three
+sigma and 35.3 uA at four by the tables, where ngspice reads 1.01 and
+33.5 uA. The PMOS tail takes the count of least ratio sigma at the worst
+corner among those that hold the bound. Among even counts, the squaring
+devices are the least filter load whose static IMD3 meets -46 dBc at every
+corner and whose design then holds the cut-off, the headroom and 90% of the
+ratio budget by the tables, which count the squaring devices and PMOS tails
+only. Longer squaring devices let the idle node rise further for the same
+excess. Two fingers at 0.15 um could not hold the bound with up to 276 tail
+fingers (13.5 uA at best), while two at 0.18 um hold it with 235.
+
+SG13G2 holds 2.5 sigma. At three, no squaring option kept the ratio under 90%
+of its budget by the tables (0.096 dB at best, ten fingers at 0.26 um with the
+control pair at gm/ID 18), because the larger folded current that the cut-off
+needs leaks into the active tail through the off control device at a full
+scale of only 0.27 V. Its squaring fingers carry a fifth of the SKY130
+current, so its replica stack is drawn in four fingers, which halves the
+replica's sigma at little cost, and its control pair runs at gm/ID 16 instead
+of 14, which gives the PMOS tail its headroom at ss_hot.
+
+The sizer then writes the netlist of vm_top and predicts the sigma of the
+ratio, of the phase and of the feedthrough at 1 GHz at every corner from
+ngspice: every transistor's gate is moved by 1 mV and every resistor and
+capacitor by 1% of its value, one at a time, in one ngspice process a corner,
+and each device's sigma comes from the kit's own mismatch formula for its type
+and geometry, read from the kit's model files. The sizer fails when the
+ratio's predicted sigma is over 0.10 dB at its worst corner. The figures below
+were printed by `python3 -m pegsize size` in the `make check` run of this
+commit. The drawn idle pair is the cut-off check's, and the leak is the
+current of the off control device at +FS.
+
+| Corner | PMOS tail | squaring tail | idle pair at +FS | idle pair, drawn | leak into the active tail | ratio sigma, tables | ratio sigma, ngspice | phase sigma | feedthrough rms |
+|---|---|---|---|---|---|---|---|---|---|
+| SKY130 tt | 1.364 mA | 1.043 mA | 0.00 uA | 0.02 uA | 79.5 uA | 0.080 dB | 0.081 dB | 0.102 deg | -33.5 dBc |
+| SKY130 ss_hot | 1.427 mA | 1.071 mA | 0.00 uA | 0.05 uA | 148.6 uA | 0.069 dB | 0.071 dB | 0.107 deg | -34.4 dBc |
+| SKY130 ss_cold | 1.276 mA | 0.993 mA | 0.00 uA | 0.17 uA | 5.0 uA | 0.050 dB | 0.055 dB | 0.104 deg | -32.8 dBc |
+| SKY130 ff_cold | 1.314 mA | 1.020 mA | 0.00 uA | 1.45 uA | 28.5 uA | 0.079 dB | 0.081 dB | 0.103 deg | -32.4 dBc |
+| SKY130 ff_hot | 1.471 mA | 1.114 mA | 0.01 uA | 0.62 uA | 188.1 uA | 0.083 dB | 0.083 dB | 0.102 deg | -34.6 dBc |
+| SG13G2 tt | 1.287 mA | 1.033 mA | 0.00 uA | 1.38 uA | 16.6 uA | 0.080 dB | 0.090 dB | 0.121 deg | -35.2 dBc |
+| SG13G2 ss_hot | 1.263 mA | 1.010 mA | 0.03 uA | 1.26 uA | 45.7 uA | 0.078 dB | 0.085 dB | 0.124 deg | -36.4 dBc |
+| SG13G2 ff_cold | 1.343 mA | 1.078 mA | 0.00 uA | 1.70 uA | 7.7 uA | 0.088 dB | 0.096 dB | 0.117 deg | -34.5 dBc |
 
 The same ngspice run on the netlists of 4a15b95, with mult added, predicts
 0.170, 0.130, 0.221, 0.186 and 0.131 dB at tt, ss_hot, ss_cold, ff_cold and
-ff_hot. The PMOS tail of SKY130 has 229 fingers, where 174 would fold one
-squaring tail, and the tables give 0.087 dB at the worst corner against 0.110
-and 0.097 dB with three fingers fewer and more. The RF devices of two fingers
-leave the worst corner, ss_hot, at 0.098 dB of the sizer's 0.10 dB, against
-0.061 dB with the three fingers at 0.15 um of 42133bd. A first attempt held the idle
-pair off by three sigma of its excess at every corner: it took 300 fingers and
-8.66 mA at ff_hot with IBIAS 20% high. On the netlists of 4a15b95 with mult
-added, `signoff sim signoff/vecmul.toml quad --schematic --samples 30 --seed 1`
-measured a ratio sigma at ff_hot of 0.104 dB with the tail at 186 fingers,
-0.034 dB at 215 and 0.087 dB at 240, so the excess is sized for the ratio and
-not for a margin. The squaring tails were cut from 1.1 to 1.02 mA to give back
-the current that the raised idle tail node draws through the squaring devices'
-output conductance, and full scale is taken at the corner that needs the most.
+ff_hot, and on those of 8ef7575, whose idle pair was held off at the nominal
+point only, 0.056, 0.098, 0.068, 0.087 and 0.011 dB. The PMOS tail of SKY130
+has 235 fingers, where 177 would fold one squaring tail, and the tables give
+0.083 dB at the worst corner against 0.089 dB with four fingers more, while
+four fewer leave 6.8 uA in the drawn idle pair. The leak makes tt and ff_hot
+worse than before, and the cut-off makes ff_cold better. The squaring tails
+were cut from 1.1 to 1.02 mA in 0206958 to give back the current that the
+raised idle tail node draws through the squaring devices' output conductance,
+and full scale is taken at the corner that needs the most.
 
 Every SKY130 transistor drawn with m fingers also carries mult = m, because the
 kit's model scales its threshold draw by mult and not by m, so that without it
@@ -284,13 +348,14 @@ are given below.
 
 | Step | Rule |
 |---|---|
-| balun | M1 and M2 give 50 ohm with every gds counted, at branch_ma, for a feed current taken as ideal. M3 is sized at its own VDS to carry the same current, and RCS gives the common-source output the common-gate output's gain. |
+| balun | M1 and M2 give 50 ohm with every gds counted, at branch_ma, for a feed current taken as ideal. M3 is sized at its own VDS to carry the same current, and RCS gives the common-source output the common-gate output's gain. M2 and M3 take even counts. |
 | balun feed | drawn in whole PMOS fingers, never above the ideal feed, so that the replica's density and the gate of M1 stay low; the branch current is then trimmed by the fingers of M1, M2 and M3 |
-| RF pairs | half a tail at full scale at gm/ID 6 and L 0.2 um (SKY130), or gm/ID 12 at L minimum (SG13G2) |
-| squaring pairs | fingers and L from a static ngspice sweep of the whole cell at +FS, idle pair included, at 0.2 Vpp: of the options within 1 dB of the best IMD3, the one with the least gate load |
-| replica stack | RS sets the replica tail node so that the squaring devices keep VDSAT + 0.1 V at the worst corner |
-| stack feed | finger count trimmed at tt so that the replica carries one squaring finger's current |
-| PMOS tail | first trimmed to fold one squaring tail; once the rest has settled, the finger count of least I/Q ratio sigma at the worst corner by the tables' model of a cell at full scale (below) |
+| RF pairs | half a tail at full scale at gm/ID 6 and L 0.2 um (SKY130), or gm/ID 12 at L minimum (SG13G2), in the even count nearest that gm/ID that does not run the device denser |
+| control pair | half the PMOS tail at zero control at gm/ID 10 (SKY130) or 16 (SG13G2), in the nearest even count |
+| squaring pairs | even counts about the RF count at six lengths, each sized at tt and solved at every corner; a static ngspice sweep of the whole cell at +FS, idle pair included, at 0.2 Vpp gives each its IMD3 at every corner. Of the options that meet -46 dBc at their worst corner, the least gate load whose design at every corner holds the cut-off, the headroom, 90% of the ratio budget by the tables and -46 dBc |
+| replica stack | each device drawn in one finger (SKY130) or four (SG13G2) of the finger width of the devices that copy it, each finger at a squaring finger's current; RS sets the replica tail node so that the squaring devices keep VDSAT + 0.1 V at the worst corner |
+| stack feed | finger count trimmed at tt so that each replica finger carries one squaring finger's current |
+| PMOS tail | first trimmed to fold one squaring tail; once the rest has settled, the finger count of least I/Q ratio sigma at the worst corner by the tables' model of a cell at full scale, among those that keep the idle pair under 2 uA at +FS at every corner with its devices drawn against it (above) |
 | full scale | the differential control at which the off control device keeps 1% of the PMOS tail, at the corner that needs the most |
 | VCM_BB | centred between the lowest control pin at 0.2 V and the PMOS tail's 0.25 V at the worst corner |
 | coupling | every corner a tenth of the band's bottom, squaring capacitors ten times their gates |
@@ -300,22 +365,29 @@ The sizer fails with a message when a request cannot be met: a balun current
 below what 50 ohm needs, a node without headroom at any corner, a supply
 current over the specification's 8 mA with IBIAS 20% high, a finished design
 whose balun branch is more than 5% or whose input resistance is more than 10%
-from the request at tt, or a predicted I/Q ratio sigma over 0.10 dB at its
-worst corner. The figures below were printed by `python3 -m pegsize size` in the
+from the request at tt, a predicted I/Q ratio sigma over 0.10 dB at its
+worst corner, no PMOS tail that holds the idle pair's cut-off against the
+draws, no squaring option that meets -46 dBc with a design that holds, or an
+odd or single finger count of a device of a matched group (RF quad, squaring
+quad, control pair, balun M2 and M3), which its common-centroid rows cannot
+split. The figures below were printed by `python3 -m pegsize size` in the
 `make check` run of this commit.
 
 | Figure | SKY130 | SG13G2 |
 |---|---|---|
-| supply current at tt, worst control setting | 6.04 mA | 5.47 mA |
-| supply current with IBIAS at 60 uA, worst corner | 7.81 mA (ff_hot) | 6.55 mA (ff_cold) |
-| supply current with IBIAS at 60 uA, ff_cold | 7.26 mA | 6.55 mA |
-| VRF, VSQ at tt | 1.295 V, 0.895 V | 0.819 V, 0.551 V |
-| VCM_BB, full-scale control | 0.49 V, 0.48 V | 0.36 V, 0.29 V |
+| supply current at tt, worst control setting | 6.06 mA | 5.98 mA |
+| supply current with IBIAS at 60 uA, worst corner | 7.64 mA (ff_hot) | 7.16 mA (ff_cold) |
+| supply current with IBIAS at 60 uA, ff_cold | 7.28 mA | 7.16 mA |
+| VRF, VSQ at tt | 1.333 V, 0.971 V | 0.808 V, 0.455 V |
+| VCM_BB, full-scale control | 0.48 V, 0.48 V | 0.37 V, 0.27 V |
 | gate of M1 at tt | 1.376 V | 0.898 V |
-| RF devices, squaring devices, PMOS tail | 2 fingers at 0.2 um, 3 fingers at 0.15 um, 229 fingers | 9 fingers at 0.13 um, 8 fingers at 0.13 um, 116 fingers |
-| load of each filter output | 67.1 fF | 251.1 fF |
-| Gilbert cell IMD3 at +FS, 0.2 Vpp, idle pair included, static sweep | -72.9 dBc at tt, -45.4 dBc at ff_cold | -35.0 dBc at tt, -34.3 dBc at ff_cold |
-| least headroom margin, node and corner | 7 mV, tail nodes, ff_hot | 3 mV, tail nodes, ff_cold |
+| RF devices, squaring devices, control pair, PMOS tail | 2 fingers at 0.2 um, 2 fingers at 0.18 um, 20 fingers, 235 fingers | 10 fingers at 0.13 um, 10 fingers at 0.26 um, 36 fingers, 136 fingers |
+| balun M1, M2, M3 | 32, 34, 18 fingers | 30, 32, 18 fingers |
+| replica stack, fingers of each device | 1 | 4 |
+| load of each filter output | 58.7 fF | 377.5 fF |
+| Gilbert cell IMD3 at +FS, 0.2 Vpp, idle pair included, static sweep | -57.8 dBc at tt, -54.8 dBc at ff_cold | -61.4 dBc at tt, -56.5 dBc at ff_cold |
+| idle pair at +FS with the draws against it, worst corner | 1.45 uA (ff_cold), 3 sigma | 1.70 uA (ff_cold), 2.5 sigma |
+| least headroom margin, node and corner | 20 mV, PMOS pair sources, ss_cold | 5 mV, squaring gates, ss_hot |
 | control multiplexer, fingers a device and worst on-resistance over the corners | 55 fingers, 789 ohm (ss_cold, 1.02 V) | 3 fingers, 583 ohm (ss_hot, 0.68 V) |
 
 The multiplexer is sized at every corner for at most 800 ohm over its passed
@@ -333,17 +405,17 @@ The headroom table of SKY130 at tt and at its worst corner is given below. Each
 margin is the least over both control settings, and the level is taken where
 that margin falls.
 
-| Node | Level at tt | Margin at tt | Level at ff_hot | Margin at ff_hot | Condition |
+| Node | Level at tt | Margin at tt | Level at ss_cold | Margin at ss_cold | Condition |
 |---|---|---|---|---|---|
-| OUTP, OUTN | 1.667 V | 1032 mV | 1.668 V | 996 mV | RF devices VDS >= VDSAT + 0.1 V |
-| RF pair gates (VRF) | 1.295 V | 270 mV | 1.256 V | 287 mV | stack feed VSD >= VDSAT + 0.1 V |
-| tail nodes | 0.314 V | 68 mV | 0.310 V | 7 mV | squaring devices VDS >= VDSAT + 0.1 V |
-| squaring gates (VSQ) | 0.895 V | 399 mV | 0.873 V | 335 mV | replica RF device VDS >= VDSAT |
-| PMOS pair sources | 1.348 V | 202 mV | 1.094 V | 449 mV | PMOS tail VSD >= 0.25 V, and >= VDSAT + 0.1 V with both RF pairs on |
-| control common mode (VCM_BB) | 0.490 V | 50 mV | 0.490 V | 50 mV | control pair VSD >= VDSAT + 0.1 V, pins >= 0.2 V |
-| RFIN | 0.694 V | 694 mV | 0.615 V | 615 mV | inside both rails |
-| balun gate (M1) | 1.376 V | 174 mV | 1.199 V | 344 mV | at least 0.25 V below VDD, feed VSD >= VDSAT + 0.1 V |
-| balun outputs | 1.737 V | 894 mV | 1.717 V | 954 mV | M1 and M3 VDS >= VDSAT + 0.1 V |
+| OUTP, OUTN | 1.670 V | 1003 mV | 1.612 V | 1019 mV | RF devices VDS >= VDSAT + 0.1 V |
+| RF pair gates (VRF) | 1.333 V | 232 mV | 1.376 V | 205 mV | stack feed VSD >= VDSAT + 0.1 V |
+| tail nodes | 0.351 V | 73 mV | 0.346 V | 105 mV | squaring devices VDS >= VDSAT + 0.1 V |
+| squaring gates (VSQ) | 0.971 V | 465 mV | 0.994 V | 516 mV | replica RF device VDS >= VDSAT |
+| PMOS pair sources | 1.394 V | 156 mV | 1.530 V | 20 mV | PMOS tail VSD >= 0.25 V, and >= VDSAT + 0.1 V with both RF pairs on |
+| control common mode (VCM_BB) | 0.480 V | 40 mV | 0.480 V | 40 mV | control pair VSD >= VDSAT + 0.1 V, pins >= 0.2 V |
+| RFIN | 0.694 V | 694 mV | 0.763 V | 763 mV | inside both rails |
+| balun gate (M1) | 1.376 V | 174 mV | 1.521 V | 29 mV | at least 0.25 V below VDD, feed VSD >= VDSAT + 0.1 V |
+| balun outputs | 1.741 V | 894 mV | 1.746 V | 836 mV | M1 and M3 VDS >= VDSAT + 0.1 V |
 
 The replica carries no signal, so it is held only to saturation. The RFIN row
 shows the level that M2 sets, and its margin to the nearer rail cannot fall
@@ -355,9 +427,11 @@ where both RF pairs conduct.
 At 1.2 V the SG13G2 RF devices run at gm/ID 12, because VRF, one RF VGS above
 a tail node that keeps the squaring devices saturated, must leave the stack
 feed its own VDSAT below VDD. A trial at gm/ID 10 left the stack feed 45 mV
-short at ss_hot. The squaring devices then sit near weak inversion, where they
-square poorly, so the SG13G2 cell reaches only -35.0 dBc and loads each filter
-output with 251 fF. Its imd3 and bandwidth rows are stretch rows.
+short at ss_hot. Squaring devices at the least length sit near weak inversion,
+where they square poorly (-35.0 dBc with eight fingers at 0.13 um). Ten
+fingers at 0.26 um, the least load that meets -46 dBc at every corner, read
+-56.5 dBc at ff_cold and load each filter output with 378 fF. Its imd3 and
+bandwidth rows are stretch rows.
 
 ## 5 Schematics
 
