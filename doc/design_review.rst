@@ -46,12 +46,13 @@ row of ``signoff/pending`` that holds it.
      - test_prediction_includes_the_idle_pair (static sweep of the
        generated netlist, both kits). Since the PMOS tail cuts the idle pair
        off at full scale (finding M-3), leaving it out moves the SKY130 sweep
-       by under 1 dB, and the test asks for that there and for more than 1 dB
-       on SG13G2, whose idle pair still carries 11 uA at tt. The imd3 bench
-       meets -40 dBc on the schematic at five corners, worst -45.1 dBc at
-       ff_cold, after the RF devices moved to gm/ID 6 and 0.2 um (gm/ID 8 at
-       the least length read -37.9 dBc there). The extracted item waits for
-       the vm_core layout (vecmul:spec:imd3).
+       by under 1 dB, as the test asks. On SG13G2, whose idle pair is now cut
+       off too, the sweep without it reads 3.4 dB lower (-64.8 against
+       -61.4 dBc), and that case is a listed miss. The imd3 bench meets
+       -40 dBc on the schematic at five corners, worst -54.1 dBc at ff_cold,
+       with the squaring devices chosen for -46 dBc at every corner (-45.1 dBc
+       there before). The extracted item waits for the vm_core layout
+       (vecmul:spec:imd3).
    * - R3-1
      - The balun of the plan gives -38 dBc IM3 at full drive, so the whole
        path misses -40 dBc.
@@ -335,9 +336,8 @@ instance multiplier m but not the kit's mismatch multiplier mult, so all the
 fingers of a device shared one threshold draw. A reviewer then worked the
 corrected model through at every corner. Each finding is listed below with its
 state on this commit. The figures come from the CI run of ``make check`` on
-this commit (the sizing report and build/signoff/vecmul/spec/values.csv), and
-the 200-sample runs from ``signoff sim signoff/vecmul.toml quad --schematic
---corner tt,ss_cold --samples 200``.
+this commit (the sizing report and build/signoff/vecmul/spec/values.csv, and
+the ratio at 1 GHz from each sample's post.log of the quad bench).
 
 .. list-table::
    :header-rows: 1
@@ -358,11 +358,11 @@ the 200-sample runs from ``signoff sim signoff/vecmul.toml quad --schematic
        quad_amplitude_mc_cold (ss_cold) and gain_range_mc_cold (ff_cold) run
        30 samples at the worst corners.
      - The sizing report's matching table; the two cold rows in signoff.
-     - done. Predicted ratio sigma on SKY130 0.056, 0.098, 0.068, 0.087
-       and 0.011 dB at tt, ss_hot, ss_cold, ff_cold and ff_hot with the RF
-       devices of the imd3 change (two fingers at 0.2 um; 0.037 to 0.061 dB
-       with three at 0.15 um). quad_amplitude_mc_cold worst 0.150 dB and
-       gain_range_mc_cold worst 26.45 dB, both met in every sample.
+     - done. Predicted ratio sigma on SKY130 0.081, 0.071, 0.055, 0.081
+       and 0.083 dB at tt, ss_hot, ss_cold, ff_cold and ff_hot, and the 30
+       samples of each corner give 0.082, 0.074, 0.061, 0.083 and 0.085 dB.
+       quad_amplitude_mc_cold worst 0.143 dB and gain_range_mc_cold worst
+       26.03 dB, both met in every sample.
    * - M-2
      - The worst of 30 samples passes 2.5 sigma in about a third of seeds, so
        a design at 0.12 dB has no margin.
@@ -371,32 +371,40 @@ the 200-sample runs from ``signoff sim signoff/vecmul.toml quad --schematic
        over 0.10 dB (the request's [matching] ratio_sigma_db).
      - test_matching_budget_just_past_the_limit_in_either_order;
        quad_amplitude_mc and quad_amplitude_mc_cold in every sample.
-     - done. Worst predicted 0.098 dB (ss_hot), 2% under the limit. The 30
-       samples give a ratio sigma at 1 GHz of 0.053 dB at tt and 0.068 dB at
-       ss_cold, within 5% of the predicted 0.056 and 0.068 dB; 200 samples
-       give 0.054 and 0.067 dB.
+     - done. Worst predicted 0.083 dB (ff_hot), and a squaring option is
+       kept only while the tables predict under 90% of the limit. The 30
+       samples of each corner come within 10% of the prediction, and
+       quad_amplitude_mc is met in all 150 samples of the five corners.
    * - M-3
      - At +FS the idle RF pair keeps 59 uA, the difference of two large
        currents, so the ratio follows every error of either.
      - high
      - The PMOS tail folds more than a squaring tail. Its finger count is the
        one of least ratio sigma at the worst corner by the tables' model of a
-       cell at full scale, in which too little folded current leaves the idle
-       pair on and too much leaks through the off control device into the
-       active tail. A tail held off by three sigma at every corner was tried
-       first and took 8.66 mA at ff_hot with IBIAS 20% high. The squaring
-       tails were cut to 1.02 mA to give the current back, and full scale is
-       taken at the corner that needs the most.
-     - The sizer's full-scale table (idle current, leak and predicted sigma
-       at each corner); test_tail_count_is_the_least_ratio_sigma_of_its_neighbours;
-       test_table_ratio_sigma_agrees_with_the_sensitivity_run; core_current
-       at five corners; op at ff_hot with IBIAS at 60 uA.
-     - done. The idle pair carries under 0.01 uA at +FS at tt, ss_hot and
-       ss_cold, 9.7 uA at ff_cold and 5.1 uA at ff_hot, against 59 uA at tt
-       before. core_current 5.65 to 6.67 mA; 7.812 mA at ff_hot with IBIAS
-       at 60 uA. The PMOS tail has 229 fingers against 174 that fold one
-       squaring tail. The imd3 bench meets -40 dBc at five corners (finding
-       R2-1).
+       cell at full scale, among the counts that keep the idle pair under
+       2 uA at every corner with the squaring replica, the idle tail's
+       squaring and RF devices, the PMOS tail and the control pair each
+       drawn three sigma against the cut-off (2.5 on SG13G2). The squaring
+       devices are the least filter load that meets -46 dBc at every corner
+       with a design that holds this, and longer ones let the idle node rise
+       further. The squaring tails were cut to 1.02 mA to give the current
+       back, and full scale is taken at the corner that needs the most.
+     - The sizer's full-scale table (idle current nominal and drawn, leak
+       and predicted sigma at each corner);
+       test_idle_pair_held_under_the_bound_at_every_corner,
+       test_tail_search_holds_the_bound,
+       test_idle_pair_current_agrees_with_ngspice (4 sigma at ff_cold, tables
+       against ngspice within 20%), the check_cutoff tests;
+       test_table_ratio_sigma_agrees_with_the_sensitivity_run; quad and
+       gainctl under mismatch at five corners; core_current at five corners;
+       IBIAS at 60 uA in the sizer.
+     - done. On SKY130 the drawn idle pair at +FS carries 0.02 to 1.45 uA
+       over the corners (worst ff_cold), and the nominal one under 0.01 uA.
+       The PMOS tail has 235 fingers against 177 that fold one squaring
+       tail, with two squaring fingers at 0.18 um. quad_amplitude_mc is met in
+       all 150 samples at five corners, worst 0.219 dB (ff_cold), where the
+       design of 8ef7575 read 0.578 dB. Supply with IBIAS at 60 uA at most
+       7.64 mA (ff_hot) by the sizer.
    * - M-4
      - Squaring area alone would need about 18 times today's to close the
        budget and runs into the droop row.
@@ -404,9 +412,9 @@ the 200-sample runs from ``signoff sim signoff/vecmul.toml quad --schematic
      - Area is left to the squaring choice, and the ratio is closed by the
        folded current.
      - ppf_droop at five corners after extraction.
-     - done. Three squaring fingers at 0.15 um and the RF devices load each
-       filter output with 67.1 fF, and ppf_droop after extraction is 1.50 to
-       1.81 dB, worst at ss_hot.
+     - done. Two squaring fingers at 0.18 um and the RF devices load each
+       filter output with 58.7 fF, and ppf_droop after extraction is 1.50 to
+       1.80 dB, worst at ss_hot.
    * - M-5
      - The control pair's offset and the RF pairs set a feedthrough floor near
        -34.5 dBc that area does not move.
@@ -415,8 +423,8 @@ the 200-sample runs from ``signoff sim signoff/vecmul.toml quad --schematic
        figure, since no trim is drawn.
      - feedthrough_mc with its worst sample; the predicted rms feedthrough at
        every corner.
-     - open (pegsize:stretch:feedthrough_mc). Worst sample -26.29 dBc at
-       tt; predicted rms -31.1 to -34.5 dBc over the corners.
+     - open (pegsize:stretch:feedthrough_mc). Worst sample -27.45 dBc at
+       tt; predicted rms -32.4 to -34.6 dBc over the corners.
    * - M-6
      - The phase spread comes mostly from the filter's resistors and
        capacitors, which a transistor-only method cannot predict.
@@ -424,9 +432,10 @@ the 200-sample runs from ``signoff sim signoff/vecmul.toml quad --schematic
      - Every resistor and capacitor of vm_top is in the sensitivity set, each
        stepped by 1% of its value as measured in the same ngspice run.
      - quad_phase_mc against the predicted phase sigma.
-     - done. Predicted phase sigma 0.107 to 0.127 deg; 200 samples give 0.106 deg at
-       tt and 0.108 deg at ss_cold at 1 GHz against 0.109 and 0.111 deg.
-       quad_phase_mc worst 2.138 deg.
+     - done at four corners. Predicted phase sigma 0.102 to 0.107 deg.
+       quad_phase_mc worst 2.109 deg at tt and 3.139 deg at ff_cold, where
+       the filter's poles wait for its drawn wiring
+       (vecmul:spec:quad_phase_mc/schematic).
    * - M-7
      - One sigma for a kit scaled by 1/sqrt(area) is off by up to 30%.
      - low

@@ -504,31 +504,32 @@ below.
 
 In the `make check` run of this commit all 1250 comparisons of SKY130 (five
 corners, two IBIAS values) and all 806 of SG13G2 (three corners) passed. At tt
-the worst drain current of SKY130 was 0.2% off, the worst gm 3.1% (the table
+the worst drain current of SKY130 was 0.2% off, the worst gm 2.8% (the table
 refers gm to the terminals, where BSIM4 reports the inner one) and the worst
-VGS - VTH 3.9 mV; on SG13G2 the three were 0.4%, 0.4% and 0.3 mV. Over the
-other corners the worst device of SKY130 was 4.2% off in gm, at ff_cold with
+VGS - VTH 4.2 mV; on SG13G2 the three were 0.4%, 0.4% and 0.3 mV. Over the
+other corners the worst device of SKY130 was 3.5% off in gm, at ff_cold with
+IBIAS raised, and that of SG13G2 0.3% off in drain current, at ss_hot with
 IBIAS raised. The figures at tt are given below.
 
 | Figure | SKY130 predicted | SKY130 ngspice | SG13G2 predicted | SG13G2 ngspice |
 |---|---|---|---|---|
-| balun input resistance | 50.3 ohm | 50.7 ohm | 49.1 ohm | 49.3 ohm |
-| balun common-gate gain | -0.28 dB | -0.40 dB | -0.18 dB | -0.30 dB |
-| balun common-source gain | -0.01 dB | 0.00 dB | -0.14 dB | -0.12 dB |
-| gilbert transconductance at +FS | 4.23 mS | 4.25 mS | 5.64 mS | 5.64 mS |
-| vm_core gain at 1 GHz, both cells at +FS | -11.42 dB | -11.38 dB | -22.48 dB | -22.49 dB |
-| vm_top input resistance | 50.3 ohm | 50.4 ohm | 49.1 ohm | 48.2 ohm |
-| vm_top supply current, control at zero | 5.871 mA | 5.869 mA | 5.725 mA | 5.729 mA |
-| VRF | 1.214 V | 1.214 V | 0.824 V | 0.824 V |
-| tail node, control at zero | 0.377 V | 0.377 V | 0.324 V | 0.324 V |
-| PMOS pair sources, control at zero | 1.294 V | 1.294 V | 0.853 V | 0.853 V |
-| outputs, control at zero | 1.604 V | 1.604 V | 1.002 V | 1.002 V |
+| balun input resistance | 50.3 ohm | 50.7 ohm | 49.9 ohm | 50.1 ohm |
+| balun common-gate gain | -0.28 dB | -0.40 dB | -0.35 dB | -0.46 dB |
+| balun common-source gain | -0.64 dB | -0.62 dB | -0.65 dB | -0.63 dB |
+| gilbert transconductance at +FS | 3.06 mS | 3.06 mS | 6.15 mS | 6.16 mS |
+| vm_core gain at 1 GHz, both cells at +FS | -13.43 dB | -13.34 dB | -14.24 dB | -14.19 dB |
+| vm_top input resistance | 50.3 ohm | 50.5 ohm | 49.9 ohm | 49.6 ohm |
+| vm_top supply current, control at zero | 5.689 mA | 5.689 mA | 5.577 mA | 5.581 mA |
+| VRF | 1.333 V | 1.333 V | 0.808 V | 0.808 V |
+| tail node, control at zero | 0.441 V | 0.441 V | 0.332 V | 0.332 V |
+| PMOS pair sources, control at zero | 1.349 V | 1.349 V | 0.861 V | 0.861 V |
+| outputs, control at zero | 1.670 V | 1.670 V | 1.060 V | 1.060 V |
 
 Three figures at other corners carry findings of the plan review. With IBIAS
-at 60 uA at ff_cold the SKY130 block draws 6.954 mA in ngspice (6.952 mA
+at 60 uA at ff_cold the SKY130 block draws 6.822 mA in ngspice (6.819 mA
 predicted). At ss_cold the gate of M1 sits at 1.520 V and the PMOS pair sources
-at 1.479 V, 0.28 V and 0.32 V below VDD. At ss_hot the input resistance rises
-to 63.5 ohm.
+at 1.530 V, 0.28 V and 0.27 V below VDD. At ss_hot the input resistance rises
+to 63.6 ohm.
 
 The proof also fails when a bias level is typed in 0.3 V low: a test replaces
 the bias network's VRF in a copy of vm_core with a typed source, and the RF
@@ -546,8 +547,8 @@ below.
 
 | Part | INP (common-gate line) | INN (common-source line) |
 |---|---|---|
-| load resistor, tt (ss_hot, ff_cold) | 100.1 ohm (118.3, 84.4) | 112.8 ohm (133.7, 95.0) |
-| drain of M1 or M3 | 109.2 fF | 55.8 fF |
+| load resistor, tt (ss_hot, ff_cold) | 100.1 ohm (118.3, 84.4) | 104.6 ohm (123.8, 88.2) |
+| drain of M1 or M3 | 109.2 fF | 55.7 fF |
 | bottom plate of the coupling capacitor | 70.0 fF | 70.0 fF |
 | coupling capacitor, bias resistor, tt | 11.37 pF, 5.0 kohm | 11.37 pF, 5.0 kohm |
 
@@ -569,20 +570,20 @@ each input line drives two adjacent nodes.
 
 The sizes below were written by `python3 -m pegsize size --kit sky130` from
 designs/vecmul.toml in the `make check` run of this commit. Against the equal
-capacitors of the phase-only placement (428 fF), the stages are tapered by
-2.49, 1.72 and 0.94 in impedance. The phase-only placement leaves 2.80 dB of
-droop at ss_hot with this source, and the taper costs 0.38 dB of gain to the I
-outputs at 1 GHz and tt (-12.12 dB against -11.74 dB).
+capacitors of the phase-only placement (389 fF), the stages are tapered by
+2.32, 1.61 and 0.94 in impedance. The phase-only placement leaves 2.73 dB of
+droop at ss_hot with this source, and the taper costs 0.50 dB of gain to the I
+outputs at 1 GHz and tt (-11.66 dB against -11.16 dB).
 
 | Device | Size | Value at tt |
 |---|---|---|
-| R1, each branch | res_high_po of 5.73 x 4.97 um | 354 ohm |
-| R2, each branch | res_high_po of 5.73 x 7.68 um | 508 ohm |
-| R3, each branch | res_high_po of 5.73 x 8.84 um | 573 ohm |
-| C1, each branch | cap_mim_m3_1 of 9.13 x 9.13 um | 172 fF |
-| C2, each branch | cap_mim_m3_1 of 11.01 x 11.01 um | 249 fF |
-| C3, each branch | cap_mim_m3_1 of 14.92 x 14.92 um | 454 fF |
-| load, each output | 67.1 fF of gates and coupling capacitor predicted by the sizer, and 30 fF of wiring | 97.1 fF |
+| R1, each branch | res_high_po of 5.73 x 5.14 um | 364 ohm |
+| R2, each branch | res_high_po of 5.73 x 7.93 um | 522 ohm |
+| R3, each branch | res_high_po of 5.73 x 9.87 um | 632 ohm |
+| C1, each branch | cap_mim_m3_1 of 9.01 x 9.01 um | 168 fF |
+| C2, each branch | cap_mim_m3_1 of 10.86 x 10.86 um | 242 fF |
+| C3, each branch | cap_mim_m3_1 of 14.21 x 14.21 um | 412 fF |
+| load, each output | 58.7 fF of gates and coupling capacitor predicted by the sizer, and 30 fF of wiring | 88.7 fF |
 
 The RC product that the sizer read from the kit moves from 0.738 (ff_cold) to
 1.342 (ss_hot) of its typical value, so the poles are spread over 0.52 to
@@ -599,19 +600,19 @@ build/signoff/vecmul/spec/values.csv).
 
 | Corner | Phase error, predicted | Phase error, extracted | Amplitude, extracted | Droop 1 to 2 GHz, predicted | Droop, extracted |
 |---|---|---|---|---|---|
-| tt | 1.869 deg | 1.868 deg | 0.0098 dB | 1.50 dB | 1.50 dB |
-| ss_hot | 1.867 deg | 1.867 deg | 0.0106 dB | 1.80 dB | 1.81 dB |
-| ss_cold | 1.841 deg | 1.841 deg | 0.0101 dB | 1.67 dB | 1.68 dB |
-| ff_cold | 1.872 deg | 1.866 deg | 0.0087 dB | 1.57 dB | 1.57 dB |
-| ff_hot | 1.873 deg | 1.878 deg | 0.0093 dB | 1.53 dB | 1.53 dB |
+| tt | 1.867 deg | 1.864 deg | 0.0097 dB | 1.50 dB | 1.50 dB |
+| ss_hot | 1.865 deg | 1.863 deg | 0.0105 dB | 1.80 dB | 1.80 dB |
+| ss_cold | 1.839 deg | 1.837 deg | 0.0101 dB | 1.68 dB | 1.68 dB |
+| ff_cold | 1.881 deg | 1.874 deg | 0.0087 dB | 1.57 dB | 1.57 dB |
+| ff_hot | 1.872 deg | 1.878 deg | 0.0092 dB | 1.52 dB | 1.52 dB |
 
 The specification allows 2.5 deg and 0.3 dB. The project's row ppf_droop holds
 the droop at 2.0 dB, the filter's share of the bandwidth budget, and is met at
 every corner. `python3 -m pegsize crosscheck` runs the ppfq bench on the schematic
 netlist in ngspice at tt and compares its band figures, and the gain and angle
 of I at 1 GHz, with the nodal model fed the kit's values of the same devices.
-The residuals were below 0.00001 in every figure (phase error 1.878 deg, droop
-1.288 dB, gain -11.665 dB).
+The residuals were below 0.00001 in every figure (phase error 1.8754 deg, droop
+1.2768 dB, gain -11.1775 dB).
 
 The layout holds one row per stage. Each row has a resistor bank of nine
 slots in its middle, with a dummy resistor at both ends and between branches,
@@ -623,9 +624,10 @@ estimate: 20.5 fF to VSS on each input, 17.8 and 21.7 fF on the inner nodes and
 um2 of plate. That rule was fitted to six plates of 8.5 to 15.9 um a side from
 two extractions, within 0.05 fF, and the sizer applies it to each stage's
 capacitor as it moves. `python3 -m pegsize parasitics` compares the estimate with a fresh
-extraction in every `make check`, and the extraction of this commit gave 20.1,
-18.2, 21.7 and 10.2 fF on the nodes and 7.9, 13.0 and 20.3 fF beside the MIMs
-of the three stages, each within 0.5 fF of the estimate.
+extraction in every `make check`, and the extraction of this commit gave 19.95,
+17.65, 21.07 and 10.00 fF on the nodes and 7.99, 11.22 and 18.66 fF beside the
+MIMs of the three stages. The nodes lie 0.13 to 0.66 fF under the estimate and
+the MIM fringes within 0.02 fF of it.
 
 ## 8 Benches
 
@@ -686,66 +688,88 @@ The figures below come from the CI run of `make check` on this commit
 
 | Corner | op.idd_ma | ac.gain_db | ac.bw_ghz | gainctl.range_db | quad.phase_err_deg | quad.amp_imb_db |
 |---|---|---|---|---|---|---|
-| SKY130 tt | 6.041 | -14.01 | 3.563 | 268.2 | 1.909 | 0.013 |
-| SKY130 ss_hot | 5.858 | -14.90 | 2.962 | 263.2 | 1.904 | 0.016 |
-| SKY130 ss_cold | 5.651 | -11.94 | 3.156 | 266.1 | 1.882 | 0.017 |
-| SKY130 ff_cold | 6.152 | -13.13 | 4.047 | 274.7 | 2.833 | 0.002 |
-| SKY130 ff_hot | 6.670 | -15.78 | 3.881 | 272.6 | 1.843 | 0.003 |
-| SG13G2 tt | 5.471 | -13.82 | 2.675 | 233.8 | 1.515 | 0.003 |
-| SG13G2 ss_hot | 5.379 | -14.19 | 2.525 | 238.8 | 1.456 | 0.002 |
-| SG13G2 ff_cold | 5.688 | -13.75 | 2.724 | 245.5 | 2.681 | 0.004 |
+| SKY130 tt | 6.062 | -13.89 | 3.584 | 268.2 | 1.9107 | 0.0145 |
+| SKY130 ss_hot | 6.005 | -14.67 | 2.970 | 270.4 | 1.9032 | 0.0165 |
+| SKY130 ss_cold | 5.808 | -11.65 | 3.165 | 268.0 | 1.8815 | 0.0179 |
+| SKY130 ff_cold | 6.232 | -12.53 | 4.138 | 271.1 | 2.8694 | 0.0094 |
+| SKY130 ff_hot | 6.585 | -15.68 | 3.945 | 270.4 | 1.8095 | 0.0091 |
+| SG13G2 tt | 5.987 | -14.95 | 2.530 | 232.9 | 1.8789 | 0.0026 |
+| SG13G2 ss_hot | 5.817 | -15.28 | 2.408 | 241.4 | 1.9114 | 0.0021 |
+| SG13G2 ff_cold | 6.262 | -14.97 | 2.566 | 234.0 | 1.8025 | 0.0033 |
 
 The specification asks for at most 8 mA, at least 2 GHz, at least 20 dB, at
 most 3 deg and at most 0.5 dB, and on SKY130 each is met at all five corners.
 On SG13G2 only the current is binding, and the other rows, stretch there, are
 met at its three corners.
-The quadrature phase error is worst at ff_cold, at the bottom of the band,
-because the filter's poles are placed for its layout, whose wiring the
+On SKY130 the quadrature phase error is worst at ff_cold, at the bottom of the
+band, because the filter's poles are placed for its layout, whose wiring the
 schematic lacks (ppf3 alone reads 1.87 deg there after extraction). The
 schematic is exactly symmetric, so the gain at zero control is the numerical
 floor of ngspice, and the range and feedthrough figures say only that nothing
-in the drawing breaks the symmetry. With IBIAS at 60 uA, `signoff sim
-signoff/vecmul.toml op --schematic --corner ff_hot,ff_cold --at
-ibias=60e-6` gives 7.812 mA at ff_hot and 7.267 mA at ff_cold.
+in the drawing breaks the symmetry. With IBIAS at 60 uA the sizer predicts
+7.64 mA at ff_hot and 7.28 mA at ff_cold at the worst control setting, and the
+proof of section 6 measures 7.418 and 6.822 mA there with the control at zero.
 
-The mismatch rows run 30 samples of signoff's own draws on the schematic. Their
-figures in the same CI run are given below.
+The mismatch rows run 30 samples of signoff's own draws on the schematic at
+each of their corners. Their figures in the same CI run are given below.
 
 | Row | Corner | Worst sample | Mean | Spread (sigma) | Limit |
 |---|---|---|---|---|---|
-| quad_phase_mc | tt | 2.138 deg | 1.941 deg | 0.079 deg | at most 3 deg |
-| quad_amplitude_mc | tt | 0.124 dB | 0.051 dB | 0.029 dB | at most 0.5 dB |
-| quad_amplitude_mc_cold | ss_cold | 0.150 dB | 0.065 dB | 0.036 dB | at most 0.5 dB |
-| gain_range_mc | tt | 26.29 dB | 34.63 dB | 5.09 dB | at least 20 dB |
-| gain_range_mc_cold | ff_cold | 26.45 dB | 35.38 dB | 6.04 dB | at least 20 dB |
-| feedthrough_mc (stretch) | tt | -26.29 dBc | -34.63 dBc | 5.09 dB | at most -40 dBc |
+| quad_phase_mc | tt | 2.109 deg | 1.939 deg | 0.076 deg | at most 3 deg |
+| quad_phase_mc | ss_hot | 2.072 deg | 1.908 deg | 0.099 deg | at most 3 deg |
+| quad_phase_mc | ss_cold | 2.071 deg | 1.915 deg | 0.073 deg | at most 3 deg |
+| quad_phase_mc | ff_cold | 3.139 deg | 2.872 deg | 0.102 deg | at most 3 deg |
+| quad_phase_mc | ff_hot | 1.997 deg | 1.814 deg | 0.096 deg | at most 3 deg |
+| quad_amplitude_mc | tt | 0.187 dB | 0.076 dB | 0.047 dB | at most 0.5 dB |
+| quad_amplitude_mc | ss_hot | 0.158 dB | 0.069 dB | 0.041 dB | at most 0.5 dB |
+| quad_amplitude_mc | ss_cold | 0.143 dB | 0.058 dB | 0.034 dB | at most 0.5 dB |
+| quad_amplitude_mc | ff_cold | 0.219 dB | 0.075 dB | 0.050 dB | at most 0.5 dB |
+| quad_amplitude_mc | ff_hot | 0.192 dB | 0.076 dB | 0.051 dB | at most 0.5 dB |
+| quad_amplitude_mc_cold | ss_cold | 0.143 dB | 0.058 dB | 0.034 dB | at most 0.5 dB |
+| gain_range_mc | tt | 27.45 dB | 36.14 dB | 5.72 dB | at least 20 dB |
+| gain_range_mc_cold | ff_cold | 26.03 dB | 35.03 dB | 6.15 dB | at least 20 dB |
+| feedthrough_mc (stretch) | tt | -27.45 dBc | -36.14 dBc | 5.72 dB | at most -40 dBc |
 
-The signed I/Q ratio at 1 GHz of the same samples has a sigma of 0.053 dB at tt
-and 0.068 dB at ss_cold, against 0.056 and 0.068 dB predicted by the sizer.
-Two hundred samples (`signoff sim signoff/vecmul.toml quad --schematic
---corner tt,ss_cold --samples 200`) give 0.054 and 0.067 dB, and a phase sigma
-at 1 GHz of 0.106 and 0.108 deg against 0.109 and 0.111 deg predicted.
+Every sample meets its row except in two rows. At ff_cold 2 of the 30 samples
+of quad_phase_mc exceed 3 deg (3.139 deg in sample 20), because the filter's
+poles are placed for the wiring of its layout, which the schematic lacks, and
+the mean there already stands at 2.872 deg. The stretch row feedthrough_mc is
+missed at tt in 23 of the 30 samples.
+
+The signed I/Q ratio and the phase at 1 GHz of the same samples have the sigma
+given below, against the sizer's prediction in ngspice.
+
+| Corner | Ratio sigma, 30 samples | Ratio sigma, predicted | Phase sigma, 30 samples | Phase sigma, predicted |
+|---|---|---|---|---|
+| tt | 0.082 dB | 0.081 dB | 0.112 deg | 0.102 deg |
+| ss_hot | 0.074 dB | 0.071 dB | 0.117 deg | 0.107 deg |
+| ss_cold | 0.061 dB | 0.055 dB | 0.112 deg | 0.104 deg |
+| ff_cold | 0.083 dB | 0.081 dB | 0.108 deg | 0.103 deg |
+| ff_hot | 0.085 dB | 0.083 dB | 0.105 deg | 0.102 deg |
+
+The ratio sigma of the samples lies 0.001 to 0.006 dB above the prediction, and
+under the budget of 0.10 dB at every corner.
 
 The control rows of the same CI run are given below. No upper sideband falls
 3 dB under the 10 MHz one at any corner, so bbbw.bw_mhz is the top tone, printed
-as a lower bound. At tt the sidebands rise by 0.76 dB up to 400 MHz, of which
-0.60 dB is the fall of the RF gain from 1.01 to 1.4 GHz that is divided out,
-although the sidebands are formed in the Gilbert cells behind the balun and
-filter (finding R1-3 of doc/design_review.rst). The worst on-resistance of
-bb_mux lies at the dead zone near 1.0 V.
+as a lower bound. At tt the sidebands rise by 3.09 dB up to 400 MHz after the
+fall of the RF gain from 1.01 to 1.4 GHz is divided out, although the
+sidebands are formed in the Gilbert cells behind the balun and filter (finding
+R1-3 of doc/design_review.rst). The worst on-resistance of bb_mux lies at the
+dead zone near 1.0 V.
 
 | Corner | bbbw.bw_mhz | 400 MHz sideband | 10 MHz sideband against the AC slope | mux.ron_ohm |
 |---|---|---|---|---|
-| SKY130 tt | 400, bound | +0.76 dB | +0.06 dB | 65.7 |
-| SKY130 ss_hot | 400, bound | +1.76 dB | +0.09 dB | 44.3 |
-| SKY130 ss_cold | 400, bound | +1.85 dB | +0.22 dB | 759.4 |
-| SKY130 ff_cold | 400, bound | +0.94 dB | +0.05 dB | 102.6 |
-| SKY130 ff_hot | 400, bound | +0.46 dB | +0.01 dB | 24.5 |
-| SG13G2 tt | 400, bound | +0.43 dB | +0.04 dB | not run |
+| SKY130 tt | 400, bound | +3.09 dB | +0.06 dB | 65.7 |
+| SKY130 ss_hot | 400, bound | +1.29 dB | +0.06 dB | 44.3 |
+| SKY130 ss_cold | 400, bound | +2.01 dB | +0.15 dB | 759.4 |
+| SKY130 ff_cold | 400, bound | +3.67 dB | +0.03 dB | 102.6 |
+| SKY130 ff_hot | 400, bound | 0.00 dB | -0.01 dB | 24.5 |
+| SG13G2 tt | 400, bound | +0.63 dB | +0.09 dB | not run |
 
-The specification asks for at least 50 MHz and at most 1000 ohm. At FS/2 the
-gain is within 0.5 dB of its full-scale value at tt and 0.25 dB at ss_cold, so
-the sidebands there are small, 60 to 66 dB under the carrier.
+The specification asks for at least 50 MHz and at most 1000 ohm. The 10 MHz
+sideband, with VCI at FS/2, stands 51.3 dB (ff_hot) to 66.5 dB (ss_cold) under
+the carrier on SKY130, and 54.8 dB under it on SG13G2 at tt.
 With the tones halved, the 10 MHz sideband taken against its tone moves by
 -0.032 dB at tt, -0.016 dB at ss_hot, +0.030 dB at ss_cold, -0.007 dB at
 ff_cold and -0.001 dB at ff_hot (bbbw deck with tone_fs at 0.005 and 0.0025,
@@ -761,25 +785,20 @@ bench drives vm_core for 0.204 Vpp at the weaker Gilbert input, and reads
 
 | Corner | imd3.imd3_dbc | static sweep | imd3.drive_vpp | output tone | noise.out_nv |
 |---|---|---|---|---|---|
-| SKY130 tt | -68.6 | -72.9 | 0.204 V | -28.4 dBV | 4.61 |
-| SKY130 ss_hot | -66.9 | -60.4 | 0.204 V | -28.5 dBV | 5.73 |
-| SKY130 ss_cold | -70.9 | -70.9 | 0.204 V | -26.9 dBV | 4.57 |
-| SKY130 ff_cold | -45.1 | -45.4 | 0.204 V | -29.0 dBV | 3.74 |
-| SKY130 ff_hot | -53.2 | -53.8 | 0.204 V | -30.1 dBV | 4.74 |
-| SG13G2 tt | -36.6 | -35.0 | 0.204 V | -24.3 dBV | 4.31 |
+| SKY130 tt | -57.0 | -57.8 | 0.204 V | -28.5 dBV | 4.62 |
+| SKY130 ss_hot | -58.0 | -58.8 | 0.204 V | -28.6 dBV | 5.76 |
+| SKY130 ss_cold | -56.4 | -56.2 | 0.204 V | -26.9 dBV | 4.62 |
+| SKY130 ff_cold | -54.1 | -54.8 | 0.204 V | -28.5 dBV | 3.78 |
+| SKY130 ff_hot | -54.6 | -55.5 | 0.204 V | -30.3 dBV | 4.72 |
+| SG13G2 tt | -57.1 | -61.4 | 0.204 V | -23.3 dBV | 4.18 |
 
 The specification asks for at most -40 dBc at 0.2 Vpp or more, and the stretch
-noise row for at most 10 nV/rtHz. The bench agrees with the static sweep within
-0.6 dB at ss_cold, ff_cold and ff_hot, and ff_cold, the worst corner, sets the
-margin (5.1 dB). At tt and ss_hot the two differ by 4.3 and 6.5 dB. There the
-cell sits near the null of thesis equation 4.11 (-60 to -73 dBc), where the
-residue turns on terms that a static sweep of one cell leaves out, such as the
-filter's phase between the I and Q cells, whose products add at the common
-load, and the capacitances at 1 GHz. Both stay more than 20 dB inside the
-limit. At tt 6 dB less drive
-(0.102 Vpp) lowers IMD3 by 11.9 dB (a slow test in every `make check` allows
-12 dB within 1.5 dB). On SG13G2 the stretch row is missed at -36.6 dBc, as the
-sizer predicted (section 4).
+noise row for at most 10 nV/rtHz. On SKY130 the bench agrees with the static
+sweep within 0.9 dB at every corner, and ff_cold, the worst corner, sets the
+margin (14.1 dB). At tt 6 dB less drive (0.102 Vpp) must lower IMD3 by 12 dB
+within 1.5 dB, which a slow test checks in every `make check`. On SG13G2 the
+stretch row is met at tt with -57.1 dBc, 4.3 dB worse than the sizer's static
+sweep.
 
 The whole path from RFIN, with the drive set for the same 0.204 Vpp at the
 Gilbert inputs, is given below for the two corners of the stretch row
@@ -788,19 +807,18 @@ point of one run.
 
 | Corner | output | I Gilbert input | balun outputs | balun alone, 50 fF loads | drive |
 |---|---|---|---|---|---|
-| SKY130 tt | -35.5 dBc | -38.5 dBc | -38.8 dBc | -40.0 dBc | 0.213 Vpp |
-| SKY130 ff_cold | -32.6 dBc | -48.7 dBc | -49.7 dBc | -49.0 dBc | 0.202 Vpp |
+| SKY130 tt | -35.5 dBc | -38.4 dBc | -38.3 dBc | -39.4 dBc | 0.214 Vpp |
+| SKY130 ff_cold | -37.0 dBc | -49.6 dBc | -49.7 dBc | -51.3 dBc | 0.205 Vpp |
 
-The stretch row (-40 dBc) is missed at both corners, and its best figure is
--35.5 dBc at tt, near the -34 dBc that the architecture's linearity budget
-expected. At tt the balun's own products stand at -38.8 dBc at its outputs and
+The stretch row (-40 dBc) is missed at both corners, with -35.5 dBc at tt and
+-37.0 dBc at ff_cold, near the -34 dBc that the architecture's linearity budget
+expected. At tt the balun's own products stand at -38.3 dBc at its outputs and
 pass the filter unchanged. At both corners the balun's difference product at
-5 MHz also reaches the Gilbert inputs, at -17 dBc against a tone at tt and
--31 dBc at ff_cold, through the input coupling, and the squaring pairs can mix
-it with the tones onto the IM3 frequencies. That is the likely reason why the
-output reads 3 dB (tt) and 16 dB (ff_cold) worse than the Gilbert inputs,
-although the core alone reads -68.6 and -45.1 dBc at that drive. The split has
-not been confirmed by a run with that product removed.
+5 MHz also reaches the Gilbert inputs through the input coupling, and the
+squaring pairs can mix it with the tones onto the IM3 frequencies. That is the
+likely reason why the output reads 2.9 dB (tt) and 12.7 dB (ff_cold) worse than
+the Gilbert inputs, although the core alone reads -57.0 and -54.1 dBc at that
+drive. The split has not been confirmed by a run with that product removed.
 
 The distortion cancellation that these quadrature errors allow, by the formula
 of the Linearization Techniques lecture notes (Accuracy Requirements of
@@ -810,14 +828,14 @@ corner, from the make check run of this commit.
 
 | Source | Phase error | Amplitude error | Cancellation |
 |---|---|---|---|
-| SKY130 sizer, filter's predicted worst | 1.87 deg | 0.000 dB | 29.7 dB |
-| SKY130 quad on the schematic, worst of five corners | 2.833 deg (ff_cold) | 0.017 dB (ss_cold) | 26.1 dB |
-| SKY130 quad_phase_mc and quad_amplitude_mc, worst samples at tt | 2.138 deg | 0.124 dB | 27.9 dB |
-| SKY130 the same with quad_amplitude_mc_cold | 2.138 deg | 0.150 dB | 27.7 dB |
-| SG13G2 sizer, filter's predicted worst | 1.55 deg | 0.000 dB | 31.3 dB |
-| SG13G2 quad on the schematic, worst of three corners | 2.681 deg (ff_cold) | 0.004 dB (ff_cold) | 26.6 dB |
+| SKY130 sizer, filter's predicted worst | 1.88 deg | 0.000 dB | 29.7 dB |
+| SKY130 quad on the schematic, worst of five corners | 2.869 deg (ff_cold) | 0.018 dB (ss_cold) | 26.0 dB |
+| SKY130 quad_phase_mc and quad_amplitude_mc, worst samples at tt | 2.109 deg | 0.187 dB | 27.3 dB |
+| SKY130 the same, worst samples of five corners | 3.139 deg (ff_cold) | 0.219 dB (ff_cold) | 24.3 dB |
+| SG13G2 sizer, filter's predicted worst | 1.87 deg | 0.000 dB | 29.7 dB |
+| SG13G2 quad on the schematic, worst of three corners | 1.911 deg (ss_hot) | 0.003 dB (ff_cold) | 29.5 dB |
 
-The measured figures fall short of the prediction because the phase error at
+The SKY130 figures fall short of the prediction because the phase error at
 ff_cold is the filter's on the schematic, whose poles are placed for the wiring
 of its layout (ppf3 alone reads 1.87 deg there after extraction), and the
 mismatch samples add amplitude error that the filter's prediction leaves out.
@@ -850,17 +868,21 @@ The state of every row, cell and fault is kept in signoff/pending, which
 | core_current, rf_bandwidth, gain_range of SKY130 on the schematic at five corners | pass; the extracted items wait for the vm_top layout |
 | core_current of SG13G2 on the schematic at three corners | pass; the extracted item waits for the SG13G2 layout |
 | quad_phase, quad_amplitude of SKY130 on the schematic at five corners | pass; the extracted items wait for the vm_top layout |
-| quad_phase_mc, quad_amplitude_mc, gain_range_mc of SKY130 on the schematic, 30 samples at tt | pass in every sample; the extracted items wait for the vm_top layout |
+| quad_amplitude_mc of SKY130 on the schematic, 30 samples at each of five corners | pass in every sample, worst 0.219 dB (ff_cold); the extracted item waits for the vm_top layout |
+| quad_phase_mc of SKY130 on the schematic, 30 samples at each of five corners | pass in every sample at four corners; missed at ff_cold, worst 3.139 deg, where the filter waits for its wiring |
+| gain_range_mc of SKY130 on the schematic, 30 samples at tt | pass in every sample; the extracted item waits for the vm_top layout |
 | quad_amplitude_mc_cold (ss_cold) and gain_range_mc_cold (ff_cold) of SKY130 on the schematic, 30 samples | pass in every sample; the extracted items wait for the vm_top layout |
-| feedthrough_mc of SKY130 (stretch), 30 samples at tt | missed, worst sample -26.29 dBc against -40 dBc |
-| imd3 and imd3_drive of SKY130 on the schematic at five corners | pass, worst -45.1 dBc at ff_cold with 0.204 Vpp; the extracted items wait for the vm_core layout |
-| output_noise of both kits (stretch) on the schematic | pass, worst 5.73 nV/rtHz (SKY130, ss_hot) |
-| imd3_path of SKY130 (stretch) at tt and ff_cold | missed, -35.5 and -32.6 dBc against -40 dBc |
+| feedthrough_mc of SKY130 (stretch), 30 samples at tt | missed, worst sample -27.45 dBc against -40 dBc |
+| imd3 and imd3_drive of SKY130 on the schematic at five corners | pass, worst -54.1 dBc at ff_cold with 0.204 Vpp; the extracted items wait for the vm_core layout |
+| output_noise of both kits (stretch) on the schematic | pass, worst 5.76 nV/rtHz (SKY130, ss_hot) |
+| imd3_path of SKY130 (stretch) at tt and ff_cold | missed, -35.5 and -37.0 dBc against -40 dBc |
 | imd3 of SG13G2 (stretch) at tt | missed, -36.6 dBc against -40 dBc |
 | control_bandwidth of SKY130 on the schematic at five corners | pass, 400 MHz as a lower bound; the extracted item waits for the vm_top layout |
 | mux_ron of SKY130 on the schematic at five corners | pass, worst 759 ohm at ss_cold; the extracted item waits for the bb_mux layout |
 | quad_phase, quad_amplitude and control_bandwidth of SG13G2 (stretch) on the schematic | pass at three corners, and control_bandwidth at tt |
-| matching budget of the sizer on both kits | predicted I/Q ratio sigma at most 0.098 dB (SKY130, ss_hot) and 0.060 dB (SG13G2, ss_hot) against 0.10 dB |
+| matching budget of the sizer on both kits | predicted I/Q ratio sigma at most 0.083 dB (SKY130, ff_hot) and 0.096 dB (SG13G2, ff_cold) against 0.10 dB |
+| idle pair at +FS with its devices drawn against the cut-off | under 2 uA at every corner, worst 1.45 uA (SKY130, ff_cold, 3 sigma) and 1.70 uA (SG13G2, ff_cold, 2.5 sigma) |
+| even finger counts of the matched devices (RF quad, squaring quad, control pair, balun M2 and M3) on both kits | chosen by the sizer, which refuses an odd count |
 | fault ppf_cap_doubled against ppf_phase, and ppf_cap_doubled_quad against quad_phase | caught |
 | fault mult_missing against quad_amplitude_mc | caught |
 | fault mux_pgate_swapped against mux_ron | caught |
