@@ -453,8 +453,10 @@ The finger count itself is covered by test_fingers.py: 100 one-finger and 100
 four-finger devices through the kit modules' writer under each kit's mismatch,
 with seed 7, give a spread ratio of 0.45 on SKY130 and 0.52 on SG13G2, and the planted
 mult_missing patch raises the SKY130 ratio to 0.89, which the test must see
-fail. The same patch is the signoff fault mult_missing against
-spec:quad_amplitude_mc.
+fail. The same patch is the signoff fault mult_missing, which runs those tests
+on the patched copy. It was first set against spec:quad_amplitude_mc, but with
+the idle pair held off the worst of the 150 samples under the patch reads
+0.486 dB, inside the row's 0.5 dB, so the row no longer catches it.
 
 6 Review of the layout plan
 ===========================
@@ -484,15 +486,15 @@ that draws their cell.
      - high
      - Every device of a matched group (RF quad, squaring quad, control
        pair, balun M2 and M3) takes an even count inside the sizer's search,
-       each replica is drawn at the finger width of the devices that copy it
-       and carries a squaring finger's current in each of its fingers, and
-       every budget is closed on the drawn counts. The sizer refuses an odd
-       count of a matched device.
+       each replica is drawn at the finger width and length of the devices
+       that copy it, and every budget is closed on the drawn counts. The
+       sizer refuses an odd count of a matched device.
      - test_odd_or_too_few_matched_fingers_are_refused,
        test_every_odd_matched_device_is_named,
-       test_every_matched_count_is_even; op at five corners and IBIAS at
-       60 uA on the new sizes, with the idle pair at +FS in the sizing
-       report at every corner.
+       test_every_matched_count_is_even,
+       test_replica_stack_copies_the_devices_that_copy_it; op at five
+       corners and IBIAS at 60 uA on the new sizes, with the idle pair at
+       +FS in the sizing report at every corner.
      - done. SKY130: RF 2, squaring 2 (0.18 um), control pair 20, M2 34,
        M3 18. SG13G2: RF 10, squaring 10 (0.26 um), control pair 36, M2 32,
        M3 18. The PMOS tail, which shares no rows with another device, keeps

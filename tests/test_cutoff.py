@@ -246,6 +246,22 @@ def test_each_draw_alone_turns_the_idle_pair_on(device, built_design):
     assert drawn["idle_a"] > 1.2 * nominal["idle_a"], (nominal["idle_a"], drawn["idle_a"])
 
 
+@pytest.mark.parametrize("name", ["sky130", "sg13g2"])
+def test_replica_stack_copies_the_devices_that_copy_it(name, built_design):
+    # each replica at the finger width and length of the devices that copy it,
+    # each finger within 10% of a squaring finger's current at tt, since the
+    # squaring devices sit at the higher VDS of the tail node
+    record = json.loads(built_design(name)["sizing"].read_text())
+    params, devices = record["params"], record["proof"]["vm_top"]["devices"]
+    cell, network, front = params["gilbert"], params["bias"], params["balun"]
+    assert network["bs_w"] == cell["gc_w"] == front["bl_w"]
+    assert network["bs_sq_l"] == cell["gc_sq_l"] and network["bs_rf_l"] == cell["gc_rf_l"]
+    assert network["bs_sq_nf"] == network["bs_rf_nf"] == record["design"]["bias"]["replica_nf"]
+    replica = devices["XCORE.XBIAS.MBS"]["id"] / network["bs_sq_nf"]
+    squaring = devices["XCORE.XGI.MSA1"]["id"] / cell["gc_sq_nf"]
+    assert replica == pytest.approx(squaring, rel=0.10), (replica, squaring)
+
+
 # ------------------------------------------------------------------------------
 # Idle pair in ngspice against the tables
 # ------------------------------------------------------------------------------
@@ -333,3 +349,4 @@ def test_idle_pair_current_agrees_with_ngspice(built_design, tmp_path):
     assert spice_v == pytest.approx(drawn["idle_node_v"], abs=0.02), figures
     assert quiet_v == pytest.approx(nominal["idle_node_v"], abs=0.02), figures
     assert max(nominal["idle_a"], quiet_a) < 0.01 * bound, figures
+

@@ -159,7 +159,7 @@ def _first_cut(table, fits, request, vdd, squaring, front):
     tail = request["gilbert"]["tail_ma"] * 1e-3
     cell.update({"tail_l": mirror_l, "tail_nf": max(1, round(tail / per_finger.current(vsg, vdd / 4)))})
 
-    # each device of the stack in `replica` fingers, each at a squaring finger's current
+    # each device of the stack in `replica` fingers, each near a squaring finger's current
     replica = kit_value(wanted["replica_fingers"], table.kit)
     stack_current = replica * tail / 2 / cell["sq_nf"]
     network = {"n_l": mirror_l, "n0_nf": counts["nfet"], "n1_nf": counts["nfet"], "p_l": mirror_l,

@@ -283,8 +283,9 @@ in weak inversion give the idle pair about 1% of the active pair's gm, or
 0.1 dB of the I/Q ratio. Every device at three sigma at once is far rarer than
 a three-sigma draw of their sum, and the stacked margin is kept because the
 cut-off fails steeply: at ff_cold the drawn idle pair carries 1.45 uA at three
-sigma and 35.3 uA at four by the tables, where ngspice reads 1.01 and
-33.5 uA. The PMOS tail takes the count of least ratio sigma at the worst
+sigma and 35.3 uA at four by the tables, where ngspice reads 33.5 uA at four
+in the test that compares the two (tests/test_cutoff.py) and 1.01 uA at three
+in a run outside the tests. The PMOS tail takes the count of least ratio sigma at the worst
 corner among those that hold the bound. Among even counts, the squaring
 devices are the least filter load whose static IMD3 meets -46 dBc at every
 corner and whose design then holds the cut-off, the headroom and 90% of the
@@ -353,8 +354,8 @@ are given below.
 | RF pairs | half a tail at full scale at gm/ID 6 and L 0.2 um (SKY130), or gm/ID 12 at L minimum (SG13G2), in the even count nearest that gm/ID that does not run the device denser |
 | control pair | half the PMOS tail at zero control at gm/ID 10 (SKY130) or 16 (SG13G2), in the nearest even count |
 | squaring pairs | even counts about the RF count at six lengths, each sized at tt and solved at every corner; a static ngspice sweep of the whole cell at +FS, idle pair included, at 0.2 Vpp gives each its IMD3 at every corner. Of the options that meet -46 dBc at their worst corner, the least gate load whose design at every corner holds the cut-off, the headroom, 90% of the ratio budget by the tables and -46 dBc |
-| replica stack | each device drawn in one finger (SKY130) or four (SG13G2) of the finger width of the devices that copy it, each finger at a squaring finger's current; RS sets the replica tail node so that the squaring devices keep VDSAT + 0.1 V at the worst corner |
-| stack feed | finger count trimmed at tt so that each replica finger carries one squaring finger's current |
+| replica stack | each device drawn in one finger (SKY130) or four (SG13G2) at the finger width and length of the devices that copy it; RS sets the replica tail node so that the squaring devices keep VDSAT + 0.1 V at the worst corner |
+| stack feed | finger count trimmed at tt so that the squaring tails carry the request's tail current, which leaves each replica finger within 7% of a squaring finger's current (244 against 261 uA on SKY130), the squaring devices sitting at the higher VDS of the tail node |
 | PMOS tail | first trimmed to fold one squaring tail; once the rest has settled, the finger count of least I/Q ratio sigma at the worst corner by the tables' model of a cell at full scale, among those that keep the idle pair under 2 uA at +FS at every corner with its devices drawn against it (above) |
 | full scale | the differential control at which the off control device keeps 1% of the PMOS tail, at the corner that needs the most |
 | VCM_BB | centred between the lowest control pin at 0.2 V and the PMOS tail's 0.25 V at the worst corner |
@@ -876,7 +877,7 @@ The state of every row, cell and fault is kept in signoff/pending, which
 | imd3 and imd3_drive of SKY130 on the schematic at five corners | pass, worst -54.1 dBc at ff_cold with 0.204 Vpp; the extracted items wait for the vm_core layout |
 | output_noise of both kits (stretch) on the schematic | pass, worst 5.76 nV/rtHz (SKY130, ss_hot) |
 | imd3_path of SKY130 (stretch) at tt and ff_cold | missed, -35.5 and -37.0 dBc against -40 dBc |
-| imd3 of SG13G2 (stretch) at tt | missed, -36.6 dBc against -40 dBc |
+| imd3 of SG13G2 (stretch) at tt | pass, -57.1 dBc against -40 dBc |
 | control_bandwidth of SKY130 on the schematic at five corners | pass, 400 MHz as a lower bound; the extracted item waits for the vm_top layout |
 | mux_ron of SKY130 on the schematic at five corners | pass, worst 759 ohm at ss_cold; the extracted item waits for the bb_mux layout |
 | quad_phase, quad_amplitude and control_bandwidth of SG13G2 (stretch) on the schematic | pass at three corners, and control_bandwidth at tt |
@@ -884,7 +885,7 @@ The state of every row, cell and fault is kept in signoff/pending, which
 | idle pair at +FS with its devices drawn against the cut-off | under 2 uA at every corner, worst 1.45 uA (SKY130, ff_cold, 3 sigma) and 1.70 uA (SG13G2, ff_cold, 2.5 sigma) |
 | even finger counts of the matched devices (RF quad, squaring quad, control pair, balun M2 and M3) on both kits | chosen by the sizer, which refuses an odd count |
 | fault ppf_cap_doubled against ppf_phase, and ppf_cap_doubled_quad against quad_phase | caught |
-| fault mult_missing against quad_amplitude_mc | caught |
+| fault mult_missing against the finger tests of the patched copy | caught; quad_amplitude_mc reads 0.486 dB under it, inside its 0.5 dB, so that row no longer catches it |
 | fault mux_pgate_swapped against mux_ron | caught |
 | fault tail_ratio_doubled against core_current, both kits | caught on the schematic item |
 | fault metal_spacing_cut against drc, and metal_spacing_cut_magic against the layout build's Magic count | caught |
