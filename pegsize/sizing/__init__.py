@@ -526,10 +526,11 @@ def _choose_squaring(kit, corners, tables, fits, request, vdd, front, build, job
                "error": trial.get("error"), "refused": trial.get("refused"), "chosen": trial is chosen}
               for trial in trials]
     if chosen is None:
+        reasons = [trial.get("refused") or trial.get("error") or f"worst IMD3 {trial['worst_dbc']:.1f} dBc"
+                   for trial in trials]
         raise SizingError(f"no squaring device meets the IMD3 target of {target:g} dBc at every corner with a design "
-                          "that holds: " + "; ".join(f"{trial['sq_nf']} x L {trial['sq_l']:g} um: "
-                                                     f"{trial.get('refused') or trial.get('error') or 'worst IMD3 %.1f dBc' % trial['worst_dbc']}"
-                                                     for trial in trials))
+                          "that holds: " + "; ".join(f"{trial['sq_nf']} x L {trial['sq_l']:g} um: {reason}"
+                                                     for trial, reason in zip(trials, reasons)))
     return design, solutions, imd3, record
 
 

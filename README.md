@@ -57,8 +57,9 @@ be rerun alone.
 The design request is designs/vecmul.toml. It holds the band, the supplies, the
 filter's phase share, droop target and drawn wiring, the currents, loads and gm/ID
 targets of the balun and the Gilbert cells, the rules that the bias network
-and the coupling are sized by, and the I/Q ratio's sigma that the matching
-budget allows. The SG13G2 netlists are written from the same
+and the coupling are sized by, the IMD3 target of the squaring choice, the
+fingers of the replica stack, the I/Q ratio's sigma that the matching budget
+allows, and the bound and draw count of the idle pair's cut-off. The SG13G2 netlists are written from the same
 drawings with sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim. The specification is locked in
 signoff/vecmul.limits.toml and signoff/vecmul_sg13g2.limits.toml, and
 signoff/pending lists every row, cell and fault that is not met or not built.
@@ -294,11 +295,14 @@ only. Longer squaring devices let the idle node rise further for the same
 excess. Two fingers at 0.15 um could not hold the bound with up to 276 tail
 fingers (13.5 uA at best), while two at 0.18 um hold it with 235.
 
-SG13G2 holds 2.5 sigma. At three, no squaring option kept the ratio under 90%
-of its budget by the tables (0.096 dB at best, ten fingers at 0.26 um with the
-control pair at gm/ID 18), because the larger folded current that the cut-off
-needs leaks into the active tail through the off control device at a full
-scale of only 0.27 V. Its squaring fingers carry a fifth of the SKY130
+SG13G2 holds 2.5 sigma. In trial sizings at three, run outside the project, no
+squaring option held both the ratio under 90% of its budget by the tables and
+the headroom. Ten fingers at 0.26 um read 0.099 dB (0.096 dB with the control
+pair at gm/ID 18), because the larger folded current that the cut-off needs
+leaks into the active tail through the off control device at a full scale of
+only 0.27 V, and the longer options at 0.30 and 0.33 um, at 0.078 and
+0.068 dB, left the replica RF device 5 and 10 mV short of saturation at
+ss_hot. Its squaring fingers carry a fifth of the SKY130
 current, so its replica stack is drawn in four fingers, which halves the
 replica's sigma at little cost, and its control pair runs at gm/ID 16 instead
 of 14, which gives the PMOS tail its headroom at ss_hot.
@@ -707,9 +711,10 @@ band, because the filter's poles are placed for its layout, whose wiring the
 schematic lacks (ppf3 alone reads 1.87 deg there after extraction). The
 schematic is exactly symmetric, so the gain at zero control is the numerical
 floor of ngspice, and the range and feedthrough figures say only that nothing
-in the drawing breaks the symmetry. With IBIAS at 60 uA the sizer predicts
-7.64 mA at ff_hot and 7.28 mA at ff_cold at the worst control setting, and the
-proof of section 6 measures 7.418 and 6.822 mA there with the control at zero.
+in the drawing breaks the symmetry. With IBIAS at 60 uA, `signoff sim
+signoff/vecmul.toml op --schematic --corner ff_hot,ff_cold --at
+ibias=60e-6` gives 7.639 mA at ff_hot and 7.282 mA at ff_cold at the worst
+control setting, against 7.64 and 7.28 mA predicted by the sizer.
 
 The mismatch rows run 30 samples of signoff's own draws on the schematic at
 each of their corners. Their figures in the same CI run are given below.
