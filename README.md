@@ -252,8 +252,8 @@ VSQ for all 24 squaring fingers, and it drew +14.6 mV (2.4 sigma) in sample 12
 and +10.0 mV (1.7 sigma) in sample 3. That raises every squaring current and
 takes the folded excess of both cells at once. At ff_cold the squaring devices
 of 0.15 um had 2.8 times their gds at tt (835 against 296 uS), so the idle
-tail rose only 157 mV against 494 mV at tt, and the idle pair carried 4.8 uA
-even at the nominal point. MBS alone puts 53.5 uA into each idle pair of
+tail rose only 157 mV against 494 mV at tt, and each idle device carried
+4.8 uA even at the nominal point. MBS alone puts 53.5 uA into each idle pair of
 sample 12 and moves the ratio by nothing, because it moves both cells alike.
 Each cell's own squaring draws then set the sign. In sample 12 the Q cell's
 drew strong (MSB2 -8.4 mV, MSA1 -4.8 mV), and in sample 3 the idle-side pair
@@ -286,12 +286,12 @@ a three-sigma draw of their sum, and the stacked margin is kept because the
 cut-off fails steeply: at ff_cold the drawn idle pair carries 1.45 uA at three
 sigma and 35.3 uA at four by the tables, where ngspice reads 33.5 uA at four
 in the test that compares the two (tests/test_cutoff.py) and 1.01 uA at three
-in a run outside the tests. The PMOS tail takes the count of least ratio sigma at the worst
-corner among those that hold the bound. Among even counts, the squaring
-devices are the least filter load whose static IMD3 meets -46 dBc at every
-corner and whose design then holds the cut-off, the headroom and 90% of the
-ratio budget by the tables, which count the squaring devices and PMOS tails
-only. Longer squaring devices let the idle node rise further for the same
+in a run outside the tests. The PMOS tail takes the count of least ratio sigma
+at the worst corner among those that hold the bound. Among even counts, the
+squaring devices are the least filter load whose static IMD3 meets -46 dBc at
+every corner and whose design then holds the cut-off, the headroom and 90% of
+the ratio budget by the tables, which count the squaring devices and PMOS
+tails only. Longer squaring devices let the idle node rise further for the same
 excess. Two fingers at 0.15 um could not hold the bound with up to 276 tail
 fingers (13.5 uA at best), while two at 0.18 um hold it with 235.
 
@@ -302,10 +302,10 @@ pair at gm/ID 18), because the larger folded current that the cut-off needs
 leaks into the active tail through the off control device at a full scale of
 only 0.27 V, and the longer options at 0.30 and 0.33 um, at 0.078 and
 0.068 dB, left the replica RF device 5 and 10 mV short of saturation at
-ss_hot. Its squaring fingers carry a fifth of the SKY130
-current, so its replica stack is drawn in four fingers, which halves the
-replica's sigma at little cost, and its control pair runs at gm/ID 16 instead
-of 14, which gives the PMOS tail its headroom at ss_hot.
+ss_hot. Its squaring fingers carry a fifth of the SKY130 current, so its
+replica stack is drawn in four fingers, which halves the replica's sigma at
+little cost, and its control pair runs at gm/ID 16 instead of 14, which gives
+the PMOS tail its headroom at ss_hot.
 
 The sizer then writes the netlist of vm_top and predicts the sigma of the
 ratio, of the phase and of the feedthrough at 1 GHz at every corner from
