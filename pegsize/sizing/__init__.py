@@ -211,7 +211,8 @@ def _ratio(table, design, solution, count, vth_sigma, tail_count=None):
 def cutoff_sigmas(design, vth_sigma, count=None):
     """Threshold sigma of each device that sets the idle pair's current, in V."""
     cell, network = design["gilbert"], design["bias"]
-    return {"replica": vth_sigma("nfet", network["sq_l"], network["replica_nf"]), "squaring": vth_sigma("nfet", cell["sq_l"], cell["sq_nf"]),
+    return {"replica": vth_sigma("nfet", network["sq_l"], network["replica_nf"]),
+            "squaring": vth_sigma("nfet", cell["sq_l"], cell["sq_nf"]),
             "rf": vth_sigma("nfet", cell["rf_l"], cell["rf_nf"]),
             "tail": vth_sigma("pfet", cell["tail_l"], count or cell["tail_nf"]),
             "control": vth_sigma("pfet", cell["ctl_l"], cell["ctl_nf"])}
@@ -748,6 +749,9 @@ def size(kit, request, build=Path("build"), project=Path("."), jobs=matching.JOB
         raise SizingError("the design misses its request at tt: " + "; ".join(failures))
     vth_sigma = _threshold_sigma(kit)
     folds = {corner: fold(table, design, solutions, corner, vth_sigma) for corner, table in tables.items()}
+    held = check_cutoff({corner: value["idle_drawn_a"] for corner, value in folds.items()}, design["idle_bound"])
+    if held:
+        raise SizingError(held[1])
     high = request["bias"]["ibias_high"] * design["ibias"]
     supply = {}
     raised = {}
