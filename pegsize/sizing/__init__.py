@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # __init__.py  device sizes from the design request
 # ------------------------------------------------------------------------------
+import functools
 import json
 import math
 from concurrent.futures import ThreadPoolExecutor
@@ -248,6 +249,8 @@ def _matched_fingers(tables, design, solutions, vth_sigma):
     sigma = cutoff_sigmas(design, vth_sigma, equal)
     bound = design["idle_bound"]
 
+    # the fine steps and the record revisit counts of the coarse grid
+    @functools.cache
     def drawn(count):
         try:
             return max(cutoff(table, design, solutions[corner, "max"], sigma, count)["idle_drawn_a"]
@@ -255,6 +258,7 @@ def _matched_fingers(tables, design, solutions, vth_sigma):
         except SizingError:
             return math.inf
 
+    @functools.cache
     def worst(count):
         if not drawn(count) <= bound:
             return math.inf
@@ -283,17 +287,13 @@ def _matched_fingers(tables, design, solutions, vth_sigma):
 
 def fold(table, design, solutions, corner, vth_sigma):
     """The idle pair and the folded current at full scale at one corner, also with
-    every squaring tail moved by one sigma of the replica."""
+    its devices drawn against the cut-off."""
     zero, full = solutions[corner, "zero"], solutions[corner, "max"]
     cell = design["gilbert"]
     points = zero["gilbert"]["points"]
     levels = gilbert.levels_of(full["bias"], design["vdd"])
     record = gilbert.full_scale_point(table, cell, levels, full["control"], full["gilbert"]["v_out"])
     shift = gilbert.replica_sigma(vth_sigma, design["bias"], points)
-    for name, current in (("replica_high", -shift), ("replica_low", shift)):
-        moved = gilbert.full_scale_point(table, cell, gilbert.shifted(levels, points["MT"], current),
-                                         full["control"], full["gilbert"]["v_out"])
-        record[f"idle_{name}_a"] = moved["idle_a"]
     predicted = _ratio(table, design, full, cell["tail_nf"], vth_sigma)
     held = cutoff(table, design, full, cutoff_sigmas(design, vth_sigma))
     record.update({"idle_drawn_a": held["idle_drawn_a"], "idle_node_drawn_v": held["idle_node_drawn_v"],

@@ -209,11 +209,6 @@ def replica_sigma(vth_sigma, network, zero):
     return 2 * zero["MSA1"]["gm"] * vth_sigma("nfet", network["sq_l"], network["replica_nf"])
 
 
-def shifted(levels, tail_point, current):
-    """Levels with the PMOS tail's gate drive moved so that it carries `current` more."""
-    return dict(levels, vsg_tail=levels["vsg_tail"] + current / tail_point["gm"])
-
-
 def gain_db(points):
     """Full-scale gain of a cell in dB of its differential gm."""
     return 20 * math.log10(differential_gm(points))
