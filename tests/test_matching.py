@@ -2,13 +2,14 @@
 # test_matching.py  mismatch sensitivity budget of vm_top
 # ------------------------------------------------------------------------------
 import math
+import re
 import shutil
 from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
 
-from pegsize import kits, netlist
+from pegsize import kits, netlist, spice
 from pegsize.kits import KitError, sg13g2, sky130
 from pegsize.sizing import matching
 from pegsize.sizing.matching import Device, MatchingError
@@ -97,7 +98,7 @@ def test_deck_perturbs_every_device_once():
     kit.header = lambda corner: [".temp 27"]
     flat = flat_case()
     found = matching.devices(flat, kit)
-    text = matching.deck(kit, {"name": "tt", "vdd": 1.8}, flat, found, [], ROOT)
+    text = matching.deck(kit, {"name": "tt", "vdd": 1.8}, flat, found, [], ROOT, stepping="reset")
     for device in found:
         assert f"alterparam mismatch_{device.index} = " in text
     assert "Vmismatch_1 mismatch_1_gate IN {mismatch_1}" in text
@@ -105,6 +106,42 @@ def test_deck_perturbs_every_device_once():
     assert "Hmismatch_2 VDD mismatch_2_a Vmismatch_2 {mismatch_2 * nominal_0}" in text
     assert "Cmismatch_9 OUT VSS {mismatch_9 * nominal_1}" in text
     assert text.count("\nwrdata ") == 6 * (len(found) + 1)
+    assert text.count("\nreset") == 6 * (len(found) + 1)
+
+
+def test_altered_deck_steps_every_device_in_place():
+    kit = stand_in_kit()
+    kit.header = lambda corner: [".temp 27"]
+    flat = flat_case()
+    found = matching.devices(flat, kit)
+    text = matching.deck(kit, {"name": "tt", "vdd": 1.8}, flat, found, [], ROOT)
+    assert "\nreset" not in text and "alterparam" not in text
+    assert "alter v.xdut.vmismatch_1 dc = 0.001\n" in text
+    assert "alter h.xdut.hmismatch_2 gain = 0.01 * $nominal_0\n" in text
+    assert "alter c.xdut.cmismatch_9 capacitance = 0.01 * $nominal_1\n" in text
+    for device in found:
+        element = {"transistor": "v", "resistor": "h", "capacitor": "c"}[device.kind]
+        assert text.count(f"alter {element}.xdut.{element}mismatch_{device.index} ") == 2
+    assert "set nominal_0 = $&measure_0" in text
+    # the nominal at six settings, each stepped device at five
+    assert text.count("\nwrdata ") == 6 + 5 * len(found)
+    assert text.count("alter vcip dc = vcip_cm + 1 * vcip_half") == 2 + len(found)
+
+
+def test_unknown_stepping_fails():
+    kit = stand_in_kit()
+    flat = flat_case()
+    with pytest.raises(MatchingError, match="no stepping 'sweep'"):
+        matching.deck(kit, {"name": "tt", "vdd": 1.8}, flat, matching.devices(flat, kit), [], ROOT,
+                      stepping="sweep")
+
+
+@pytest.mark.parametrize("count, parts, sizes", [(10, 4, [3, 3, 2, 2]), (2, 4, [1, 1]), (4, 4, [1, 1, 1, 1]),
+                                                 (0, 4, [0])])
+def test_devices_split_in_order(count, parts, sizes):
+    split = matching._parts(list(range(count)), parts)
+    assert [len(part) for part in split] == sizes
+    assert [item for part in split for item in part] == list(range(count))
 
 
 # ------------------------------------------------------------------------------
@@ -242,8 +279,28 @@ def test_garbled_wrdata_line_fails(tmp_path):
 def test_missing_wrdata_row_fails(tmp_path):
     lines = RESPONSE.read_text().splitlines()
     path = tmp_path / "matching.dat"
+    path.write_text("\n".join(lines[:-4] + lines[-2:]) + "\n")
+    with pytest.raises(MatchingError, match=f"{path}: 1 rows missing: device 3 at \\(0, 0\\)"):
+        matching.read_responses(path, [1, 2, 3])
+
+
+def test_full_scale_row_is_needed_of_the_nominal_run_alone(tmp_path):
+    lines = RESPONSE.read_text().splitlines()
+    path = tmp_path / "matching.dat"
     path.write_text("\n".join(lines[:-2]) + "\n")
-    with pytest.raises(MatchingError, match=f"{path}: 1 rows missing: device 3 at \\(1, 1\\)"):
+    responses = matching.read_responses(path, [1, 2, 3])
+    assert (1, 1) not in responses[3] and (1, 1) in responses[2]
+    nominal = matching.figures(responses[0])
+    assert matching.figures(responses[3])["maximum"] is None
+    assert math.isfinite(matching.sensitivities(nominal, matching.figures(responses[3]), 1.0)["feedthrough"])
+
+    nominal_rows = [index for index, line in enumerate(lines)
+                    if line.split()[:4] == ["1.000000000000e+09", "0.000000000000e+00", "1.000000000000e+00",
+                                            "1.000000000000e+00"]]
+    assert len(nominal_rows) == 1
+    row = nominal_rows[0]
+    path.write_text("\n".join(lines[:row - 1] + lines[row + 1:]) + "\n")
+    with pytest.raises(MatchingError, match="1 rows missing: device 0 at \\(1, 1\\)"):
         matching.read_responses(path, [1, 2, 3])
 
 
@@ -287,3 +344,70 @@ def test_engine_on_the_two_tails(built_design, tmp_path):
               for device in tails]
     assert abs(slopes[0]) > 0.01
     assert slopes[1] == pytest.approx(-slopes[0], rel=0.05)
+
+
+# The alter stepping keeps the circuit that ngspice built and sets each step in
+# place; SKY130's operating point does not depend on the runs before it, so both
+# steppings give the same responses, here over three parts of one device each.
+def test_altered_parts_equal_the_reset_run(built_design, tmp_path):
+    kit = kits.load("sky130")
+    build = built_design("sky130")["netlists"].parent.parent
+    netlist_path, includes = matching._inputs(kit, build)
+    flat = matching.flatten(netlist.read(netlist_path), (kit.NFET, kit.PFET, *kit.PASSIVES))
+    found = matching.devices(flat, kit)
+    names = ("XCORE.XGI.XMT", "XCORE.XGQ.XMSA1", "XCORE.XRLPa")
+    stepped = [device for device in found if device.name in names]
+    kinds = sorted(device.kind for device in stepped)
+    assert kinds in (["resistor", "transistor", "transistor"], ["capacitor", "transistor", "transistor"])
+    tt = [corner for corner in kits.corners(kit, ROOT) if corner["name"] == "tt"]
+    [(reset_nominals, reset)] = matching.simulate(kit, tt, flat, found, includes, tmp_path / "reset", ROOT, 2,
+                                                  stepped, "reset")
+    [(alter_nominals, altered)] = matching.simulate(kit, tt, flat, found, includes, tmp_path / "alter", ROOT, 2,
+                                                    stepped, "alter")
+    assert sorted((tmp_path / "alter" / "runs" / "matching" / "sky130" / "tt").glob("part*")) != []
+    assert alter_nominals == reset_nominals
+    assert set(altered) == set(reset) == {0} | {device.index for device in stepped}
+    for index, responses in altered.items():
+        for setting, value in responses.items():
+            assert value == pytest.approx(reset[index][setting], rel=1e-9, abs=1e-15), (index, setting)
+
+
+def test_failed_part_names_its_folder(built_design, tmp_path, monkeypatch):
+    kit = kits.load("sky130")
+    build = built_design("sky130")["netlists"].parent.parent
+    netlist_path, includes = matching._inputs(kit, build)
+    flat = matching.flatten(netlist.read(netlist_path), (kit.NFET, kit.PFET, *kit.PASSIVES))
+    found = matching.devices(flat, kit)
+    tt = [corner for corner in kits.corners(kit, ROOT) if corner["name"] == "tt"]
+    monkeypatch.setattr(matching, "DUT", "xnone")
+    with pytest.raises(spice.SpiceError, match=r"tt/part0: .*(no such device|xnone)"):
+        matching.simulate(kit, tt, flat, found, includes, tmp_path, ROOT, 1, found[:2])
+
+
+def test_garbled_part_fails_with_its_file_named(tmp_path, monkeypatch):
+    kit = stand_in_kit()
+    kit.header = lambda corner: [".temp 27"]
+    flat = flat_case()
+    found = matching.devices(flat, kit)
+    lines = RESPONSE.read_text().splitlines()
+
+    def run_many(work, jobs):
+        printed = []
+        for index, (deck, folder, _, _) in enumerate(work):
+            folder.mkdir(parents=True)
+            run = {0} | {int(value) for value in re.findall(r"let perturbed = (\d+)", deck)}
+            kept = [line for pair in zip(lines[0::2], lines[1::2]) if round(float(pair[1].split()[1])) in run
+                    for line in pair]
+            # the second part loses device 3's (0, 0) row
+            if index == 1:
+                kept = kept[:-4] + kept[-2:]
+            (folder / matching.DATA_FILE).write_text("\n".join(kept) + "\n")
+            printed.append({"measure_0": 1e3, "measure_1": 1e-12})
+        return printed
+
+    monkeypatch.setattr(matching.spice, "run_many", run_many)
+    monkeypatch.setattr(matching, "PARTS", 2)
+    tt = [{"name": "tt", "vdd": 1.8}]
+    stepped = [device for device in found if device.index in (1, 2, 3)]
+    with pytest.raises(MatchingError, match=r"tt/part1/matching.dat: 1 rows missing: device 3 at \(0, 0\)"):
+        matching.simulate(kit, tt, flat, found, [], tmp_path, ROOT, 1, stepped)

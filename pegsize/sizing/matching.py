@@ -7,6 +7,7 @@ import json
 import math
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -20,10 +21,17 @@ FREQUENCY_HZ = 1e9
 DATA_FILE    = "matching.dat"
 VECTORS      = ["frequency", "perturbed", "vci", "vcq", "vout"]
 SETTINGS     = ((1, 0), (-1, 0), (0, 1), (0, -1), (0, 0), (1, 1))
+# a stepped device needs no (1, 1), which gives only the nominal gain that the
+# feedthrough is counted against
+STEPPED      = SETTINGS[:5]
 CONTRIBUTORS = 5
 JOBS         = 2
 GLOBAL_NODES = ("0",)
 TOLERANCE    = 1e-6
+PARTS        = 4
+DUT          = "xdut"
+CONTROLS     = (("vcip", "vcin"), ("vcqp", "vcqn"))
+STEPPINGS    = ("alter", "reset")
 
 # Each device is stepped by one unit. A transistor's gate is raised 1 mV
 # against its net, which is a threshold 1 mV lower on an n device and 1 mV
@@ -144,16 +152,28 @@ def devices(flat, kit):
     return found
 
 
-def sigmas(kit, found):
-    """Sigma of each device in the units of its step: mV of threshold, % of value."""
+def sigmas(kit, found, jobs=1):
+    """Sigma of each device in the units of its step: mV of threshold, % of value.
+    Each geometry is asked once, `jobs` at a time, since a kit may run ngspice
+    for it."""
     formula = getattr(kit, "mismatch_sigma", None)
     if formula is None:
         raise MatchingError(f"kit {kit.NAME} has no mismatch formula (mismatch_sigma)")
+    geometries = list(dict.fromkeys((device.model, device.width, device.length, device.fingers)
+                                    for device in found))
+
+    def one(geometry):
+        try:
+            return formula(*geometry), None
+        except (KitError, ValueError, KeyError) as error:
+            return None, error
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        answers = dict(zip(geometries, pool.map(one, geometries)))
     values = []
     for device in found:
-        try:
-            sigma = formula(device.model, device.width, device.length, device.fingers)
-        except (KitError, ValueError, KeyError) as error:
+        sigma, error = answers[device.model, device.width, device.length, device.fingers]
+        if error is not None:
             raise MatchingError(f"{device.name} ({device.model}): no mismatch sigma: {error}") from error
         if sigma is None or not math.isfinite(sigma) or sigma <= 0:
             raise MatchingError(f"{device.name} ({device.model}, w={device.width:g} l={device.length:g} "
@@ -200,9 +220,12 @@ def _geometries(found):
     return [first[index] for index in sorted(first)]
 
 
-def _measurement(found):
+def _measurement(found, stepping="alter"):
     """A copy of each passive geometry on its own source, and the control lines that
-    read its value into nominal_N: resistors at DC from 1 V, capacitors at 1 GHz."""
+    read its value into nominal_N: resistors at DC from 1 V, capacitors at 1 GHz.
+    The value is kept as a parameter for the reset stepping and as a variable for
+    the alter stepping, from the same printed text."""
+    keep = "alterparam" if stepping == "reset" else "set"
     elements, resistors, capacitors = [], [], []
     for device in _geometries(found):
         name = f"measure_{device.geometry}"
@@ -212,42 +235,82 @@ def _measurement(found):
         elements.append(f"X{name} {name} {grounds} {device.model} {_sizes(device.sizes)}")
         if device.kind == "resistor":
             resistors += [f"let {name} = 1 / (-i(V{name}))", f"print {name}",
-                          f"alterparam nominal_{device.geometry} = $&{name}"]
+                          f"{keep} nominal_{device.geometry} = $&{name}"]
         else:
             capacitors += [f"let {name} = imag(-i(V{name})) / (2 * pi * {FREQUENCY_HZ:g})", f"print {name}",
-                           f"alterparam nominal_{device.geometry} = $&{name}"]
+                           f"{keep} nominal_{device.geometry} = $&{name}"]
     control = ["op"] + resistors + [f"ac lin 1 {FREQUENCY_HZ:g} {FREQUENCY_HZ:g}"] + capacitors + ["destroy all"]
     return elements, control
 
 
-def _steps(stepped):
-    """Control lines of the nominal run (perturbed 0) and one run for each stepped
-    device, each at every setting of SETTINGS."""
+def _response(index, setting_i, setting_q):
     # Every plot is destroyed once written, because ngspice keeps each of the
     # 600 or so plots of a corner and a SKY130 process passed 4 GB without it.
+    return [f"ac lin 1 {FREQUENCY_HZ:g} {FREQUENCY_HZ:g}",
+            f"let perturbed = {index}", f"let vci = {setting_i}", f"let vcq = {setting_q}",
+            "let vout = v(outp) - v(outn)",
+            f"wrdata {DATA_FILE} perturbed vci vcq vout", "destroy all"]
+
+
+def _reset_steps(stepped):
+    """Control lines of the nominal run (perturbed 0) and one run for each stepped
+    device, each at every setting of SETTINGS, with every value a parameter and
+    the circuit rebuilt by reset before each run."""
     lines = []
     for device in [None] + list(stepped):
         index = 0 if device is None else device.index
         if device is not None:
             lines.append(f"alterparam mismatch_{index} = {STEPS[device.kind]:g}")
         for setting_i, setting_q in SETTINGS:
-            lines += [f"alterparam ki = {setting_i}", f"alterparam kq = {setting_q}", "reset",
-                      f"ac lin 1 {FREQUENCY_HZ:g} {FREQUENCY_HZ:g}",
-                      f"let perturbed = {index}", f"let vci = {setting_i}", f"let vcq = {setting_q}",
-                      "let vout = v(outp) - v(outn)",
-                      f"wrdata {DATA_FILE} perturbed vci vcq vout", "destroy all"]
+            lines += [f"alterparam ki = {setting_i}", f"alterparam kq = {setting_q}", "reset"]
+            lines += _response(index, setting_i, setting_q)
         if device is not None:
             lines.append(f"alterparam mismatch_{index} = 0")
     return lines
 
 
-def deck(kit, corner, flat, found, includes, project=Path("."), stepped=None):
+def _element(device):
+    """The perturbing element of a device as ngspice names it inside the bench's
+    instance, and the instance parameter that sets it."""
+    letter, parameter = {"transistor": ("v", "dc"), "resistor": ("h", "gain"),
+                         "capacitor": ("c", "capacitance")}[device.kind]
+    return f"{letter}.{DUT}.{letter}mismatch_{device.index}", parameter
+
+
+def _altered_steps(stepped):
+    """The runs of _reset_steps with the perturbing elements and the control
+    sources set in place by alter, which ngspice takes without rebuilding the
+    circuit, so that the models are not set up again for every run."""
+    lines = []
+    for pair in CONTROLS:
+        positive, negative = pair
+        lines += [f"let {positive}_cm = (@{positive}[dc] + @{negative}[dc]) / 2",
+                  f"let {positive}_half = (@{positive}[dc] - @{negative}[dc]) / 2"]
+    for device in [None] + list(stepped):
+        index = 0 if device is None else device.index
+        if device is not None:
+            element, parameter = _element(device)
+            scale = "" if device.kind == "transistor" else f" * $nominal_{device.geometry}"
+            lines.append(f"alter {element} {parameter} = {STEPS[device.kind]:g}{scale}")
+        for setting_i, setting_q in (SETTINGS if device is None else STEPPED):
+            for (positive, negative), setting in zip(CONTROLS, (setting_i, setting_q)):
+                lines += [f"alter {positive} dc = {positive}_cm + {setting} * {positive}_half",
+                          f"alter {negative} dc = {positive}_cm - {setting} * {positive}_half"]
+            lines += _response(index, setting_i, setting_q)
+        if device is not None:
+            lines.append(f"alter {element} {parameter} = 0")
+    return lines
+
+
+def deck(kit, corner, flat, found, includes, project=Path("."), stepped=None, stepping="alter"):
     """The sensitivity deck of one corner; every device of `found` is stepped
-    unless `stepped` names a part of them."""
+    unless `stepped` names a part of them, by alter or by parameters and reset."""
+    if stepping not in STEPPINGS:
+        raise MatchingError(f"no stepping {stepping!r}; the steppings are {', '.join(STEPPINGS)}")
     conditions = Path(project) / CONDITIONS
     if not conditions.is_file():
         raise MatchingError(f"no bench conditions at {conditions}")
-    elements, measure = _measurement(found)
+    elements, measure = _measurement(found, stepping)
     lines = [f"* matching of {flat.name} at {corner['name']}"] + kit.header(corner)
     lines.append(f".param vdd = {corner['vdd']}")
     lines += [f".include {Path(path).resolve()}" for path in includes]
@@ -258,7 +321,8 @@ def deck(kit, corner, flat, found, includes, project=Path("."), stepped=None):
     lines += elements
     lines += [".control", "set num_threads=1", "set numdgt=12", "set wr_singlescale", "set wr_vecnames",
               "set appendwrite"]
-    lines += measure + _steps(found if stepped is None else stepped)
+    steps = _altered_steps if stepping == "alter" else _reset_steps
+    lines += measure + steps(found if stepped is None else stepped)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -291,11 +355,13 @@ def read_responses(path, indices):
         if key in found:
             raise MatchingError(f"{where}: device {key[0]} at ({key[1][0]}, {key[1][1]}) repeated")
         found[key] = complex(vectors["vout"][row])
-    missing = [(index, setting) for index in indices for setting in SETTINGS if (index, setting) not in found]
+    missing = [(index, setting) for index in indices for setting in (SETTINGS if index == 0 else STEPPED)
+               if (index, setting) not in found]
     if missing:
         listed = ", ".join(f"device {index} at ({setting[0]}, {setting[1]})" for index, setting in missing[:6])
         raise MatchingError(f"{path}: {len(missing)} rows missing: {listed}")
-    return {index: {setting: found[(index, setting)] for setting in SETTINGS} for index in indices}
+    return {index: {setting: found[(index, setting)] for setting in SETTINGS if (index, setting) in found}
+            for index in indices}
 
 
 def read_nominals(printed, found, where):
@@ -314,16 +380,16 @@ def read_nominals(printed, found, where):
 # Figures
 # ------------------------------------------------------------------------------
 def figures(response):
-    """Ratio (dB), phase (deg), the (0, 0) response and the maximum gain from the
-    responses at the six settings."""
+    """Ratio (dB), phase (deg), the (0, 0) response and, where (1, 1) was run,
+    the maximum gain, from the responses at the settings."""
     gain_i = (response[(1, 0)] - response[(-1, 0)]) / 2
     gain_q = (response[(0, 1)] - response[(0, -1)]) / 2
-    if gain_i == 0 or gain_q == 0 or response[(1, 1)] == 0:
+    if gain_i == 0 or gain_q == 0 or response.get((1, 1)) == 0:
         raise MatchingError("a response of zero at full scale has no ratio or phase")
     return {"ratio": 20 * math.log10(abs(gain_i) / abs(gain_q)),
             "phase": math.degrees(cmath.phase(gain_q / gain_i)),
             "zero": response[(0, 0)],
-            "maximum": abs(response[(1, 1)])}
+            "maximum": abs(response[(1, 1)]) if (1, 1) in response else None}
 
 
 def _wrapped(degrees):
@@ -401,18 +467,43 @@ def _inputs(kit, build, netlist_path=None):
     return netlist_path, includes
 
 
+def _parts(stepped, count):
+    """The stepped devices in `count` runs of nearly equal length, in order."""
+    size, extra = divmod(len(stepped), count)
+    parts, start = [], 0
+    for index in range(count):
+        end = start + size + (index < extra)
+        parts.append(list(stepped[start:end]))
+        start = end
+    return [part for part in parts if part] or [[]]
+
+
 def simulate(kit, corners, flat, found, includes, build=Path("build"), project=Path("."), jobs=JOBS,
-             stepped=None):
-    """One ngspice process a corner, `jobs` at a time; the measured passive values
-    and the responses of each corner."""
+             stepped=None, stepping="alter"):
+    """The measured passive values and the responses of each corner, `jobs`
+    ngspice processes at a time. The alter stepping splits each corner's devices
+    over PARTS processes, a fixed count, so that the figures do not depend on
+    `jobs`; the reset stepping runs a corner in one process."""
     stepped = found if stepped is None else stepped
-    folders = [Path(build) / "runs" / "matching" / kit.NAME / corner["name"] for corner in corners]
-    work = [(deck(kit, corner, flat, found, includes, project, stepped), folder, kit, "matching")
-            for corner, folder in zip(corners, folders)]
+    count = PARTS if stepping == "alter" else 1
+    work, places = [], []
+    for corner in corners:
+        folder = Path(build) / "runs" / "matching" / kit.NAME / corner["name"]
+        for index, part in enumerate(_parts(stepped, count)):
+            where = folder / f"part{index}" if count > 1 else folder
+            work.append((deck(kit, corner, flat, found, includes, project, part, stepping), where, kit, "matching"))
+            places.append((corner["name"], where, part))
     printed = spice.run_many(work, jobs)
-    return [(read_nominals(values, found, folder / "matching.log"),
-             read_responses(folder / DATA_FILE, [device.index for device in stepped]))
-            for folder, values in zip(folders, printed)]
+
+    results = {}
+    for (name, where, part), values in zip(places, printed):
+        nominals = read_nominals(values, found, where / "matching.log")
+        responses = read_responses(where / DATA_FILE, [device.index for device in part])
+        if name not in results:
+            results[name] = (nominals, responses)
+        else:
+            results[name][1].update({index: response for index, response in responses.items() if index != 0})
+    return [results[corner["name"]] for corner in corners]
 
 
 def run(kit, build=Path("build"), project=Path("."), jobs=JOBS, netlist_path=None):
@@ -426,7 +517,7 @@ def run(kit, build=Path("build"), project=Path("."), jobs=JOBS, netlist_path=Non
         raise MatchingError(str(error)) from error
     flat = flatten(bodies, (kit.NFET, kit.PFET, *kit.PASSIVES))
     found = devices(flat, kit)
-    sigma_values = sigmas(kit, found)
+    sigma_values = sigmas(kit, found, jobs)
     corners = kit_corners(kit, project)
 
     started = time.monotonic()
