@@ -19,6 +19,11 @@ from pegsize.tables import AXES, DEVICES, QUANTITIES, SCALED
 GEOMETRIC = ("id", "gm", "gds", "gmb")
 EDGE = 1e-9
 
+# The sizer's solvers ask for the same point about four times over (a current,
+# then the small-signal values of the solution found), so at() keeps what it
+# found, up to this many points a table, and starts afresh when full.
+KEPT_POINTS = 500_000
+
 # Ratios are formed after the blend, so that gm/ID, ID/W and gm agree off grid
 RATIOS = {"gm_id": ("gm", "id", 1.0), "gm_gds": ("gm", "gds", 1.0),
           "ft": ("gm", "cgg", 2 * np.pi)}
@@ -95,9 +100,18 @@ class Table:
                                       f"{values.shape}, not {shape}")
                 if not np.all(np.isfinite(values)):
                     raise LookupTableError(f"{self.source} is garbled: {device}.{name} is not finite")
+                values.flags.writeable = False
                 self.data[device, name] = values
         self.kit = self.meta.get("kit")
         self.corner = self.meta.get("corner", {}).get("name")
+
+        # flat views for at(), which reads plain floats from them by the million
+        self._flat = {key: memoryview(np.ascontiguousarray(values).ravel()) for key, values in self.data.items()}
+        self._strides = (shape[1] * shape[2] * shape[3], shape[2] * shape[3], shape[3])
+        self._lengths = {}
+        self._kept = {}
+        self._bounds = {name: (grid, grid[0] - EDGE, grid[-1] + EDGE, len(grid) - 2)
+                        for name, grid in self.grids.items()}
 
     # --------------------------------------------------------------------------
     # Interpolation
@@ -142,13 +156,99 @@ class Table:
             lengths.append(drain)
         return _blend(lengths[0], lengths[1], wl, True)
 
+    def _place_length(self, l):
+        found = self._lengths.get(l)
+        if found is None:
+            found = self._lengths[l] = self._place("l", l)
+        return found
+
+    def _fast_place(self, axis, value):
+        """_place of the VGS, VDS and VSB axes with the same results, on the
+        bounds kept by __init__."""
+        grid, lowest, highest, last = self._bounds[axis]
+        value = float(value)
+        if not lowest <= value <= highest:
+            return self._place(axis, value)
+        index = bisect.bisect_left(grid, value) - 1
+        if index < 0:
+            index = 0
+        elif index > last:
+            index = last
+        low = grid[index]
+        weight = (value - low) / (grid[index + 1] - low)
+        if weight < 0.0:
+            weight = 0.0
+        elif weight > 1.0:
+            weight = 1.0
+        return index, weight
+
     def at(self, device, quantity, l, vgs, vds, vsb=0.0):
-        """One quantity at a bias point (per um for the scaled ones)."""
+        """One quantity at a bias point (per um for the scaled ones).
+
+        The same blend as at_reference, in the same order of operations, so that
+        both give the same float; this one reads the flat views and keeps each
+        length's place, since the sizer's solvers call it by the million."""
+        key = (device, quantity, l, vgs, vds, vsb)
+        found = self._kept.get(key)
+        if found is not None:
+            return found
+        if len(self._kept) >= KEPT_POINTS:
+            self._kept.clear()
         if quantity in RATIOS:
             self._check(device, quantity)
             top, bottom, scale = RATIOS[quantity]
-            return (self.at(device, top, l, vgs, vds, vsb)
-                    / (scale * self.at(device, bottom, l, vgs, vds, vsb)))
+            found = (self.at(device, top, l, vgs, vds, vsb)
+                     / (scale * self.at(device, bottom, l, vgs, vds, vsb)))
+        else:
+            found = self._interpolate(device, quantity, l, vgs, vds, vsb)
+        self._kept[key] = found
+        return found
+
+    def _interpolate(self, device, quantity, l, vgs, vds, vsb):
+        values = self._flat.get((device, quantity))
+        if values is None:
+            self._check(device, quantity)
+        geometric = quantity in GEOMETRIC
+        il, wl = self._place_length(l)
+        place = self._fast_place
+        ib, wb = place("vsb", vsb)
+        iv, wv = place("vds", vds)
+        ig, wg = place("vgs", vgs)
+        step_l, step_b, step_v = self._strides
+        log, exp = math.log, math.exp
+        rest_b = 1 - wb
+        plain_b = not geometric or wb == 0 or wb == 1
+        near, far = 1 - wv, wv
+
+        def drain(base):
+            # the two VDS neighbours, each blended along VSB
+            total = 0.0
+            for weight, index in ((near, base), (far, base + step_v)):
+                if weight:
+                    low, high = values[index], values[index + step_b]
+                    if plain_b or low <= 0 or high <= 0:
+                        total += weight * (rest_b * low + wb * high)
+                    else:
+                        total += weight * exp(rest_b * log(low) + wb * log(high))
+            return total
+
+        def blend(low, high, weight, geometric_here):
+            if not geometric_here or weight == 0 or weight == 1 or low <= 0 or high <= 0:
+                return (1 - weight) * low + weight * high
+            return exp((1 - weight) * log(low) + weight * log(high))
+
+        base = il * step_l + ib * step_b + iv * step_v + ig
+        columns = [blend(drain(base + dg), drain(base + step_l + dg), wl, True) for dg in (0, 1)]
+        return blend(columns[0], columns[1], wg, geometric)
+
+    def at_reference(self, device, quantity, l, vgs, vds, vsb=0.0):
+        """at() as first written, on the arrays themselves; kept as the reference of
+        the faster at() and as the old path of the sizer benchmark."""
+        if quantity in RATIOS:
+            self._check(device, quantity)
+            top, bottom, scale = RATIOS[quantity]
+            return (self.at_reference(device, top, l, vgs, vds, vsb)
+                    / (scale * self.at_reference(device, bottom, l, vgs, vds, vsb)))
         self._check(device, quantity)
         values = self.data[device, quantity]
         geometric = quantity in GEOMETRIC

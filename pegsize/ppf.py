@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # ppf.py  nodal model and pole placement of ppf3
 # ------------------------------------------------------------------------------
+import functools
 import math
 
 import numpy as np
@@ -48,42 +49,8 @@ def response(freqs, r, c, r_source, c_load, r_parasitic=0.0, c_node=(0.0,) * (ST
     freqs = np.atleast_1d(np.asarray(freqs, dtype=float))
     omega = 2 * math.pi * freqs
 
-    # node numbering: 0 INP, 1 INN, then stage outputs
-    def node(stage, branch):
-        branch %= BRANCHES
-        if stage == 0:
-            if tied:
-                return 0 if branch < 2 else 1
-            return {0: 0, 2: 1}.get(branch, -1)
-        return 2 + (stage - 1) * BRANCHES + branch
-
-    fringe = np.broadcast_to(np.asarray(c_fringe, dtype=float), (STAGES,))
-    size = 2 + STAGES * BRANCHES
-    conductance = np.zeros((size, size))
-    capacitance = np.zeros((size, size))
-
-    def stamp(matrix, a, b, value):
-        for x, y, sign in ((a, a, 1), (b, b, 1), (a, b, -1), (b, a, -1)):
-            if x >= 0 and y >= 0:
-                matrix[x, y] += sign * value
-
-    # filter
-    for stage in range(1, STAGES + 1):
-        for branch in range(BRANCHES):
-            here, before = node(stage, branch), node(stage - 1, branch)
-            stamp(conductance, before, here, 1 / r[stage - 1, branch])
-            half = 0.5 * r_parasitic[stage - 1, branch]
-            stamp(capacitance, before, -1, half)
-            stamp(capacitance, here, -1, half)
-            stamp(capacitance, here, node(stage - 1, branch - 1), c[stage - 1, branch] + fringe[stage - 1])
-    for input_node in (0, 1):
-        stamp(capacitance, input_node, -1, c_node[0])
-    for stage in range(1, STAGES + 1):
-        for branch in range(BRANCHES):
-            stamp(capacitance, node(stage, branch), -1, c_node[stage])
-    outputs = [node(STAGES, branch) for branch in range(BRANCHES)]
-    for output in outputs:
-        stamp(capacitance, output, -1, c_load)
+    conductance, capacitance = _matrices(tied, r, c, r_parasitic, c_node, c_fringe, c_load)
+    outputs = [_node(STAGES, branch, tied) for branch in range(BRANCHES)]
     matrix = conductance[None] + 1j * omega[:, None, None] * capacitance[None]
 
     # source and load
@@ -99,13 +66,85 @@ def response(freqs, r, c, r_source, c_load, r_parasitic=0.0, c_node=(0.0,) * (ST
         extra = np.broadcast_to(np.asarray(load, complex), (len(freqs),))
         for output in outputs:
             matrix[:, output, output] += extra
-    current = np.zeros((len(freqs), size), complex)
+    current = np.zeros((len(freqs), SIZE), complex)
     current[:, :2] = currents
 
     voltage = np.linalg.solve(matrix, current[..., None])[..., 0]
-    vi = voltage[:, node(STAGES, 0)] - voltage[:, node(STAGES, 2)]
-    vq = voltage[:, node(STAGES, 1)] - voltage[:, node(STAGES, 3)]
+    vi = voltage[:, outputs[0]] - voltage[:, outputs[2]]
+    vq = voltage[:, outputs[1]] - voltage[:, outputs[3]]
     return vi, vq
+
+
+# ------------------------------------------------------------------------------
+# Nodal matrices
+# ------------------------------------------------------------------------------
+SIZE = 2 + STAGES * BRANCHES
+
+
+def _node(stage, branch, tied):
+    """Node numbering: 0 INP, 1 INN, then the stage outputs; -1 is ground."""
+    branch %= BRANCHES
+    if stage == 0:
+        if tied:
+            return 0 if branch < 2 else 1
+        return {0: 0, 2: 1}.get(branch, -1)
+    return 2 + (stage - 1) * BRANCHES + branch
+
+
+@functools.lru_cache(maxsize=None)
+def _stamps(tied):
+    """Every entry that the elements add to the two matrices, in the order that
+    they are stamped, as (rows, columns, signs, element) of the conductances
+    and of the capacitances. An element is counted by its place in the value
+    lists that _matrices builds."""
+    entries = {"g": [], "c": []}
+    count = {"g": 0, "c": 0}
+
+    def stamp(kind, a, b):
+        for x, y, sign in ((a, a, 1.0), (b, b, 1.0), (a, b, -1.0), (b, a, -1.0)):
+            if x >= 0 and y >= 0:
+                entries[kind].append((x, y, sign, count[kind]))
+        count[kind] += 1
+
+    for stage in range(1, STAGES + 1):
+        for branch in range(BRANCHES):
+            here, before = _node(stage, branch, tied), _node(stage - 1, branch, tied)
+            stamp("g", before, here)
+            stamp("c", before, -1)
+            stamp("c", here, -1)
+            stamp("c", here, _node(stage - 1, branch - 1, tied))
+    for input_node in (0, 1):
+        stamp("c", input_node, -1)
+    for stage in range(1, STAGES + 1):
+        for branch in range(BRANCHES):
+            stamp("c", _node(stage, branch, tied), -1)
+    for branch in range(BRANCHES):
+        stamp("c", _node(STAGES, branch, tied), -1)
+    return tuple(tuple(np.array(column) for column in zip(*entries[kind])) for kind in ("g", "c"))
+
+
+def _matrices(tied, r, c, r_parasitic, c_node, c_fringe, c_load):
+    """Conductance and capacitance matrices of the loaded filter, each entry
+    summed in the stamping order of _stamps, so that the sums are the same to
+    the last bit whatever the order of the values' arrays."""
+    fringe = np.broadcast_to(np.asarray(c_fringe, dtype=float), (STAGES,))
+    conductances, capacitances = [], []
+    for stage in range(1, STAGES + 1):
+        for branch in range(BRANCHES):
+            conductances.append(1 / r[stage - 1, branch])
+            half = 0.5 * r_parasitic[stage - 1, branch]
+            capacitances += [half, half, c[stage - 1, branch] + fringe[stage - 1]]
+    capacitances += [c_node[0]] * 2
+    for stage in range(1, STAGES + 1):
+        capacitances += [c_node[stage]] * BRANCHES
+    capacitances += [c_load] * BRANCHES
+
+    matrices = []
+    for (rows, columns, signs, elements), values in zip(_stamps(tied), (conductances, capacitances)):
+        matrix = np.zeros((SIZE, SIZE))
+        np.add.at(matrix, (rows, columns), signs * np.asarray(values, dtype=float)[elements])
+        matrices.append(matrix)
+    return matrices
 
 
 def _scaled(design, level):
@@ -130,18 +169,27 @@ def worst(freqs, design, corners):
     optionally c_node (4) and either c_fringe or fringe (a function of the typical
     capacitors that gives each stage's fringe), which stay at every corner;
     corners: {name: (r scale (3), c scale)}."""
-    table = {}
-    for name, (r_scale, c_scale) in corners.items():
-        vi, vq = _at_corner(freqs, design, name, r_scale, c_scale)
-        table[name] = (quad.phase_error_deg(freqs, vi, vq), quad.amplitude_imbalance_db(freqs, vi, vq),
-                       quad.sum_droop_db(freqs, vi, vq))
-    return table
+    return _worst_of(freqs, _responses(freqs, design, corners))
+
+
+def _responses(freqs, design, corners):
+    return {name: _at_corner(freqs, design, name, r_scale, c_scale)
+            for name, (r_scale, c_scale) in corners.items()}
+
+
+def _worst_of(freqs, responses):
+    return {name: (quad.phase_error_deg(freqs, vi, vq), quad.amplitude_imbalance_db(freqs, vi, vq),
+                   quad.sum_droop_db(freqs, vi, vq)) for name, (vi, vq) in responses.items()}
 
 
 def gain_db(freqs, design, corners, at_hz, corner="tt"):
     """Gain to the I outputs at at_hz, interpolated over freqs, at one corner."""
     band = np.asarray(freqs, dtype=float)
     vi, _ = _at_corner(band, design, corner, *corners[corner])
+    return _gain_of(band, vi, at_hz)
+
+
+def _gain_of(band, vi, at_hz):
     return 20 * math.log10(np.interp(at_hz, band, np.abs(vi)))
 
 
@@ -178,10 +226,13 @@ def place_taper(freqs, design, corners, phase_limit, droop_target, r_min, refere
         r = np.exp(x[:STAGES])
         return dict(design, r=r, c=np.exp(x[STAGES:]), r_parasitic=parasitic0 * r / r0)
 
+    band = np.asarray(freqs, dtype=float)
+
     def figures(x):
-        placed = trial(x)
-        table = worst(freqs, placed, corners)
-        return (gain_db(freqs, placed, corners, reference_hz),
+        # the gain is read from the same tt response as the worst figures
+        responses = _responses(band, trial(x), corners)
+        table = _worst_of(band, responses)
+        return (_gain_of(band, responses["tt"][0], reference_hz),
                 max(entry[2] for entry in table.values()), max(entry[0] for entry in table.values()))
 
     def cost(x):

@@ -138,4 +138,18 @@ def sizing(record):
     filtered = record["filter_cancellation"]
     lines.append(f"the filter's worst error ({filtered['phase_err_deg']:.2f} deg, {filtered['amp_imb_db']:.3f} dB) "
                  f"allows {-filtered['cancellation_db']:.1f} dB of distortion cancellation")
+    lines += stage_table(record)
+    return lines
+
+
+def stage_table(record):
+    """Wall time of each stage of the sizer, in the order run."""
+    stages = record.get("stages")
+    if not stages or "whole sizer" not in stages:
+        raise SizingError(f"the sizing record of {record.get('kit')} holds no stage times")
+    lines = ["wall time by stage", f"  {'stage':<32}{'s':>8}"]
+    for name, seconds in stages.items():
+        if name != "whole sizer":
+            lines.append(f"  {name:<32}{seconds:>8.1f}")
+    lines.append(f"  {'whole sizer':<32}{stages['whole sizer']:>8.1f}")
     return lines

@@ -1,10 +1,13 @@
 # ------------------------------------------------------------------------------
 # __init__.py  device sizes from the design request
 # ------------------------------------------------------------------------------
+import contextlib
 import functools
 import json
 import math
-from concurrent.futures import ThreadPoolExecutor
+import multiprocessing
+import time
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -40,6 +43,28 @@ TABLE_RATIO_SHARE = 0.9
 # targets that the finished design must meet at tt, as fractions
 BRANCH_TOLERANCE = 0.05
 RIN_TOLERANCE = 0.10
+
+
+class Stopwatch:
+    """Wall time of the sizer's stages in s. A stage begun inside another counts
+    as its own and not in the one around it."""
+
+    def __init__(self):
+        self.seconds = {}
+        self._inner = []
+
+    @contextlib.contextmanager
+    def stage(self, name):
+        begun = time.monotonic()
+        self._inner.append(0.0)
+        try:
+            yield
+        finally:
+            inner = self._inner.pop()
+            spent = time.monotonic() - begun
+            self.seconds[name] = self.seconds.get(name, 0.0) + spent - inner
+            if self._inner:
+                self._inner[-1] += spent
 
 
 def check_targets(request, branch, rin):
@@ -210,13 +235,17 @@ def _ratio(table, design, solution, count, vth_sigma, tail_count=None):
 
 
 def cutoff_sigmas(design, vth_sigma, count=None):
-    """Threshold sigma of each device that sets the idle pair's current, in V."""
+    """Threshold sigma of each device that sets the idle pair's current, in V,
+    the five asked at once, since a kit may run ngspice for each."""
     cell, network = design["gilbert"], design["bias"]
-    return {"replica": vth_sigma("nfet", network["sq_l"], network["replica_nf"]),
-            "squaring": vth_sigma("nfet", cell["sq_l"], cell["sq_nf"]),
-            "rf": vth_sigma("nfet", cell["rf_l"], cell["rf_nf"]),
-            "tail": vth_sigma("pfet", cell["tail_l"], count or cell["tail_nf"]),
-            "control": vth_sigma("pfet", cell["ctl_l"], cell["ctl_nf"])}
+    devices = {"replica": ("nfet", network["sq_l"], network["replica_nf"]),
+               "squaring": ("nfet", cell["sq_l"], cell["sq_nf"]),
+               "rf": ("nfet", cell["rf_l"], cell["rf_nf"]),
+               "tail": ("pfet", cell["tail_l"], count or cell["tail_nf"]),
+               "control": ("pfet", cell["ctl_l"], cell["ctl_nf"])}
+    with ThreadPoolExecutor(max_workers=len(devices)) as pool:
+        found = list(pool.map(lambda device: vth_sigma(*device), devices.values()))
+    return dict(zip(devices, found))
 
 
 def cutoff(table, design, solution, sigma, count=None):
@@ -234,7 +263,55 @@ def cutoff(table, design, solution, sigma, count=None):
             "idle_node_drawn_v": drawn["idle_node_v"]}
 
 
-def _matched_fingers(tables, design, solutions, vth_sigma):
+def _drawn_idle(search, count):
+    """The idle pair's worst current over the corners with the draws against it,
+    for a PMOS tail of `count` fingers, or infinity where a cell does not solve."""
+    tables, design, solutions, vth_sigma, sigma, equal = search
+    try:
+        return max(cutoff(table, design, solutions[corner, "max"], sigma, count)["idle_drawn_a"]
+                   for corner, table in tables.items())
+    except SizingError:
+        return math.inf
+
+
+def _worst_ratio(search, count, drawn):
+    """The worst corner's ratio sigma by the tables for a PMOS tail of `count`
+    fingers, or infinity where the cut-off (`drawn`) is over its bound."""
+    tables, design, solutions, vth_sigma, sigma, equal = search
+    if not drawn <= design["idle_bound"]:
+        return math.inf
+    try:
+        return max(_ratio(table, design, solutions[corner, "max"], count, vth_sigma, equal)["ratio_db"]
+                   for corner, table in tables.items())
+    except SizingError:
+        return math.inf
+
+
+# the tail search, which forked workers inherit
+_SEARCH = None
+
+
+def _search_point(count):
+    drawn = _drawn_idle(_SEARCH, count)
+    return drawn, _worst_ratio(_SEARCH, count, drawn)
+
+
+def _search_points(search, counts, jobs):
+    """(drawn, worst) of every count, in `jobs` forked workers where more than one."""
+    global _SEARCH
+    if jobs <= 1 or len(counts) <= 1:
+        return [(drawn, _worst_ratio(search, count, drawn))
+                for count, drawn in ((count, _drawn_idle(search, count)) for count in counts)]
+    _SEARCH = search
+    try:
+        with ProcessPoolExecutor(max_workers=min(jobs, len(counts)),
+                                 mp_context=multiprocessing.get_context("fork")) as pool:
+            return list(pool.map(_search_point, counts))
+    finally:
+        _SEARCH = None
+
+
+def _matched_fingers(tables, design, solutions, vth_sigma, jobs=1):
     """PMOS tail fingers that give the least I/Q ratio sigma at the worst corner of
     those that keep the idle RF pair cut off against the draws at every corner.
 
@@ -242,36 +319,35 @@ def _matched_fingers(tables, design, solutions, vth_sigma):
     on the difference of the folded and squaring currents. Too much leaks through
     the off control device into the active tail, where both tails' squaring
     errors reach the active pair. A coarse grid finds the region between, and
-    unit steps about its best point finish."""
+    unit steps about its best point finish. Each grid is evaluated at once, in
+    `jobs` forked workers."""
     cell = design["gilbert"]
     zero = solutions["tt", "zero"]["gilbert"]["points"]
     equal = max(4, round(cell["tail_nf"] * 2 * zero["MSA1"]["id"] / zero["MT"]["id"]))
     sigma = cutoff_sigmas(design, vth_sigma, equal)
     bound = design["idle_bound"]
+    search = (tables, design, solutions, vth_sigma, sigma, equal)
+    found_points = {}
 
-    # the fine steps and the record revisit counts of the coarse grid
-    @functools.cache
+    def evaluate(counts):
+        fresh = [count for count in dict.fromkeys(counts) if count not in found_points]
+        found_points.update(zip(fresh, _search_points(search, fresh, jobs)))
+
     def drawn(count):
-        try:
-            return max(cutoff(table, design, solutions[corner, "max"], sigma, count)["idle_drawn_a"]
-                       for corner, table in tables.items())
-        except SizingError:
-            return math.inf
+        evaluate([count])
+        return found_points[count][0]
 
-    @functools.cache
     def worst(count):
-        if not drawn(count) <= bound:
-            return math.inf
-        try:
-            return max(_ratio(table, design, solutions[corner, "max"], count, vth_sigma, equal)["ratio_db"]
-                       for corner, table in tables.items())
-        except SizingError:
-            return math.inf
+        evaluate([count])
+        return found_points[count][1]
 
     step = max(1, round(FOLD_STEP * equal))
     coarse = range(round(FOLD_RANGE[0] * equal), round(FOLD_RANGE[1] * equal) + 1, step)
+    evaluate(coarse)
     best = min(coarse, key=worst)
-    found = min(range(max(2, best - step + 1), best + step), key=worst)
+    fine = range(max(2, best - step + 1), best + step)
+    evaluate(list(fine) + [best - step, best + step])
+    found = min(fine, key=worst)
     if not math.isfinite(worst(found)):
         least = min(coarse, key=drawn)
         raise SizingError(f"no PMOS tail from {coarse[0]} to {coarse[-1]} fingers keeps the idle RF pair under "
@@ -305,7 +381,8 @@ def fold(table, design, solutions, corner, vth_sigma):
     return record
 
 
-def _design_core(kit, tables, fits, request, vdd, squaring, front):
+def _design_core(kit, tables, fits, request, vdd, squaring, front, watch=None, jobs=1):
+    watch = watch or Stopwatch()
     tt = tables["tt"]
     vth_sigma = _threshold_sigma(kit)
     front = dict(front)
@@ -382,7 +459,8 @@ def _design_core(kit, tables, fits, request, vdd, squaring, front):
         if settled and round_number > 0:
             if matched:
                 break
-            count = _matched_fingers(tables, design, solutions, vth_sigma)
+            with watch.stage("tail search"):
+                count = _matched_fingers(tables, design, solutions, vth_sigma, jobs)
             tails = {corner: tails[corner] * count / cell["tail_nf"] for corner in tables}
             cell["tail_nf"] = count
             design["full_scale"] = math.ceil(max(gilbert.full_scale(table, cell, tails[corner], vdd)
@@ -390,7 +468,8 @@ def _design_core(kit, tables, fits, request, vdd, squaring, front):
             matched = True
         tail_target += step
     if not matched:
-        cell["tail_nf"] = _matched_fingers(tables, design, solutions, vth_sigma)
+        with watch.stage("tail search"):
+            cell["tail_nf"] = _matched_fingers(tables, design, solutions, vth_sigma, jobs)
     solutions = _place_tail(tables, design, tail_target)
     design["tail_target"] = tail_target
     return design, solutions
@@ -422,12 +501,12 @@ def _squaring_options(table, cell):
     return [(count, usable[index]) for count in counts for index in picks]
 
 
-def _corner_imd3(kit, corners, candidates, drive_vpp, folder, jobs):
+def _corner_imd3(kit, corners, candidates, drive_vpp, folder, jobs, names=None):
     """Static IMD3 of every candidate at every corner, one ngspice run a corner,
     `jobs` corners at a time; by corner name, a list in the candidates' order."""
     def one(corner):
         levels = [(values, levels_by_corner[corner["name"]]) for values, levels_by_corner in candidates]
-        return vm_core.static_imd3(kit, corner, levels, drive_vpp, Path(folder) / corner["name"])
+        return vm_core.static_imd3(kit, corner, levels, drive_vpp, Path(folder) / corner["name"], names)
 
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         found = list(pool.map(one, corners))
@@ -454,7 +533,60 @@ def order_squaring(trials, target):
     return sorted((trial for trial in trials if trial["worst_dbc"] <= target), key=lambda trial: trial["gate_f"])
 
 
-def _choose_squaring(kit, corners, tables, fits, request, vdd, front, build, jobs=1):
+def _trial(context, option):
+    """One squaring option sized at tt and solved at every corner: the gate load,
+    and the levels and sizes of its IMD3 sweeps, or why it gives no cell."""
+    kit, tables, fits, request, vdd, front = context
+    try:
+        design, solutions = _design_core(kit, {"tt": tables["tt"]}, fits, request, vdd, option, front)
+        short = [row["node"] for key, solution in solutions.items()
+                 for row in vm_top.headroom([solution], design) if row["margin_v"] < 0]
+        if short:
+            raise SizingError("no headroom at " + ", ".join(sorted(set(short))))
+        solutions = _place_tail(tables, design, design["tail_target"])
+    except SizingError as error:
+        return {"sq_nf": option[0], "sq_l": option[1], "error": str(error)}
+    gate = solutions["tt", "zero"]["gilbert"]["points"]["MSA1"]["cgg"]
+    design["core"] = vm_core.passives(fits, request, 2 * gate, kit, design["core"]["r_load"])
+    return {"sq_nf": option[0], "sq_l": option[1], "gate_f": gate,
+            "levels": {corner: _sweep_levels(design, solutions[corner, "max"]) for corner in tables},
+            "values": _cell_values(design["gilbert"], kit.TABLE_WIDTH)}
+
+
+# the context of the trials, which forked workers inherit instead of unpickling it
+_TRIAL_CONTEXT = None
+
+
+def _forked_trial(option):
+    return _trial(_TRIAL_CONTEXT, option)
+
+
+def _trials(context, options, jobs=1):
+    """_trial of every option in order, in `jobs` forked processes where more
+    than one; a worker that fails fails the sizer with its option named."""
+    global _TRIAL_CONTEXT
+    if jobs <= 1 or len(options) <= 1:
+        return [_trial(context, option) for option in options]
+    _TRIAL_CONTEXT = context
+    try:
+        with ProcessPoolExecutor(max_workers=min(jobs, len(options)),
+                                 mp_context=multiprocessing.get_context("fork")) as pool:
+            futures = [pool.submit(_forked_trial, option) for option in options]
+            found = []
+            for option, future in zip(options, futures):
+                try:
+                    found.append(future.result())
+                except SizingError:
+                    raise
+                except Exception as error:
+                    raise SizingError(f"squaring trial {option[0]} x L {option[1]:g} um: its worker failed "
+                                      f"({type(error).__name__}: {error})") from error
+            return found
+    finally:
+        _TRIAL_CONTEXT = None
+
+
+def _choose_squaring(kit, corners, tables, fits, request, vdd, front, build, jobs=1, watch=None):
     """Squaring fingers and length, and the design built on them.
 
     Each option is sized at tt and solved at every corner, and a static sweep of
@@ -463,33 +595,20 @@ def _choose_squaring(kit, corners, tables, fits, request, vdd, front, build, job
     that loads the filter least is sized at every corner, and the next is taken
     where that design fails (the idle pair's cut-off against the draws, the
     matching budget or the headroom) or where its own IMD3 misses the target."""
-    tt_only = {"tt": tables["tt"]}
+    watch = watch or Stopwatch()
     start = gilbert.first_cut(tables["tt"], request, vdd, TAIL_GUESS)
     target = kit_value(request["gilbert"]["imd3_target_dbc"], kit.NAME)
     drive = request["gilbert"]["drive_vpp"]
-    trials = []
-    for option in _squaring_options(tables["tt"], start):
-        try:
-            design, solutions = _design_core(kit, tt_only, fits, request, vdd, option, front)
-            short = [row["node"] for key, solution in solutions.items()
-                     for row in vm_top.headroom([solution], design) if row["margin_v"] < 0]
-            if short:
-                raise SizingError("no headroom at " + ", ".join(sorted(set(short))))
-            solutions = _place_tail(tables, design, design["tail_target"])
-        except SizingError as error:
-            trials.append({"sq_nf": option[0], "sq_l": option[1], "error": str(error)})
-            continue
-        gate = solutions["tt", "zero"]["gilbert"]["points"]["MSA1"]["cgg"]
-        design["core"] = vm_core.passives(fits, request, 2 * gate, kit, design["core"]["r_load"])
-        trials.append({"sq_nf": option[0], "sq_l": option[1], "gate_f": gate,
-                       "levels": {corner: _sweep_levels(design, solutions[corner, "max"]) for corner in tables},
-                       "values": _cell_values(design["gilbert"], kit.TABLE_WIDTH)})
+    with watch.stage("squaring trials"):
+        trials = _trials((kit, tables, fits, request, vdd, front), _squaring_options(tables["tt"], start), jobs)
     usable = [trial for trial in trials if "error" not in trial]
     if not usable:
         raise SizingError("no squaring device gives a working cell: " + "; ".join(
             f"{trial['sq_nf']} x L {trial['sq_l']:g} um: {trial['error']}" for trial in trials))
     folder = Path(build) / "runs" / "sizing" / kit.NAME / "squaring"
-    found = _corner_imd3(kit, corners, [(trial["values"], trial["levels"]) for trial in usable], drive, folder, jobs)
+    with watch.stage("squaring IMD3 runs"):
+        found = _corner_imd3(kit, corners, [(trial["values"], trial["levels"]) for trial in usable], drive, folder,
+                             jobs, [f"squaring trial {trial['sq_nf']} x L {trial['sq_l']:g} um" for trial in usable])
     for index, trial in enumerate(usable):
         trial["corners"] = {corner: results[index]["imd3_dbc"] for corner, results in found.items()}
         trial["imd3_dbc"] = trial["corners"]["tt"]
@@ -499,7 +618,8 @@ def _choose_squaring(kit, corners, tables, fits, request, vdd, front, build, job
     for trial in order_squaring(usable, target):
         option = (trial["sq_nf"], trial["sq_l"])
         try:
-            design, solutions = _design_core(kit, tables, fits, request, vdd, option, front)
+            with watch.stage("chosen design at every corner"):
+                design, solutions = _design_core(kit, tables, fits, request, vdd, option, front, watch, jobs)
             gate = solutions["tt", "zero"]["gilbert"]["points"]["MSA1"]["cgg"]
             design["core"] = vm_core.passives(fits, request, 2 * gate, kit, design["core"]["r_load"])
             short = check_headroom({corner: vm_top.headroom([solutions[corner, setting] for setting in ("zero", "max")],
@@ -511,8 +631,9 @@ def _choose_squaring(kit, corners, tables, fits, request, vdd, front, build, job
                 raise SizingError(f"the tables predict an I/Q ratio sigma of {predicted:.3f} dB at the worst corner, "
                                   f"over {TABLE_RATIO_SHARE:g} of the budget of "
                                   f"{request['matching']['ratio_sigma_db']:.2f} dB")
-            imd3 = _imd3(kit, corners, design, solutions, request, Path(build) / "runs" / "sizing" / kit.NAME / "imd3",
-                         jobs)
+            with watch.stage("chosen design's IMD3"):
+                imd3 = _imd3(kit, corners, design, solutions, request,
+                             Path(build) / "runs" / "sizing" / kit.NAME / "imd3", jobs)
         except SizingError as error:
             trial["refused"] = str(error)
             continue
@@ -712,32 +833,9 @@ def _plain(value):
     return value
 
 
-# ------------------------------------------------------------------------------
-# Whole block
-# ------------------------------------------------------------------------------
-def size(kit, request, build=Path("build"), project=Path("."), jobs=matching.JOBS):
-    build, project = Path(build), Path(project)
-    corners = kit_corners(kit, project)
-    if "tt" not in [corner["name"] for corner in corners]:
-        raise SizingError(f"kit {kit.NAME} has no tt corner")
-    tables = {corner["name"]: lookup.load(kit.NAME, corner["name"], build) for corner in corners}
-    widths = {table.meta["width_um"] for table in tables.values()}
-    if widths != {kit.TABLE_WIDTH}:
-        raise SizingError(f"the {kit.NAME} tables hold fingers of {sorted(widths)} um, and the netlists "
-                          f"draw {kit.TABLE_WIDTH} um; make tables builds them again")
-    vdd = request["supply"][kit.NAME]
-    wanted = request["core"]
-    fits = passive.fits(kit, request_for(kit, request)["resistor_width_um"], build, project,
-                        widths=(kit_value(wanted["bias_resistor_width_um"], kit.NAME),
-                                kit_value(wanted["load_resistor_width_um"], kit.NAME)))
-
-    # squaring devices, then the whole design over the corners
-    front = _design_balun(kit, tables["tt"], fits, request, vdd)
-    design, solutions, imd3, trials = _choose_squaring(kit, corners, tables, fits, request, vdd, front, build, jobs)
-    imd3["drive_vpp"] = request["gilbert"]["drive_vpp"]
-    check_even(design)
-
-    # headroom at every corner and the supply current, also with IBIAS raised
+def _check_corners(kit, tables, design, solutions, request, project):
+    """Headroom at every corner, the balun's targets at tt, the idle pair's
+    cut-off and the supply current, also with IBIAS raised."""
     headroom = {corner: vm_top.headroom([solutions[corner, setting] for setting in ("zero", "max")], design)
                 for corner in tables}
     short = check_headroom(headroom)
@@ -769,18 +867,58 @@ def size(kit, request, build=Path("build"), project=Path("."), jobs=matching.JOB
     if worst is not None:
         raise SizingError(f"predicted supply current {supply[worst]['ibias_high_a'] * 1e3:.2f} mA at {worst} "
                           f"with IBIAS raised is over the specification's {limit * 1e3:.1f} mA")
+    return headroom, folds, supply, raised, limit, high
+
+
+# ------------------------------------------------------------------------------
+# Whole block
+# ------------------------------------------------------------------------------
+def size(kit, request, build=Path("build"), project=Path("."), jobs=matching.JOBS):
+    build, project = Path(build), Path(project)
+    watch = Stopwatch()
+    begun = time.monotonic()
+    corners = kit_corners(kit, project)
+    if "tt" not in [corner["name"] for corner in corners]:
+        raise SizingError(f"kit {kit.NAME} has no tt corner")
+    with watch.stage("tables read"), ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        names = [corner["name"] for corner in corners]
+        tables = dict(zip(names, pool.map(lambda name: lookup.load(kit.NAME, name, build), names)))
+    widths = {table.meta["width_um"] for table in tables.values()}
+    if widths != {kit.TABLE_WIDTH}:
+        raise SizingError(f"the {kit.NAME} tables hold fingers of {sorted(widths)} um, and the netlists "
+                          f"draw {kit.TABLE_WIDTH} um; make tables builds them again")
+    vdd = request["supply"][kit.NAME]
+    wanted = request["core"]
+    with watch.stage("passive fits"):
+        fits = passive.fits(kit, request_for(kit, request)["resistor_width_um"], build, project,
+                            widths=(kit_value(wanted["bias_resistor_width_um"], kit.NAME),
+                                    kit_value(wanted["load_resistor_width_um"], kit.NAME)))
+
+    # squaring devices, then the whole design over the corners
+    with watch.stage("balun"):
+        front = _design_balun(kit, tables["tt"], fits, request, vdd)
+    design, solutions, imd3, trials = _choose_squaring(kit, corners, tables, fits, request, vdd, front, build, jobs,
+                                                       watch)
+    imd3["drive_vpp"] = request["gilbert"]["drive_vpp"]
+    check_even(design)
+
+    with watch.stage("checks at every corner"):
+        headroom, folds, supply, raised, limit, high = _check_corners(kit, tables, design, solutions, request,
+                                                                     project)
 
     # filter for the predicted load of its outputs
-    points = solutions["tt", "zero"]["gilbert"]["points"]
-    load = vm_core.filter_load(kit, points["MRA1"], points["MSA1"], design["core"]["c_sq"])
-    front = _filter_front(kit, design, solutions, fits)
-    ppf_values, ppf_record = size_ppf3(kit, request, front, build, project, load_f=load["total_f"])
+    with watch.stage("ppf3"):
+        points = solutions["tt", "zero"]["gilbert"]["points"]
+        load = vm_core.filter_load(kit, points["MRA1"], points["MSA1"], design["core"]["c_sq"])
+        front = _filter_front(kit, design, solutions, fits)
+        ppf_values, ppf_record = size_ppf3(kit, request, front, build, project, load_f=load["total_f"])
     worst_filter = max(ppf_record["predicted"].values(), key=lambda figures: figures["phase_err_deg"])
     filter_cancellation = {"phase_err_deg": worst_filter["phase_err_deg"], "amp_imb_db": worst_filter["amp_imb_db"],
                            "cancellation_db": equations.cancellation_db(worst_filter["amp_imb_db"],
                                                                         worst_filter["phase_err_deg"])}
 
-    mux = bb_mux.size(tables, request, vdd)
+    with watch.stage("bb_mux"):
+        mux = bb_mux.size(tables, request, vdd)
     includes = _includes(kit, design, mux)
     includes["ppf3"] = ppf_values
     for cell, values in includes.items():
@@ -789,17 +927,23 @@ def size(kit, request, build=Path("build"), project=Path("."), jobs=matching.JOB
 
     # matching budget of the drawings at these sizes, from ngspice
     try:
-        drawn, = xschem.write(kit.NAME, [matching.TOP], xschem.includes(kit.NAME, build),
-                              build / "runs" / "sizing" / kit.NAME / "matching")
-        budget = matching.run(kit, build, project, jobs, netlist_path=drawn)
+        with watch.stage("matching run"):
+            drawn, = xschem.write(kit.NAME, [matching.TOP], xschem.includes(kit.NAME, build),
+                                  build / "runs" / "sizing" / kit.NAME / "matching")
+            budget = matching.run(kit, build, project, jobs, netlist_path=drawn)
     except (xschem.SchematicError, matching.MatchingError, spice.SpiceError) as error:
         raise SizingError(f"matching budget of {kit.NAME}: {error}") from error
     over = check_matching(budget["corners"], request["matching"]["ratio_sigma_db"])
     if over:
         raise SizingError(over)
 
+    with watch.stage("proof of vm_top"):
+        proof = _proof(design, solutions, raised, ppf_record)
+        bench = _bench_levels(design, solutions, ppf_record["request"]["source_ohm"])
+    watch.seconds["whole sizer"] = time.monotonic() - begun
     record = {
         "kit": kit.NAME, "vdd": vdd,
+        "stages": watch.seconds,
         "matching": budget,
         "ppf3": ppf_record,
         "squaring_trials": trials,
@@ -813,7 +957,7 @@ def size(kit, request, build=Path("build"), project=Path("."), jobs=matching.JOB
         "supply": supply,
         "supply_limit_a": limit,
         "bb_mux": mux,
-        "bench": _bench_levels(design, solutions, ppf_record["request"]["source_ohm"]),
+        "bench": bench,
         "operating_points": _plain({f"{corner}/{setting}": {"bias": {key: value for key, value in solution["bias"].items()
                                                                        if key != "points"},
                                                               "gilbert": {key: value for key, value in solution["gilbert"].items()
@@ -822,7 +966,7 @@ def size(kit, request, build=Path("build"), project=Path("."), jobs=matching.JOB
                                                                         if key != "points"},
                                                               "supply": solution["supply"]}
                                     for (corner, setting), solution in solutions.items()}),
-        "proof": _proof(design, solutions, raised, ppf_record),
+        "proof": proof,
         "proof_corners": dict({f"vm_top@{corner}": {"corner": corner, "ibias": design["ibias"]}
                                for corner in tables if corner != "tt"},
                               **{f"vm_top@{corner}+ibias": {"corner": corner, "ibias": high} for corner in tables}),

@@ -114,15 +114,20 @@ def read_sweep(path):
     return data[:, 0], data[:, 1]
 
 
-def static_imd3(kit, corner, candidates, drive_vpp, folder):
-    """IMD3 in dBc and the slope of each candidate from one ngspice run."""
-    spice.run(sweep_deck(kit, corner, candidates, drive_vpp, folder), folder, kit, "sweep")
+def static_imd3(kit, corner, candidates, drive_vpp, folder, names=None):
+    """IMD3 in dBc and the slope of each candidate from one ngspice run; `names`
+    label the candidates in a failure."""
+    names = names or [f"sweep {index}" for index in range(len(candidates))]
+    try:
+        spice.run(sweep_deck(kit, corner, candidates, drive_vpp, folder), folder, kit, "sweep")
+    except spice.SpiceError as error:
+        raise SizingError(f"the sweep of {', '.join(names)} at {corner['name']}: {error}") from error
     results = []
-    for index in range(len(candidates)):
-        voltage, current = read_sweep(Path(folder) / f"sweep{index}.txt")
+    for index, name in enumerate(names):
         try:
+            voltage, current = read_sweep(Path(folder) / f"sweep{index}.txt")
             a1, a3 = equations.odd_coefficients(voltage, current)
-        except equations.EquationError as error:
-            raise SizingError(f"sweep {index} in {folder}: {error}") from error
+        except (SizingError, equations.EquationError) as error:
+            raise SizingError(f"{name} at {corner['name']}: {error}") from error
         results.append({"imd3_dbc": equations.imd3_dbc(a1, a3, drive_vpp / 4), "a1": a1, "a3": a3})
     return results
