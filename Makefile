@@ -27,7 +27,7 @@ WRITER  := pegsize/xschem.py pegsize/netlist.py pegsize/params.py $(DRAWINGS)
 DRAWER  := pegsize/netlist.py $(wildcard pegsize/layout/*.py)
 FIGURES := $(foreach kit,$(KITS),$(BUILD)/figures/$(kit)/.drawn)
 
-.PHONY: all tables charts bench-tables size netlists figures layout proof test crosscheck parasitics budget \
+.PHONY: all tables charts bench-tables bench-size size netlists figures layout proof test crosscheck parasitics budget \
         signoff pending check clean
 
 all: tables charts size netlists figures layout
@@ -55,12 +55,19 @@ $(BUILD)/charts/%_tt.png: $(BUILD)/tables/%/.built pegsize/charts.py pegsize/loo
 bench-tables: $(SETUP)
 	@for kit in $(TABLE_KITS); do $(PYTHON) -m pegsize bench-tables --kit $$kit --build $(BUILD) || exit 1; done
 
-# One sizer a kit, each on one core with half the cores for its matching run;
-# make check runs the two side by side. The matching run netlists every drawing,
-# while the sizes depend on the Gilbert cell's alone, so a change to another
-# drawing leaves the sizing report's matching table as it was until the next
-# make size.
-SIZE_JOBS := $(shell echo $$(( $(JOBS) > 3 ? $(JOBS) / 2 : 1 )))
+# the old and new path of the squaring trials and the matching run, one kit
+# after the other, each new path on the jobs that make size gives it
+bench-size: $(NETLIST)
+	@for kit in $(KITS); do \
+	  $(PYTHON) -m pegsize bench-size --kit $$kit --build $(BUILD) --design $(DESIGN) --jobs $(SIZE_JOBS) || exit 1; \
+	done
+
+# One sizer a kit, each with every core for its squaring trials and its ngspice
+# runs, so that the kit that finishes later takes them all; make check runs the
+# two side by side. The matching run netlists every drawing, while the sizes
+# depend on the Gilbert cell's alone, so a change to another drawing leaves the
+# sizing report's matching table as it was until the next make size.
+SIZE_JOBS := $(JOBS)
 size: $(PARAMS)
 $(BUILD)/params/%/.sized: $(BUILD)/tables/%/.built $(DESIGN) $(SIZER) signoff/vecmul.limits.toml \
                           signoff/vecmul_sg13g2.limits.toml

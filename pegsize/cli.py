@@ -102,6 +102,15 @@ def _bench_tables(arguments):
           f"ratio {many / one:.2f}")
 
 
+def _bench_size(arguments):
+    from pegsize.sizing import timing
+
+    kit = kits.load(arguments.kit)
+    rows = timing.benchmark(kit, design.read(arguments.design), Path(arguments.build), jobs=arguments.jobs)
+    for line in timing.report(kit, rows, arguments.jobs):
+        print(line)
+
+
 def _budget(arguments):
     kit = kits.load(arguments.kit)
     table = budget.run(kit, Path(arguments.build), workers=arguments.jobs)
@@ -128,18 +137,18 @@ def main(argv=None):
     for name, action in (("size", _size), ("netlists", _netlists), ("figures", _figures), ("proof", _proof),
                          ("crosscheck", _crosscheck),
                          ("parasitics", _parasitics), ("tables", _tables), ("charts", _charts),
-                         ("bench-tables", _bench_tables), ("budget", _budget)):
+                         ("bench-tables", _bench_tables), ("bench-size", _bench_size), ("budget", _budget)):
         command = commands.add_parser(name)
         command.add_argument("--kit", required=True)
         command.add_argument("--build", default="build")
         command.set_defaults(action=action)
-        if name in ("size", "parasitics"):
+        if name in ("size", "parasitics", "bench-size"):
             command.add_argument("--design", default="designs/vecmul.toml")
         if name == "parasitics":
             command.add_argument("--extracted", default="build/extracted/ppf3.spice")
-        if name == "size":
+        if name in ("size", "bench-size"):
             command.add_argument("--jobs", type=int, default=2,
-                                 help="ngspice processes of the matching run at once (default: 2)")
+                                 help="squaring trials and ngspice processes at once (default: 2)")
         if name == "tables":
             command.add_argument("--corner", action="append",
                                  help="corner to sweep (default: every corner of the kit)")
