@@ -44,7 +44,8 @@ be rerun alone.
 |---|---|---|
 | tables | `python3 -m pegsize tables --kit sky130` | build/tables/sky130/CORNER.npz, one for each corner |
 | charts | `python3 -m pegsize charts --kit sky130` | build/charts/sky130_tt.png |
-| size | `python3 -m pegsize size --kit sky130` | build/params/sky130/CELL.spice (.param lines) for every cell, build/sizing/sky130.json (every prediction, the matching budget among them) |
+| size | `python3 -m pegsize size --kit sky130` | build/params/sky130/CELL.spice (.param lines) for every cell, build/sizing/sky130.json (every prediction, the matching budget among them, and the wall time of each stage, which the command prints last) |
+| compare | `python3 -m pegsize.sizing.compare OLD NEW --kit sky130` | the parameter includes and the sizing record of two build folders, value by value (section 4.1) |
 | matching | `python3 -m pegsize.sizing.matching --kit sky130` | the matching budget of build/netlist/sky130/vm_top.spice alone, in build/sizing/sky130_matching.json |
 | netlists | `python3 -m pegsize netlists --kit sky130` | build/netlist/sky130/CELL.spice for ppf3, balun, gilbert, bias, bb_mux, vm_core and vm_top, written by xschem from xschem/CELL.sch |
 | figures | `python3 -m pegsize figures --kit sky130` | build/figures/sky130/CELL.svg, each schematic with the kit's sizes |
@@ -310,9 +311,11 @@ the PMOS tail its headroom at ss_hot.
 The sizer then writes the netlist of vm_top and predicts the sigma of the
 ratio, of the phase and of the feedthrough at 1 GHz at every corner from
 ngspice: every transistor's gate is moved by 1 mV and every resistor and
-capacitor by 1% of its value, one at a time, in one ngspice process a corner,
-and each device's sigma comes from the kit's own mismatch formula for its type
-and geometry, read from the kit's model files. The sizer fails when the
+capacitor by 1% of its value, one at a time, and each device's sigma comes
+from the kit's own mismatch formula for its type and geometry, read from the
+kit's model files. Each corner's devices are split over four ngspice
+processes, and each step is set in place by `alter` on the circuit that
+ngspice built once (section 4.1). The sizer fails when the
 ratio's predicted sigma is over 0.10 dB at its worst corner. The figures below
 were printed by `python3 -m pegsize size` in the `make check` run of this
 commit. The drawn idle pair is the cut-off check's, and the leak is the
@@ -437,6 +440,93 @@ where they square poorly (-35.0 dBc with eight fingers at 0.13 um). Ten
 fingers at 0.26 um, the least load that meets -46 dBc at every corner, read
 -56.5 dBc at ff_cold and load each filter output with 378 fF. Its imd3 and
 bandwidth rows are stretch rows.
+
+### 4.1 Sizer time
+
+The sizer's time goes into the tables' model of the Gilbert cell, whose
+nested solvers ask the tables for about ten million points a kit, and into
+ngspice: the matching run, the static sweeps of the squaring options and,
+on SG13G2, a Monte Carlo of 400 devices for each transistor geometry whose
+threshold sigma is wanted. `python3 -m pegsize size` keeps the wall time of
+each stage in the sizing record (stages) and prints it last. A stage begun
+inside another counts as its own, so the tail search of the chosen design is
+not counted again in its design, while the tail searches of the trials are
+part of the squaring trials. The table below gives the stages in runs of
+`python3 -m pegsize size` outside CI on this machine, the two kits side by
+side as in `make check`, each with every core (`--jobs 8` on eight cores, and
+`--jobs 2` under `taskset -c 0,1` on two).
+
+| Stage | SKY130, 8 cores | SG13G2, 8 cores | SKY130, 2 cores | SG13G2, 2 cores |
+|---|---|---|---|---|
+| tables read | 1.4 s | 0.3 s | 4.3 s | 0.5 s |
+| passive fits | 0.5 s | 0.2 s | 1.3 s | 0.4 s |
+| balun | 0.1 s | 0.1 s | 0.2 s | 0.1 s |
+| squaring trials | 15.9 s | 23.3 s | 32.9 s | 62.3 s |
+| squaring IMD3 runs | 2.8 s | 2.2 s | 9.6 s | 4.8 s |
+| tail search | 3.1 s | 5.4 s | 7.7 s | 10.9 s |
+| chosen design at every corner | 8.2 s | 7.7 s | 14.5 s | 6.1 s |
+| chosen design's IMD3 | 0.8 s | 0.3 s | 2.4 s | 0.8 s |
+| checks at every corner | 1.0 s | 1.8 s | 1.5 s | 3.1 s |
+| ppf3 | 9.5 s | 13.9 s | 10.0 s | 17.3 s |
+| bb_mux | 0.2 s | 0.0 s | 0.2 s | 0.0 s |
+| matching run | 11.5 s | 26.7 s | 63.3 s | 101.9 s |
+| proof of vm_top | 0.0 s | 0.0 s | 0.0 s | 0.0 s |
+| whole sizer | 55.0 s | 81.9 s | 148.0 s | 208.1 s |
+
+The times before and after the measures below are given in the next table,
+from the same kind of runs at 6112e5a (with the `--jobs` that its make size
+gave, 4 on eight cores and 1 on two) and at this commit.
+
+| Kit | 8 cores, 6112e5a | 8 cores, this commit | 2 cores, 6112e5a | 2 cores, this commit |
+|---|---|---|---|---|
+| SKY130 | 287 s | 55 s | 475 s | 148 s |
+| SG13G2 | 384 s | 82 s | 642 s | 208 s |
+
+None of the measures changes a sizing rule or a figure that a rule reads.
+
+| Measure | Where |
+|---|---|
+| a point of a table is read from flat views of its arrays, with the same blend in the same order of operations, so that it gives the same float as before (the reference interpolation is kept as `at_reference`, and a test compares the two to the bit) | pegsize.lookup |
+| each table keeps the points that it was asked for, up to 500 000, because the solvers ask for each point about four times (a current, then the small-signal values of the solution found); its arrays are read-only | pegsize.lookup |
+| the squaring options are sized at tt in forked workers, one option a worker, each the same computation as before | pegsize.sizing |
+| the PMOS tail's coarse and fine grids of counts are evaluated at once in forked workers | pegsize.sizing |
+| the five threshold sigmas of the cut-off check are asked for at once, and the matching run's sigmas one geometry each, `jobs` at a time | pegsize.sizing, matching |
+| the matching run sets each step in place by `alter` on the circuit that ngspice built once, where the old path set a parameter and rebuilt the circuit by `reset` for every run, which set the models up again; each corner's devices are split over four processes, a count that does not depend on `--jobs`, so that the figures do not either | pegsize.sizing.matching |
+| a stepped device runs at five control settings, since the sixth, (1, 1), gives only the nominal gain that the feedthrough is counted against | pegsize.sizing.matching |
+| the tables of a kit are read in threads | pegsize.sizing |
+| the filter's conductance and capacitance matrices are summed from a list of stamps in the order of the element stamps, and the taper reads its gain from the same tt response as its worst figures | pegsize.ppf |
+| make size gives each sizer every core (`--jobs`), so that the kit that finishes later takes them all | Makefile |
+
+`python3 -m pegsize.sizing.compare OLD NEW --kit K` compares two build folders:
+every value of every parameter include must be equal, and every figure of the
+sizing record within 0.1% of its old value, run times aside. Integers, names
+and a figure that one run lacks must be equal. Ranked lists whose items are
+named (the largest contributors of the matching budget) are compared name by
+name, because twins of equal share may trade places. The runs of 6112e5a and
+of this commit in the table above give equal parameter includes on both kits,
+on eight cores and on two, and the runs of this commit on eight and on two
+cores give equal sizing records.
+Every difference of their sizing records lies in the matching budget. On
+SKY130 six figures differ, by 1.7e-14 at most, and on SG13G2 38 figures
+differ, by 5.0e-6 at most (a contributor's share at tt); the predicted ratio
+sigma at SG13G2's tt moves from 0.0897003401 to 0.0897003407 dB. The PSP
+operating point that ngspice finds after `alter` differs from the one that it
+finds after `reset` by about a millionth of the response, where the BSIM4
+operating point of SKY130 is the same to the printed digit. The netlists and
+the parameter includes that signoff and the proof read are the same files, so
+their figures are the same as before.
+
+`make bench-size` times the old path and the new path of the first three
+squaring options and of the matching run at tt, one after the other in one
+run, each new path on the `--jobs` that make size gives, and prints the ratio.
+One run on this machine, with nothing else running, gave the figures below.
+The trials of both paths came out equal, and the matching responses of the two
+paths differ by 0 (SKY130) and 4.2e-8 (SG13G2) of the full-scale response.
+
+| Kit | Squaring trials, old path | New path, 8 jobs | Ratio | Matching run at tt, old path | New path, 8 jobs | Ratio |
+|---|---|---|---|---|---|---|
+| SKY130 | 21.3 s | 3.1 s | 6.90 | 47.1 s | 2.6 s | 17.86 |
+| SG13G2 | 21.7 s | 3.3 s | 6.62 | 102.0 s | 11.2 s | 9.15 |
 
 ## 5 Schematics
 
@@ -886,6 +976,7 @@ The state of every row, cell and fault is kept in signoff/pending, which
 | control_bandwidth of SKY130 on the schematic at five corners | pass, 400 MHz as a lower bound; the extracted item waits for the vm_top layout |
 | mux_ron of SKY130 on the schematic at five corners | pass, worst 759 ohm at ss_cold; the extracted item waits for the bb_mux layout |
 | quad_phase, quad_amplitude and control_bandwidth of SG13G2 (stretch) on the schematic | pass at three corners, and control_bandwidth at tt |
+| sizer time, the two kits side by side | 55 s (SKY130) and 82 s (SG13G2) on eight cores, 148 s and 208 s on two (section 4.1) |
 | matching budget of the sizer on both kits | predicted I/Q ratio sigma at most 0.083 dB (SKY130, ff_hot) and 0.096 dB (SG13G2, ff_cold) against 0.10 dB |
 | idle pair at +FS with its devices drawn against the cut-off | under 2 uA at every corner, worst 1.45 uA (SKY130, ff_cold, 3 sigma) and 1.70 uA (SG13G2, ff_cold, 2.5 sigma) |
 | even finger counts of the matched devices (RF quad, squaring quad, control pair, balun M2 and M3) on both kits | chosen by the sizer, which refuses an odd count |
