@@ -2,7 +2,6 @@
 # __init__.py  device sizes from the design request
 # ------------------------------------------------------------------------------
 import contextlib
-import functools
 import json
 import math
 import multiprocessing
