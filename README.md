@@ -512,9 +512,11 @@ differ, by 5.0e-6 at most (a contributor's share at tt); the predicted ratio
 sigma at SG13G2's tt moves from 0.0897003401 to 0.0897003407 dB. The PSP
 operating point that ngspice finds after `alter` differs from the one that it
 finds after `reset` by about a millionth of the response, where the BSIM4
-operating point of SKY130 is the same to the printed digit. The netlists and
-the parameter includes that signoff and the proof read are the same files, so
-their figures are the same as before.
+operating point of SKY130 is the same to the printed digit. The parameter
+includes that the netlists, the proof and signoff read hold the same values,
+and the CI runs of `make check` at 6112e5a and at this commit, each on eight
+cores, wrote equal build/signoff/vecmul/spec/values.csv and
+build/signoff/vecmul_sg13g2/spec/values.csv.
 
 `make bench-size` times the old path and the new path of the first three
 squaring options and of the matching run at tt, one after the other in one
