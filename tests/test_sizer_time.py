@@ -292,3 +292,45 @@ def test_filter_matrices_equal_the_element_stamps_to_the_bit(tied):
         wanted = _stamped_by_hand(tied, r, c, parasitic, c_node, fringe, 80e-15)
         for matrix, expected in zip(found, wanted):
             assert np.array_equal(matrix, expected)
+
+
+# ------------------------------------------------------------------------------
+# Benchmark of the old and new paths
+# ------------------------------------------------------------------------------
+def _responses(offsets):
+    settings = [(1, 0), (-1, 0), (0, 1), (0, -1), (0, 0)]
+    found = {0: {setting: 1.0 + 0j for setting in settings + [(1, 1)]}}
+    for index, offset in offsets.items():
+        found[index] = {setting: 1.0 + offset for setting in settings}
+    return found
+
+
+@pytest.mark.parametrize("offsets", [{3: 2e-6, 7: 5e-6}, {3: 5e-6, 7: 2e-6}])
+def test_largest_path_difference_in_either_order(offsets):
+    from pegsize.sizing import timing
+
+    old = _responses({3: 0.0, 7: 0.0})
+    old[3][(1, 1)] = 9.0
+    assert timing.largest_difference(old, _responses(offsets)) == pytest.approx(5e-6)
+    assert timing.largest_difference(old, _responses({3: 0.0, 7: 0.0})) == 0.0
+
+
+def test_path_without_a_device_fails():
+    from pegsize.sizing import timing
+
+    with pytest.raises(SizingError, match="different devices or settings: 7"):
+        timing.largest_difference(_responses({3: 0.0, 7: 0.0}), _responses({3: 0.0}))
+    with pytest.raises(SizingError, match="different devices or settings: 9 at"):
+        timing.largest_difference(_responses({3: 0.0}), _responses({3: 0.0, 9: 0.0}))
+
+
+def test_bench_report_gives_the_ratio_of_the_paths():
+    from pegsize.sizing import timing
+
+    rows = {"squaring trials": {"count": 3, "old_s": 21.3, "new_s": 3.1, "equal": True},
+            "matching run": {"count": 100, "old_s": 47.1, "new_s": 2.6, "largest": 0.0}}
+    lines = timing.report(kits.load("sky130"), rows, 8)
+    assert lines[2].split()[-3:] == ["21.3", "3.1", "6.87"]
+    assert lines[3].split()[-3:] == ["47.1", "2.6", "18.12"]
+    rows["squaring trials"]["equal"] = False
+    assert "trials equal on both paths: NO" in timing.report(kits.load("sky130"), rows, 8)[-1]

@@ -74,12 +74,25 @@ def benchmark(kit, request, build=Path("build"), project=Path("."), jobs=1):
         paths[stepping] = _timed(lambda: matching.simulate(kit, corner, flat, found, includes, folder / stepping,
                                                             project, jobs, stepping=stepping)[0][1])
     (old_seconds, old), (new_seconds, new) = paths["reset"], paths["alter"]
-    scale = abs(old[0][(1, 1)])
-    largest = max(abs(new[index][setting] - value) / scale
-                  for index, responses in old.items() for setting, value in responses.items()
-                  if setting in new[index])
-    rows["matching run"] = {"count": len(found), "old_s": old_seconds, "new_s": new_seconds, "largest": largest}
+    rows["matching run"] = {"count": len(found), "old_s": old_seconds, "new_s": new_seconds,
+                            "largest": largest_difference(old, new)}
     return rows
+
+
+def largest_difference(old, new):
+    """The largest difference of a matching response of the new path from the
+    old, in parts of the old path's nominal response at full scale. Every
+    setting that the new path ran is compared (it runs no (1, 1) of a stepped
+    device), and a device or a setting that it lacks fails."""
+    missing = [index for index in old if index not in new]
+    missing += [f"{index} at {setting}" for index, responses in new.items() for setting in responses
+                if index not in old or setting not in old[index]]
+    if missing or not new:
+        raise SizingError(f"the two matching paths ran different devices or settings: "
+                          f"{', '.join(str(item) for item in missing) or 'none on the new path'}")
+    scale = abs(old[0][(1, 1)])
+    return max(abs(value - old[index][setting]) / scale
+               for index, responses in new.items() for setting, value in responses.items())
 
 
 def report(kit, rows, jobs):
