@@ -124,9 +124,10 @@ def _stamps(tied):
 
 
 def _matrices(tied, r, c, r_parasitic, c_node, c_fringe, c_load):
-    """Conductance and capacitance matrices of the loaded filter, each entry
-    summed in the stamping order of _stamps, so that the sums are the same to
-    the last bit whatever the order of the values' arrays."""
+    """Conductance and capacitance matrices of the loaded filter. np.add.at adds
+    the entries of _stamps one by one in their order, which is the order of the
+    element stamps, so that each matrix entry is the same float as when the
+    elements were stamped one at a time."""
     fringe = np.broadcast_to(np.asarray(c_fringe, dtype=float), (STAGES,))
     conductances, capacitances = [], []
     for stage in range(1, STAGES + 1):
