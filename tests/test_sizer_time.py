@@ -334,3 +334,25 @@ def test_bench_report_gives_the_ratio_of_the_paths():
     assert lines[3].split()[-3:] == ["47.1", "2.6", "18.12"]
     rows["squaring trials"]["equal"] = False
     assert "trials equal on both paths: NO" in timing.report(kits.load("sky130"), rows, 8)[-1]
+
+
+def test_each_path_asks_the_kit_for_its_sigmas_afresh():
+    import functools
+    from types import SimpleNamespace
+
+    from pegsize.sizing import timing
+
+    calls = []
+
+    @functools.lru_cache(maxsize=None)
+    def sigma(device, width, length, fingers=1):
+        calls.append((device, fingers))
+        return 1e-3
+
+    kit = SimpleNamespace(NAME="nokit", mismatch_sigma=sigma)
+    sigma("nfet", 5.0, 0.18, 2)
+    sigma("nfet", 5.0, 0.18, 2)
+    timing.forget_sigmas(kit)
+    sigma("nfet", 5.0, 0.18, 2)
+    assert calls == [("nfet", 2), ("nfet", 2)]
+    timing.forget_sigmas(SimpleNamespace(NAME="nokit", mismatch_sigma=lambda *arguments: 1e-3))

@@ -16,9 +16,11 @@ CORNER = "tt"
 
 
 def _context(kit, request, build, project, reference):
-    """The trials' context on tables read afresh, so that no point is kept from
-    an earlier path; with `reference` each table interpolates as at() was first
-    written, without kept points."""
+    """The trials' context on tables read afresh and with the kit's threshold
+    sigmas forgotten, so that no point or sigma is kept from an earlier path;
+    with `reference` each table interpolates as at() was first written, without
+    kept points."""
+    forget_sigmas(kit)
     tables = {corner["name"]: lookup.load(kit.NAME, corner["name"], build) for corner in kit_corners(kit, project)}
     if reference:
         for table in tables.values():
@@ -31,6 +33,14 @@ def _context(kit, request, build, project, reference):
     front = _design_balun(kit, tables["tt"], fits, request, vdd)
     options = _squaring_options(tables["tt"], gilbert.first_cut(tables["tt"], request, vdd, TAIL_GUESS))
     return (kit, tables, fits, request, vdd, front), options[:TRIALS]
+
+
+def forget_sigmas(kit):
+    """Forget the threshold sigmas that the kit keeps (SG13G2 runs a Monte Carlo
+    for each), so that a path does not reuse those of the path before it."""
+    forget = getattr(getattr(kit, "mismatch_sigma", None), "cache_clear", None)
+    if forget is not None:
+        forget()
 
 
 def _timed(work):

@@ -521,14 +521,16 @@ build/signoff/vecmul_sg13g2/spec/values.csv.
 `make bench-size` times the old path and the new path of the first three
 squaring options and of the matching run at tt, one after the other in one
 run, each new path on the `--jobs` that make size gives, and prints the ratio.
-One run on this machine, with nothing else running, gave the figures below.
-The trials of both paths came out equal, and the matching responses of the two
-paths differ by 0 (SKY130) and 4.2e-8 (SG13G2) of the full-scale response.
+Each path reads the tables afresh and asks the kit for its threshold sigmas
+afresh. One run on this machine, with nothing else running, gave the figures
+below. The trials of both paths came out equal, and the matching responses of
+the two paths differ by 0 (SKY130) and 4.2e-8 (SG13G2) of the full-scale
+response.
 
 | Kit | Squaring trials, old path | New path, 8 jobs | Ratio | Matching run at tt, old path | New path, 8 jobs | Ratio |
 |---|---|---|---|---|---|---|
-| SKY130 | 21.3 s | 3.1 s | 6.90 | 47.1 s | 2.6 s | 17.86 |
-| SG13G2 | 21.7 s | 3.3 s | 6.62 | 102.0 s | 11.2 s | 9.15 |
+| SKY130 | 16.0 s | 1.8 s | 8.77 | 35.1 s | 1.5 s | 23.60 |
+| SG13G2 | 18.9 s | 3.5 s | 5.36 | 77.3 s | 6.9 s | 11.13 |
 
 ## 5 Schematics
 
