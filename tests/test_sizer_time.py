@@ -8,9 +8,8 @@ import numpy as np
 import pytest
 
 from pegsize import design, kits, lookup, report
-from pegsize.sizing import (SizingError, Stopwatch, _design_balun, _squaring_options, _trials, gilbert, passive,
-                            TAIL_GUESS)
-from pegsize.sizing.ppf3 import request_for
+from pegsize.sizing import (SizingError, Stopwatch, _design_balun, _squaring_options, _trials, gilbert,
+                            request_fits, TAIL_GUESS)
 
 from test_lookup import synthetic
 
@@ -89,10 +88,7 @@ def context(tmp_path_factory):
     kit = kits.load("sky130")
     tables = {corner["name"]: lookup.load("sky130", corner["name"]) for corner in kits.corners(kit)}
     vdd = REQUEST["supply"]["sky130"]
-    wanted = REQUEST["core"]
-    fits = passive.fits(kit, request_for(kit, REQUEST)["resistor_width_um"], tmp_path_factory.mktemp("fits"),
-                        widths=(passive.kit_value(wanted["bias_resistor_width_um"], "sky130"),
-                                passive.kit_value(wanted["load_resistor_width_um"], "sky130")))
+    fits = request_fits(kit, REQUEST, tmp_path_factory.mktemp("fits"))
     front = _design_balun(kit, tables["tt"], fits, REQUEST, vdd)
     options = _squaring_options(tables["tt"], gilbert.first_cut(tables["tt"], REQUEST, vdd, TAIL_GUESS))
     return (kit, tables, fits, REQUEST, vdd, front), options
@@ -356,3 +352,19 @@ def test_each_path_asks_the_kit_for_its_sigmas_afresh():
     sigma("nfet", 5.0, 0.18, 2)
     assert calls == [("nfet", 2), ("nfet", 2)]
     timing.forget_sigmas(SimpleNamespace(NAME="nokit", mismatch_sigma=lambda *arguments: 1e-3))
+
+
+def _count_or_fail(context, count):
+    if count == context:
+        raise ZeroDivisionError("no folded current")
+    return 2 * count
+
+
+def test_failed_tail_search_worker_names_its_count():
+    from pegsize.sizing import _forked_map
+
+    name = lambda count: f"PMOS tail of {count} fingers"
+    assert _forked_map(_count_or_fail, 0, [3, 4, 5], 2, name) == [6, 8, 10]
+    assert _forked_map(_count_or_fail, 0, [3, 4, 5], 1, name) == [6, 8, 10]
+    with pytest.raises(SizingError, match=r"PMOS tail of 4 fingers: its worker failed \(ZeroDivisionError"):
+        _forked_map(_count_or_fail, 4, [3, 4, 5], 2, name)

@@ -286,28 +286,44 @@ def _worst_ratio(search, count, drawn):
         return math.inf
 
 
-# the tail search, which forked workers inherit
-_SEARCH = None
+def _search_point(search, count):
+    drawn = _drawn_idle(search, count)
+    return drawn, _worst_ratio(search, count, drawn)
 
 
-def _search_point(count):
-    drawn = _drawn_idle(_SEARCH, count)
-    return drawn, _worst_ratio(_SEARCH, count, drawn)
+# the work of forked workers, which they inherit instead of unpickling it
+_FORKED = None
 
 
-def _search_points(search, counts, jobs):
-    """(drawn, worst) of every count, in `jobs` forked workers where more than one."""
-    global _SEARCH
-    if jobs <= 1 or len(counts) <= 1:
-        return [(drawn, _worst_ratio(search, count, drawn))
-                for count, drawn in ((count, _drawn_idle(search, count)) for count in counts)]
-    _SEARCH = search
+def _forked_call(item):
+    work, context = _FORKED
+    return work(context, item)
+
+
+def _forked_map(work, context, items, jobs, name):
+    """work(context, item) of every item in order, in `jobs` forked workers where
+    more than one; a worker that fails fails the sizer with name(item) in the
+    message."""
+    global _FORKED
+    if jobs <= 1 or len(items) <= 1:
+        return [work(context, item) for item in items]
+    _FORKED = (work, context)
     try:
-        with ProcessPoolExecutor(max_workers=min(jobs, len(counts)),
+        with ProcessPoolExecutor(max_workers=min(jobs, len(items)),
                                  mp_context=multiprocessing.get_context("fork")) as pool:
-            return list(pool.map(_search_point, counts))
+            futures = [pool.submit(_forked_call, item) for item in items]
+            found = []
+            for item, future in zip(items, futures):
+                try:
+                    found.append(future.result())
+                except SizingError:
+                    raise
+                except Exception as error:
+                    raise SizingError(f"{name(item)}: its worker failed ({type(error).__name__}: {error})") \
+                        from error
+            return found
     finally:
-        _SEARCH = None
+        _FORKED = None
 
 
 def _matched_fingers(tables, design, solutions, vth_sigma, jobs=1):
@@ -330,7 +346,8 @@ def _matched_fingers(tables, design, solutions, vth_sigma, jobs=1):
 
     def evaluate(counts):
         fresh = [count for count in dict.fromkeys(counts) if count not in found_points]
-        found_points.update(zip(fresh, _search_points(search, fresh, jobs)))
+        found_points.update(zip(fresh, _forked_map(_search_point, search, fresh, jobs,
+                                                   lambda count: f"PMOS tail of {count} fingers")))
 
     def drawn(count):
         evaluate([count])
@@ -552,37 +569,11 @@ def _trial(context, option):
             "values": _cell_values(design["gilbert"], kit.TABLE_WIDTH)}
 
 
-# the context of the trials, which forked workers inherit instead of unpickling it
-_TRIAL_CONTEXT = None
-
-
-def _forked_trial(option):
-    return _trial(_TRIAL_CONTEXT, option)
-
-
 def _trials(context, options, jobs=1):
-    """_trial of every option in order, in `jobs` forked processes where more
-    than one; a worker that fails fails the sizer with its option named."""
-    global _TRIAL_CONTEXT
-    if jobs <= 1 or len(options) <= 1:
-        return [_trial(context, option) for option in options]
-    _TRIAL_CONTEXT = context
-    try:
-        with ProcessPoolExecutor(max_workers=min(jobs, len(options)),
-                                 mp_context=multiprocessing.get_context("fork")) as pool:
-            futures = [pool.submit(_forked_trial, option) for option in options]
-            found = []
-            for option, future in zip(options, futures):
-                try:
-                    found.append(future.result())
-                except SizingError:
-                    raise
-                except Exception as error:
-                    raise SizingError(f"squaring trial {option[0]} x L {option[1]:g} um: its worker failed "
-                                      f"({type(error).__name__}: {error})") from error
-            return found
-    finally:
-        _TRIAL_CONTEXT = None
+    """_trial of every option in order, in `jobs` forked workers where more than
+    one; a worker that fails fails the sizer with its option named."""
+    return _forked_map(_trial, context, options, jobs,
+                       lambda option: f"squaring trial {option[0]} x L {option[1]:g} um")
 
 
 def _choose_squaring(kit, corners, tables, fits, request, vdd, front, build, jobs=1, watch=None):
@@ -832,6 +823,15 @@ def _plain(value):
     return value
 
 
+def request_fits(kit, request, build=Path("build"), project=Path(".")):
+    """The kit's resistor and capacitor fits at every corner, for the filter's
+    resistor width and the widths of the bias and load resistors."""
+    wanted = request["core"]
+    return passive.fits(kit, request_for(kit, request)["resistor_width_um"], build, project,
+                        widths=(kit_value(wanted["bias_resistor_width_um"], kit.NAME),
+                                kit_value(wanted["load_resistor_width_um"], kit.NAME)))
+
+
 def _check_corners(kit, tables, design, solutions, request, project):
     """Headroom at every corner, the balun's targets at tt, the idle pair's
     cut-off and the supply current, also with IBIAS raised."""
@@ -887,11 +887,8 @@ def size(kit, request, build=Path("build"), project=Path("."), jobs=matching.JOB
         raise SizingError(f"the {kit.NAME} tables hold fingers of {sorted(widths)} um, and the netlists "
                           f"draw {kit.TABLE_WIDTH} um; make tables builds them again")
     vdd = request["supply"][kit.NAME]
-    wanted = request["core"]
     with watch.stage("passive fits"):
-        fits = passive.fits(kit, request_for(kit, request)["resistor_width_um"], build, project,
-                            widths=(kit_value(wanted["bias_resistor_width_um"], kit.NAME),
-                                    kit_value(wanted["load_resistor_width_um"], kit.NAME)))
+        fits = request_fits(kit, request, build, project)
 
     # squaring devices, then the whole design over the corners
     with watch.stage("balun"):

@@ -6,9 +6,9 @@ from pathlib import Path
 
 from pegsize import lookup, netlist
 from pegsize.kits import corners as kit_corners
-from pegsize.sizing import (TAIL_GUESS, _design_balun, _squaring_options, _trials, gilbert, matching, passive)
-from pegsize.sizing.passive import SizingError, kit_value
-from pegsize.sizing.ppf3 import request_for
+from pegsize.sizing import (TAIL_GUESS, _design_balun, _squaring_options, _trials, gilbert, matching,
+                            request_fits)
+from pegsize.sizing.passive import SizingError
 
 # the first options of the squaring search, and the matching run at tt alone
 TRIALS = 3
@@ -26,10 +26,7 @@ def _context(kit, request, build, project, reference):
         for table in tables.values():
             table.at = table.at_reference
     vdd = request["supply"][kit.NAME]
-    wanted = request["core"]
-    fits = passive.fits(kit, request_for(kit, request)["resistor_width_um"], build, project,
-                        widths=(kit_value(wanted["bias_resistor_width_um"], kit.NAME),
-                                kit_value(wanted["load_resistor_width_um"], kit.NAME)))
+    fits = request_fits(kit, request, build, project)
     front = _design_balun(kit, tables["tt"], fits, request, vdd)
     options = _squaring_options(tables["tt"], gilbert.first_cut(tables["tt"], request, vdd, TAIL_GUESS))
     return (kit, tables, fits, request, vdd, front), options[:TRIALS]
