@@ -213,7 +213,7 @@ def test_magic_build_writes_clean_views(tmp_path):
     params.write(include, VALUES, "ppf3 test sizes", "test_layout_ppf3")
     xschem.write("sky130", ["ppf3"], [include], tmp_path / "netlist/sky130")
     assert shutil.which("magic"), "batch Magic is needed for this test"
-    assert main(["--kit", "sky130", "--build", str(tmp_path)]) == 0
+    assert main(["--kit", "sky130", "--cell", "ppf3", "--build", str(tmp_path)]) == 0
     assert (tmp_path / "gds/sky130/ppf3.gds").stat().st_size > 0
     log = (tmp_path / "layout/sky130/run_ppf3/magic.log").read_text()
     assert "magic_drc_count 0" in log

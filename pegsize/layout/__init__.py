@@ -6,9 +6,9 @@ import sys
 from pathlib import Path
 
 from pegsize import netlist
-from pegsize.layout import magic, ppf3
+from pegsize.layout import gilbert, magic, ppf3
 
-CELLS = {"ppf3": ppf3}
+CELLS = {"ppf3": ppf3, "gilbert": gilbert}
 KITS = ["sky130"]
 
 
@@ -28,7 +28,10 @@ def build_cell(cell_name, kit, build="build"):
     mag_dir = build / "mag" / kit
     gds_path = build / "gds" / kit / f"{cell_name}.gds"
 
-    cell, _ = CELLS[cell_name].draw(devices(netlist_path, cell_name))
+    generator = CELLS[cell_name]
+    cell, plan = generator.draw(devices(netlist_path, cell_name))
+    if hasattr(generator, "write_placement"):
+        generator.write_placement(plan["rows"], netlist_path, build / "layout" / kit / f"{cell_name}.placement.json")
     magic.write_tcl(cell, script, mag_dir.resolve().as_posix(), gds_path.resolve().as_posix())
     gds_path.unlink(missing_ok=True)
     seconds, drc_count = magic.run(script, run_dir)

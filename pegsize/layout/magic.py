@@ -32,6 +32,7 @@ class Rect:
     y0: float
     x1: float
     y1: float
+    net: str = None
 
     def __post_init__(self):
         if self.x1 <= self.x0 or self.y1 <= self.y0:
@@ -40,20 +41,23 @@ class Rect:
 
 @dataclass(frozen=True)
 class Label:
+    """Text on metal; a port when `port` is a number, else a probed inner net."""
     text: str
     layer: str
     rect: Rect
-    port: int
+    port: int = None
 
 
 @dataclass(frozen=True)
 class Instance:
+    """A kit generator cell, or with `generator` None a project cell named `cell`."""
     name: str
     generator: str
     params: dict
     x: float
     y: float
     mirror: bool = False
+    cell: str = None
 
 
 @dataclass
@@ -63,8 +67,8 @@ class Cell:
     rects: list = field(default_factory=list)
     labels: list = field(default_factory=list)
 
-    def paint(self, layer, x0, y0, x1, y1):
-        self.rects.append(Rect(layer, snap(x0), snap(y0), snap(x1), snap(y1)))
+    def paint(self, layer, x0, y0, x1, y1, net=None):
+        self.rects.append(Rect(layer, snap(x0), snap(y0), snap(x1), snap(y1), net))
 
 
 # ------------------------------------------------------------------------------
@@ -78,6 +82,8 @@ def _params_text(params):
 def write_tcl(cell, path, mag_dir, gds_path):
     generators = {}
     for instance in cell.instances:
+        if instance.generator is None:
+            continue
         key = (instance.generator, _params_text(instance.params))
         generators.setdefault(key, f"gen{len(generators)}")
 
@@ -95,15 +101,20 @@ def write_tcl(cell, path, mag_dir, gds_path):
 
     lines += ["",
               "    # the generators draw in internal units and misjudge sizes under microns",
-              "    units microns",
-              f"    load {cell.name} -silent",
+              "    units microns"]
+    if any(instance.generator is None for instance in cell.instances):
+        lines.append("    addpath $mag_dir")
+    lines += [f"    load {cell.name} -silent",
               "    box values 0 0 0 0",
               "",
               "    # device placement"]
     for instance in cell.instances:
-        handle = generators[(instance.generator, _params_text(instance.params))]
+        if instance.generator is None:
+            child = instance.cell
+        else:
+            child = "$" + generators[(instance.generator, _params_text(instance.params))]
         orient = " h" if instance.mirror else ""
-        lines.append(f"    getcell ${handle}{orient} child 0 0 parent "
+        lines.append(f"    getcell {child}{orient} child 0 0 parent "
                      f"{snap(instance.x):g} {snap(instance.y):g}")
         lines.append(f"    identify {instance.name}")
 
@@ -113,11 +124,19 @@ def write_tcl(cell, path, mag_dir, gds_path):
                      f"paint {rect.layer}")
 
     lines += ["", "    # ports"]
-    for label in sorted(cell.labels, key=lambda item: item.port):
+    ports = sorted((label for label in cell.labels if label.port is not None), key=lambda item: item.port)
+    for label in ports:
         rect = label.rect
         lines.append(f"    box values {um(rect.x0)} {um(rect.y0)} {um(rect.x1)} {um(rect.y1)}")
         lines.append(f"    label {label.text} c {label.layer}")
         lines.append(f"    port make {label.port}")
+    probes = [label for label in cell.labels if label.port is None]
+    if probes:
+        lines += ["", "    # probed inner nets"]
+    for label in probes:
+        rect = label.rect
+        lines.append(f"    box values {um(rect.x0)} {um(rect.y0)} {um(rect.x1)} {um(rect.y1)}")
+        lines.append(f"    label {label.text} c {label.layer}")
 
     lines += ["",
               "    # views",

@@ -6,6 +6,7 @@ from dataclasses import dataclass, field
 
 from pegsize import netlist
 from pegsize.kits import sky130
+from pegsize.layout.shapes import STUB_WIDTH, VIA, stub, via
 from pegsize.layout.magic import Cell, Instance, Label, LayoutError, Rect, snap
 
 STAGES = netlist.STAGES
@@ -24,12 +25,7 @@ TRACK_PITCH  = TRACK_WIDTH + TRACK_GAP
 TRACK_LOW    = 1.6
 TRACK_HIGH   = 1.0
 TRACK_END    = 0.6
-STUB_WIDTH   = 0.4
-VIA          = 0.4
 LANDING      = 0.6
-VIA_CUT      = {"via1": 0.26, "via2": 0.28, "via3": 0.32}
-VIA_METALS   = {"via1": ("metal1", "metal2"), "via2": ("metal2", "metal3"),
-                "via3": ("metal3", "metal4")}
 CAP_GAP      = 3.0
 FENCE        = 0.4
 BANK_GAP     = 1.6
@@ -545,20 +541,6 @@ def check_straps(capacitors, grid):
 def cap_half_width(width):
     """Half width of a MIM generator cell, whose origin is the centre of its metal3."""
     return width / 2 + (CAP_LEFT + CAP_RIGHT) / 2
-
-
-def stub(cell, layer, x, y0, y1):
-    cell.paint(layer, x - STUB_WIDTH / 2, min(y0, y1), x + STUB_WIDTH / 2, max(y0, y1))
-
-
-def via(cell, layer, x, y, size=VIA):
-    """Cut of `layer` centred in a square of metal `size` wide whose lower edge is at y."""
-    below, above = VIA_METALS[layer]
-    centre = y + size / 2
-    for metal in (below, above):
-        cell.paint(metal, x - size / 2, y, x + size / 2, y + size)
-    cut = VIA_CUT[layer] / 2
-    cell.paint(layer, x - cut, centre - cut, x + cut, centre + cut)
 
 
 def draw_bank(cell, floor, bank):

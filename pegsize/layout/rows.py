@@ -1,0 +1,295 @@
+# ------------------------------------------------------------------------------
+# rows.py  transistor rows of one-finger kit devices
+# ------------------------------------------------------------------------------
+from dataclasses import dataclass, field
+
+from pegsize.layout import shapes
+from pegsize.layout.magic import Instance, LayoutError, snap
+
+# ------------------------------------------------------------------------------
+# Geometry of the kit generators with the gate contact below (um), measured on
+# their output for w 3 and 5 um, l 0.15 to 0.5 um
+# ------------------------------------------------------------------------------
+DIFF_OFFSET   = {"n": 0.155, "p": 0.18}
+DIFF_BEYOND   = 0.29
+COLUMN_INSET  = 0.03
+COLUMN_WIDTH  = 0.23
+PAD_TOP       = {"n": 0.16, "p": 0.205}
+PAD_HEIGHT    = 0.23
+PAD_HALF      = 0.145
+POLY_BELOW    = 0.05
+
+# ------------------------------------------------------------------------------
+# Row rules (um)
+# ------------------------------------------------------------------------------
+DIFF_GAP      = 0.42
+PITCH_STEP    = 0.05
+ABOVE_GAP     = 0.5
+TRACK_GAP     = 0.3
+TRACK_WIDTH   = 0.4
+TAP_GAP       = 0.25
+BELOW_GAP     = 0.4
+TIE_CLEARANCE = 0.55
+WELL_MARGIN   = 0.4
+WELL_SIDE     = 0.6
+TRACK_REACH   = 0.3
+
+GENERATORS = {"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8"}
+KINDS = {model: kind for kind, model in GENERATORS.items()}
+
+
+# ------------------------------------------------------------------------------
+# Rows
+# ------------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Slot:
+    """One finger, or a dummy when `device` is None; the source column is on the
+    right when `source_right` is set."""
+    device: str
+    drain: str
+    gate: str
+    source: str
+    source_right: bool = False
+
+
+@dataclass
+class Row:
+    name: str
+    model: str
+    w: float
+    l: float
+    rail: str
+    slots: list
+    above: list
+    below: list
+    widths: dict = field(default_factory=dict)
+    y: float = 0.0
+    pitch: float = 0.0
+
+    def __post_init__(self):
+        if self.model not in KINDS:
+            raise LayoutError(f"row {self.name}: no generator for {self.model}")
+        if not self.pitch:
+            least = 2 * (self.l / 2 + DIFF_BEYOND) + DIFF_GAP
+            self.pitch = round(-(-least // PITCH_STEP) * PITCH_STEP, 3)
+        nets = {net for slot in self.slots for net in (slot.drain, slot.source)}
+        missing = nets - set(self.above)
+        if missing:
+            raise LayoutError(f"row {self.name}: no track above for {', '.join(sorted(missing))}")
+        gates = {slot.gate for slot in self.slots if slot.device is not None}
+        missing = gates - set(self.below)
+        if missing:
+            raise LayoutError(f"row {self.name}: no track below for {', '.join(sorted(missing))}")
+
+    @property
+    def kind(self):
+        return KINDS[self.model]
+
+    def width_of(self, net):
+        return self.widths.get(net, TRACK_WIDTH)
+
+    def slot_x(self, index):
+        return snap((index - (len(self.slots) - 1) / 2) * self.pitch)
+
+    @property
+    def half_width(self):
+        return len(self.slots) * self.pitch / 2
+
+    # vertical levels relative to the device origin
+    @property
+    def diff_bottom(self):
+        return -self.w / 2 + DIFF_OFFSET[self.kind]
+
+    @property
+    def diff_top(self):
+        return self.w / 2 + DIFF_OFFSET[self.kind]
+
+    @property
+    def pad_bottom(self):
+        return self.diff_bottom - PAD_TOP[self.kind] - PAD_HEIGHT
+
+    @property
+    def tap_y(self):
+        return self.pad_bottom - POLY_BELOW - TAP_GAP - shapes.TAP_HALF
+
+    def above_tracks(self):
+        """Bottom and top of every track above the devices, nearest first."""
+        tracks, y = {}, self.diff_top + ABOVE_GAP
+        for net in self.above:
+            tracks[net] = (y, y + self.width_of(net))
+            y += self.width_of(net) + TRACK_GAP
+        return tracks
+
+    def below_tracks(self):
+        tracks, y = {}, self.tap_y - shapes.TAP_HALF - BELOW_GAP
+        for net in self.below:
+            tracks[net] = (y - self.width_of(net), y)
+            y -= self.width_of(net) + TRACK_GAP
+        return tracks
+
+    @property
+    def top(self):
+        return max(high for _, high in self.above_tracks().values())
+
+    @property
+    def bottom(self):
+        return min(low for low, _ in self.below_tracks().values())
+
+    def tie_x(self):
+        """x of the tap ties, one beyond each end of the row."""
+        reach = self.half_width + TIE_CLEARANCE
+        return (-reach, reach)
+
+
+def cross_coupled(first, second, fingers):
+    """Rows of a quad, devices (A1, A2) and (B1, B2): A1 B1 B2 A2 in the lower row and
+    the reverse above, so every device's fingers share one centroid, and the row reads
+    the same when mirrored with the 1 and 2 devices swapped."""
+    if fingers % 2:
+        raise LayoutError(f"a quad needs an even finger count, not {fingers}")
+    half = fingers // 2
+    lower = [first[0]] * half + [second[0]] * half + [second[1]] * half + [first[1]] * half
+    return [lower, lower[::-1]]
+
+
+def interdigitated(first, second, fingers, rows):
+    """Rows of a pair in the order A B B A repeated, which reads the same from either end."""
+    per_row, left = divmod(fingers, rows)
+    if left or per_row % 2:
+        raise LayoutError(f"{fingers} fingers of each device do not split evenly over {rows} rows")
+    unit = [first, second, second, first]
+    order = (unit * per_row)[:2 * per_row]
+    if order != order[::-1]:
+        raise LayoutError(f"{per_row} fingers of each device in a row give no symmetric order")
+    return [list(order) for _ in range(rows)]
+
+
+def balanced(device, fingers, rows):
+    """Rows of one device, the finger counts differing by one at most."""
+    base, extra = divmod(fingers, rows)
+    return [[device] * (base + (1 if index >= rows - extra else 0)) for index in range(rows)]
+
+
+# ------------------------------------------------------------------------------
+# Drawing
+# ------------------------------------------------------------------------------
+def spans(row, spines):
+    """x extent of each track: the row's ends and the spines of its net that reach it."""
+    reach = row.half_width + TIE_CLEARANCE + shapes.TIE_WIDTH
+    tracks = {**row.above_tracks(), **row.below_tracks()}
+    extent = {}
+    for net, (low, high) in tracks.items():
+        points = [-reach, reach]
+        for spine in spines:
+            if spine.net == net and spine.y0 <= row.y + low and row.y + high <= spine.y1:
+                points += [spine.x - spine.width / 2, spine.x + spine.width / 2]
+        extent[net] = (min(points) - TRACK_REACH, max(points) + TRACK_REACH)
+    return extent
+
+
+def draw_row(cell, row, spines):
+    """Instances, source and drain columns, gate stubs, dummy ties, tap and tracks of a row."""
+    y0 = row.y
+    generator = GENERATORS[row.kind]
+    params = {"w": row.w, "l": row.l, "nf": 1, "m": 1, "guard": 0, "glc": 0, "grc": 0, "gtc": 1,
+              "gbc": 0, "topc": 0, "botc": 1, "full_metal": 1, "viasrc": 100, "viadrn": 100,
+              "viagate": 100}
+    above, below = row.above_tracks(), row.below_tracks()
+    column = row.l / 2 + COLUMN_INSET + COLUMN_WIDTH / 2
+    pad_half = max(PAD_HALF, row.l / 2 - 0.02)
+
+    for index, slot in enumerate(row.slots):
+        x = row.slot_x(index)
+        name = f"{slot.device or 'DUMMY'}_{row.name}_{index}"
+        cell.instances.append(Instance(name, generator, params, x, y0))
+        left, right = (slot.drain, slot.source) if slot.source_right else (slot.source, slot.drain)
+
+        if slot.device is None:
+            # gate, source and drain joined below the diffusion, one column up to the rail
+            cell.paint("metal1", x - column - COLUMN_WIDTH / 2, y0 + row.pad_bottom,
+                       x + column + COLUMN_WIDTH / 2, y0 + row.diff_bottom + 0.1, row.rail)
+            _column(cell, x - column, y0 + row.diff_top, above[row.rail], y0, row.rail)
+            continue
+        _column(cell, x - column, y0 + row.diff_top, above[left], y0, left)
+        _column(cell, x + column, y0 + row.diff_top, above[right], y0, right)
+
+        # gate down to its track
+        low, high = below[slot.gate]
+        shapes.stub(cell, "metal1", x, y0 + low, y0 + row.pad_bottom + PAD_HEIGHT, 2 * pad_half, slot.gate)
+        shapes.via_area(cell, "via1", x - 0.2, y0 + low, x + 0.2, y0 + high, slot.gate)
+
+    # substrate or well tap, tied at both ends to its net's track above
+    tap_net = row.rail
+    tap_kind = "p" if row.kind == "n" else "n"
+    ties = row.tie_x()
+    shapes.tap_strip(cell, tap_kind, ties[0] - shapes.TIE_WIDTH, ties[1] + shapes.TIE_WIDTH, y0 + row.tap_y, tap_net)
+    for x in ties:
+        low, high = above[tap_net]
+        shapes.tap_tie(cell, x, y0 + row.tap_y, y0 + high, tap_net)
+        shapes.via_area(cell, "via1", x - 0.2, y0 + low, x + 0.2, y0 + high, tap_net)
+
+    # tracks
+    extent = spans(row, spines)
+    for net, (low, high) in list(above.items()) + list(below.items()):
+        x0, x1 = extent[net]
+        cell.paint("metal2", x0, y0 + low, x1, y0 + high, net)
+
+
+def _column(cell, x, start, track, y0, net):
+    """Source or drain column up to its track; the via stays within the column's width,
+    because the column beside it passes at 0.21 um."""
+    low, high = track
+    half = shapes.VIA_CUT["via1"] / 2
+    cell.paint("metal1", x - COLUMN_WIDTH / 2, start - 0.1, x + COLUMN_WIDTH / 2, y0 + high, net)
+    shapes.via_area(cell, "via1", x - half, y0 + low, x + half, y0 + high, net, enclose_x=0.0)
+
+
+def well(cell, rows, net=None):
+    """One n-well over a group of p rows, so that the rows' wells do not leave gaps."""
+    x0 = min(-row.half_width - TIE_CLEARANCE - shapes.TIE_WIDTH for row in rows) - WELL_SIDE
+    x1 = -x0
+    y0 = min(row.y + row.tap_y - shapes.TAP_HALF for row in rows) - WELL_MARGIN
+    y1 = max(row.y + row.diff_top for row in rows) + WELL_MARGIN
+    cell.paint("nwell", x0, y0, x1, y1, net)
+    return x0, y0, x1, y1
+
+
+# ------------------------------------------------------------------------------
+# Spines
+# ------------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Spine:
+    """A vertical metal3 wire of one net, joined by via2 to every track of the net it crosses."""
+    net: str
+    x: float
+    y0: float
+    y1: float
+    width: float = 0.4
+
+
+def draw_spines(cell, spines, rows):
+    for spine in spines:
+        cell.paint("metal3", spine.x - spine.width / 2, spine.y0, spine.x + spine.width / 2, spine.y1, spine.net)
+        for row in rows:
+            tracks = {**row.above_tracks(), **row.below_tracks()}
+            if spine.net not in tracks:
+                continue
+            low, high = tracks[spine.net]
+            if not spine.y0 <= row.y + low and row.y + high <= spine.y1:
+                continue
+            shapes.via_area(cell, "via2", spine.x - spine.width / 2, row.y + low,
+                          spine.x + spine.width / 2, row.y + high, spine.net, enclose_x=0.06,
+                          enclose_y=0.06)
+
+
+def check_spines(spines, gap=0.3):
+    """Refuse two spines of different nets closer than the metal3 spacing."""
+    for index, one in enumerate(spines):
+        for other in spines[index + 1:]:
+            if one.net == other.net:
+                continue
+            apart_x = abs(one.x - other.x) - (one.width + other.width) / 2
+            overlap_y = min(one.y1, other.y1) - max(one.y0, other.y0)
+            if apart_x < gap and overlap_y > -gap:
+                raise LayoutError(f"spines of {one.net} at {one.x:g} and {other.net} at {other.x:g} "
+                                  "come too close")

@@ -1,0 +1,74 @@
+# ------------------------------------------------------------------------------
+# shapes.py  vias, stubs, straps and taps shared by the generators
+# ------------------------------------------------------------------------------
+from pegsize.layout.magic import LayoutError
+
+# ------------------------------------------------------------------------------
+# Rules (um)
+# ------------------------------------------------------------------------------
+VIA          = 0.4
+STUB_WIDTH   = 0.4
+VIA_CUT      = {"via1": 0.26, "via2": 0.28, "via3": 0.32}
+VIA_METALS   = {"via1": ("metal1", "metal2"), "via2": ("metal2", "metal3"),
+                "via3": ("metal3", "metal4")}
+VIA_ENCLOSE  = 0.07
+TAP_HALF     = 0.3
+TAP_CONTACT  = 0.17
+TAP_INSET    = 0.12
+LI_HALF      = 0.17
+LI_INSET     = 0.04
+TIE_CONTACT  = 0.17
+TIE_WIDTH    = 0.4
+TAP_LAYERS   = {"p": ("psubdiff", "psubdiffcont"), "n": ("nsubdiff", "nsubdiffcont")}
+
+
+# ------------------------------------------------------------------------------
+# Vias and stubs
+# ------------------------------------------------------------------------------
+def stub(cell, layer, x, y0, y1, width=STUB_WIDTH, net=None):
+    cell.paint(layer, x - width / 2, min(y0, y1), x + width / 2, max(y0, y1), net)
+
+
+def via(cell, layer, x, y, size=VIA, net=None):
+    """Cut of `layer` centred in a square of metal `size` wide whose lower edge is at y."""
+    below, above = VIA_METALS[layer]
+    centre = y + size / 2
+    for metal in (below, above):
+        cell.paint(metal, x - size / 2, y, x + size / 2, y + size, net)
+    cut = VIA_CUT[layer] / 2
+    cell.paint(layer, x - cut, centre - cut, x + cut, centre + cut, net)
+
+
+def via_area(cell, layer, x0, y0, x1, y1, net=None, enclose_x=VIA_ENCLOSE, enclose_y=VIA_ENCLOSE):
+    """Both metals over the area and the cut inside it, which Magic fills with an array.
+    Magic's drawn via already holds the metals' least enclosure of the cut."""
+    below, above = VIA_METALS[layer]
+    if min(x1 - x0 - 2 * enclose_x, y1 - y0 - 2 * enclose_y) < VIA_CUT[layer] - 1e-9:
+        raise LayoutError(f"{layer} area {x1 - x0:.3f} x {y1 - y0:.3f} um is too small for a cut")
+    for metal in (below, above):
+        cell.paint(metal, x0, y0, x1, y1, net)
+    cell.paint(layer, x0 + enclose_x, y0 + enclose_y, x1 - enclose_x, y1 - enclose_y, net)
+
+
+def via_stack(cell, layers, x0, y0, x1, y1, net=None):
+    for layer in layers:
+        via_area(cell, layer, x0, y0, x1, y1, net)
+
+
+# ------------------------------------------------------------------------------
+# Taps
+# ------------------------------------------------------------------------------
+def tap_strip(cell, kind, x0, x1, y, net=None):
+    """Substrate (kind p) or well (kind n) tap along x0..x1 centred on y, with local
+    interconnect over its contacts."""
+    diffusion, contact = TAP_LAYERS[kind]
+    cell.paint(diffusion, x0, y - TAP_HALF, x1, y + TAP_HALF, net)
+    cell.paint(contact, x0 + TAP_INSET, y - TAP_CONTACT / 2, x1 - TAP_INSET, y + TAP_CONTACT / 2, net)
+    cell.paint("locali", x0 + LI_INSET, y - LI_HALF, x1 - LI_INSET, y + LI_HALF, net)
+
+
+def tap_tie(cell, x, y, top, net=None):
+    """Local interconnect at (x, y) up to metal1 and on metal1 to height `top`."""
+    half = TIE_CONTACT / 2
+    cell.paint("viali", x - half, y - half, x + half, y + half, net)
+    cell.paint("metal1", x - TIE_WIDTH / 2, y - LI_HALF, x + TIE_WIDTH / 2, top, net)
