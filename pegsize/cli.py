@@ -131,13 +131,34 @@ def _budget(arguments):
         print(f"{stage:<24}" + "".join(f"{cell:>18}" for cell in cells))
 
 
+def _extracted_op(arguments):
+    from pegsize import extracted
+
+    try:
+        kit = kits.load(arguments.kit)
+        build = Path(arguments.build)
+        path = Path(arguments.extracted or build / "extracted" / f"{arguments.cell}.spice")
+        corners = arguments.corner or list(extracted.CORNERS)
+        comparisons = extracted.run_build(kit, arguments.cell, build, path, corners)
+        print(f"{arguments.cell} of {kit.NAME}: {path} against the schematic at the proof's operating point")
+        for comparison in comparisons:
+            print("\n".join(extracted.table(comparison, arguments.cell)))
+            print()
+        extracted.check(comparisons)
+    except (kits.KitError, extracted.ExtractedError) as error:
+        print(f"pegsize: {error}", file=sys.stderr)
+        raise SystemExit(1) from error
+    print(f"{arguments.cell}: every port current and labelled net within its limit at {', '.join(corners)}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="pegsize")
     commands = parser.add_subparsers(dest="command", required=True)
     for name, action in (("size", _size), ("netlists", _netlists), ("figures", _figures), ("proof", _proof),
                          ("crosscheck", _crosscheck),
                          ("parasitics", _parasitics), ("tables", _tables), ("charts", _charts),
-                         ("bench-tables", _bench_tables), ("bench-size", _bench_size), ("budget", _budget)):
+                         ("bench-tables", _bench_tables), ("bench-size", _bench_size), ("budget", _budget),
+                         ("extracted-op", _extracted_op)):
         command = commands.add_parser(name)
         command.add_argument("--kit", required=True)
         command.add_argument("--build", default="build")
@@ -156,6 +177,10 @@ def main(argv=None):
                                  help="corners swept at once (default: every core)")
         if name == "charts":
             command.add_argument("--corner", default="tt")
+        if name == "extracted-op":
+            command.add_argument("--cell", default="gilbert")
+            command.add_argument("--extracted", help="extracted netlist (default: BUILD/extracted/CELL.spice)")
+            command.add_argument("--corner", action="append", help="corner to run (default: tt and ff_hot)")
         if name == "budget":
             command.add_argument("--jobs", type=int, default=os.cpu_count(),
                                  help="ngspice runs at once (default: every core)")
