@@ -65,15 +65,39 @@ def _parasitics(arguments):
     kit = kits.load(arguments.kit)
     if kit.NAME != "sky130":
         raise parasitics.ParasiticError(f"no cell is drawn on {kit.NAME} yet")
+    extracted = Path(arguments.extracted or Path(arguments.build) / "extracted" / f"{arguments.cell}.spice")
+    if arguments.cell == "gilbert":
+        _gilbert_parasitics(kit, extracted, Path(arguments.build))
+        return
     request = design.read(arguments.design)
-    drawn = parasitics.summary(*parasitics.read(arguments.extracted))
+    drawn = parasitics.summary(*parasitics.read(extracted))
     rows = parasitics.compare(drawn, request["ppf3"]["parasitics"])
-    print(f"ppf3 wiring from {arguments.extracted} against {arguments.design}")
+    print(f"ppf3 wiring from {extracted} against {arguments.design}")
     print(f"{'item':<20} {'drawn fF':>9} {'estimate fF':>12} {'deviation':>10}")
     for name, value, expected, deviation in rows:
         print(f"{name:<20} {value:>9.2f} {expected:>12.2f} {deviation:>+10.2f}")
     print("spread over branches, fF: nodes " + " ".join(f"{value:.2f}" for value in drawn["node_spread_ff"])
           + ", fringe " + " ".join(f"{value:.2f}" for value in drawn["fringe_spread_ff"]))
+
+
+def _gilbert_parasitics(kit, extracted, build):
+    sizing_path = build / "sizing" / f"{kit.NAME}.json"
+    cell_wiring = parasitics.cell_record(sizing_path)
+    rows = parasitics.gilbert_rows(*parasitics.read_gilbert(extracted), cell_wiring)
+    target = cell_wiring["tail_pole_target_hz"]
+    print(f"gilbert wiring from {extracted} against {sizing_path}")
+    print(f"{'net':<6} {'drawn fF':>9} {'allowance fF':>13} {'over fF':>8} {'limit fF':>9} {'other nets fF':>14} "
+          f"{'pole GHz':>9} {'at':<8} {'target GHz':>10}")
+    for row in rows:
+        pole = (f"{row.pole_hz / 1e9:>9.2f} {row.corner:<8} {target / 1e9:>10.2f}" if row.pole_hz is not None
+                else f"{'':>9} {'':<8} {'':>10}")
+        print(f"{row.net:<6} {row.drawn_ff:>9.2f} {row.allowance_ff:>13.2f} {row.over_ff:>+8.2f} {row.limit_ff:>9.2f} "
+              f"{row.coupled_ff:>14.2f} {pole}".rstrip())
+    print("drawn: capacitance to VSS; the tail pole counts the node's capacitance to the other nets as well")
+    failures = parasitics.gilbert_failures(rows, target)
+    if failures:
+        raise parasitics.ParasiticError("the drawn gilbert is past the sizer's wiring allowance: "
+                                        + "; ".join(failures))
 
 
 def _tables(arguments):
@@ -166,7 +190,8 @@ def main(argv=None):
         if name in ("size", "parasitics", "bench-size"):
             command.add_argument("--design", default="designs/vecmul.toml")
         if name == "parasitics":
-            command.add_argument("--extracted", default="build/extracted/ppf3.spice")
+            command.add_argument("--cell", choices=("ppf3", "gilbert"), default="ppf3")
+            command.add_argument("--extracted", help="extracted netlist (default: BUILD/extracted/CELL.spice)")
         if name in ("size", "bench-size"):
             command.add_argument("--jobs", type=int, default=2,
                                  help="squaring trials and ngspice processes at once (default: 2)")

@@ -25,6 +25,23 @@ def cutoff_rows(record):
     return fold
 
 
+def wiring_table(record):
+    """The Gilbert cell's wiring allowance and its tail-node pole at every corner."""
+    found = record.get("gilbert_wiring") if isinstance(record, dict) else None
+    if not isinstance(found, dict) or not all(key in found for key in ("allowance_f", "tail_pole",
+                                                                       "tail_pole_target_hz")):
+        raise SizingError("the sizing record has no gilbert_wiring entry with its allowance and tail-node pole")
+    lines = ["gilbert wiring allowance to VSS, fF: " + ", ".join(
+                 f"{net} {value * 1e15:.1f}" for net, value in found["allowance_f"].items()),
+             f"tail-node pole at maximum gain with the allowance, target {found['tail_pole_target_hz'] / 1e9:.2f} GHz",
+             f"  {'corner':<8} {'node':<5} {'g mS':>6} {'devices fF':>11} {'wiring fF':>10} {'pole GHz':>9}"]
+    for corner, node in found["tail_pole"].items():
+        lines.append(f"  {corner:<8} {node['node']:<5} {node['conductance_s'] * 1e3:>6.2f} "
+                     f"{node['devices_f'] * 1e15:>11.1f} {node['wiring_f'] * 1e15:>10.1f} "
+                     f"{node['pole_hz'] / 1e9:>9.2f}")
+    return lines
+
+
 def worst_corner(headroom):
     return min(headroom, key=lambda corner: min(row["margin_v"] for row in headroom[corner]))
 
@@ -93,6 +110,7 @@ def sizing(record):
                  f"worst-corner ratio sigma {search['worst_db']:.3f} dB by the tables, {search['fewer_db']:.3f} dB "
                  f"with {search['step']} fewer and {search['more_db']:.3f} dB with {search['step']} more "
                  f"(inf where the cut-off fails)")
+    lines += wiring_table(record)
     lines += ["squaring options, static IMD3 at +FS of the cell sized at tt",
               f"  {'fingers':>7} {'L um':>6} {'gate fF':>8} {'tt dBc':>7} {'worst dBc':>10}  state"]
     for trial in record["squaring_trials"]:

@@ -1,11 +1,17 @@
 # ------------------------------------------------------------------------------
 # test_parasitics.py  drawn wiring against the sizer's estimate
 # ------------------------------------------------------------------------------
+import json
+import math
+import os
+import shutil
 from pathlib import Path
 
 import pytest
 
-from pegsize import parasitics
+from pegsize import cli, layout, parasitics
+from pegsize.layout import gilbert as gilbert_layout
+from pegsize.layout.magic import Rect
 
 CASE = Path(__file__).parent / "cases" / "ppf3_wiring.spice"
 # every MIM of the case is 14 um square
@@ -92,3 +98,282 @@ def test_plate_without_size_fails(tmp_path):
                                              "sky130_fd_pr__cap_mim_m3_1 w=14", 1))
     with pytest.raises(parasitics.ParasiticError, match="no plate size"):
         parasitics.read(path)
+
+
+# ------------------------------------------------------------------------------
+# Gilbert cell
+# ------------------------------------------------------------------------------
+CASES = Path(__file__).parent / "cases" / "parasitics"
+GILBERT = CASES / "gilbert_rc.spice"
+RECORD = CASES / "gilbert_record.json"
+EXTRACTED = Path(__file__).parent / "fixtures" / "gilbert_extracted_capacitors.spice"
+TECH = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.tech" / "magic" / "sky130A.tech"
+# capacitance of the case to VSS, and to the other nets, by net in fF
+DRAWN = {"RFP": 8.0, "RFN": 8.0, "SQP": 7.0, "SQN": 7.0, "TA": 5.5, "TB": 5.5, "PS": 60.0, "OUTP": 4.0, "OUTN": 4.0}
+COUPLED = {"RFP": 0.5, "RFN": 1.5, "SQP": 0.0, "SQN": 0.0, "TA": 12.0, "TB": 14.0, "PS": 422.0, "OUTP": 1.0,
+           "OUTN": 0.0}
+
+
+def _cell_wiring(**allowance_ff):
+    found = json.loads(RECORD.read_text())["gilbert_wiring"]
+    for net, value in allowance_ff.items():
+        found["allowance_f"][net] = value / 1e15
+    return found
+
+
+def _case(tmp_path, *changes):
+    text = GILBERT.read_text()
+    for old, new in changes:
+        assert old in text
+        text = text.replace(old, new)
+    path = tmp_path / "gilbert.spice"
+    path.write_text(text)
+    return path
+
+
+def _rows(path=GILBERT, **allowance_ff):
+    cell_wiring = _cell_wiring(**allowance_ff)
+    rows = parasitics.gilbert_rows(*parasitics.read_gilbert(path), cell_wiring)
+    return rows, parasitics.gilbert_failures(rows, cell_wiring["tail_pole_target_hz"])
+
+
+def test_gilbert_case_read():
+    # every piece of a net counts, the one tied in by a wire resistor alone too
+    ground, coupled = parasitics.read_gilbert(GILBERT)
+    assert ground == pytest.approx(DRAWN)
+    assert coupled == pytest.approx(COUPLED)
+
+
+def test_gilbert_case_passes():
+    rows, failures = _rows()
+    assert failures == []
+    tail = {row.net: row for row in rows if row.pole_hz is not None}
+    assert sorted(tail) == ["TA", "TB"]
+    # 17.5 fF of drawn wiring on TA, 19.5 fF on TB, ss_hot the slower corner
+    assert tail["TA"].pole_hz == pytest.approx(6.74e-3 / (2 * math.pi * 97.5e-15))
+    assert tail["TB"].pole_hz == pytest.approx(6.74e-3 / (2 * math.pi * 99.5e-15))
+    assert tail["TA"].corner == tail["TB"].corner == "ss_hot"
+
+
+@pytest.mark.parametrize("net, inside, past", [
+    ("RFP", 8.0 / 1.149, 8.0 / 1.151),      # 15% of the allowance, above 1 fF
+    ("OUTP", 4.0 - 0.99, 4.0 - 1.01),       # 1 fF, above 15% of the allowance
+])
+def test_gilbert_just_inside_and_past_the_limit(net, inside, past):
+    rows, failures = _rows(**{net: inside})
+    assert failures == []
+    assert rows[0].net == net
+    rows, failures = _rows(**{net: past})
+    assert len(failures) == 1 and failures[0].startswith(f"{net} drawn")
+
+
+def test_gilbert_under_the_allowance_passes():
+    _, failures = _rows(SQP=100.0, PS=500.0)
+    assert failures == []
+
+
+@pytest.mark.parametrize("order", [("SQP", "SQN"), ("SQN", "SQP")])
+def test_gilbert_worst_first_in_both_orders(order):
+    larger, smaller = order
+    rows, failures = _rows(**{larger: 5.0, smaller: 5.5})
+    assert [row.net for row in rows[:2]] == [larger, smaller]
+    assert [failure.split()[0] for failure in failures] == [larger, smaller]
+
+
+@pytest.mark.parametrize("scale, fails", [(0.999, False), (1.001, True)])
+def test_gilbert_tail_pole_just_above_and_under_the_target(scale, fails):
+    cell_wiring = _cell_wiring()
+    rows = parasitics.gilbert_rows(*parasitics.read_gilbert(GILBERT), cell_wiring)
+    slowest = min(row.pole_hz for row in rows if row.pole_hz is not None)
+    failures = parasitics.gilbert_failures(rows, slowest * scale)
+    assert [failure.split()[:3] for failure in failures] == ([["TB", "tail", "pole"]] if fails else [])
+
+
+@pytest.mark.parametrize("order", [("tt", "ss_hot"), ("ss_hot", "tt")])
+def test_gilbert_slowest_corner_in_both_orders(order):
+    slow, fast = order
+    cell_wiring = _cell_wiring()
+    cell_wiring["tail_pole"][slow]["conductance_s"] = 5e-3
+    cell_wiring["tail_pole"][fast]["conductance_s"] = 9e-3
+    rows = parasitics.gilbert_rows(*parasitics.read_gilbert(GILBERT), cell_wiring)
+    assert {row.corner for row in rows if row.pole_hz is not None} == {slow}
+
+
+def test_gilbert_missing_net_fails(tmp_path):
+    path = _case(tmp_path, ("Cw4 SQN VSS 7e-15\n", ""))
+    with pytest.raises(parasitics.ParasiticError, match="no capacitance to VSS on SQN"):
+        parasitics.read_gilbert(path)
+
+
+@pytest.mark.parametrize("change", [("Cw3 SQP VSS 7e-15", "Cw3 SQP VSS 7e-1x"),
+                                    ("Cw3 SQP VSS 7e-15", "Cw3 SQP VSS"),
+                                    ("Cw3 SQP VSS 7e-15", "Cw3 SQP VSS 7e-15 m=2"),
+                                    ("Cw3 SQP VSS 7e-15", "Cw3 SQP VSS nan"),
+                                    ("Rw3 ta__label0xn0 ta__label0xt0 12.0", "Rw3 ta__label0xn0 ta__label0xt0")])
+def test_gilbert_unparsable_line_fails(tmp_path, change):
+    with pytest.raises(parasitics.ParasiticError, match=r"gilbert.spice:\d+"):
+        parasitics.read_gilbert(_case(tmp_path, change))
+
+
+def test_gilbert_missing_file_fails(tmp_path):
+    with pytest.raises(parasitics.ParasiticError, match="no extracted netlist"):
+        parasitics.read_gilbert(tmp_path / "gilbert.spice")
+
+
+@pytest.mark.parametrize("change, message", [
+    ((".subckt gilbert", ".subckt ppf3"), "no subcircuit gilbert"),
+    (("VBP OUTP OUTN", "VBP OUTP"), "no port OUTN"),
+    (("Rw5 ta__label0xn0 a_512_n80# 3.0\n", ""), "a_512_n80# holds 1 fF to VSS"),
+    (("Rw5 ta__label0xn0 a_512_n80# 3.0", "Rw5 ta__label0xn0 tb 3.0"), "join TA and TB"),
+    (("Cw", "* Cw"), "no capacitor"),
+])
+def test_gilbert_garbled_file_fails(tmp_path, change, message):
+    with pytest.raises(parasitics.ParasiticError, match=message):
+        parasitics.read_gilbert(_case(tmp_path, change))
+
+
+def test_gilbert_node_of_no_net_away_from_vss_is_kept(tmp_path):
+    # a stray node matters only where it holds capacitance to VSS
+    path = _case(tmp_path, ("Cw7 a_512_n80# VSS 1e-15", "Cw7 a_512_n80# VDD 1e-15"),
+                 ("Rw5 ta__label0xn0 a_512_n80# 3.0\n", ""))
+    ground, _ = parasitics.read_gilbert(path)
+    assert ground["TA"] == pytest.approx(DRAWN["TA"] - 1.0)
+
+
+def _build(tmp_path, record=RECORD):
+    build = tmp_path / "build"
+    (build / "sizing").mkdir(parents=True)
+    shutil.copy(record, build / "sizing" / "sky130.json")
+    return build
+
+
+def test_gilbert_command_prints_the_table(tmp_path, capsys):
+    build = _build(tmp_path)
+    status = cli.main(["parasitics", "--kit", "sky130", "--cell", "gilbert", "--build", str(build),
+                       "--extracted", str(GILBERT)])
+    out = capsys.readouterr().out
+    assert status == 0
+    lines = out.splitlines()
+    assert lines[1].split()[:4] == ["net", "drawn", "fF", "allowance"]
+    tail = next(line for line in lines if line.startswith("TB "))
+    assert tail.split()[-3:] == ["10.78", "ss_hot", "10.00"]
+
+
+def test_gilbert_command_fails_past_the_limit(tmp_path, capsys):
+    build = _build(tmp_path)
+    status = cli.main(["parasitics", "--kit", "sky130", "--cell", "gilbert", "--build", str(build),
+                       "--extracted", str(_case(tmp_path, ("Cw9 ps VSS 6e-14", "Cw9 ps VSS 6.95e-14")))])
+    assert status == 2
+    assert "PS drawn 69.50 fF to VSS against an allowance of 60.00 fF" in capsys.readouterr().err
+
+
+def test_gilbert_command_with_garbled_tail_figures_fails(tmp_path, capsys):
+    build = _build(tmp_path)
+    path = build / "sizing" / "sky130.json"
+    record = json.loads(path.read_text())
+    record["gilbert_wiring"]["tail_pole"]["ss_hot"]["devices_f"] = "98 fF"
+    path.write_text(json.dumps(record))
+    status = cli.main(["parasitics", "--kit", "sky130", "--cell", "gilbert", "--build", str(build),
+                       "--extracted", str(GILBERT)])
+    assert status == 2
+    assert "no positive conductance and capacitance" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("entry", ["missing", "garbled", "no allowance"])
+def test_gilbert_command_without_the_record_fails(tmp_path, capsys, entry):
+    build = _build(tmp_path)
+    path = build / "sizing" / "sky130.json"
+    if entry == "missing":
+        path.unlink()
+    elif entry == "garbled":
+        path.write_text("{")
+    else:
+        path.write_text(json.dumps({"gilbert_wiring": {"tail_pole": {}, "tail_pole_target_hz": 1e10}}))
+    status = cli.main(["parasitics", "--kit", "sky130", "--cell", "gilbert", "--build", str(build),
+                       "--extracted", str(GILBERT)])
+    assert status == 2
+    assert "sky130.json" in capsys.readouterr().err
+
+
+def test_command_compares_ppf3_unless_told(capsys):
+    status = cli.main(["parasitics", "--kit", "sky130", "--extracted", str(CASE)])
+    assert status == 2
+    assert "estimate in the design request is stale: node level" in capsys.readouterr().err
+
+
+def test_gilbert_command_on_another_kit_fails(tmp_path, capsys):
+    status = cli.main(["parasitics", "--kit", "sg13g2", "--cell", "gilbert", "--build", str(_build(tmp_path)),
+                       "--extracted", str(GILBERT)])
+    assert status == 2
+    assert "no cell is drawn on sg13g2" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# Hand estimate of a drawn wire
+# ------------------------------------------------------------------------------
+def test_tech_file_values():
+    tech = parasitics.tech_capacitance(TECH)
+    assert {layer: (tech[layer]["area"], tech[layer]["perimeter"]) for layer in ("allm1", "allm2", "allm3")} == {
+        "allm1": (25.78, 40.57), "allm2": (17.5, 37.76), "allm3": (12.37, 40.99)}
+
+
+def test_tech_file_nominal_variant(tmp_path):
+    path = tmp_path / "kit.tech"
+    path.write_text("tech\n format 35\nend\n\nextract\n style ngspice variants (),(hrhc)\n"
+                    " variants (hrhc)\n defaultareacap allm1 metal1 30.0\n defaultperimeter allm1 metal1 50.0\n"
+                    " variants (),(si)\n defaultareacap allm1 metal1 25.0\n defaultperimeter allm1 metal1 40.0\n"
+                    " defaultoverlap allm1 metal1 nwell,pwell well 25.0\nend\n")
+    tech = parasitics.tech_capacitance(path)
+    assert tech["allm1"] == {"area": 25.0, "area_line": 11, "perimeter": 40.0, "perimeter_line": 12}
+
+
+def test_tech_file_garbled_value_fails(tmp_path):
+    path = tmp_path / "kit.tech"
+    path.write_text("extract\n variants *\n defaultareacap allm1 metal1 25.x\nend\n")
+    with pytest.raises(parasitics.ParasiticError, match="kit.tech:3"):
+        parasitics.tech_capacitance(path)
+
+
+def test_tech_file_missing_or_without_extract_fails(tmp_path):
+    with pytest.raises(parasitics.ParasiticError, match="no Magic tech file"):
+        parasitics.tech_capacitance(tmp_path / "kit.tech")
+    (tmp_path / "kit.tech").write_text("tech\nend\n")
+    with pytest.raises(parasitics.ParasiticError, match="no extract section"):
+        parasitics.tech_capacitance(tmp_path / "kit.tech")
+
+
+TECH_VALUES = {"allm1": {"area": 25.0, "perimeter": 40.0}, "allm2": {"area": 17.5, "perimeter": 37.5}}
+
+
+def test_wire_estimate_by_hand():
+    # an L of metal1 (10 x 1 and 1 x 4 overlapping by 1 um2), a via cut, and a
+    # metal2 strip; other nets are left out
+    rects = [Rect("metal1", 0, 0, 10, 1, "A"), Rect("metal1", 9, 0, 10, 4, "A"),
+             Rect("via1", 9.2, 0.2, 9.5, 0.5, "A"), Rect("metal2", 0, 0, 2, 0.5, "A"),
+             Rect("metal1", 0, 5, 10, 6, "B")]
+    total, layers = parasitics.wire_estimate(rects, "A", TECH_VALUES)
+    assert layers["metal1"] == pytest.approx((13.0, 28.0, (13.0 * 25.0 + 28.0 * 40.0) / 1e3))
+    assert layers["metal2"] == pytest.approx((1.0, 5.0, (1.0 * 17.5 + 5.0 * 37.5) / 1e3))
+    assert total == pytest.approx(1.445 + 0.205)
+
+
+@pytest.mark.parametrize("rects, message", [
+    ([Rect("nwell", 0, 0, 1, 1, "A")], "nwell"),
+    ([Rect("metal1", 0, 0, 1, 1, "B")], "no wiring of A"),
+    ([Rect("metal3", 0, 0, 1, 1, "A")], "allm3"),
+])
+def test_wire_estimate_refuses(rects, message):
+    with pytest.raises(parasitics.ParasiticError, match=message):
+        parasitics.wire_estimate(rects, "A", TECH_VALUES)
+
+
+def test_squaring_input_by_hand_against_the_extraction(built_design):
+    # SQP runs on its metal2 gate tracks below the squaring rows and a metal3
+    # spine down to the cell's edge, with nothing drawn beneath most of it. The
+    # fixture holds the capacitors of the extraction of the drawing at main
+    # f639dd9, so a change to that wiring needs a fresh copy of it.
+    cell, _ = gilbert_layout.draw(layout.devices(built_design("sky130")["netlists"] / "gilbert.spice", "gilbert"))
+    estimate, layers = parasitics.wire_estimate(cell.rects, "SQP", parasitics.tech_capacitance(TECH))
+    assert sorted(layers) == ["metal1", "metal2", "metal3"]
+    ground, _ = parasitics.read_gilbert(EXTRACTED)
+    assert estimate == pytest.approx(ground["SQP"], rel=0.20)

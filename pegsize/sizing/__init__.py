@@ -15,7 +15,7 @@ from scipy.optimize import brentq
 from pegsize import equations, lookup, params, ppf, spice, xschem
 from pegsize.device import Transistor
 from pegsize.kits import KitError, corners as kit_corners, limit as kit_limit
-from pegsize.sizing import balun, bb_mux, bias, gilbert, matching, passive, vm_core, vm_top
+from pegsize.sizing import balun, bb_mux, bias, gilbert, matching, passive, vm_core, vm_top, wiring
 from pegsize.sizing.passive import Capacitor, Resistor, SizingError, even_fingers, kit_value
 from pegsize.sizing.ppf3 import drive as ppf3_drive, request_for, size_ppf3
 
@@ -887,6 +887,9 @@ def size(kit, request, build=Path("build"), project=Path("."), jobs=matching.JOB
         raise SizingError(f"the {kit.NAME} tables hold fingers of {sorted(widths)} um, and the netlists "
                           f"draw {kit.TABLE_WIDTH} um; make tables builds them again")
     vdd = request["supply"][kit.NAME]
+    # The wiring table is read at once, so that a garbled one fails before the trials run.
+    wiring.allowance(request, kit.NAME)
+    wiring.pole_target(request, kit.NAME)
     with watch.stage("passive fits"):
         fits = request_fits(kit, request, build, project)
 
@@ -901,6 +904,8 @@ def size(kit, request, build=Path("build"), project=Path("."), jobs=matching.JOB
     with watch.stage("checks at every corner"):
         headroom, folds, supply, raised, limit, high = _check_corners(kit, tables, design, solutions, request,
                                                                      project)
+        cell_wiring = wiring.record(request, kit.NAME, {corner: solutions[corner, "max"]["gilbert"]["points"]
+                                                        for corner in tables})
 
     # filter for the predicted load of its outputs
     with watch.stage("ppf3"):
@@ -946,6 +951,7 @@ def size(kit, request, build=Path("build"), project=Path("."), jobs=matching.JOB
         "design": _plain({key: value for key, value in design.items() if key != "fits"}),
         "imd3": imd3,
         "fold": folds,
+        "gilbert_wiring": cell_wiring,
         "cancellation": _cancellation(tables["tt"], design, solutions["tt", "max"]),
         "filter_cancellation": filter_cancellation,
         "filter_load": load,
