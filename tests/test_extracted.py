@@ -20,6 +20,18 @@ def _bench():
     return json.loads((CASES / "bench.json").read_text())
 
 
+def _levels():
+    return {"tt": _bench()}
+
+
+def _record(bench):
+    """A sizing record whose tt operating points hold the bench levels, as the sizer's do."""
+    bias = {key: bench[key] for key in ("v_rf", "v_sq", "v_bp")}
+    return {"bench": bench,
+            "operating_points": {"tt/zero": {"bias": bias, "gilbert": {"v_out": bench["v_out"]}},
+                                 "tt/max": {"bias": bias, "gilbert": {"v_out": bench["v_out_fs"]}}}}
+
+
 def _values(outp=0.36e-3, ta=0.441, rfp=0.0):
     return {"currents": {"RFP": rfp, "OUTP": outp, "VDD": 1.37e-3},
             "voltages": {"TA": ta, "PS": 1.349},
@@ -36,7 +48,7 @@ def _build(tmp_path):
     (build / "netlist" / "sky130").mkdir(parents=True)
     shutil.copy(SCHEMATIC, build / "netlist" / "sky130" / "gilbert.spice")
     (build / "sizing").mkdir()
-    (build / "sizing" / "sky130.json").write_text(json.dumps({"bench": _bench()}))
+    (build / "sizing" / "sky130.json").write_text(json.dumps(_record(_bench())))
     return build
 
 
@@ -209,7 +221,8 @@ def test_garbled_netlist_fails(sky130, tmp_path):
 
 
 @pytest.mark.parametrize("text, reason", [(None, "no sizing record"), ("{\"bench\": {", "no bench levels"),
-                                          ("{\"kit\": \"sky130\"}", "no bench levels")])
+                                          ("{\"kit\": \"sky130\"}", "no bench levels"),
+                                          ("{\"bench\": {}, \"operating_points\": {}}", "no operating point")])
 def test_sizing_record_without_bench_levels_fails(tmp_path, text, reason):
     path = tmp_path / "sky130.json"
     if text is not None:
@@ -228,18 +241,18 @@ def test_bench_level_missing_fails(sky130):
 
 def test_unknown_corner_fails(sky130, tmp_path):
     with pytest.raises(extracted.ExtractedError, match="no corner nocorner"):
-        extracted.run(sky130, "gilbert", SCHEMATIC, DRAWN, _bench(), ["nocorner"], tmp_path)
+        extracted.run(sky130, "gilbert", SCHEMATIC, DRAWN, _levels(), ["nocorner"], tmp_path)
 
 
 def test_no_corner_fails(sky130, tmp_path):
     with pytest.raises(extracted.ExtractedError, match="no corner to run"):
-        extracted.run(sky130, "gilbert", SCHEMATIC, DRAWN, _bench(), [], tmp_path)
+        extracted.run(sky130, "gilbert", SCHEMATIC, DRAWN, _levels(), [], tmp_path)
 
 
 def test_command_fails_without_the_extraction(tmp_path, capsys):
     build = _build(tmp_path)
     with pytest.raises(SystemExit) as stop:
-        cli.main(["extracted-op", "--kit", "sky130", "--build", str(build)])
+        cli.main(["extracted-op", "--kit", "sky130", "--build", str(build), "--corner", "tt"])
     assert stop.value.code == 1
     assert "no netlist at" in capsys.readouterr().err
 
@@ -249,33 +262,76 @@ def test_command_fails_without_the_extraction(tmp_path, capsys):
 # ------------------------------------------------------------------------------
 @pytest.mark.slow
 def test_schematic_standing_in_for_the_extraction_passes(sky130, tmp_path):
-    comparisons = extracted.run(sky130, "gilbert", SCHEMATIC, SCHEMATIC, _bench(), ["tt"], tmp_path)
-    assert [comparison.state for comparison in comparisons] == ["zero", "maximum"]
+    comparisons = extracted.run(sky130, "gilbert", SCHEMATIC, SCHEMATIC, _levels(), ["tt"], tmp_path)
+    assert [(comparison.state, comparison.variant) for comparison in comparisons] == [
+        ("zero", "extracted"), ("zero", "joined"), ("maximum", "extracted"), ("maximum", "joined")]
     extracted.check(comparisons)
     for comparison in comparisons:
         assert len(comparison.rows) == 14
         assert comparison.schematic_margin == comparison.extracted_margin
-    assert comparisons[1].schematic_margin.value < comparisons[0].schematic_margin.value
+    assert comparisons[2].schematic_margin.value < comparisons[0].schematic_margin.value
+
+
+def _variant(comparisons, state, variant):
+    return next(item for item in comparisons if item.state == state and item.variant == variant)
 
 
 @pytest.mark.slow
 def test_rail_drop_of_the_made_up_extraction(sky130, tmp_path):
     # The 1.5 ohm rail segments under the squaring quad lower its gate drive by a
-    # few mV, so the quad sinks less current and the tail nodes rise.
-    comparisons = extracted.run(sky130, "gilbert", SCHEMATIC, DRAWN, _bench(), ["tt"], tmp_path)
+    # few mV, so the quad sinks less current and the tail nodes rise; the 90 ohm
+    # terminal resistors move them far more and are shorted in the joined netlist.
+    comparisons = extracted.run(sky130, "gilbert", SCHEMATIC, DRAWN, _levels(), ["tt"], tmp_path)
     for comparison in comparisons:
         for row in comparison.rows:
             assert row.ok == (abs(row.difference) <= row.limit
                               or max(abs(row.schematic), abs(row.extracted)) < extracted.CURRENT_FLOOR_A)
-        shift = comparison.extracted_margin.value - comparison.schematic_margin.value
-        assert 1e-3 < abs(shift) < 10e-3
-    maximum = comparisons[1]
-    assert maximum.extracted_margin.device in ("X4", "X5")
-    assert {"OUTP", "OUTN", "TA"} <= set(_failed(maximum.rows))
-    assert "VDD" not in _failed(maximum.rows)
-    assert next(row for row in maximum.rows if row.item == "TA").difference > 0
+    joined = _variant(comparisons, "maximum", "joined")
+    shift = joined.extracted_margin.value - joined.schematic_margin.value
+    assert 1e-3 < abs(shift) < 10e-3
+    assert joined.extracted_margin.device in ("X4", "X5")
+    assert {"OUTP", "OUTN", "TA"} <= set(_failed(joined.rows))
+    assert "VDD" not in _failed(joined.rows)
+    rail = next(row for row in joined.rows if row.item == "TA").difference
+    whole = next(row for row in _variant(comparisons, "maximum", "extracted").rows if row.item == "TA").difference
+    assert 0 < rail < whole
     with pytest.raises(extracted.ExtractedError, match="tt maximum gain OUTP"):
         extracted.check(comparisons)
+
+
+def test_joined_netlist_shorts_terminal_resistors_only(sky130):
+    body = extracted.read_cell(DRAWN, "gilbert")
+    text, count = extracted.joined(DRAWN.read_text(), body, sky130)
+    assert count == 9
+    resistors = {line.split()[0]: line.split()[3] for line in text.splitlines() if line.startswith("R")}
+    assert resistors["R0"] == resistors["R1"] == "1.5"
+    assert resistors["R2"] == resistors["R3"] == resistors["R10"] == "1e-3"
+
+
+def test_only_the_joined_netlist_is_judged():
+    past = extracted.compare(_values(), _values(outp=0.3e-3))
+    inside = extracted.compare(_values(), _values())
+    margin = extracted.Margin("XMSA1", 0.157)
+    extracted.check([extracted.Comparison("tt", "zero", past, margin, margin, "extracted"),
+                     extracted.Comparison("tt", "zero", inside, margin, margin, "joined")])
+    with pytest.raises(extracted.ExtractedError, match="tt zero control OUTP"):
+        extracted.check([extracted.Comparison("tt", "zero", inside, margin, margin, "extracted"),
+                         extracted.Comparison("tt", "zero", past, margin, margin, "joined")])
+    with pytest.raises(extracted.ExtractedError, match="no comparison of the joined netlist"):
+        extracted.check([extracted.Comparison("tt", "zero", inside, margin, margin, "extracted")])
+
+
+def test_levels_of_a_corner_come_from_its_operating_point(tmp_path):
+    record = _record(_bench())
+    record["operating_points"]["ff_hot/zero"] = {"bias": {"v_rf": 1.30, "v_sq": 0.96, "v_bp": 0.90},
+                                                 "gilbert": {"v_out": 1.68}}
+    record["operating_points"]["ff_hot/max"] = {"bias": {}, "gilbert": {"v_out": 1.66}}
+    path = tmp_path / "sky130.json"
+    path.write_text(json.dumps(record))
+    levels = extracted.bench_levels(path, ["tt", "ff_hot"])
+    assert levels["tt"] == _bench()
+    assert (levels["ff_hot"]["v_rf"], levels["ff_hot"]["v_bp"], levels["ff_hot"]["v_out_fs"]) == (1.30, 0.90, 1.66)
+    assert levels["ff_hot"]["full_scale"] == _bench()["full_scale"]
 
 
 @pytest.mark.slow
@@ -283,7 +339,7 @@ def test_ngspice_failure_fails(sky130, tmp_path):
     text = DRAWN.read_text().replace(".ends gilbert", "X291 TA VSS nocell\n.ends gilbert")
     path = _made_up(tmp_path, text)
     with pytest.raises(extracted.ExtractedError, match="ngspice in .* exited"):
-        extracted.run(sky130, "gilbert", SCHEMATIC, path, _bench(), ["tt"], tmp_path / "runs")
+        extracted.run(sky130, "gilbert", SCHEMATIC, path, _levels(), ["tt"], tmp_path / "runs")
 
 
 @pytest.mark.slow
@@ -293,6 +349,7 @@ def test_command_prints_both_states(tmp_path, capsys):
                        "--extracted", str(SCHEMATIC), "--corner", "tt"])
     printed = capsys.readouterr().out
     assert status == 0
-    assert "gilbert at tt, zero control" in printed and "gilbert at tt, maximum gain" in printed
-    assert printed.count("tail-node margin") == 2
-    assert (build / "runs" / "extracted" / "sky130" / "gilbert" / "tt" / "extracted" / "op.log").is_file()
+    assert "gilbert at tt, zero control, transistor terminals joined" in printed
+    assert "gilbert at tt, maximum gain, as extracted, printed and not judged" in printed
+    assert printed.count("tail-node margin") == 4
+    assert (build / "runs" / "extracted" / "sky130" / "gilbert" / "tt" / "joined" / "op.log").is_file()

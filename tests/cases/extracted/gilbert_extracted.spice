@@ -3,17 +3,18 @@
 * ------------------------------------------------------------------------------
 * Every finger is a device of its own. The squaring quad's sources sit on two
 * 1.5 ohm segments of the VSS rail, MSB (X0 to X3) after the first and MSA
-* (X4 to X7) after the second. The second finger of MSA1 and of MSB1 takes its
-* gate from a split SQP net.
+* (X4 to X7) after the second, each source joined to its rail node through a
+* 90 ohm terminal resistor as Magic draws one. The second finger of MSA1 and
+* of MSB1 takes its gate from a split SQP net.
 .subckt gilbert RFP RFN SQP SQN VCP VCN VBP OUTP OUTN VDD VSS
-X0 TB SQP VSS.n1 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
-X1 TB SQP.n1 VSS.n1 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
-X2 TB SQN VSS.n1 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
-X3 TB SQN VSS.n1 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
-X4 TA SQP VSS.n2 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
-X5 TA SQP.n1 VSS.n2 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
-X6 TA SQN VSS.n2 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
-X7 TA SQN VSS.n2 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
+X0 TB SQP VSS.t0 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
+X1 TB SQP.n1 VSS.t1 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
+X2 TB SQN VSS.t2 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
+X3 TB SQN VSS.t3 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
+X4 TA SQP VSS.t4 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
+X5 TA SQP.n1 VSS.t5 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
+X6 TA SQN VSS.t6 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
+X7 TA SQN VSS.t7 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
 X8 OUTN RFP TA VSS sky130_fd_pr__nfet_01v8 w=5 l=0.2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 X9 OUTN RFP TA VSS sky130_fd_pr__nfet_01v8 w=5 l=0.2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 X10 OUTP RFN TA VSS sky130_fd_pr__nfet_01v8 w=5 l=0.2 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -300,6 +301,14 @@ X290 PS VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 p
 R0 VSS VSS.n1 1.5
 R1 VSS.n1 VSS.n2 1.5
 R2 SQP SQP.n1 6.2
+R3 VSS.t0 VSS.n1 90
+R4 VSS.t1 VSS.n1 90
+R5 VSS.t2 VSS.n1 90
+R6 VSS.t3 VSS.n1 90
+R7 VSS.t4 VSS.n2 90
+R8 VSS.t5 VSS.n2 90
+R9 VSS.t6 VSS.n2 90
+R10 VSS.t7 VSS.n2 90
 C0 TA VSS 41.3f
 C1 TB VSS 40.8f
 C2 PS VDD 96.5f
