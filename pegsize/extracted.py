@@ -21,6 +21,7 @@ CELLS = {
                      "VSS": "VSS"},
         "nets":     ("TA", "TB", "PS"),
         "squaring": ("SQP", "SQN"),
+        "rails":    {"VSS": ("SQP", "SQN"), "VDD": ("VBP",)},
     },
 }
 
@@ -32,6 +33,7 @@ CURRENT_RELATIVE = 0.01
 CURRENT_FLOOR_A  = 1e-9
 VOLTAGE_V        = 2e-3
 MARGIN_V         = 0.1
+DROP_V           = 2e-3
 
 
 class ExtractedError(RuntimeError):
@@ -120,11 +122,11 @@ def _resistive_net(body, port):
     return net
 
 
-def squaring_fingers(body, cell, kit):
-    """Name and model of every transistor whose gate is on a squaring input,
+def gate_fingers(body, ports, kit):
+    """Name, model and source node of every transistor whose gate is on one of the ports,
     through the extraction's resistors where the net is split."""
     gates = set()
-    for port in CELLS[cell]["squaring"]:
+    for port in ports:
         gates |= _resistive_net(body, port)
     found = []
     for item in body.instances:
@@ -133,7 +135,31 @@ def squaring_fingers(body, cell, kit):
         if len(item.nodes) != 4:
             raise ExtractedError(f"{item.name} of {body.name} has {len(item.nodes)} terminals, not d g s b")
         if item.nodes[1].upper() in gates:
-            found.append((item.name, item.model))
+            found.append((item.name, item.model, item.nodes[2]))
+    return found
+
+
+def squaring_fingers(body, cell, kit):
+    """Name and model of every transistor whose gate is on a squaring input."""
+    return [(name, model) for name, model, _ in gate_fingers(body, CELLS[cell]["squaring"], kit)]
+
+
+def rail_sources(body, cell, kit):
+    """Source nodes of the fingers that each supply pin feeds. The extraction may name a
+    finger's source as its drain, so the source is the end that the rail's wires reach."""
+    found = {}
+    drains = {item.name: item.nodes[0] for item in body.instances if len(item.nodes) == 4}
+    for rail, ports in CELLS[cell].get("rails", {}).items():
+        net = _resistive_net(body, rail)
+        sources = set()
+        for name, _, source in gate_fingers(body, ports, kit):
+            ends = [node for node in (source, drains[name]) if node.upper() in net]
+            if not ends:
+                raise ExtractedError(f"{name} of {body.name} has no terminal on {rail}")
+            sources.update(ends)
+        if not sources:
+            raise ExtractedError(f"{body.name} has no finger with its gate on {' or '.join(ports)}")
+        found[rail] = sorted(sources)
     return found
 
 
@@ -170,9 +196,20 @@ def nodes(body):
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
-def _prints(state, cell, kit, fingers):
+def _node(node, cell):
+    """ngspice vector of a node of the cell under XDUT; a port is the bench's own net."""
+    if node.upper() in CELLS[cell]["ports"]:
+        return f"v({node.lower()})"
+    return f"v(xdut.{node.lower()})"
+
+
+def _prints(state, cell, kit, fingers, rails=None):
     table = CELLS[cell]
     lines = []
+    for rail, sources in (rails or {}).items():
+        for index, source in enumerate(sources):
+            name = f"{state}_drop_{rail.lower()}_{index}"
+            lines += [f"let {name} = abs({_node(source, cell)} - {_node(rail, cell)})", f"print {name}"]
     for port, source in table["ports"].items():
         name = f"{state}_i_{port.lower()}"
         lines += [f"let {name} = -i({source})", f"print {name}"]
@@ -186,7 +223,7 @@ def _prints(state, cell, kit, fingers):
     return lines
 
 
-def deck(kit, corner, cell, netlist_path, bench, fingers):
+def deck(kit, corner, cell, netlist_path, bench, fingers, rails=None):
     """The proof's operating-point bench of the cell, at zero control and at maximum gain."""
     try:
         sources, maximum = proofbench._sources(cell, bench)
@@ -197,8 +234,8 @@ def deck(kit, corner, cell, netlist_path, bench, fingers):
     lines.append(f".include {Path(netlist_path).resolve()}")
     lines += sources + [f"{GROUND} {GROUND.lower()} 0 0"]
     lines.append(f"XDUT {' '.join(ports)} {cell}")
-    lines += [".control", "op"] + _prints("zero", cell, kit, fingers)
-    lines += maximum + ["op"] + _prints("maximum", cell, kit, fingers)
+    lines += [".control", "op"] + _prints("zero", cell, kit, fingers, rails)
+    lines += maximum + ["op"] + _prints("maximum", cell, kit, fingers, rails)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -206,8 +243,9 @@ def deck(kit, corner, cell, netlist_path, bench, fingers):
 # ------------------------------------------------------------------------------
 # Comparison
 # ------------------------------------------------------------------------------
-def measured(values, state, cell, fingers, where):
-    """Port currents, net voltages and finger margins of one state from ngspice's values."""
+def measured(values, state, cell, fingers, where, rails=None):
+    """Port currents, net voltages, finger margins and the largest drop from each supply
+    pin to a source of one state from ngspice's values."""
     table = CELLS[cell]
     names = {"currents": {port: f"{state}_i_{port.lower()}" for port in table["ports"]},
              "voltages": {net: f"{state}_v_{net.lower()}" for net in table["nets"]},
@@ -219,6 +257,18 @@ def measured(values, state, cell, fingers, where):
             if name not in values:
                 raise ExtractedError(f"{where}: ngspice printed no {name}")
             found[group][item] = values[name]
+    if rails is not None:
+        found["drops"] = {}
+        for rail, sources in rails.items():
+            drops = []
+            for index in range(len(sources)):
+                name = f"{state}_drop_{rail.lower()}_{index}"
+                if name not in values:
+                    raise ExtractedError(f"{where}: ngspice printed no {name}")
+                drops.append(_number(values[name], name, where))
+            if not drops:
+                raise ExtractedError(f"{where}: no source on {rail}")
+            found["drops"][rail] = max(drops)
     return found
 
 
@@ -256,6 +306,13 @@ def compare(schematic, extracted):
                 limit = CURRENT_RELATIVE * abs(drawn)
                 ok = abs(difference) <= limit
             rows.append(Row(item, kind, drawn, value, difference, limit, ok))
+    if "drops" in schematic and "drops" in extracted:
+        for rail in schematic["drops"]:
+            if rail not in extracted["drops"]:
+                raise ExtractedError(f"the extracted values hold no drop on {rail}")
+            drawn = _number(schematic["drops"][rail], rail, "schematic")
+            value = _number(extracted["drops"][rail], rail, "extracted")
+            rows.append(Row(rail, "drop", drawn, value, value - drawn, DROP_V, value <= DROP_V))
     return rows
 
 
@@ -276,12 +333,16 @@ def check(comparisons):
 def _scaled(kind, value):
     if kind == "voltage":
         return f"{value:.5f} V"
+    if kind == "drop":
+        return f"{value * 1e3:.3f} mV"
     if abs(value) < CURRENT_FLOOR_A:
         return f"{value * 1e9:.3f} nA"
     return f"{value * 1e6:.3f} uA"
 
 
 def _difference(row):
+    if row.kind == "drop":
+        return f"{row.difference * 1e3:+.3f} mV", f"{row.limit * 1e3:.0f} mV"
     if row.kind == "voltage":
         return f"{row.difference * 1e3:+.2f} mV", f"{row.limit * 1e3:.0f} mV"
     limit = f"{100 * CURRENT_RELATIVE:.0f} %"
@@ -298,7 +359,7 @@ def table(comparison, cell):
              f"{'item':<10} {'schematic':>14} {'extracted':>14} {'difference':>13} {'limit':>11} {'ok':>3}"]
     for row in comparison.rows:
         difference, limit = _difference(row)
-        item = f"I({row.item})" if row.kind == "current" else f"V({row.item})"
+        item = {"current": f"I({row.item})", "voltage": f"V({row.item})", "drop": f"drop {row.item}"}[row.kind]
         lines.append(f"{item:<10} {_scaled(row.kind, row.schematic):>14} {_scaled(row.kind, row.extracted):>14} "
                      f"{difference:>13} {limit:>11} {'yes' if row.ok else 'NO':>3}")
     schematic, extracted = comparison.schematic_margin, comparison.extracted_margin
@@ -338,7 +399,8 @@ def prepare(kit, cell, schematic_path, extracted_path):
         if not found:
             raise ExtractedError(f"the {side} {cell} has no squaring finger (no gate on "
                                  f"{' or '.join(CELLS[cell]['squaring'])})")
-    return fingers
+    rails = {"schematic": rail_sources(schematic, cell, kit), "extracted": rail_sources(extracted, cell, kit)}
+    return fingers, rails
 
 
 def run(kit, cell, schematic_path, extracted_path, levels, corner_names, folder):
@@ -347,8 +409,9 @@ def run(kit, cell, schematic_path, extracted_path, levels, corner_names, folder)
     corner_names = list(dict.fromkeys(corner_names))
     if not corner_names:
         raise ExtractedError("no corner to run")
-    fingers = prepare(kit, cell, schematic_path, extracted_path)
+    fingers, rails = prepare(kit, cell, schematic_path, extracted_path)
     fingers["joined"] = fingers["extracted"]
+    rails["joined"] = rails["extracted"]
     text, _ = joined(Path(extracted_path).read_text(), read_cell(extracted_path, cell), kit)
     joined_path = Path(folder) / f"{cell}_joined.spice"
     joined_path.parent.mkdir(parents=True, exist_ok=True)
@@ -360,7 +423,7 @@ def run(kit, cell, schematic_path, extracted_path, levels, corner_names, folder)
         if name not in levels:
             raise ExtractedError(f"no bench levels at {name}")
         for side, path in paths.items():
-            text = deck(kit, corner, cell, path, levels[name], fingers[side])
+            text = deck(kit, corner, cell, path, levels[name], fingers[side], rails[side])
             jobs.append((text, Path(folder) / name / side, kit, "op"))
             keys.append((name, side))
     try:
@@ -372,8 +435,11 @@ def run(kit, cell, schematic_path, extracted_path, levels, corner_names, folder)
     comparisons = []
     for name in corner_names:
         for state in STATES:
+            # the joined netlist shorts the terminal mesh into the rail as well, so its
+            # drop says nothing and the drawn straps' drop stands in for it
             found = {side: measured(values[(name, side)], state, cell, fingers[side],
-                                    f"{cell} {side} at {name}") for side in paths}
+                                    f"{cell} {side} at {name}", None if side == "joined" else rails[side])
+                     for side in paths}
             for variant in VARIANTS:
                 rows = compare(found["schematic"], found[variant])
                 comparisons.append(Comparison(name, state, rows,

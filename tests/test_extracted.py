@@ -163,13 +163,14 @@ def test_squaring_fingers_through_the_split_gate_net(sky130):
 
 def test_decks_hold_the_same_sources(sky130):
     corner = next(corner for corner in kits.corners(sky130) if corner["name"] == "tt")
-    fingers = extracted.prepare(sky130, "gilbert", SCHEMATIC, DRAWN)
-    decks = {side: extracted.deck(sky130, corner, "gilbert", path, _bench(), fingers[side]).splitlines()
+    fingers, rails = extracted.prepare(sky130, "gilbert", SCHEMATIC, DRAWN)
+    decks = {side: extracted.deck(sky130, corner, "gilbert", path, _bench(), fingers[side], rails[side]).splitlines()
              for side, path in (("schematic", SCHEMATIC), ("extracted", DRAWN))}
     sources, maximum = proofbench._sources("gilbert", _bench())
 
     def bench_lines(lines):
-        return [line for line in lines if not line.startswith(".include") and "margin" not in line]
+        return [line for line in lines if not line.startswith(".include") and "margin" not in line
+                and "_drop_" not in line]
 
     assert bench_lines(decks["schematic"]) == bench_lines(decks["extracted"])
     for lines in decks.values():
@@ -267,8 +268,10 @@ def test_schematic_standing_in_for_the_extraction_passes(sky130, tmp_path):
         ("zero", "extracted"), ("zero", "joined"), ("maximum", "extracted"), ("maximum", "joined")]
     extracted.check(comparisons)
     for comparison in comparisons:
-        assert len(comparison.rows) == 14
+        assert len(comparison.rows) == (16 if comparison.variant == "extracted" else 14)
         assert comparison.schematic_margin == comparison.extracted_margin
+        drops = [row.extracted for row in comparison.rows if row.kind == "drop"]
+        assert drops == ([0.0, 0.0] if comparison.variant == "extracted" else [])
     assert comparisons[2].schematic_margin.value < comparisons[0].schematic_margin.value
 
 
@@ -292,11 +295,42 @@ def test_rail_drop_of_the_made_up_extraction(sky130, tmp_path):
     assert joined.extracted_margin.device in ("X4", "X5")
     assert {"OUTP", "OUTN", "TA"} <= set(_failed(joined.rows))
     assert "VDD" not in _failed(joined.rows)
+    whole_rows = _variant(comparisons, "maximum", "extracted").rows
+    drop = next(row for row in whole_rows if row.kind == "drop" and row.item == "VSS")
+    assert 2e-3 < drop.extracted and not drop.ok
+    assert next(row for row in whole_rows if row.kind == "drop" and row.item == "VDD").ok
+    assert not [row for row in joined.rows if row.kind == "drop"]
     rail = next(row for row in joined.rows if row.item == "TA").difference
     whole = next(row for row in _variant(comparisons, "maximum", "extracted").rows if row.item == "TA").difference
     assert 0 < rail < whole
     with pytest.raises(extracted.ExtractedError, match="tt maximum gain OUTP"):
         extracted.check(comparisons)
+
+
+@pytest.mark.parametrize("order", [(1.0e-3, 2.1e-3), (2.1e-3, 1.0e-3)])
+def test_largest_drop_in_both_orders(order):
+    values = {f"zero_drop_vss_{index}": value for index, value in enumerate(order)}
+    values.update({"zero_i_rfp": 0.0, "zero_v_ta": 0.4, "zero_margin_0": 0.1})
+    table = dict(extracted.CELLS["gilbert"], ports={"RFP": "ERFP"}, nets=("TA",))
+    original = extracted.CELLS["gilbert"]
+    extracted.CELLS["gilbert"] = table
+    try:
+        found = extracted.measured(values, "zero", "gilbert", [("X0", "nfet")], "test", {"VSS": ["a", "b"]})
+    finally:
+        extracted.CELLS["gilbert"] = original
+    assert found["drops"]["VSS"] == 2.1e-3
+
+
+@pytest.mark.parametrize("drop, ok", [(1.99e-3, True), (2.01e-3, False)])
+def test_drop_just_inside_and_past_two_millivolts(drop, ok):
+    schematic = dict(_values(), drops={"VSS": 0.0})
+    rows = extracted.compare(schematic, dict(_values(), drops={"VSS": drop}))
+    assert next(row for row in rows if row.kind == "drop").ok is ok
+
+
+def test_drop_missing_on_the_extracted_side_fails():
+    with pytest.raises(extracted.ExtractedError, match="no drop on VSS"):
+        extracted.compare(dict(_values(), drops={"VSS": 0.0}), dict(_values(), drops={"VDD": 0.0}))
 
 
 def test_joined_netlist_shorts_terminal_resistors_only(sky130):

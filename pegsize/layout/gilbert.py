@@ -28,12 +28,14 @@ MIRROR = {"RFP": "RFN", "RFN": "RFP", "SQP": "SQN", "SQN": "SQP", "OUTP": "OUTN"
 ROW_GAP      = 0.6
 EDGE         = 2.4
 STRAP        = 1.6
+SUPPLY_STRAP = 2.4
 PORT         = 0.4
 WIDE         = 1.0
 SUPPLY       = 1.2
 
 # spines right of the axis as (net, x, width); the left side holds the mirror image
-SPINES = [("TA",   5.7, WIDE),
+SPINES = [("VSS",  0.0, SUPPLY_STRAP),
+          ("TA",   5.7, WIDE),
           ("TB",   7.1, WIDE),
           ("OUTP", 8.2, 0.4),
           ("RFN",  9.0, 0.4),
@@ -120,7 +122,8 @@ def plan_rows(found):
     wide = {"TA": WIDE, "TB": WIDE, "VSS": SUPPLY, "PS": SUPPLY, "VDD": SUPPLY}
     planned = []
     for index, order in enumerate(rows.cross_coupled(*SQ_QUAD, sq_fingers)):
-        planned.append(make_row(f"sq{index + 1}", order, found, "VSS", ["TA", "TB", "VSS"], ["SQP", "SQN"], wide))
+        planned.append(make_row(f"sq{index + 1}", order, found, "VSS", ["VSS", "TA", "TB"], ["SQP", "SQN"],
+                                dict(wide, VSS=STRAP)))
     for index, order in enumerate(rows.cross_coupled(*RF_QUAD, rf_fingers)):
         planned.append(make_row(f"rf{index + 1}", order, found, "VSS", ["TA", "TB", "OUTN", "OUTP", "VSS"],
                                 ["RFP", "RFN"], dict(wide, VSS=shapes.VIA)))
@@ -168,6 +171,7 @@ def plan_spines(planned, bottom, top):
                 high = top
             spines.append(Spine(name, snap(side * x), snap(low), snap(high), width))
     rows.check_spines(spines)
+    rows.check_reach(planned, spines)
     return spines
 
 
@@ -190,13 +194,14 @@ def draw(devices):
     rows.draw_spines(cell, spines, planned)
     straps = draw_straps(cell, planned, spines, bottom, top)
     draw_labels(cell, planned, spines, straps)
-    return cell, {"rows": planned, "spines": spines, "bottom": bottom, "top": top, "found": found}
+    return cell, {"rows": planned, "spines": spines, "straps": straps, "bottom": bottom, "top": top,
+                  "found": found}
 
 
 def draw_straps(cell, planned, spines, bottom, top):
     """Supply straps on metal4 along the bottom (VSS) and top (VDD) edges."""
     straps = {}
-    for net, y0, y1 in (("VSS", bottom, bottom + STRAP), ("VDD", top - STRAP, top)):
+    for net, y0, y1 in (("VSS", bottom, bottom + SUPPLY_STRAP), ("VDD", top - SUPPLY_STRAP, top)):
         reach = max(abs(spine.x) + spine.width / 2 for spine in spines if spine.net == net)
         cell.paint("metal4", -reach, y0, reach, y1, net)
         straps[net] = Rect("metal4", snap(-reach), snap(y0), snap(reach), snap(y1), net)

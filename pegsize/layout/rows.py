@@ -14,6 +14,7 @@ DIFF_OFFSET   = {"n": 0.155, "p": 0.18}
 DIFF_BEYOND   = 0.29
 COLUMN_INSET  = 0.03
 COLUMN_WIDTH  = 0.23
+COLUMN_WIDEN  = 0.15
 PAD_TOP       = {"n": 0.16, "p": 0.205}
 PAD_HEIGHT    = 0.23
 PAD_HALF      = 0.145
@@ -33,6 +34,7 @@ TIE_CLEARANCE = 0.55
 WELL_MARGIN   = 0.4
 WELL_SIDE     = 0.6
 TRACK_REACH   = 0.3
+SPINE_ENCLOSE = 0.06
 
 GENERATORS = {"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8"}
 KINDS = {model: kind for kind, model in GENERATORS.items()}
@@ -181,7 +183,7 @@ def spans(row, spines):
     for net, (low, high) in tracks.items():
         points = [-reach, reach]
         for spine in spines:
-            if spine.net == net and spine.y0 <= row.y + low and row.y + high <= spine.y1:
+            if spine.net == net and spine.reaches(row.y + low, row.y + high):
                 points += [spine.x - spine.width / 2, spine.x + spine.width / 2]
         extent[net] = (min(points) - TRACK_REACH, max(points) + TRACK_REACH)
     return extent
@@ -208,10 +210,10 @@ def draw_row(cell, row, spines):
             # gate, source and drain joined below the diffusion, one column up to the rail
             cell.paint("metal1", x - column - COLUMN_WIDTH / 2, y0 + row.pad_bottom,
                        x + column + COLUMN_WIDTH / 2, y0 + row.diff_bottom + 0.1, row.rail)
-            _column(cell, x - column, y0 + row.diff_top, above[row.rail], y0, row.rail)
+            _column(cell, x - column, -1, row, above[row.rail], row.rail)
             continue
-        _column(cell, x - column, y0 + row.diff_top, above[left], y0, left)
-        _column(cell, x + column, y0 + row.diff_top, above[right], y0, right)
+        _column(cell, x - column, -1, row, above[left], left)
+        _column(cell, x + column, 1, row, above[right], right)
 
         # gate down to its track
         low, high = below[slot.gate]
@@ -235,13 +237,16 @@ def draw_row(cell, row, spines):
         cell.paint("metal2", x0, y0 + low, x1, y0 + high, net)
 
 
-def _column(cell, x, start, track, y0, net):
-    """Source or drain column up to its track; the via stays within the column's width,
-    because the column beside it passes at 0.21 um."""
+def _column(cell, x, side, row, track, net):
+    """Source or drain column from the bottom of the diffusion up to its track, widened
+    away from the gate (side -1 left, 1 right) over the generator's own column, so that
+    a finger's current meets less metal1. The via stays within the column's width,
+    because the finger's other column passes 0.21 um from its inner edge."""
     low, high = track
-    half = shapes.VIA_CUT["via1"] / 2
-    cell.paint("metal1", x - COLUMN_WIDTH / 2, start - 0.1, x + COLUMN_WIDTH / 2, y0 + high, net)
-    shapes.via_area(cell, "via1", x - half, y0 + low, x + half, y0 + high, net, enclose_x=0.0)
+    inner, outer = x - side * COLUMN_WIDTH / 2, x + side * (COLUMN_WIDTH / 2 + COLUMN_WIDEN)
+    x0, x1 = min(inner, outer), max(inner, outer)
+    cell.paint("metal1", x0, row.y + row.diff_bottom, x1, row.y + high, net)
+    shapes.via_area(cell, "via1", x0, row.y + low, x1, row.y + high, net, enclose_x=0.0)
 
 
 def well(cell, rows, net=None):
@@ -266,6 +271,10 @@ class Spine:
     y1: float
     width: float = 0.4
 
+    def reaches(self, low, high):
+        """Whether the spine spans a track from `low` to `high`, to within rounding."""
+        return self.y0 - 1e-6 <= low and high <= self.y1 + 1e-6
+
 
 def draw_spines(cell, spines, rows):
     for spine in spines:
@@ -275,11 +284,19 @@ def draw_spines(cell, spines, rows):
             if spine.net not in tracks:
                 continue
             low, high = tracks[spine.net]
-            if not spine.y0 <= row.y + low and row.y + high <= spine.y1:
+            if not spine.reaches(row.y + low, row.y + high):
                 continue
             shapes.via_area(cell, "via2", spine.x - spine.width / 2, row.y + low,
-                          spine.x + spine.width / 2, row.y + high, spine.net, enclose_x=0.06,
-                          enclose_y=0.06)
+                          spine.x + spine.width / 2, row.y + high, spine.net,
+                                  enclose_x=SPINE_ENCLOSE, enclose_y=SPINE_ENCLOSE)
+
+
+def check_reach(rows, spines):
+    """Refuse a track that no spine of its net reaches, which would leave it open."""
+    for row in rows:
+        for net, (low, high) in {**row.above_tracks(), **row.below_tracks()}.items():
+            if not any(spine.net == net and spine.reaches(row.y + low, row.y + high) for spine in spines):
+                raise LayoutError(f"no spine of {net} reaches its track in row {row.name}")
 
 
 def check_spines(spines, gap=0.3):
