@@ -12,7 +12,7 @@ CONFIGS := signoff/vecmul.toml signoff/vecmul_sg13g2.toml
 SETUP   := $(BUILD)/.setup
 PARAMS  := $(foreach kit,$(KITS),$(BUILD)/params/$(kit)/.sized)
 NETLIST := $(foreach kit,$(KITS),$(BUILD)/netlist/$(kit)/.written)
-GDS     := $(BUILD)/gds/sky130/ppf3.gds
+LAYOUT  := $(BUILD)/layout/sky130/.drawn
 TABLES  := $(foreach kit,$(TABLE_KITS),$(BUILD)/tables/$(kit)/.built)
 CHARTS  := $(foreach kit,$(TABLE_KITS),$(BUILD)/charts/$(kit)_tt.png)
 TABLER  := pegsize/tables.py pegsize/rawfile.py pegsize/spice.py $(wildcard pegsize/kits/*.py)
@@ -27,8 +27,8 @@ WRITER  := pegsize/xschem.py pegsize/netlist.py pegsize/params.py $(DRAWINGS)
 DRAWER  := pegsize/netlist.py $(wildcard pegsize/layout/*.py)
 FIGURES := $(foreach kit,$(KITS),$(BUILD)/figures/$(kit)/.drawn)
 
-.PHONY: all tables charts bench-tables bench-size size netlists figures layout proof test crosscheck parasitics budget \
-        signoff pending check clean
+.PHONY: all tables charts bench-tables bench-size size netlists figures layout check-placement proof test crosscheck \
+        parasitics extracted-op budget signoff pending check clean
 
 all: tables charts size netlists figures layout
 
@@ -85,9 +85,18 @@ $(BUILD)/figures/%/.drawn: $(BUILD)/params/%/.sized $(WRITER)
 	$(PYTHON) -m pegsize figures --kit $* --build $(BUILD)
 	@touch $@
 
-layout: $(GDS)
-$(GDS): $(BUILD)/netlist/sky130/.written $(DRAWER)
-	$(PYTHON) -m pegsize.layout --kit sky130
+# Magic in batch, then the placement check of the matched rows, the supply drop
+# of the drawn straps and KLayout's pictures of every drawn cell
+layout: $(LAYOUT)
+$(LAYOUT): $(BUILD)/netlist/sky130/.written $(DRAWER)
+	$(PYTHON) -m pegsize.layout --kit sky130 --build $(BUILD)
+	$(PYTHON) -m pegsize.layout.placement $(BUILD)/layout/sky130/gilbert.placement.json
+	$(PYTHON) -m pegsize.layout.drop --kit sky130 --cell gilbert --build $(BUILD)
+	$(PYTHON) -m pegsize.layout.render --kit sky130 --build $(BUILD)
+	@touch $@
+
+check-placement: $(LAYOUT)
+	$(PYTHON) -m pegsize.layout.placement $(BUILD)/layout/sky130/gilbert.placement.json
 
 # ------------------------------------------------------------------------------
 # Checks
@@ -107,9 +116,15 @@ proof: $(NETLIST)
 budget: $(BUILD)/netlist/sky130/.written
 	$(PYTHON) -m pegsize budget --kit sky130 --build $(BUILD)
 
-parasitics: $(GDS)
+parasitics: $(LAYOUT)
 	signoff extract signoff/vecmul.toml ppf3
 	$(PYTHON) -m pegsize parasitics --kit sky130
+
+# the proof's operating point of gilbert on its extraction with resistance, at
+# tt and at ff_hot, against the schematic
+extracted-op: $(LAYOUT)
+	signoff extract signoff/vecmul.toml gilbert
+	$(PYTHON) -m pegsize extracted-op --kit sky130 --cell gilbert --build $(BUILD)
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do \
@@ -125,7 +140,7 @@ check:
 	@start=$$(date +%s); status=0; \
 	$(MAKE) --no-print-directory -j2 netlists || status=1; \
 	$(MAKE) --no-print-directory test || status=1; \
-	$(MAKE) --no-print-directory all crosscheck proof parasitics budget || status=1; \
+	$(MAKE) --no-print-directory all crosscheck proof parasitics extracted-op budget || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	echo "make check took $$(( $$(date +%s) - start )) s on $$(nproc) cores"; \

@@ -121,17 +121,24 @@ def plan_rows(found):
 
     wide = {"TA": WIDE, "TB": WIDE, "VSS": SUPPLY, "PS": SUPPLY, "VDD": SUPPLY}
     planned = []
+    # The P and N tracks of a quad's upper row take the other order, so that each
+    # net of a pair has the same wire in the quad as its twin.
     for index, order in enumerate(rows.cross_coupled(*SQ_QUAD, sq_fingers)):
-        planned.append(make_row(f"sq{index + 1}", order, found, "VSS", ["VSS", "TA", "TB"], ["SQP", "SQN"],
-                                dict(wide, VSS=STRAP)))
+        planned.append(make_row(f"sq{index + 1}", order, found, "VSS", ["VSS", "TA", "TB"],
+                                alternated(["SQP", "SQN"], index), dict(wide, VSS=STRAP)))
     for index, order in enumerate(rows.cross_coupled(*RF_QUAD, rf_fingers)):
-        planned.append(make_row(f"rf{index + 1}", order, found, "VSS", ["TA", "TB", "OUTN", "OUTP", "VSS"],
-                                ["RFP", "RFN"], dict(wide, VSS=shapes.VIA)))
+        planned.append(make_row(f"rf{index + 1}", order, found, "VSS",
+                                ["TA", "TB"] + alternated(["OUTN", "OUTP"], index) + ["VSS"],
+                                alternated(["RFP", "RFN"], index), dict(wide, VSS=shapes.VIA)))
     for index, order in enumerate(rows.interdigitated(*PAIR, pair_fingers, PAIR_ROWS)):
         planned.append(make_row(f"pair{index + 1}", order, found, "PS", ["TA", "TB", "PS"], ["VCP", "VCN"], wide))
     for index, order in enumerate(rows.balanced(TAIL, found[TAIL]["fingers"], TAIL_ROWS)):
         planned.append(make_row(f"tail{index + 1}", order, found, "VDD", ["PS", "VDD"], ["VBP"], wide))
     return planned
+
+
+def alternated(pair, index):
+    return list(pair) if index % 2 == 0 else list(pair[::-1])
 
 
 def stack(planned):
@@ -160,11 +167,14 @@ def track_extent(planned, net):
 
 
 def plan_spines(planned, bottom, top):
+    """Spines of every net; the twins of a pair take the extent of both, so that each
+    has the same wire."""
     spines = []
     for net, x, width in SPINES:
         for side in ((1,) if x == 0 else (1, -1)):
             name = net if side == 1 else mirrored(net)
-            low, high = track_extent(planned, name)
+            extents = [track_extent(planned, item) for item in {name, mirrored(name)}]
+            low, high = min(low for low, _ in extents), max(high for _, high in extents)
             if name in TO_BOTTOM:
                 low = bottom
             if name in TO_TOP:

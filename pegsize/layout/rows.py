@@ -207,10 +207,11 @@ def draw_row(cell, row, spines):
         left, right = (slot.drain, slot.source) if slot.source_right else (slot.source, slot.drain)
 
         if slot.device is None:
-            # gate, source and drain joined below the diffusion, one column up to the rail
+            # gate, source and drain joined below the diffusion, the outer column up to the rail
             cell.paint("metal1", x - column - COLUMN_WIDTH / 2, y0 + row.pad_bottom,
                        x + column + COLUMN_WIDTH / 2, y0 + row.diff_bottom + 0.1, row.rail)
-            _column(cell, x - column, -1, row, above[row.rail], row.rail)
+            side = 1 if slot.source_right else -1
+            _column(cell, x + side * column, side, row, above[row.rail], row.rail)
             continue
         _column(cell, x - column, -1, row, above[left], left)
         _column(cell, x + column, 1, row, above[right], right)
