@@ -371,7 +371,7 @@ def test_squaring_input_by_hand_against_the_extraction(built_design):
     # SQP runs on its metal2 gate tracks below the squaring rows and a metal3
     # spine down to the cell's edge, with nothing drawn beneath most of it. The
     # fixture holds the capacitors of the extraction of the drawing at main
-    # f639dd9, so a change to that wiring needs a fresh copy of it.
+    # 110ea28, so a change to that wiring needs a fresh copy of it.
     cell, _ = gilbert_layout.draw(layout.devices(built_design("sky130")["netlists"] / "gilbert.spice", "gilbert"))
     estimate, layers = parasitics.wire_estimate(cell.rects, "SQP", parasitics.tech_capacitance(TECH))
     assert sorted(layers) == ["metal1", "metal2", "metal3"]
