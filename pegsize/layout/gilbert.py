@@ -30,13 +30,13 @@ EDGE         = 2.4
 STRAP        = 1.6
 SUPPLY_STRAP = 2.4
 PORT         = 0.4
-WIDE         = 1.0
+TAIL_NODE    = 0.6
 SUPPLY       = 1.2
 
 # spines right of the axis as (net, x, width); the left side holds the mirror image
 SPINES = [("VSS",  0.0, SUPPLY_STRAP),
-          ("TA",   5.7, WIDE),
-          ("TB",   7.1, WIDE),
+          ("TA",   5.7, TAIL_NODE),
+          ("TB",   7.1, TAIL_NODE),
           ("OUTP", 8.2, 0.4),
           ("RFN",  9.0, 0.4),
           ("SQN",  9.8, 0.4),
@@ -95,7 +95,7 @@ def group_size(found, names):
     return sizes.pop()
 
 
-def make_row(name, order, found, rail, above, below, widths):
+def make_row(name, order, found, rail, above, below, widths, widened=()):
     """A row of the given device order with a dummy at each end."""
     model, w, l = (found[order[0]][key] for key in ("model", "w", "l"))
     names = [None] + list(order) + [None]
@@ -111,7 +111,7 @@ def make_row(name, order, found, rail, above, below, widths):
         if body != tap:
             raise LayoutError(f"{device}: body on {body}, but row {name} is tapped to {tap}")
         slots.append(Slot(device, drain, gate, source, right))
-    return Row(name, model, w, l, rail, slots, above, below, widths)
+    return Row(name, model, w, l, rail, slots, above, below, widths, tuple(widened))
 
 
 def plan_rows(found):
@@ -119,13 +119,13 @@ def plan_rows(found):
     _, _, _, sq_fingers = group_size(found, [name for pair in SQ_QUAD for name in pair])
     _, _, _, pair_fingers = group_size(found, PAIR)
 
-    wide = {"TA": WIDE, "TB": WIDE, "VSS": SUPPLY, "PS": SUPPLY, "VDD": SUPPLY}
+    wide = {"TA": TAIL_NODE, "TB": TAIL_NODE, "VSS": SUPPLY, "PS": SUPPLY, "VDD": SUPPLY}
     planned = []
     # The P and N tracks of a quad's upper row take the other order, so that each
     # net of a pair has the same wire in the quad as its twin.
     for index, order in enumerate(rows.cross_coupled(*SQ_QUAD, sq_fingers)):
         planned.append(make_row(f"sq{index + 1}", order, found, "VSS", ["VSS", "TA", "TB"],
-                                alternated(["SQP", "SQN"], index), dict(wide, VSS=STRAP)))
+                                alternated(["SQP", "SQN"], index), dict(wide, VSS=STRAP), ["VSS"]))
     for index, order in enumerate(rows.cross_coupled(*RF_QUAD, rf_fingers)):
         planned.append(make_row(f"rf{index + 1}", order, found, "VSS",
                                 ["TA", "TB"] + alternated(["OUTN", "OUTP"], index) + ["VSS"],
@@ -133,7 +133,7 @@ def plan_rows(found):
     for index, order in enumerate(rows.interdigitated(*PAIR, pair_fingers, PAIR_ROWS)):
         planned.append(make_row(f"pair{index + 1}", order, found, "PS", ["TA", "TB", "PS"], ["VCP", "VCN"], wide))
     for index, order in enumerate(rows.balanced(TAIL, found[TAIL]["fingers"], TAIL_ROWS)):
-        planned.append(make_row(f"tail{index + 1}", order, found, "VDD", ["PS", "VDD"], ["VBP"], wide))
+        planned.append(make_row(f"tail{index + 1}", order, found, "VDD", ["PS", "VDD"], ["VBP"], wide, ["VDD"]))
     return planned
 
 

@@ -65,6 +65,7 @@ class Row:
     above: list
     below: list
     widths: dict = field(default_factory=dict)
+    widened: tuple = ()
     y: float = 0.0
     pitch: float = 0.0
 
@@ -211,10 +212,10 @@ def draw_row(cell, row, spines):
             cell.paint("metal1", x - column - COLUMN_WIDTH / 2, y0 + row.pad_bottom,
                        x + column + COLUMN_WIDTH / 2, y0 + row.diff_bottom + 0.1, row.rail)
             side = 1 if slot.source_right else -1
-            _column(cell, x + side * column, side, row, above[row.rail], row.rail)
+            _column(cell, x + side * column, side, row, above[row.rail], row.rail, False)
             continue
-        _column(cell, x - column, -1, row, above[left], left)
-        _column(cell, x + column, 1, row, above[right], right)
+        _column(cell, x - column, -1, row, above[left], left, left in row.widened)
+        _column(cell, x + column, 1, row, above[right], right, right in row.widened)
 
         # gate down to its track
         low, high = below[slot.gate]
@@ -238,15 +239,22 @@ def draw_row(cell, row, spines):
         cell.paint("metal2", x0, y0 + low, x1, y0 + high, net)
 
 
-def _column(cell, x, side, row, track, net):
-    """Source or drain column from the bottom of the diffusion up to its track, widened
-    away from the gate (side -1 left, 1 right) over the generator's own column, so that
-    a finger's current meets less metal1. The via stays within the column's width,
-    because the finger's other column passes 0.21 um from its inner edge."""
+def _column(cell, x, side, row, track, net, widened):
+    """Source or drain column from the bottom of the diffusion up to its track. A column
+    that carries a supply's current is widened away from the gate (side -1 left, 1
+    right) over the generator's own column, so that the current meets less metal1;
+    the others keep the generator's width, which keeps them far from the next finger.
+    The via stays within 0.015 um of the column, because the finger's other column
+    passes 0.21 um from its inner edge."""
     low, high = track
-    inner, outer = x - side * COLUMN_WIDTH / 2, x + side * (COLUMN_WIDTH / 2 + COLUMN_WIDEN)
+    inner, outer = x - side * COLUMN_WIDTH / 2, x + side * (COLUMN_WIDTH / 2 + (COLUMN_WIDEN if widened else 0.0))
     x0, x1 = min(inner, outer), max(inner, outer)
-    cell.paint("metal1", x0, row.y + row.diff_bottom, x1, row.y + high, net)
+    cell.paint("metal1", x0, row.y + row.diff_top - 0.1, x1, row.y + high, net)
+    if widened:
+        cell.paint("metal1", x0, row.y + row.diff_bottom, x1, row.y + row.diff_top, net)
+    else:
+        half = shapes.VIA_CUT["via1"] / 2
+        x0, x1 = x - half, x + half
     shapes.via_area(cell, "via1", x0, row.y + low, x1, row.y + high, net, enclose_x=0.0)
 
 
