@@ -68,9 +68,12 @@ class Comparison(NamedTuple):
 # transistor's terminal shorted. Magic joins each terminal at one point of its
 # diffusion and reaches the contact column through the diffusion and single
 # cuts beside that point, about 90 ohm for a 5 um finger, while a finger's
-# current enters along its whole width and the kit's models already hold the
-# contact and extension resistance (rdsw 66 ohm um on nfet_01v8). The limits
-# gate the joined netlist, which keeps every wire, via and strap.
+# current enters along its whole width, its 14 contact cuts in parallel hold
+# about 13 ohm on n+ diffusion, and the kit's models already hold the contact
+# and extension resistance (rdsw 66 ohm um on nfet_01v8). The limits gate the
+# joined netlist. Shorting the terminal resistors also shorts the pieces of the
+# rails that the terminal mesh reaches, so the supply drop of the drawing is
+# judged by pegsize.layout.drop instead.
 VARIANTS = {"extracted": "as extracted", "joined": "transistor terminals joined"}
 
 
