@@ -116,9 +116,11 @@ proof: $(NETLIST)
 budget: $(BUILD)/netlist/sky130/.written
 	$(PYTHON) -m pegsize budget --kit sky130 --build $(BUILD)
 
+# the wiring of each drawn cell against the sizer's allowance
 parasitics: $(LAYOUT)
-	signoff extract signoff/vecmul.toml ppf3
+	signoff extract signoff/vecmul.toml ppf3 gilbert
 	$(PYTHON) -m pegsize parasitics --kit sky130
+	$(PYTHON) -m pegsize parasitics --kit sky130 --cell gilbert
 
 # the proof's operating point of gilbert on its extraction with resistance, at
 # tt and at ff_hot, against the schematic

@@ -4,10 +4,12 @@ pegsize sizes a broadband RF vector multiplier and the pad that feeds it, on
 SKY130 and SG13G2, from gm/ID tables and closed-form equations. A sized block
 counts as proved only when it is drawn, extracted and still meets its table.
 The first cell built end to end is ppf3, the three-stage Type II RC polyphase
-filter that gives the I and Q drive of the two Gilbert cells. The balun, the
-Gilbert cells, the bias network and the control multiplexers are sized on both
-kits, proved at their operating point against ngspice and measured as vm_top by
-the op, ac and gainctl benches at every corner, and are not laid out yet. Every
+filter that gives the I and Q drive of the two Gilbert cells. The Gilbert cell
+is drawn in common-centroid rows and passes DRC, LVS and extraction on SKY130.
+The balun, the Gilbert cells, the bias network and the control multiplexers are
+sized on both kits, proved at their operating point against ngspice and
+measured as vm_top by the op, ac and gainctl benches at every corner; the
+balun, the bias network, the multiplexers and vm_core are not laid out yet. Every
 cell is an xschem schematic that reads its sizes from the sizer's parameter
 includes, and one drawing serves both kits.
 
@@ -19,8 +21,8 @@ command of this file is given, and needs no install of its own.
 
 | Command | What it does |
 |---|---|
-| `make` | installs the packages, builds the transistor tables and charts of both kits, sizes every cell on both kits, writes their netlists and schematic figures with xschem, and draws the ppf3 layout, all into build/ |
-| `make check` | runs every test, the ngspice cross-check, the operating-point proof of both kits, the bandwidth budget, `signoff run` on both configurations, and prints signoff/pending |
+| `make` | installs the packages, builds the transistor tables and charts of both kits, sizes every cell on both kits, writes their netlists and schematic figures with xschem, and draws the ppf3 and gilbert layouts with their placement check, supply drop and pictures, all into build/ |
+| `make check` | runs every test, the ngspice cross-check, the operating-point proof of both kits, the wiring of ppf3 and gilbert against the sizer's allowance, the extracted gilbert at its operating point, the bandwidth budget, `signoff run` on both configurations, and prints signoff/pending |
 
 The tools below must be on the machine. `signoff` is the sign-off command of the
 project: its last line is the verdict, and only SIGNOFF PASS is signed off.
@@ -31,7 +33,7 @@ SIGNOFF OPEN means that every failed item is on signoff/pending.
 | signoff | DRC, LVS, extraction, the specification rows over corners, the planted faults |
 | ngspice | kit values of resistors and capacitors, the tables, the sizer's static sweeps, the cross-check, the operating-point proof, every bench |
 | xschem | the schematics, netlisted and exported as SVG in batch |
-| Magic, netgen, KLayout | layout generation in batch, and the checks that signoff runs |
+| Magic, netgen, KLayout | layout generation in batch, the layout pictures, and the checks that signoff runs |
 | Python 3.11 with numpy, scipy, matplotlib and pytest | pegsize itself, its charts and its tests |
 | $PDK_ROOT with sky130A and ihp-sg13g2 | models and device generators |
 
@@ -49,9 +51,13 @@ be rerun alone.
 | matching | `python3 -m pegsize.sizing.matching --kit sky130` | the matching budget of build/netlist/sky130/vm_top.spice alone, in build/sizing/sky130_matching.json |
 | netlists | `python3 -m pegsize netlists --kit sky130` | build/netlist/sky130/CELL.spice for ppf3, balun, gilbert, bias, bb_mux, vm_core and vm_top, written by xschem from xschem/CELL.sch |
 | figures | `python3 -m pegsize figures --kit sky130` | build/figures/sky130/CELL.svg, each schematic with the kit's sizes |
-| layout | `python3 -m pegsize.layout --kit sky130` | build/mag/sky130, build/gds/sky130/ppf3.gds |
+| layout | `python3 -m pegsize.layout --kit sky130` | build/mag/sky130, build/gds/sky130/CELL.gds for ppf3 and gilbert, build/layout/sky130/gilbert.placement.json |
+| placement check | `python3 -m pegsize.layout.placement build/layout/sky130/gilbert.placement.json` | the centroids, dummies, fingers and widths of every matched group (section 8) |
+| supply drop | `python3 -m pegsize.layout.drop --kit sky130` | the worst drop from the VDD and VSS pins to a finger of the drawn gilbert |
+| pictures | `python3 -m pegsize.layout.render --kit sky130` | build/figures/sky130/CELL_layout.png of every drawn cell |
 | cross-check | `python3 -m pegsize crosscheck --kit sky130` | the ppfq bench in ngspice against the nodal model of ppf3 |
 | proof | `python3 -m pegsize proof --kit sky130` | ngspice operating point of each netlist against build/sizing/sky130.json |
+| extracted op | `python3 -m pegsize extracted-op --kit sky130` | the gilbert extraction against its schematic at the proof's operating point, tt and ff_hot (section 8.2) |
 | budget | `python3 -m pegsize budget --kit sky130` | fall of each stage of vm_top from 1 to 2 GHz at every corner |
 | sign-off | `signoff run signoff/vecmul.toml` | build/signoff/vecmul/report.json |
 
@@ -728,7 +734,111 @@ extraction in every `make check`, and the extraction of this commit gave 19.95,
 MIMs of the three stages. The nodes lie 0.13 to 0.66 fF under the estimate and
 the MIM fringes within 0.02 fF of it.
 
-## 8 Benches
+## 8 Gilbert cell layout
+
+The Gilbert cell is drawn by pegsize/layout/gilbert.py from the gilbert
+netlist, which gives every device, size and finger count, so a change of the
+drawing or the sizes reaches the layout at the next `make layout`. Every finger
+is a one-finger device of the kit's Magic generator, 5 um wide, and the rows
+share the helpers of pegsize/layout/rows.py (rows, dummies, taps, tracks and
+spines) and pegsize/layout/shapes.py (vias, straps and taps), which ppf3 uses
+as well. The rows are listed below from the bottom of the cell up.
+
+| Rows | Devices and order | Dummies and tap | Tracks above, below |
+|---|---|---|---|
+| sq1, sq2 | MSA1 MSB1 MSB2 MSA2, and the reverse above, so the four centroids coincide | one at each end, on VSS; p-tap to VSS | VSS, TA, TB; SQP and SQN |
+| rf1, rf2 | MRA1 MRB1 MRB2 MRA2, and the reverse above | one at each end, on VSS; p-tap to VSS | TA, TB, OUTN, OUTP, VSS; RFP and RFN |
+| pair1, pair2 | MC1 MC2 MC2 MC1 repeated, ten fingers of each a row, the same from either end | one at each end, on PS; n-tap to PS in the pair's own n-well | TA, TB, PS; VCP and VCN |
+| tail1 to tail6 | MT, 39 or 40 fingers a row | one at each end, on VDD; n-tap to VDD in the tail's n-well | PS, VDD; VBP |
+
+Sources and drains rise on metal1 to metal2 tracks above their row and the
+gates fall to tracks below it. Metal3 spines join the tracks of a net from row
+to row and run to the ports, RFP, RFN, SQP, SQN, OUTP and OUTN at the bottom
+edge and VCP, VCN and VBP at the top. VSS is a metal4 strap along the bottom
+edge and VDD one along the top, each fed by three metal3 spines. The cell reads
+the same mirrored about its vertical axis with the P and N nets of the RF
+input, the squaring input and the output swapped. The P and N tracks of each
+quad take opposite orders in its two rows, so each net of a pair has the same
+wire as its twin. TA, TB and PS are labelled on metal2 as well as the ports, so
+they keep their names through extraction.
+
+The placement check (`make check-placement`, and a step of `make layout`)
+reads the record that the generator writes beside the layout and the netlist.
+It fails when two centroids of a matched group lie more than 5 nm apart, when a
+row does not end in a dummy, or when a device's finger count, total width or
+length differs from the netlist's. On the drawn cell every device has its
+netlist's fingers and width and every group's centroids coincide, as the table
+below gives.
+
+| Group | Devices | Fingers each | Width each | Largest centroid distance |
+|---|---|---|---|---|
+| rf_quad | MRA1, MRA2, MRB1, MRB2 | 2 | 10 um | 0.0 nm |
+| squaring_quad | MSA1, MSA2, MSB1, MSB2 | 2 | 10 um | 0.0 nm |
+| control_pair | MC1, MC2 | 20 | 100 um | 0.0 nm |
+| pmos_tail | MT | 235 | 1175 um | 0.0 nm |
+
+The supply drop of the drawing is computed by `python3 -m pegsize.layout.drop`
+from the drawn straps, spines, tracks, vias and columns, the sheet and cut
+resistance of the Magic tech file and the largest drain current that the
+operating-point proof gives each device at any corner. It fails above the
+2 mV that the architecture allows from a pin to any device. The figures below
+come from the `make check` run of this commit.
+
+| Net | Current | Worst drop | Where |
+|---|---|---|---|
+| VSS | 2.602 mA | 1.568 mV | the upper squaring row |
+| VDD | 1.749 mA | 0.684 mV | the lowest tail row |
+
+signoff's drc, lvs and pex pass on the cell. gilbert.area_um2 is 9468 um2
+(66.1 x 143.2 um) and gilbert.wiring_fF is 1572.5 fF, extracted with resistance.
+KLayout renders each drawn cell into build/figures/sky130/CELL_layout.png
+(`python3 -m pegsize.layout.render --kit sky130`, a step of `make layout`).
+The gilbert layout is shown below.
+
+![gilbert layout, 9468 um2](build/figures/sky130/gilbert_layout.png)
+
+The ppf3 layout is shown below.
+
+![ppf3 layout, 12278 um2](build/figures/sky130/ppf3_layout.png)
+
+### 8.1 Wiring against the allowance
+
+PARASITICS
+
+### 8.2 The extracted cell at its operating point
+
+`make extracted-op` runs the proof's gilbert bench on the schematic and on
+signoff's extraction at tt and at ff_hot, where the tail node has the least
+margin, at zero control and at maximum gain, each corner at the sizer's own
+bias levels. It compares the current of every port and the voltage of TA, TB
+and PS, within 1% or 2 mV, and prints the tail-node margin (VDS - VDSAT - 0.1 V
+of the worst squaring finger).
+
+The extraction as written moves the RF drain currents by 33 to 39%. Magic's
+resistance extraction joins each transistor terminal at one point of its
+diffusion and reaches the contacts through the diffusion and single cuts beside
+that point, about 90 ohm for a 5 um finger, while the current of a finger
+enters along its whole width, its 14 contact cuts in parallel hold about
+13 ohm on n+ diffusion, and the kit's models already hold the contact and
+extension resistance (rdsw). These figures are printed and not judged. The
+limits judge the same netlist with every resistor at a transistor terminal
+shorted, which keeps the wires, vias and straps. Because that shorting also
+reaches the pieces of the rails next to the terminals, the rail drop is judged
+by the drawn straps above. The figures below come from the `make check` run of
+this commit.
+
+| Corner, control | I(OUTP) schematic | as extracted | terminals joined | I(VDD) joined | V(TA) joined | V(PS) joined | Tail-node margin, schematic / joined |
+|---|---|---|---|---|---|---|---|
+| tt, zero | 361.04 uA | -39.1% | -0.020% | +0.000% | -0.06 mV | -0.00 mV | 156.8 / 156.7 mV |
+| tt, maximum | 459.26 uA | -33.0% | -0.017% | +0.000% | -0.08 mV | -0.01 mV | 67.3 / 67.2 mV |
+| ff_hot, zero | 379.61 uA | -36.3% | -0.018% | +0.000% | -0.06 mV | -0.01 mV | 114.1 / 114.1 mV |
+| ff_hot, maximum | 438.89 uA | -32.6% | -0.015% | +0.000% | -0.07 mV | -0.01 mV | 24.9 / 24.8 mV |
+
+Every port current and labelled net of the joined netlist lies within its
+limit at both corners. I(OUTN) matches I(OUTP) within 0.03%, and the gates
+draw under 1 nA on both sides.
+
+## 9 Benches
 
 The benches of vm_top are ngspice decks under benches/, run by signoff at every
 corner of each kit. benches/vm_top_conditions.sp holds the operating
@@ -952,7 +1062,7 @@ A test runs the op bench at tt on both kits against the sum of the sizer's
 predicted branch currents (the reference, the VBP mirror, the stack and balun
 feeds, both balun branches and every squaring device), within 5%.
 
-## 9 Status
+## 10 Status
 
 The state of every row, cell and fault is kept in signoff/pending, which
 `make check` prints. The table below gives the state of the built parts.
@@ -964,6 +1074,12 @@ The state of every row, cell and fault is kept in signoff/pending, which
 | xschem schematics and symbols of every cell, netlists and figures of both kits | built in every `make check` |
 | operating-point proof on both kits | passes in every `make check` |
 | drc, lvs, pex of ppf3 | pass |
+| drc, lvs, pex of gilbert, extracted with resistance | pass, 9468 um2 and 1572.5 fF of wiring |
+| placement check of gilbert's matched groups | pass, every centroid distance 0.0 nm |
+| supply drop of the drawn gilbert, at the largest proof current | 1.568 mV on VSS and 0.684 mV on VDD against 2 mV |
+| extracted gilbert at its operating point, tt and ff_hot | within 1% and 2 mV with the transistor terminals joined; as extracted the RF drain currents are 33 to 39% low (section 8.2) |
+| gilbert wiring against the sizer's allowance | WIRINGSTATE |
+| fault quad_finger_moved against the placement check | caught |
 | ppf_phase, ppf_amplitude and the project's ppf_droop at five corners after extraction | pass |
 | core_current, rf_bandwidth, gain_range of SKY130 on the schematic at five corners | pass; the extracted items wait for the vm_top layout |
 | core_current of SG13G2 on the schematic at three corners | pass; the extracted item waits for the SG13G2 layout |
