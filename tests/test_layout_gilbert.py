@@ -161,6 +161,12 @@ def test_odd_quad_fingers_refused():
         gilbert.draw(changed("XMRA1", m=3))
 
 
+@pytest.mark.parametrize("count", [2.5, 0])
+def test_fraction_or_no_finger_refused(count):
+    with pytest.raises(magic.LayoutError, match="XMT: no size"):
+        gilbert.draw(changed("XMT", m=count))
+
+
 def test_quad_of_unequal_sizes_refused():
     with pytest.raises(magic.LayoutError, match="differ in model or size"):
         gilbert.draw(changed("XMSB2", l=0.2))

@@ -75,7 +75,10 @@ def transistors(devices):
         if sizes.get("nf", 1) != 1:
             raise LayoutError(f"{name}: nf {sizes['nf']}, the cell draws one-finger devices")
         try:
-            fingers = int(round(float(sizes.get("m", 1))))
+            count = float(sizes.get("m", 1))
+            fingers = int(round(count))
+            if fingers < 1 or abs(count - fingers) > 1e-9:
+                raise ValueError(f"m {count:g}")
             found[name[1:] if name.upper().startswith("X") else name] = {
                 "model": model, "nodes": tuple(nodes), "w": float(sizes["w"]), "l": float(sizes["l"]),
                 "fingers": fingers}
