@@ -83,18 +83,29 @@ def _parasitics(arguments):
 def _gilbert_parasitics(kit, extracted, build):
     sizing_path = build / "sizing" / f"{kit.NAME}.json"
     cell_wiring = parasitics.cell_record(sizing_path)
-    rows = parasitics.gilbert_rows(*parasitics.read_gilbert(extracted), cell_wiring)
+    ground, coupled = parasitics.read_gilbert(extracted)
+    rows = parasitics.gilbert_rows(ground, coupled, cell_wiring)
+    poles = parasitics.tail_poles(ground, coupled, cell_wiring)
     target = cell_wiring["tail_pole_target_hz"]
+
+    # comparison with the allowance
     print(f"gilbert wiring from {extracted} against {sizing_path}")
-    print(f"{'net':<6} {'drawn fF':>9} {'allowance fF':>13} {'over fF':>8} {'limit fF':>9} {'other nets fF':>14} "
-          f"{'pole GHz':>9} {'at':<8} {'target GHz':>10}")
+    print(f"{'net':<6} {'to':<11} {'drawn fF':>9} {'allowance fF':>13} {'over fF':>8} {'limit fF':>9}")
     for row in rows:
-        pole = (f"{row.pole_hz / 1e9:>9.2f} {row.corner:<8} {target / 1e9:>10.2f}" if row.pole_hz is not None
-                else f"{'':>9} {'':<8} {'':>10}")
-        print(f"{row.net:<6} {row.drawn_ff:>9.2f} {row.allowance_ff:>13.2f} {row.over_ff:>+8.2f} {row.limit_ff:>9.2f} "
-              f"{row.coupled_ff:>14.2f} {pole}".rstrip())
-    print("drawn: capacitance to VSS; the tail pole counts the node's capacitance to the other nets as well")
-    failures = parasitics.gilbert_failures(rows, target)
+        print(f"{row.net:<6} {row.to:<11} {row.drawn_ff:>9.2f} {row.allowance_ff:>13.2f} {row.over_ff:>+8.2f} "
+              f"{row.limit_ff:>9.2f}")
+    print("capacitance to the other nets without an allowance, fF: " + ", ".join(
+        f"{net} {coupled[net]:.2f}" for net in parasitics.COMPARED if net not in cell_wiring["coupling_f"]))
+
+    # tail pole with the drawn wiring
+    print(f"tail-node pole at maximum gain with the drawn wiring to VSS and to the other nets, "
+          f"against the {target / 1e9:g} GHz target of the bandwidth budget")
+    print(f"{'node':<6} {'wiring fF':>10} {'pole GHz':>9} {'at':<8} {'target GHz':>10}  state")
+    for pole in poles:
+        print(f"{pole.node:<6} {pole.wiring_ff:>10.2f} {pole.pole_hz / 1e9:>9.2f} {pole.corner:<8} "
+              f"{target / 1e9:>10.2f}  {'met' if pole.met else 'under'}")
+
+    failures = parasitics.gilbert_failures(rows)
     if failures:
         raise parasitics.ParasiticError("the drawn gilbert is past the sizer's wiring allowance: "
                                         + "; ".join(failures))

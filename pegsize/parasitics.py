@@ -231,13 +231,26 @@ def read_gilbert(path):
 
 class WiringRow(NamedTuple):
     net: str
+    to: str
     drawn_ff: float
     allowance_ff: float
     over_ff: float
     limit_ff: float
-    coupled_ff: float
-    pole_hz: float = None
-    corner: str = None
+
+
+class TailPole(NamedTuple):
+    node: str
+    wiring_ff: float
+    pole_hz: float
+    corner: str
+    met: bool
+
+
+OTHER_NETS = "other nets"
+
+
+def _finite(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
 
 
 def cell_record(sizing_path):
@@ -252,50 +265,58 @@ def cell_record(sizing_path):
         raise ParasiticError(f"{sizing_path} is garbled: {error}") from None
     if not isinstance(found, dict):
         raise ParasiticError(f"{sizing_path} has no gilbert_wiring entry; make size writes it")
-    allowed, poles = found.get("allowance_f"), found.get("tail_pole")
+    allowed, coupled, poles = found.get("allowance_f"), found.get("coupling_f"), found.get("tail_pole")
     target = found.get("tail_pole_target_hz")
-    if not isinstance(allowed, dict) or any(not isinstance(allowed.get(net), (int, float)) for net in COMPARED):
+    if not isinstance(allowed, dict) or any(not _finite(allowed.get(net)) for net in COMPARED):
         raise ParasiticError(f"{sizing_path}: gilbert_wiring lacks the allowance of a net of {', '.join(COMPARED)}")
-    if not isinstance(poles, dict) or not poles or not isinstance(target, (int, float)):
+    if not isinstance(coupled, dict) or any(not _finite(coupled.get(net)) for net in wiring.TAIL_NODES):
+        raise ParasiticError(f"{sizing_path}: gilbert_wiring lacks the allowance of TA and TB to the other nets")
+    if not isinstance(poles, dict) or not poles or not _finite(target):
         raise ParasiticError(f"{sizing_path}: gilbert_wiring lacks the tail node's figures or its pole target")
     return found
 
 
 def gilbert_rows(ground, coupled, cell_wiring):
-    """Every compared net against its allowance, the most over first. For the
-    tail nodes the pole is worked again with the drawn wiring in place of the
-    allowance, at every corner of the record, and the least is kept.
+    """Every compared net's capacitance to VSS against its allowance, and the
+    tail nodes' capacitance to the other nets against theirs, with mirror twins
+    on adjacent rows."""
+    rows = []
+
+    def add(net, to, drawn, allowance_f):
+        allowance = allowance_f * 1e15
+        rows.append(WiringRow(net, to, drawn, allowance, drawn - allowance, limit_ff(allowance)))
+
+    for net in COMPARED:
+        add(net, GROUND, ground[net], cell_wiring["allowance_f"][net])
+        if net == wiring.TAIL_NODES[-1]:
+            for node in wiring.TAIL_NODES:
+                add(node, OTHER_NETS, coupled[node], cell_wiring["coupling_f"][node])
+    return rows
+
+
+def gilbert_failures(rows):
+    """Texts of every row over its allowance past the limit."""
+    return [f"{row.net} drawn {row.drawn_ff:.2f} fF to {row.to} against an allowance of {row.allowance_ff:.2f} fF"
+            for row in rows if row.over_ff > row.limit_ff]
+
+
+def tail_poles(ground, coupled, cell_wiring):
+    """The pole of each tail node with its drawn wiring in place of the
+    allowance, worked at every corner of the record, the least kept.
 
     The pole counts the node's capacitance to every other net as well as to
     VSS. Those nets are AC grounds (the PS well under the control pair, the
     gates, the outputs and the supplies) or, for the idle tail node, a larger
     capacitance in series, which this counts in full. TB takes TA's device
     figures, since at the opposite full scale it is the active node."""
-    rows = []
-    for net in COMPARED:
-        allowance = cell_wiring["allowance_f"][net] * 1e15
-        drawn = ground[net]
-        pole_hz = corner = None
-        if net in wiring.TAIL_NODES:
-            found = {name: wiring.pole(node, (drawn + coupled[net]) / 1e15)
-                     for name, node in cell_wiring["tail_pole"].items()}
-            corner = min(found, key=found.get)
-            pole_hz = found[corner]
-        rows.append(WiringRow(net, drawn, allowance, drawn - allowance, limit_ff(allowance), coupled[net],
-                              pole_hz, corner))
-    rows.sort(key=lambda row: row.over_ff, reverse=True)
-    return rows
-
-
-def gilbert_failures(rows, target_hz):
-    """Texts of every net over its allowance past the limit, and of every tail
-    node whose pole with the drawn wiring falls under `target_hz`."""
-    failures = [f"{row.net} drawn {row.drawn_ff:.2f} fF to VSS against an allowance of {row.allowance_ff:.2f} fF"
-                for row in rows if row.over_ff > row.limit_ff]
-    failures += [f"{row.net} tail pole {row.pole_hz / 1e9:.2f} GHz at {row.corner} with "
-                 f"{row.drawn_ff + row.coupled_ff:.1f} fF of drawn wiring, under {target_hz / 1e9:.2f} GHz"
-                 for row in rows if row.pole_hz is not None and not row.pole_hz >= target_hz]
-    return failures
+    target = cell_wiring["tail_pole_target_hz"]
+    found = []
+    for net in wiring.TAIL_NODES:
+        drawn = ground[net] + coupled[net]
+        by_corner = {name: wiring.pole(node, drawn / 1e15) for name, node in cell_wiring["tail_pole"].items()}
+        corner = min(by_corner, key=by_corner.get)
+        found.append(TailPole(net, drawn, by_corner[corner], corner, by_corner[corner] >= target))
+    return found
 
 
 # ------------------------------------------------------------------------------

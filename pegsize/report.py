@@ -28,17 +28,29 @@ def cutoff_rows(record):
 def wiring_table(record):
     """The Gilbert cell's wiring allowance and its tail-node pole at every corner."""
     found = record.get("gilbert_wiring") if isinstance(record, dict) else None
-    if not isinstance(found, dict) or not all(key in found for key in ("allowance_f", "tail_pole",
-                                                                       "tail_pole_target_hz")):
+    keys = ("allowance_f", "coupling_f", "tail_pole", "tail_pole_target_hz", "worst_corner", "tail_pole_met")
+    if not isinstance(found, dict) or not all(key in found for key in keys):
         raise SizingError("the sizing record has no gilbert_wiring entry with its allowance and tail-node pole")
+    met, shortfall = found["tail_pole_met"], found.get("shortfall")
+    if not isinstance(met, bool) or (not met and not isinstance(shortfall, str)):
+        raise SizingError(f"gilbert_wiring holds tail_pole_met {met!r} with shortfall {shortfall!r}")
+    target = found["tail_pole_target_hz"]
     lines = ["gilbert wiring allowance to VSS, fF: " + ", ".join(
                  f"{net} {value * 1e15:.1f}" for net, value in found["allowance_f"].items()),
-             f"tail-node pole at maximum gain with the allowance, target {found['tail_pole_target_hz'] / 1e9:.2f} GHz",
+             "gilbert tail nodes' allowance to the other nets, fF: " + ", ".join(
+                 f"{net} {value * 1e15:.1f}" for net, value in found["coupling_f"].items()),
+             f"tail-node pole at maximum gain with both allowances, target {target / 1e9:.2f} GHz",
              f"  {'corner':<8} {'node':<5} {'g mS':>6} {'devices fF':>11} {'wiring fF':>10} {'pole GHz':>9}"]
     for corner, node in found["tail_pole"].items():
         lines.append(f"  {corner:<8} {node['node']:<5} {node['conductance_s'] * 1e3:>6.2f} "
                      f"{node['devices_f'] * 1e15:>11.1f} {node['wiring_f'] * 1e15:>10.1f} "
                      f"{node['pole_hz'] / 1e9:>9.2f}")
+    if met:
+        worst = found["worst_corner"]
+        lines.append(f"tail-node pole meets the {target / 1e9:g} GHz target at every corner, least "
+                     f"{found['tail_pole'][worst]['pole_hz'] / 1e9:.1f} GHz at {worst}")
+    else:
+        lines.append(f"tail-node pole {shortfall}")
     return lines
 
 

@@ -114,10 +114,16 @@ COUPLED = {"RFP": 0.5, "RFN": 1.5, "SQP": 0.0, "SQN": 0.0, "TA": 12.0, "TB": 14.
            "OUTN": 0.0}
 
 
-def _cell_wiring(**allowance_ff):
+ORDER = [("RFP", "VSS"), ("RFN", "VSS"), ("SQP", "VSS"), ("SQN", "VSS"), ("TA", "VSS"), ("TB", "VSS"),
+         ("TA", "other nets"), ("TB", "other nets"), ("PS", "VSS"), ("OUTP", "VSS"), ("OUTN", "VSS")]
+
+
+def _cell_wiring(coupling_ff=None, **allowance_ff):
     found = json.loads(RECORD.read_text())["gilbert_wiring"]
     for net, value in allowance_ff.items():
         found["allowance_f"][net] = value / 1e15
+    for net, value in (coupling_ff or {}).items():
+        found["coupling_f"][net] = value / 1e15
     return found
 
 
@@ -131,10 +137,14 @@ def _case(tmp_path, *changes):
     return path
 
 
-def _rows(path=GILBERT, **allowance_ff):
-    cell_wiring = _cell_wiring(**allowance_ff)
-    rows = parasitics.gilbert_rows(*parasitics.read_gilbert(path), cell_wiring)
-    return rows, parasitics.gilbert_failures(rows, cell_wiring["tail_pole_target_hz"])
+def _rows(path=GILBERT, coupling_ff=None, **allowance_ff):
+    rows = parasitics.gilbert_rows(*parasitics.read_gilbert(path), _cell_wiring(coupling_ff, **allowance_ff))
+    return rows, parasitics.gilbert_failures(rows)
+
+
+def _poles(cell_wiring=None):
+    return {pole.node: pole for pole in parasitics.tail_poles(*parasitics.read_gilbert(GILBERT),
+                                                              cell_wiring or _cell_wiring())}
 
 
 def test_gilbert_case_read():
@@ -147,12 +157,18 @@ def test_gilbert_case_read():
 def test_gilbert_case_passes():
     rows, failures = _rows()
     assert failures == []
-    tail = {row.net: row for row in rows if row.pole_hz is not None}
-    assert sorted(tail) == ["TA", "TB"]
+    assert [(row.net, row.to) for row in rows] == ORDER
+    coupling = [row for row in rows if row.to == "other nets"]
+    assert [row.drawn_ff for row in coupling] == pytest.approx([12.0, 14.0])
+    assert [row.allowance_ff for row in coupling] == pytest.approx([13.0, 13.0])
+    poles = _poles()
+    assert sorted(poles) == ["TA", "TB"]
     # 17.5 fF of drawn wiring on TA, 19.5 fF on TB, ss_hot the slower corner
-    assert tail["TA"].pole_hz == pytest.approx(6.74e-3 / (2 * math.pi * 97.5e-15))
-    assert tail["TB"].pole_hz == pytest.approx(6.74e-3 / (2 * math.pi * 99.5e-15))
-    assert tail["TA"].corner == tail["TB"].corner == "ss_hot"
+    assert poles["TA"].wiring_ff == pytest.approx(17.5)
+    assert poles["TA"].pole_hz == pytest.approx(6.74e-3 / (2 * math.pi * 97.5e-15))
+    assert poles["TB"].pole_hz == pytest.approx(6.74e-3 / (2 * math.pi * 99.5e-15))
+    assert poles["TA"].corner == poles["TB"].corner == "ss_hot"
+    assert poles["TA"].met and poles["TB"].met
 
 
 @pytest.mark.parametrize("net, inside, past", [
@@ -160,33 +176,49 @@ def test_gilbert_case_passes():
     ("OUTP", 4.0 - 0.99, 4.0 - 1.01),       # 1 fF, above 15% of the allowance
 ])
 def test_gilbert_just_inside_and_past_the_limit(net, inside, past):
-    rows, failures = _rows(**{net: inside})
+    _, failures = _rows(**{net: inside})
     assert failures == []
-    assert rows[0].net == net
-    rows, failures = _rows(**{net: past})
-    assert len(failures) == 1 and failures[0].startswith(f"{net} drawn")
+    _, failures = _rows(**{net: past})
+    assert len(failures) == 1 and failures[0].startswith(f"{net} drawn {DRAWN[net]:.2f} fF to VSS")
+
+
+@pytest.mark.parametrize("net", ["TA", "TB"])
+def test_gilbert_coupling_just_inside_and_past_the_limit(net):
+    # 15% of the allowance, above 1 fF; the twin keeps an allowance above its own
+    twin = "TB" if net == "TA" else "TA"
+    drawn = COUPLED[net]
+    _, failures = _rows(coupling_ff={net: drawn / 1.149, twin: 20.0})
+    assert failures == []
+    _, failures = _rows(coupling_ff={net: drawn / 1.151, twin: 20.0})
+    assert failures == [f"{net} drawn {drawn:.2f} fF to other nets against an allowance of {drawn / 1.151:.2f} fF"]
 
 
 def test_gilbert_under_the_allowance_passes():
-    _, failures = _rows(SQP=100.0, PS=500.0)
+    _, failures = _rows(SQP=100.0, PS=500.0, coupling_ff={"TA": 100.0, "TB": 100.0})
     assert failures == []
 
 
 @pytest.mark.parametrize("order", [("SQP", "SQN"), ("SQN", "SQP")])
-def test_gilbert_worst_first_in_both_orders(order):
+def test_gilbert_twins_adjacent_in_both_orders(order):
+    # the rows keep the mirror twins side by side, whichever is over more
     larger, smaller = order
     rows, failures = _rows(**{larger: 5.0, smaller: 5.5})
-    assert [row.net for row in rows[:2]] == [larger, smaller]
-    assert [failure.split()[0] for failure in failures] == [larger, smaller]
+    assert [(row.net, row.to) for row in rows] == ORDER
+    assert [failure.split()[0] for failure in failures] == ["SQP", "SQN"]
+    over = {row.net: row.over_ff for row in rows}
+    assert over[larger] == pytest.approx(2.0) and over[smaller] == pytest.approx(1.5)
 
 
-@pytest.mark.parametrize("scale, fails", [(0.999, False), (1.001, True)])
-def test_gilbert_tail_pole_just_above_and_under_the_target(scale, fails):
+@pytest.mark.parametrize("scale, met", [(0.999, True), (1.0, True), (1.001, False)])
+def test_gilbert_tail_pole_just_above_and_under_the_target(scale, met):
+    # TB carries more wiring than TA, so it is the slower node; the pole is
+    # printed against the target and is no failure of the comparison
     cell_wiring = _cell_wiring()
-    rows = parasitics.gilbert_rows(*parasitics.read_gilbert(GILBERT), cell_wiring)
-    slowest = min(row.pole_hz for row in rows if row.pole_hz is not None)
-    failures = parasitics.gilbert_failures(rows, slowest * scale)
-    assert [failure.split()[:3] for failure in failures] == ([["TB", "tail", "pole"]] if fails else [])
+    slowest = _poles(cell_wiring)["TB"].pole_hz
+    cell_wiring["tail_pole_target_hz"] = slowest * scale
+    poles = _poles(cell_wiring)
+    assert poles["TB"].met is met and poles["TA"].met
+    assert parasitics.gilbert_failures(parasitics.gilbert_rows(*parasitics.read_gilbert(GILBERT), cell_wiring)) == []
 
 
 @pytest.mark.parametrize("order", [("tt", "ss_hot"), ("ss_hot", "tt")])
@@ -195,8 +227,7 @@ def test_gilbert_slowest_corner_in_both_orders(order):
     cell_wiring = _cell_wiring()
     cell_wiring["tail_pole"][slow]["conductance_s"] = 5e-3
     cell_wiring["tail_pole"][fast]["conductance_s"] = 9e-3
-    rows = parasitics.gilbert_rows(*parasitics.read_gilbert(GILBERT), cell_wiring)
-    assert {row.corner for row in rows if row.pole_hz is not None} == {slow}
+    assert {pole.corner for pole in _poles(cell_wiring).values()} == {slow}
 
 
 def test_gilbert_missing_net_fails(tmp_path):
@@ -247,39 +278,64 @@ def _build(tmp_path, record=RECORD):
     return build
 
 
+def _command(build, extracted=GILBERT):
+    return cli.main(["parasitics", "--kit", "sky130", "--cell", "gilbert", "--build", str(build),
+                     "--extracted", str(extracted)])
+
+
+def _edit_record(build, change):
+    path = build / "sizing" / "sky130.json"
+    record = json.loads(path.read_text())
+    change(record["gilbert_wiring"])
+    path.write_text(json.dumps(record))
+
+
 def test_gilbert_command_prints_the_table(tmp_path, capsys):
+    status = _command(_build(tmp_path))
+    lines = capsys.readouterr().out.splitlines()
+    assert status == 0
+    assert lines[1].split()[:4] == ["net", "to", "drawn", "fF"]
+    assert [tuple(line.split()[:2]) for line in lines[2:13]] == [(net, to.split()[0]) for net, to in ORDER]
+    assert lines[13].startswith("capacitance to the other nets without an allowance, fF: RFP 0.50, RFN 1.50")
+    tail = next(line for line in lines if line.startswith("TB ") and "ss_hot" in line)
+    assert tail.split() == ["TB", "19.50", "10.78", "ss_hot", "10.00", "met"]
+
+
+def test_gilbert_command_passes_with_the_pole_under_the_target(tmp_path, capsys):
     build = _build(tmp_path)
-    status = cli.main(["parasitics", "--kit", "sky130", "--cell", "gilbert", "--build", str(build),
-                       "--extracted", str(GILBERT)])
+    _edit_record(build, lambda found: found.update(tail_pole_target_hz=20e9))
+    status = _command(build)
     out = capsys.readouterr().out
     assert status == 0
-    lines = out.splitlines()
-    assert lines[1].split()[:4] == ["net", "drawn", "fF", "allowance"]
-    tail = next(line for line in lines if line.startswith("TB "))
-    assert tail.split()[-3:] == ["10.78", "ss_hot", "10.00"]
+    assert "against the 20 GHz target of the bandwidth budget" in out
+    states = [line.split()[-1] for line in out.splitlines() if line.split()[:1] in (["TA"], ["TB"])
+              and "ss_hot" in line]
+    assert states == ["under", "under"]
 
 
 def test_gilbert_command_fails_past_the_limit(tmp_path, capsys):
-    build = _build(tmp_path)
-    status = cli.main(["parasitics", "--kit", "sky130", "--cell", "gilbert", "--build", str(build),
-                       "--extracted", str(_case(tmp_path, ("Cw9 ps VSS 6e-14", "Cw9 ps VSS 6.95e-14")))])
+    status = _command(_build(tmp_path), _case(tmp_path, ("Cw9 ps VSS 6e-14", "Cw9 ps VSS 6.95e-14")))
     assert status == 2
     assert "PS drawn 69.50 fF to VSS against an allowance of 60.00 fF" in capsys.readouterr().err
 
 
+def test_gilbert_command_fails_past_the_coupling_limit(tmp_path, capsys):
+    build = _build(tmp_path)
+    _edit_record(build, lambda found: found["coupling_f"].update(TB=12e-15))
+    status = _command(build)
+    assert status == 2
+    assert "TB drawn 14.00 fF to other nets against an allowance of 12.00 fF" in capsys.readouterr().err
+
+
 def test_gilbert_command_with_garbled_tail_figures_fails(tmp_path, capsys):
     build = _build(tmp_path)
-    path = build / "sizing" / "sky130.json"
-    record = json.loads(path.read_text())
-    record["gilbert_wiring"]["tail_pole"]["ss_hot"]["devices_f"] = "98 fF"
-    path.write_text(json.dumps(record))
-    status = cli.main(["parasitics", "--kit", "sky130", "--cell", "gilbert", "--build", str(build),
-                       "--extracted", str(GILBERT)])
+    _edit_record(build, lambda found: found["tail_pole"]["ss_hot"].update(devices_f="98 fF"))
+    status = _command(build)
     assert status == 2
     assert "no positive conductance and capacitance" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("entry", ["missing", "garbled", "no allowance"])
+@pytest.mark.parametrize("entry", ["missing", "garbled", "no allowance", "no coupling", "garbled coupling"])
 def test_gilbert_command_without_the_record_fails(tmp_path, capsys, entry):
     build = _build(tmp_path)
     path = build / "sizing" / "sky130.json"
@@ -287,10 +343,13 @@ def test_gilbert_command_without_the_record_fails(tmp_path, capsys, entry):
         path.unlink()
     elif entry == "garbled":
         path.write_text("{")
-    else:
+    elif entry == "no allowance":
         path.write_text(json.dumps({"gilbert_wiring": {"tail_pole": {}, "tail_pole_target_hz": 1e10}}))
-    status = cli.main(["parasitics", "--kit", "sky130", "--cell", "gilbert", "--build", str(build),
-                       "--extracted", str(GILBERT)])
+    elif entry == "no coupling":
+        _edit_record(build, lambda found: found.pop("coupling_f"))
+    else:
+        _edit_record(build, lambda found: found["coupling_f"].update(TA="13 fF"))
+    status = _command(build)
     assert status == 2
     assert "sky130.json" in capsys.readouterr().err
 
@@ -371,7 +430,7 @@ def test_squaring_input_by_hand_against_the_extraction(built_design):
     # SQP runs on its metal2 gate tracks below the squaring rows and a metal3
     # spine down to the cell's edge, with nothing drawn beneath most of it. The
     # fixture holds the capacitors of the extraction of the drawing at main
-    # 110ea28, so a change to that wiring needs a fresh copy of it.
+    # 4779993, so a change to that wiring needs a fresh copy of it.
     cell, _ = gilbert_layout.draw(layout.devices(built_design("sky130")["netlists"] / "gilbert.spice", "gilbert"))
     estimate, layers = parasitics.wire_estimate(cell.rects, "SQP", parasitics.tech_capacitance(TECH))
     assert sorted(layers) == ["metal1", "metal2", "metal3"]

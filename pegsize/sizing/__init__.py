@@ -889,6 +889,7 @@ def size(kit, request, build=Path("build"), project=Path("."), jobs=matching.JOB
     vdd = request["supply"][kit.NAME]
     # The wiring table is read at once, so that a garbled one fails before the trials run.
     wiring.allowance(request, kit.NAME)
+    wiring.coupling(request, kit.NAME)
     wiring.pole_target(request, kit.NAME)
     with watch.stage("passive fits"):
         fits = request_fits(kit, request, build, project)
