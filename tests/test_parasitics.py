@@ -436,3 +436,14 @@ def test_squaring_input_by_hand_against_the_extraction(built_design):
     assert sorted(layers) == ["metal1", "metal2", "metal3"]
     ground, _ = parasitics.read_gilbert(EXTRACTED)
     assert estimate == pytest.approx(ground["SQP"], rel=0.20)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the same estimate of SQN falls 21.7% under its extraction "
+                                       "(4.91 against 6.27 fF at main 4779993). Its lower gate track in the first "
+                                       "squaring row lies beside the VSS strap, where SQP's lies beside TB in the "
+                                       "second, and the estimate counts only area and fringe to the substrate")
+def test_squaring_twin_by_hand_against_the_extraction(built_design):
+    cell, _ = gilbert_layout.draw(layout.devices(built_design("sky130")["netlists"] / "gilbert.spice", "gilbert"))
+    estimate, _ = parasitics.wire_estimate(cell.rects, "SQN", parasitics.tech_capacitance(TECH))
+    ground, _ = parasitics.read_gilbert(EXTRACTED)
+    assert estimate == pytest.approx(ground["SQN"], rel=0.20)
