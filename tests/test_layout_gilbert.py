@@ -201,3 +201,17 @@ def test_magic_build_of_gilbert_is_clean(tmp_path):
     assert main(["--kit", "sky130", "--cell", "gilbert", "--build", str(tmp_path), "--clean"]) == 0
     assert (tmp_path / "gds" / "sky130" / "gilbert.gds").stat().st_size > 0
     assert (tmp_path / "layout" / "sky130" / "gilbert.placement.json").is_file()
+
+
+def test_substrate_ring_closes_around_the_n_rows(drawn):
+    cell, plan = drawn
+    taps = [rect for rect in cell.rects if rect.layer == "psubdiff" and rect.net == "VSS"]
+    x0, x1 = min(rect.x0 for rect in taps), max(rect.x1 for rect in taps)
+    y0, y1 = min(rect.y0 for rect in taps), max(rect.y1 for rect in taps)
+    n_rows = [row for row in plan["rows"] if row.kind == "n"]
+    assert y0 < n_rows[0].y + n_rows[0].bottom and n_rows[-1].y + n_rows[-1].top < y1
+    assert x0 < -n_rows[0].half_width and n_rows[0].half_width < x1
+    sides = [rect for rect in taps if rect.x0 == x0 or rect.x1 == x1]
+    assert {(rect.y0, rect.y1) for rect in sides} >= {(round(y0 + 0.3, 3), round(y1 - 0.3, 3))}
+    ties = [rect for rect in cell.rects if rect.layer == "via2" and rect.net == "VSS" and rect.x1 - rect.x0 < 0.5]
+    assert len(ties) == 2 * (2 + len(n_rows))

@@ -26,6 +26,7 @@ MIRROR = {"RFP": "RFN", "RFN": "RFP", "SQP": "SQN", "SQN": "SQP", "OUTP": "OUTN"
 # Floorplan (um)
 # ------------------------------------------------------------------------------
 ROW_GAP      = 0.6
+RING_GAP     = 2.4
 EDGE         = 2.4
 STRAP        = 1.6
 SUPPLY_STRAP = 2.4
@@ -145,12 +146,31 @@ def alternated(pair, index):
 
 
 def stack(planned):
-    """Row origins from the bottom up."""
+    """Row origins from the bottom up, with room for the substrate ring between the
+    n rows and the p rows."""
     cursor = 0.0
-    for row in planned:
+    for index, row in enumerate(planned):
+        if index and row.kind != planned[index - 1].kind:
+            cursor += RING_GAP - ROW_GAP
         row.y = snap(cursor - row.bottom)
         cursor = row.y + row.top + ROW_GAP
     return planned
+
+
+def draw_ring(cell, planned, spines, bottom):
+    """p-tap ring around the n rows on the line of the outer VSS spines, tied to them
+    at every n row and at the corners."""
+    n_rows = [row for row in planned if row.kind == "n"]
+    x = max(spine.x for spine in spines if spine.net == "VSS")
+    low = (bottom + SUPPLY_STRAP + n_rows[0].y + n_rows[0].bottom) / 2
+    above = next(row for row in planned if row.kind == "p")
+    high = (n_rows[-1].y + n_rows[-1].top + above.y + above.bottom) / 2
+    shapes.tap_ring(cell, "p", -x, low, x, high, "VSS")
+    levels = [low, high] + [row.y + (row.diff_bottom + row.diff_top) / 2 for row in n_rows]
+    for side in (-x, x):
+        for y in levels:
+            shapes.ring_tie(cell, side, y, "VSS")
+    return snap(low), snap(high)
 
 
 # ------------------------------------------------------------------------------
@@ -205,6 +225,7 @@ def draw(devices):
         rows.well(cell, [row for row in planned if row.name.startswith(group)],
                   "PS" if group == "pair" else "VDD")
     rows.draw_spines(cell, spines, planned)
+    draw_ring(cell, planned, spines, bottom)
     straps = draw_straps(cell, planned, spines, bottom, top)
     draw_labels(cell, planned, spines, straps)
     return cell, {"rows": planned, "spines": spines, "straps": straps, "bottom": bottom, "top": top,

@@ -15,10 +15,12 @@ VIA_ENCLOSE  = 0.07
 TAP_HALF     = 0.3
 TAP_CONTACT  = 0.17
 TAP_INSET    = 0.12
+CONTACT_GAP  = 0.2
 LI_HALF      = 0.17
 LI_INSET     = 0.04
 TIE_CONTACT  = 0.17
 TIE_WIDTH    = 0.4
+RING_TIE     = 0.6
 TAP_LAYERS   = {"p": ("psubdiff", "psubdiffcont"), "n": ("nsubdiff", "nsubdiffcont")}
 
 
@@ -65,6 +67,28 @@ def tap_strip(cell, kind, x0, x1, y, net=None):
     cell.paint(diffusion, x0, y - TAP_HALF, x1, y + TAP_HALF, net)
     cell.paint(contact, x0 + TAP_INSET, y - TAP_CONTACT / 2, x1 - TAP_INSET, y + TAP_CONTACT / 2, net)
     cell.paint("locali", x0 + LI_INSET, y - LI_HALF, x1 - LI_INSET, y + LI_HALF, net)
+
+
+def tap_ring(cell, kind, x0, y0, x1, y1, net=None):
+    """Closed tap ring whose strips are centred on the rectangle x0, y0, x1, y1."""
+    half = TAP_HALF
+    tap_strip(cell, kind, x0 - half, x1 + half, y0, net)
+    tap_strip(cell, kind, x0 - half, x1 + half, y1, net)
+    diffusion, contact = TAP_LAYERS[kind]
+    for x in (x0, x1):
+        cell.paint(diffusion, x - half, y0, x + half, y1, net)
+        # the side's contacts stop short of the strips', which would come closer than licon.2 allows
+        gap = TAP_CONTACT / 2 + CONTACT_GAP
+        cell.paint(contact, x - TAP_CONTACT / 2, y0 + gap, x + TAP_CONTACT / 2, y1 - gap, net)
+        cell.paint("locali", x - LI_HALF, y0, x + LI_HALF, y1, net)
+
+
+def ring_tie(cell, x, y, net=None):
+    """A tap ring's local interconnect up to metal3 at (x, y)."""
+    half = TIE_CONTACT / 2
+    cell.paint("viali", x - half, y - half, x + half, y + half, net)
+    half = RING_TIE / 2
+    via_stack(cell, ("via1", "via2"), x - half, y - half, x + half, y + half, net)
 
 
 def tap_tie(cell, x, y, top, net=None):
