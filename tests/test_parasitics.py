@@ -430,7 +430,7 @@ def test_squaring_input_by_hand_against_the_extraction(built_design):
     # SQP runs on its metal2 gate tracks below the squaring rows and a metal3
     # spine down to the cell's edge, with nothing drawn beneath most of it. The
     # fixture holds the capacitors of the extraction of the drawing at main
-    # 4779993, so a change to that wiring needs a fresh copy of it.
+    # 0f12a1e, so a change to that wiring needs a fresh copy of it.
     cell, _ = gilbert_layout.draw(layout.devices(built_design("sky130")["netlists"] / "gilbert.spice", "gilbert"))
     estimate, layers = parasitics.wire_estimate(cell.rects, "SQP", parasitics.tech_capacitance(TECH))
     assert sorted(layers) == ["metal1", "metal2", "metal3"]
@@ -438,8 +438,8 @@ def test_squaring_input_by_hand_against_the_extraction(built_design):
     assert estimate == pytest.approx(ground["SQP"], rel=0.20)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the same estimate of SQN falls 21.7% under its extraction "
-                                       "(4.91 against 6.27 fF at main 4779993). Its lower gate track in the first "
+@pytest.mark.xfail(strict=True, reason="listed miss: the same estimate of SQN falls 24% under its extraction "
+                                       "(4.91 against 6.49 fF at main 0f12a1e). Its lower gate track in the first "
                                        "squaring row lies beside the VSS strap, where SQP's lies beside TB in the "
                                        "second, and the estimate counts only area and fringe to the substrate")
 def test_squaring_twin_by_hand_against_the_extraction(built_design):
