@@ -140,9 +140,10 @@ def record(request, kit_name, points_by_corner):
     """The allowance by net and the tail-node pole at every corner with the
     allowance added, with the target and whether it holds at every corner.
 
-    A pole under the target is recorded, not refused, because the drawn
-    control pair's contact columns put a coupling on the tail nodes that no
-    routing removes, and the report states the shortfall."""
+    A pole under the target is recorded, not refused, because about half of the
+    coupling that the drawn control pair puts on the tail nodes lies between the
+    contact columns inside the kit's device, and the report states the
+    shortfall."""
     allowed = allowance(request, kit_name)
     coupled = coupling(request, kit_name)
     target = pole_target(request, kit_name)
