@@ -215,3 +215,40 @@ def test_substrate_ring_closes_around_the_n_rows(drawn):
     assert {(rect.y0, rect.y1) for rect in sides} >= {(round(y0 + 0.3, 3), round(y1 - 0.3, 3))}
     ties = [rect for rect in cell.rects if rect.layer == "via2" and rect.net == "VSS" and rect.x1 - rect.x0 < 0.5]
     assert len(ties) == 2 * (2 + len(n_rows))
+
+
+# ------------------------------------------------------------------------------
+# Project cells placed by instance
+# ------------------------------------------------------------------------------
+def _pair_of_cells():
+    cell = magic.Cell("pair")
+    cell.instances.append(magic.Instance("XGI", None, {}, -40.0, 0.0, cell="gilbert"))
+    cell.instances.append(magic.Instance("XGQ", None, {}, 40.0, 0.0, True, cell="gilbert"))
+    cell.labels.append(magic.Label("TA", "metal2", magic.Rect("metal2", 0, 0, 0.4, 0.4)))
+    return cell
+
+
+def test_project_cells_are_placed_by_instance(tmp_path):
+    path = tmp_path / "pair.tcl"
+    magic.write_tcl(_pair_of_cells(), path, "mag", "pair.gds")
+    text = path.read_text()
+    assert "addpath $mag_dir" in text
+    assert "getcell gilbert child 0 0 parent -40 0" in text
+    assert "getcell gilbert h child 0 0 parent 40 0" in text
+    assert "gencell_makecell" not in text
+    assert "label TA c metal2" in text and "port make" not in text
+
+
+@pytest.mark.slow
+def test_magic_places_a_mirrored_gilbert_beside_another(tmp_path):
+    folder = tmp_path / "netlist" / "sky130"
+    folder.mkdir(parents=True)
+    shutil.copy(NETLIST, folder / "gilbert.spice")
+    assert main(["--kit", "sky130", "--cell", "gilbert", "--build", str(tmp_path), "--clean"]) == 0
+    mag_dir = tmp_path / "mag" / "sky130"
+    script = tmp_path / "pair.tcl"
+    magic.write_tcl(_pair_of_cells(), script, str(mag_dir), str(tmp_path / "pair.gds"))
+    _, drc_count = magic.run(script, tmp_path / "run_pair")
+    assert drc_count == 0
+    text = (mag_dir / "pair.mag").read_text()
+    assert text.count("use gilbert") == 2 and "transform -1 0 4000 0 1 0" in text
