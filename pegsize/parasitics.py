@@ -37,6 +37,15 @@ def _farads(text, path, number):
     return value
 
 
+def _element(line, pattern, kind, path, number):
+    """The two nodes and the value of a capacitor or resistor line."""
+    match = pattern.match(line)
+    if not match:
+        raise ParasiticError(f"{path}:{number}: unreadable {kind} {line!r}")
+    first, second, text = match.groups()
+    return first, second, _farads(text, path, number)
+
+
 def level_of(net):
     """Level of a filter net: 0 input, 1 and 2 inner stages, 3 output; None for others."""
     if net in ("INP", "INN"):
@@ -61,11 +70,8 @@ def read(path):
     ground, between, plates = {}, {}, []
     for number, line in enumerate(lines, 1):
         if line.startswith("C"):
-            match = _CAPACITOR.match(line)
-            if not match:
-                raise ParasiticError(f"{path}:{number}: unreadable capacitor {line!r}")
-            first, second, text = match.groups()
-            value = _farads(text, path, number) * 1e15
+            first, second, value = _element(line, _CAPACITOR, "capacitor", path, number)
+            value *= 1e15
             pair = frozenset((first, second))
             between[pair] = between.get(pair, 0.0) + value
             for net, other in ((first, second), (second, first)):
@@ -189,17 +195,10 @@ def read_gilbert(path):
     capacitors, wires = [], []
     for number, line in enumerate(lines, 1):
         if line.startswith("C"):
-            match = _CAPACITOR.match(line)
-            if not match:
-                raise ParasiticError(f"{path}:{number}: unreadable capacitor {line!r}")
-            first, second, text = match.groups()
-            capacitors.append((first, second, _farads(text, path, number) * 1e15, number))
+            first, second, value = _element(line, _CAPACITOR, "capacitor", path, number)
+            capacitors.append((first, second, value * 1e15, number))
         elif line.startswith("R"):
-            match = _RESISTOR.match(line)
-            if not match:
-                raise ParasiticError(f"{path}:{number}: unreadable wire resistor {line!r}")
-            first, second, text = match.groups()
-            wires.append((first, second, _farads(text, path, number)))
+            wires.append(_element(line, _RESISTOR, "wire resistor", path, number))
     if not capacitors:
         raise ParasiticError(f"{path}: no capacitor, so no parasitics were extracted")
 
