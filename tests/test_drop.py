@@ -13,12 +13,12 @@ NETLIST = Path(__file__).resolve().parent / "cases" / "layout" / "gilbert.spice"
 DEVICES = ["MRA1", "MRA2", "MRB1", "MRB2", "MSA1", "MSA2", "MSB1", "MSB2", "MC1", "MC2", "MT"]
 
 
-def one_finger_row(devices=("M1",)):
+def one_finger_row(devices=("M1",), widened=("VSS",)):
     slots = [rows.Slot(None, "VSS", "VSS", "VSS")]
     slots += [rows.Slot(name, "D", "G", "VSS") for name in devices]
     slots += [rows.Slot(None, "VSS", "VSS", "VSS", True)]
     return rows.Row("r", "sky130_fd_pr__nfet_01v8", 5.0, 0.2, "VSS", slots, ["VSS", "D"], ["G"],
-                    {"VSS": 1.0})
+                    {"VSS": 1.0}, widened)
 
 
 # ------------------------------------------------------------------------------
@@ -56,6 +56,17 @@ def test_one_finger_against_a_hand_calculation():
     assert total == amps
     assert where == ("finger", "r", 1)
     assert value == pytest.approx(amps * ohm, rel=1e-9)
+
+
+def test_narrow_source_column_against_a_hand_calculation():
+    # the same finger with its source column at the generator's 0.23 um and a 0.26 um via
+    spine = rows.Spine("VSS", 3.0, -5.0, 4.155, 1.0)
+    strap = Rect("metal4", -4.0, -5.0, 4.0, -3.0, "VSS")
+    wide, _, _ = drop.drops("VSS", [one_finger_row()], [spine], strap, lambda device: 1e-3)
+    narrow, _, _ = drop.drops("VSS", [one_finger_row(widened=())], [spine], strap, lambda device: 1e-3)
+    column = 0.125 * 1.0 / 0.23 + 0.125 * 5.0 / 0.23 / 2 - (0.125 * 1.0 / 0.38 + 0.125 * 5.0 / 0.38 / 2)
+    via = 4.5 / drop.cuts("via1", 0.26, 0.86) - 4.5 / 2
+    assert narrow - wide == pytest.approx(1e-3 * (column + via), rel=1e-9)
 
 
 @pytest.mark.parametrize("currents", [(1e-3, 2e-3), (2e-3, 1e-3)])

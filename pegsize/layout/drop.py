@@ -137,22 +137,21 @@ def network(net, planned, spines, strap, finger_amps):
         low, high = tracks[net]
         along = [(("track", row.name, spine.x), spine.x) for spine in ours
                  if spine.reaches(row.y + low, row.y + high)]
-        offset = row.l / 2 + rowlib.COLUMN_INSET + rowlib.COLUMN_WIDTH / 2
         for index, slot in enumerate(row.slots):
             if slot.device is None or slot.source != net:
                 continue
             if not along:
                 raise DropError(f"row {row.name} feeds {net} but no spine of {net} reaches its track")
-            x = row.slot_x(index) + (offset if slot.source_right else -offset)
+            widened = net in row.widened
+            x, (x0, x1), (via0, via1) = row.column(index, 1 if slot.source_right else -1, widened)
             joint, end = ("track", row.name, x), ("finger", row.name, index)
             along.append((joint, x))
             column = row.y + (low + high) / 2 - (row.y + row.diff_top)
-            width = rowlib.COLUMN_WIDTH + rowlib.COLUMN_WIDEN
-            via = via_ohm("via1", width, high - low - 2 * shapes.VIA_ENCLOSE)
+            via = via_ohm("via1", via1 - via0, high - low - 2 * shapes.VIA_ENCLOSE)
             # the column over the diffusion takes the finger's current evenly, so its
             # far end sits half the column's drop below the top
-            over = SHEET["metal1"] * row.w / width / 2
-            grid.resistor(joint, end, via + SHEET["metal1"] * column / width + over)
+            over = SHEET["metal1"] * row.w / (x1 - x0 if widened else rowlib.COLUMN_WIDTH) / 2
+            grid.resistor(joint, end, via + SHEET["metal1"] * column / (x1 - x0) + over)
             grid.sink(end, finger_amps(slot.device))
         if along:
             grid.chain(along, "metal2", high - low)

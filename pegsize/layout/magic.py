@@ -79,6 +79,12 @@ def _params_text(params):
                     for key, value in params.items())
 
 
+def _label_lines(label):
+    rect = label.rect
+    return [f"    box values {um(rect.x0)} {um(rect.y0)} {um(rect.x1)} {um(rect.y1)}",
+            f"    label {label.text} c {label.layer}"]
+
+
 def write_tcl(cell, path, mag_dir, gds_path):
     generators = {}
     for instance in cell.instances:
@@ -126,17 +132,12 @@ def write_tcl(cell, path, mag_dir, gds_path):
     lines += ["", "    # ports"]
     ports = sorted((label for label in cell.labels if label.port is not None), key=lambda item: item.port)
     for label in ports:
-        rect = label.rect
-        lines.append(f"    box values {um(rect.x0)} {um(rect.y0)} {um(rect.x1)} {um(rect.y1)}")
-        lines.append(f"    label {label.text} c {label.layer}")
-        lines.append(f"    port make {label.port}")
+        lines += _label_lines(label) + [f"    port make {label.port}"]
     probes = [label for label in cell.labels if label.port is None]
     if probes:
         lines += ["", "    # probed inner nets"]
     for label in probes:
-        rect = label.rect
-        lines.append(f"    box values {um(rect.x0)} {um(rect.y0)} {um(rect.x1)} {um(rect.y1)}")
-        lines.append(f"    label {label.text} c {label.layer}")
+        lines += _label_lines(label)
 
     lines += ["",
               "    # views",

@@ -138,6 +138,25 @@ class Row:
     def bottom(self):
         return min(low for low, _ in self.below_tracks().values())
 
+    @property
+    def column_offset(self):
+        """Distance of a finger's source and drain columns from its centre."""
+        return self.l / 2 + COLUMN_INSET + COLUMN_WIDTH / 2
+
+    def column(self, index, side, widened):
+        """Centre, metal1 extent and via extent in x of the column of finger `index` on
+        `side` (-1 left, 1 right). A column that carries a supply's current is widened
+        away from the gate over the generator's own column, so that the current meets
+        less metal1; the others keep the generator's width, which keeps them far from
+        the next finger. The via of a narrow column stays within 0.015 um of it,
+        because the finger's other column passes 0.21 um from its inner edge."""
+        x = self.slot_x(index) + side * self.column_offset
+        inner = x - side * COLUMN_WIDTH / 2
+        outer = x + side * (COLUMN_WIDTH / 2 + (COLUMN_WIDEN if widened else 0.0))
+        metal = (min(inner, outer), max(inner, outer))
+        half = shapes.VIA_CUT["via1"] / 2
+        return x, metal, metal if widened else (x - half, x + half)
+
     def tie_x(self):
         """x of the tap ties, one beyond each end of the row."""
         reach = self.half_width + TIE_CLEARANCE
@@ -198,7 +217,7 @@ def draw_row(cell, row, spines):
               "gbc": 0, "topc": 0, "botc": 1, "full_metal": 1, "viasrc": 100, "viadrn": 100,
               "viagate": 100}
     above, below = row.above_tracks(), row.below_tracks()
-    column = row.l / 2 + COLUMN_INSET + COLUMN_WIDTH / 2
+    column = row.column_offset
     pad_half = max(PAD_HALF, row.l / 2 - 0.02)
 
     for index, slot in enumerate(row.slots):
@@ -211,11 +230,10 @@ def draw_row(cell, row, spines):
             # gate, source and drain joined below the diffusion, the outer column up to the rail
             cell.paint("metal1", x - column - COLUMN_WIDTH / 2, y0 + row.pad_bottom,
                        x + column + COLUMN_WIDTH / 2, y0 + row.diff_bottom + 0.1, row.rail)
-            side = 1 if slot.source_right else -1
-            _column(cell, x + side * column, side, row, above[row.rail], row.rail, False)
+            _column(cell, row, index, 1 if slot.source_right else -1, above[row.rail], row.rail, False)
             continue
-        _column(cell, x - column, -1, row, above[left], left, left in row.widened)
-        _column(cell, x + column, 1, row, above[right], right, right in row.widened)
+        _column(cell, row, index, -1, above[left], left, left in row.widened)
+        _column(cell, row, index, 1, above[right], right, right in row.widened)
 
         # gate down to its track
         low, high = below[slot.gate]
@@ -239,23 +257,14 @@ def draw_row(cell, row, spines):
         cell.paint("metal2", x0, y0 + low, x1, y0 + high, net)
 
 
-def _column(cell, x, side, row, track, net, widened):
-    """Source or drain column from the bottom of the diffusion up to its track. A column
-    that carries a supply's current is widened away from the gate (side -1 left, 1
-    right) over the generator's own column, so that the current meets less metal1;
-    the others keep the generator's width, which keeps them far from the next finger.
-    The via stays within 0.015 um of the column, because the finger's other column
-    passes 0.21 um from its inner edge."""
+def _column(cell, row, index, side, track, net, widened):
+    """Source or drain column from the bottom of the diffusion up to its track."""
     low, high = track
-    inner, outer = x - side * COLUMN_WIDTH / 2, x + side * (COLUMN_WIDTH / 2 + (COLUMN_WIDEN if widened else 0.0))
-    x0, x1 = min(inner, outer), max(inner, outer)
+    _, (x0, x1), (via0, via1) = row.column(index, side, widened)
     cell.paint("metal1", x0, row.y + row.diff_top - 0.1, x1, row.y + high, net)
     if widened:
         cell.paint("metal1", x0, row.y + row.diff_bottom, x1, row.y + row.diff_top, net)
-    else:
-        half = shapes.VIA_CUT["via1"] / 2
-        x0, x1 = x - half, x + half
-    shapes.via_area(cell, "via1", x0, row.y + low, x1, row.y + high, net, enclose_x=0.0)
+    shapes.via_area(cell, "via1", via0, row.y + low, via1, row.y + high, net, enclose_x=0.0)
 
 
 def well(cell, rows, net=None):
